@@ -1,0 +1,86 @@
+# generate squarer_pair.sch from a device table
+out = []
+lab_count = 0
+
+def lab(x, y, net, flip=False):
+    global lab_count
+    lab_count += 1
+    rot = "0 1" if flip else "0 0"
+    out.append(f"C {{lab_pin.sym}} {x} {y} {rot} {{name=l{lab_count} lab={net}}}")
+
+def mos(kind, x, y, name, d, g, s, b, w, l, ng, note):
+    model = f"sg13_hv_{kind}"
+    out.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
+               f"{{name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X}}")
+    top, bot = (d, s) if kind == "nmos" else (s, d)
+    lab(x - 20, y, g)
+    out.append(f"N {x+20} {y-30} {x+20} {y-50} {{lab={top}}}")
+    lab(x + 20, y - 50, top, True)
+    out.append(f"N {x+20} {y+30} {x+20} {y+50} {{lab={bot}}}")
+    lab(x + 20, y + 50, bot, True)
+    out.append(f"N {x+20} {y} {x+80} {y} {{lab={b}}}")
+    lab(x + 80, y, b, True)
+    out.append(f"T {{{note}}} {x-70} {y+62} 0 0 0.2 0.2 {{}}")
+
+def mim(x, y, name, plus, minus, w, l, note):
+    out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+               f"{{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}")
+    out.append(f"N {x} {y-30} {x} {y-50} {{lab={plus}}}")
+    lab(x, y - 50, plus, True)
+    out.append(f"N {x} {y+30} {x} {y+50} {{lab={minus}}}")
+    lab(x, y + 50, minus, True)
+    out.append(f"T {{{note}}} {x-70} {y+62} 0 0 0.2 0.2 {{}}")
+
+def title(x, y, text):
+    out.append(f"T {{{text}}} {x} {y} 0 0 0.3 0.3 {{}}")
+
+out += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+        "T {Typed out by cells/draft/type_squarer_pair.py} -500 -220 0 0 0.25 0.25 {}"]
+
+title(-500, -120, "cell ports")
+ports = "vdd vss vbn vbp es ed d3s d3d".split()
+for i, p in enumerate(ports):
+    out.append(f"C {{iopin.sym}} -480 {-40 + 40*i} 0 0 {{name=p{i+1} lab={p}}}")
+
+title(-80, -120, "shared M1 and s1 feed")
+mos("pmos", 0, 0, "F1", "s1", "s1", "vdd", "vdd", "80u", "1u", 1,
+    "wide, drop near VT at 20 to 60 uA")
+mos("pmos", 250, 0, "M1", "g1", "g1", "s1", "s1", "8u", "2u", 1,
+    "W/L = 4 for Vov near 0.4 V at IB")
+mos("nmos", 500, 0, "N1", "g1", "vbn", "vss", "vss", "10u", "10u", 2,
+    "plain IB sink, no room for cascode")
+
+def loop(y0, tag, err, d3, heading):
+    s2, g2, f2 = f"s2{tag}", f"g2{tag}", f"f2{tag}"
+    title(-80, y0 - 120, heading)
+    mos("pmos", 0, y0, f"B{tag}", f2, f2, "vdd", "vdd", "10u", "1u", 1, "1:4 feed mirror diode")
+    mos("pmos", 250, y0, f"F2{tag}", s2, f2, "vdd", "vdd", "40u", "1u", 1, "1:4 feed mirror into s2")
+    mos("pmos", 500, y0, f"W{tag}", "vss", "vss", s2, s2, "4u", "10u", 1,
+        "long bleed holds phase margin near I3 = 0")
+    mos("nmos", 750, y0, f"A{tag}", f2, err, "vss", "vss", "4u", "2u", 1, "error amp into feed current")
+    y1 = y0 + 150
+    mos("pmos", 0, y1, f"M2{tag}", g2, g2, s2, s2, "8u", "2u", 1, "own M2 so each loop sets I3")
+    mos("pmos", 250, y1, f"M3{tag}", d3, "g1", s2, s2, "8u", "2u", 1, "same size as M1 and M2")
+    mos("pmos", 500, y1, f"M4{tag}", err, g2, "s1", "s1", "8u", "2u", 1, "same size as M1 and M2")
+    mim(750, y1, f"C{tag}", err, "vss", "56u", "56u", "dominant pole on error node")
+    y2 = y0 + 300
+    mos("nmos", 0, y2, f"N2{tag}", g2, "vbn", "vss", "vss", "10u", "10u", 2, "plain IB sink, no room for cascode")
+    mos("nmos", 250, y2, f"D3{tag}", d3, d3, "vss", "vss", "16u", "4u", 4,
+        "W/L = 4, 4 fingers for quarter copies")
+    mos("nmos", 500, y2, f"C3{tag}", err, d3, "vss", "vss", "16u", "4u", 4, "I3 copy, so I4 - I3 = 2x")
+
+loop(300, "s", "es", "d3s", "sum loop")
+loop(900, "d", "ed", "d3d", "difference loop")
+
+title(-80, 1380, "wire load estimates")
+internal = "g1 s1 s2s g2s f2s s2d g2d f2d".split()
+for i, net in enumerate(internal):
+    x, y = 140 * i, 1500
+    out.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=CW{i+1} value=2f}}")
+    out.append(f"N {x} {y-30} {x} {y-50} {{lab={net}}}")
+    lab(x, y - 50, net, True)
+    out.append(f"N {x} {y+30} {x} {y+50} {{lab=vss}}")
+    lab(x, y + 50, "vss", True)
+
+import os
+open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "squarer_pair.sch"), "w").write("\n".join(out) + "\n")
