@@ -52,7 +52,7 @@ C {lab_pin.sym} 620 50 0 1 {name=l15 lab=vcn}
 N 620 0 680 0 {lab=vdd}
 C {lab_pin.sym} 680 0 0 1 {name=l16 lab=vdd}
 T {IB into NMOS cascode diode} 530 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 870 0 0 0 {name=MPC l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 870 0 0 0 {name=MPC l=5u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 0 0 0 {name=l17 lab=vcp}
 N 890 -30 890 -50 {lab=vdd}
 C {lab_pin.sym} 890 -50 0 1 {name=l18 lab=vdd}
