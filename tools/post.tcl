@@ -57,6 +57,49 @@ proc do_sweep {} {
     figure product_error_pct [product_error_pct $rows $code]
 }
 
+proc full_scale {} {
+    expr {(1 + [code_of]) * $::ib}
+}
+
+proc vdd_of {} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+# trip_forward.txt, trip_reverse.txt: ix flag
+proc do_trip {} {
+    set fs [full_scale]
+    set level [expr {[vdd_of] / 2.0}]
+    set forward [data trip_forward.txt 2]
+    set reverse [data trip_reverse.txt 2]
+    set fx [column $forward 0]
+    set fy [column $forward 1]
+    set rx [column $reverse 0]
+    set ry [column $reverse 1]
+    figure trip_pct [trip_pct $fx $fy $level $fs]
+    figure hysteresis_pct [hysteresis_pct $fx $fy $rx $ry $level $fs]
+}
+
+# trip_low.txt at 2.7 V, trip_high.txt at 3.6 V: ix flag
+proc do_supply {} {
+    set fs [full_scale]
+    set low [data trip_low.txt 2]
+    set high [data trip_high.txt 2]
+    set tlow [trip_pct [column $low 0] [column $low 1] 1.35 $fs]
+    set thigh [trip_pct [column $high 0] [column $high 1] 1.8 $fs]
+    figure trip_low_pct $tlow
+    figure trip_high_pct $thigh
+    figure trip_shift_pct [expr {abs($thigh - $tlow)}]
+}
+
+# bandwidth.txt: frequency |i(vpmon)|
+proc do_bandwidth {} {
+    set table [data bandwidth.txt 2]
+    figure bw_mhz [expr {[bw_hz [column $table 0] [column $table 1]] / 1e6}]
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"

@@ -1,0 +1,182 @@
+#!/usr/bin/env tclsh
+# Loop bench: breaks each feedback loop of the block at one gate and
+# prints the least phase margin, plus the saturation margin of each M3.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+namespace import ::vptmeasure::*
+
+proc need_env {name} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set rundir [need_env SIGNOFF_DIR]
+set code [need_env SIGNOFF_CODE]
+set vdd [need_env SIGNOFF_VDD]
+set root [file dirname $here]
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Lines of one subcircuit, continuation lines joined.
+proc subckt_span {lines cell} {
+    set start -1
+    set index 0
+    foreach line $lines {
+        set words [string tolower [lindex [split [string trim $line]] 0]]
+        if {$words eq ".subckt" && [string tolower [lindex $line 1]] eq $cell} {
+            set start $index
+        } elseif {$start >= 0 && $words eq ".ends"} {
+            return [list $start $index]
+        }
+        incr index
+    }
+    error "subcircuit $cell not found in the netlist"
+}
+
+# Finds the MOS instance of cell whose drain, gate and source are the given
+# nets (a "*" matches any) and moves its gate onto node brk, with the loop
+# closed for DC through a large inductor and opened for AC by a test source.
+proc break_gate {text cell drain gate source} {
+    set lines [split [string map [list "\n+" " "] $text] "\n"]
+    lassign [subckt_span $lines $cell] start stop
+    set hits {}
+    for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
+        set words [regexp -all -inline {\S+} [lindex $lines $i]]
+        if {[llength $words] < 6 || ![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        lassign $words name d g s
+        if {[string match $drain $d] && [string match $gate $g] && [string match $source $s]} {
+            lappend hits $i
+        }
+    }
+    if {[llength $hits] == 0} {
+        error "no device in $cell with drain $drain, gate $gate, source $source"
+    }
+    foreach i $hits {
+        set words [regexp -all -inline {\S+} [lindex $lines $i]]
+        lset words 2 brk
+        lset lines $i [join $words " "]
+    }
+    set gatenet $gate
+    set extra [list "lbrk $gatenet brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
+    set lines [linsert $lines $stop {*}$extra]
+    return [join $lines "\n"]
+}
+
+proc run_deck {name cells instance gatenet ix iy} {
+    global header root rundir
+    set fs [expr {(1 + $::code) * 10e-6}]
+    set deck [join [list \
+        "* vinpowertrip loop gain, $name" \
+        ".include $header" \
+        ".include $cells" \
+        ".include $root/cells/vinpowertrip.spice" \
+        ".include $root/benches/fixture.inc" \
+        ".control" \
+        "alter iix dc = [expr {$ix * $fs}]" \
+        "alter iiy dc = [expr {$iy * $fs}]" \
+        "ac dec 40 1k 1g" \
+        "let loopgain = -v($instance.$gatenet) / v($instance.brk)" \
+        "wrdata $rundir/loop_$name.txt real(loopgain) imag(loopgain)" \
+        ".endc" \
+        ".end"] "\n"]
+    set path [file join $rundir loop_$name.sp]
+    spit $path $deck\n
+    if {[catch {exec ngspice -b $path > [file join $rundir loop_$name.log] 2>@1} message]} {
+        error "ngspice failed on $name: $message"
+    }
+    set table [read_table [file join $rundir loop_$name.txt] 4]
+    phase_margin_deg [column $table 0] [column $table 1] [column $table 3]
+}
+
+set source [slurp $netlist]
+set margins {}
+
+# s2 servo of each squarer, at both ends of Ix with Iy at full scale
+foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
+    set cells [file join $rundir cells_$loop.spice]
+    spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
+    foreach {tag ix} {minus -1 zero 0 plus 1} {
+        set name ${loop}_ix_$tag
+        set pm [run_deck $name $cells xdut.xsq $f2 $ix 1]
+        puts [format "pm_%s_deg = %.2f" $name $pm]
+        lappend margins $pm
+    }
+}
+
+# comparator loop just below the trip point, flag low
+set cells [file join $rundir cells_comparator.spice]
+spit $cells [break_gate $source comparator * a in]
+set pm [run_deck comparator $cells xdut.xcmp a 0.45 1]
+puts [format "pm_comparator_deg = %.2f" $pm]
+lappend margins $pm
+
+puts [format "phase_margin_deg = %.2f" [worst_min $margins]]
+
+# saturation margin of each M3 at x = +2 IB and -2 IB
+proc device_by_nets {text cell drain gate source} {
+    set lines [split [string map [list "\n+" " "] $text] "\n"]
+    lassign [subckt_span $lines $cell] start stop
+    for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
+        set words [regexp -all -inline {\S+} [lindex $lines $i]]
+        if {[llength $words] >= 6 && [lrange $words 1 3] eq [list $drain $gate $source]} {
+            return [string tolower [lindex $words 0]]
+        }
+    }
+    error "no device in $cell with drain $drain, gate $gate, source $source"
+}
+
+set probes {}
+foreach {loop d3 s2} {sum d3s s2s difference d3d s2d} {
+    set device [device_by_nets $source squarer_pair $d3 g1 $s2]
+    set model [string map {x n} [string index $device 0]][string range $device 1 end]
+    lappend probes $loop "@n.xdut.xsq.$device.nsg13_hv_pmos"
+}
+set lines [list "* vinpowertrip M3 saturation margin" ".include $header" ".include $netlist" \
+    ".include $root/cells/vinpowertrip.spice" ".include $root/benches/fixture.inc" ".control"]
+set fs [expr {(1 + $code) * 10e-6}]
+foreach {corner ix iy} [list plus $fs $fs minus [expr {-$fs}] [expr {-$fs}]] {
+    lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op"
+    foreach {loop probe} $probes {
+        lappend lines "let margin = abs($probe\[vds\]) - abs($probe\[vdss\])" \
+            "echo \"m3_${loop}_${corner}_margin_v = \$&margin\""
+    }
+}
+lappend lines ".endc" ".end"
+set path [file join $rundir m3_margin.sp]
+spit $path [join $lines "\n"]\n
+if {[catch {exec ngspice -b $path 2>@1} output]} {
+    error "ngspice failed on the M3 margin deck: $output"
+}
+set found 0
+foreach line [split $output "\n"] {
+    if {[regexp {^(m3_\w+_margin_v) = (\S+)$} $line -> name value]} {
+        puts [format "%s = %.4g" $name $value]
+        incr found
+    }
+}
+if {$found != 4} {
+    error "M3 margin deck printed $found of 4 figures"
+}
