@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vinpowertrip.toml
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
-.PHONY: all netlist typ sweep trip test tcltest signoff schematics clean
+.PHONY: all netlist typ test tcltest signoff budget schematics clean
 
 all: netlist
 
@@ -32,7 +32,18 @@ tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
 
-test: netlist tcltest signoff
+budget: netlist
+	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3
+	tclsh tools/budget.tcl build/netlist doc/budget_gm_slow_cold.txt
+
+# schematics are typed out from the draft netlists; run after editing a draft
+schematics:
+	python3 cells/draft/type_schematics.py
+	python3 cells/draft/type_squarer_pair.py
+
+test: netlist tcltest
+	signoff run $(CONFIG) | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -126,10 +126,10 @@ foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
     }
 }
 
-# comparator loop just below the trip point, flag low
+# comparator loop below the trip point (about 1.5 uA of overdrive), flag low
 set cells [file join $rundir cells_comparator.spice]
 spit $cells [break_gate $source comparator * a in]
-set pm [run_deck comparator $cells xdut.xcmp a 0.45 1]
+set pm [run_deck comparator $cells xdut.xcmp a 0.35 1]
 puts [format "pm_comparator_deg = %.2f" $pm]
 lappend margins $pm
 

@@ -1,0 +1,36 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what we changed. All were found on the schematic at typ unless noted.
+
+F1. Squarer latched with its inputs overdriven
+----------------------------------------------
+In the first squarer the M3 drain was the error node and drove the s2 feed through a PMOS level shift. With a negative x the 2x legs source current into that node, and DC sweeps and a power-up transient found a second stable state: the feed off, the error node near vdd and M3 conducting backwards into s2. A clamp from the error node only created other stable states. We moved the error node to the M4 drain, which sees only gates and mirror outputs, and sent M3 into an NMOS diode. The new error node drives an NMOS error amplifier and a 1:4 mirror feed, and no reverse path remains.
+
+F2. Offset from narrow quarter copies
+-------------------------------------
+The quarter copies to pmon were drawn as W/4 devices. Narrow-width effects made them 1 % to 5 % off, which read as a 9 % product offset at zero input. Every copy is now a whole number of fingers of its diode (ng = 4 diodes, single-finger quarter copies).
+
+F3. The s1 servo oscillated with the s2 servos
+----------------------------------------------
+The planned s1 servo (M1 drain, level shift, feed) was stable alone, but the three loops share s1 and M4, and the system oscillated from 1.4 V to 3.3 V on s1 at Ix = 12 uA, Iy = 40 uA. Since M1 and M2 are both diodes on IB sinks, VSG1 + VSG2 = VSG3 + VSG4 holds for any s1, so we replaced the servo with a wide PMOS diode feed. This costs headroom at slow_cold, which the R2 run checks.
+
+F4. s2 loops lose phase margin as x reaches +2 IB
+------------------------------------------------
+At x = +2 IB the loop's M3 current falls toward zero, so s2 becomes a high-impedance node and adds a low pole. A long bleed PMOS from s2 to vss (gate at vss) keeps that node's conductance up for about 17 uA each. With 4.7 pF MIM capacitors on the error nodes the worst margin at typ is still 29 degrees at Ix = +FS, Iy = FS, so loop_stability stays open.
+
+F5. Hysteresis switch collapsed the bias
+----------------------------------------
+The first hysteresis leg switched the gate of its mirror between vbn and vss with a transmission gate and a pull-down. In a DC solution with the comparator undecided both were on and pulled vbn (the iref pin) to 0.19 V. The leg is now always on and switched in series with its drain, so vbn only ever sees gates.
+
+F6. Comparator threshold moved by an uncascoded y leg
+-----------------------------------------------------
+The y buffer's second 2x leg went straight into the comparator node near 1.9 V while its NMOS diode sits near 0.7 V. Channel-length modulation added about 0.75 uA at Iy = FS and moved the trip to 39.6 %. That leg is now split into its PMOS and NMOS halves, which join the subtractor's cascoded summing nodes.
+
+F7. Code-0 product error from the PMOS cascode bias
+---------------------------------------------------
+With the PMOS cascode gate diode XMPC at 2u width the product error at code 0 was 4.8 %. Narrowing it to 1.4u, which lowers vcp by about 0.1 V, brought every code under 4 %, and widening it to 4u made code 0 worse (8.9 %). The gate moves the VSD of the buffer's 2x legs and of the subtractor's PMOS copies together, and we have not yet separated the two contributions.
+
+F8. Code straps read as zero in DC benches
+------------------------------------------
+The code sources were written as PWL only, whose DC value is the one at t = 0, so DC sweeps ran at code 0 whatever the row asked. They now carry a DC value as well.
