@@ -1,0 +1,73 @@
+# vinpowertrip
+
+vinpowertrip is an over-power trip for IHP SG13G2 3.3 V power-management chips. It multiplies a current sensed from the rail voltage (Ix) by a sensed load current (Iy) in a quarter-square current-mode multiplier and raises `flag` while the product is above IB/2, with IB = 10 uA from the reference pin. Every device is an sg13_hv MOS, and the block runs from 2.7 V to 3.6 V and -40 C to 125 C.
+
+```
+ iref --> bias --> IB sinks, IB/2 limit, cascode gates, vmid
+ ix ----> buffer x --+-- +2x_x --> sum loop error node ---+
+ iy ----> buffer y --+-- +2x_y --> sum loop error node    +--> squarer_pair --> I3s, I3d --> subtractor --+--> comparator --> flag
+                     +-- copies --> -2x_y into the difference loop, +2x_y and 0.5x_y into the subtractor  +--> pmon
+ code1, code0 --> both buffers (m = 2 code1 + code0, input divided by 1 + m)
+```
+
+Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well) in which M1 and M2 are diodes on IB sinks, so VSG1 + VSG2 = VSG3 + VSG4 and sqrt(I3) + sqrt(I4) = 2 sqrt(IB). A servo drives s2 so that I4 - I3 = 2x, which gives Isq = I3 + x = IB + x^2 / (4 IB). Both loops share M1 and its source node s1. The subtractor forms I3s - I3d + 2x_y - IB/2 = Ix Iy / (IB (1 + m)^2) - IB/2 at the comparator node, and a quarter-scale copy without the limit goes to `pmon`. The comparator is a push-pull current comparator whose hysteresis leg (IB/18) is switched in while `flag` is high.
+
+## Ports
+
+| Port | Kind | Range | Use |
+|---|---|---|---|
+| vdd, vss | supply | 2.7 V to 3.6 V | single supply |
+| iref | current in | 10 uA into the pin | reference, master of the bias mirror |
+| ix, iy | current in | +-(1 + m) 10 uA | rail-voltage and load-current sense |
+| code1, code0 | logic in | 0 or vdd | m = 2 code1 + code0, static straps |
+| flag | logic out | 0 or vdd | high while the product is above IB/2, drives one gate |
+| pmon | current in | +-IB/4 | quarter-scale product, Ix Iy / (4 IB (1 + m)^2), held near vdd/2 |
+
+## Results
+
+Every figure is from the schematic with estimated wire loads (2 fF per local net, 20 fF per net between cells), made by `signoff run signoff/vinpowertrip.toml` on this commit's circuit, unless the table says otherwise. No layout is drawn yet, so no figure is extracted, although several rows ask for extracted figures.
+
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| trip_point, code 3, mean +- 3 sigma (30 samples) | 40 % to 60 % | 41.9 to 56.7 | 41.0 to 57.3 | 43.0 to 55.5 | met on the schematic |
+| trip_point_code0, mean +- 3 sigma | 40 % to 60 % | 41.4 to 59.1 | 40.4 to 59.6 | 42.7 to 57.8 | met on the schematic |
+| trip_delay | <= 300 ns | 121 | 73 | 334 | open |
+| hysteresis | 3 % to 8 % | 4.95 | 4.85 | 5.0 | met |
+| supply_shift | <= 2 % | 0.45 | 0.45 | 0.40 | met |
+| bandwidth | >= 5 MHz | 17.6 | 18.6 | 14.2 | met on the schematic |
+| quiescent_current | <= 280 uA | 227 | | | met |
+| function_typical, codes 0 to 3 | <= 4 % | 3.87 (worst, code 0) | | | met |
+| function_corners, codes 0 to 3 | <= 6 % | 3.87 | 4.55 | 7.01 (code 0) | open |
+| loop_stability | >= 45 deg | 29.0 | not measured | 29.6 | open |
+| model_trip_match | <= 2 % | | | | open, no model yet |
+| trip_sigma (stretch) | <= 1.5 % | 2.45 | 2.72 | 2.08 | missed |
+| thd (stretch) | <= 1 % | | | | no model yet |
+
+Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the review table and the notes on design failures are in `doc/`.
+
+## Sign-off
+
+The project needs `signoff`, the group's sign-off tool, which must be on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+
+## Use
+
+On a fresh machine with the chip image (ngspice, xschem, signoff and the IHP PDK under `$PDK_ROOT`):
+
+```
+make typ          # the whole block at typical: sweep at every code, then the trip
+bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl tests and the whole sign-off
+```
+
+`make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, and `make budget` regenerates the slow_cold gm/I table and prints the error budget.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/*.sch | the five leaf cells (xschem), typed out by the scripts in cells/draft from the draft netlists there |
+| cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
+| benches/ | ngspice benches and their fixtures |
+| tools/ | Tcl measurement code, the loop bench and the error budget |
+| tests/ | tcltest suites; tests/cases holds the inputs they write |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | error budget, design review, review runs and failure notes |
