@@ -7,6 +7,8 @@ CONFIG := signoff/vinpowertrip.toml
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
 export PDK := ihp-sg13g2
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 
 .PHONY: all netlist typ test tcltest signoff budget schematics clean
 
@@ -41,9 +43,12 @@ schematics:
 	python3 cells/draft/type_schematics.py
 	python3 cells/draft/type_squarer_pair.py
 
+# the open items first, then the whole sign-off; only SIGNOFF PASS is signed off
 test: netlist tcltest
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG) | tee build/signoff.txt
-	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -1,8 +1,4 @@
-# measure.tcl -- measurement procs for the vinpowertrip benches.
-#
-# Every proc checks its input and raises a Tcl error with a message that
-# names the proc and the problem. No proc returns a default value when a
-# measurement cannot be made.
+# Measurements for the vinpowertrip benches
 
 package require Tcl 8.6
 package provide vptmeasure 1.0
@@ -13,9 +9,7 @@ namespace eval ::vptmeasure {
         worst_min worst_max
 }
 
-# ---------------------------------------------------------------------------
-# Input checks (internal)
-# ---------------------------------------------------------------------------
+# input checks (internal)
 
 # Number: returns the finite double written in value. Accepts plain decimal
 # notation only (no hex, no octal, no NaN, no Inf); a value that overflows
@@ -161,9 +155,7 @@ proc ::vptmeasure::Sweep {caller xname xs yname ys want} {
     return [list $xs $ys]
 }
 
-# ---------------------------------------------------------------------------
-# Public procs
-# ---------------------------------------------------------------------------
+# public procs
 
 # read_table path ncols
 #   Reads an ngspice wrdata file: whitespace-separated numbers, one row per
