@@ -16,8 +16,14 @@ F3. The s1 servo oscillated with the s2 servos
 The planned s1 servo (M1 drain, level shift, feed) was stable alone, but the three loops share s1 and M4, and the system oscillated from 1.4 V to 3.3 V on s1 at Ix = 12 uA, Iy = 40 uA. Since M1 and M2 are both diodes on IB sinks, VSG1 + VSG2 = VSG3 + VSG4 holds for any s1, so we replaced the servo with a wide PMOS diode feed. This costs headroom at slow_cold, which the R2 run checks.
 
 F4. s2 loops lose phase margin as x reaches +2 IB
-------------------------------------------------
-At x = +2 IB the loop's M3 current falls toward zero, so s2 becomes a high-impedance node and adds a low pole. A long bleed PMOS from s2 to vss (gate at vss) keeps that node's conductance up for about 17 uA each. With 4.7 pF MIM capacitors on the error nodes the worst margin at typ is still 29 degrees at Ix = +FS, Iy = FS, so loop_stability stays open.
+-------------------------------------------------
+At x = +2 IB the loop's M3 current falls toward zero, so s2 becomes a high-impedance node and adds a low pole, while M4 at 4 IB raises the loop gain. The loop bench (``signoff sim signoff/vinpowertrip.toml loop --corner typ --at code=3``) gave these results, with the least margin always at Ix = +FS, Iy = FS:
+
+1. No bleed, 2.4 pF on each error node: about -50 degrees, the loop oscillates after an input step.
+2. A long bleed PMOS from s2 to vss (4u x 10u, gate at vss, about 17 uA each) and 4.7 pF MIM capacitors on the error nodes: 29.0 degrees at typ, 29.6 at fast_hot, 52 at slow_cold. This is the circuit as committed.
+3. A 6u bleed and a 20u feed mirror: 38 degrees at typ and fast_hot, but the code-0 product error rose to 4.19 % (over the 4 % row) and the quiescent current to 248 uA, so it was not kept. A 6u bleed alone gave 4.005 %.
+
+A bleed gated from vbp instead of vss cost no current at x = 0 but coupled s2 into the shared bias line and lowered the margin, and a zero resistor in series with the error-node capacitor raised the crossover and made it worse. loop_stability stays open.
 
 F5. Hysteresis switch collapsed the bias
 ----------------------------------------
@@ -34,3 +40,7 @@ With the PMOS cascode gate diode XMPC at 2u width the product error at code 0 wa
 F8. Code straps read as zero in DC benches
 ------------------------------------------
 The code sources were written as PWL only, whose DC value is the one at t = 0, so DC sweeps ran at code 0 whatever the row asked. They now carry a DC value as well.
+
+F9. The comparator is slow at fast_hot
+--------------------------------------
+At fast_hot the trip delay is 334 ns, of which the product at pmon takes 53 ns (to half its step) and the comparator the rest. The gain stage output crosses mid-supply 90 ns after the step, and the second starved stage's output falls 230 ns later. With equal starving currents on both sides of that stage, and its PMOS still slightly on at 3.6 V and 125 C when its input is high, the output is a contest between two equal currents. Two attempts did not help: the second stage sized like the gain stage (362 ns), and a plain PMOS-strong inverter without starving (712 ns). Both were reverted, and trip_delay stays open at fast_hot.

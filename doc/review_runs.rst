@@ -13,7 +13,7 @@ R2, squarer operating point at slow_cold
 
 R3, loops at fast_hot
 ---------------------
-``signoff sim signoff/vinpowertrip.toml loop --corner fast_hot --at code=3``. The least phase margin is 29.6 degrees (sum loop at Ix = +FS, Iy = FS), the comparator loop has 113 degrees, and every M3 keeps more than 1.3 V of VSD - Vdsat at x = +2 IB and -2 IB (its drain is a diode, so it cannot reach triode). At typ the least margin is 29.0 degrees at the same point. loop_stability stays open.
+``signoff sim signoff/vinpowertrip.toml loop --corner fast_hot --at code=3``. The least phase margin is 29.6 degrees (sum loop at Ix = +FS, Iy = FS), the comparator loop has 113 degrees, and every M3 keeps more than 1.3 V of VSD - Vdsat at x = +2 IB and -2 IB (its drain is a diode, so it cannot reach triode). At typ the least margin is 29.0 degrees at the same point. At slow_cold the s2 loops keep 52 degrees, and the comparator loop is open at the test point (peak loop gain 0.69, its gain stage at the rail), so it cannot ring there and is left out of the least margin. loop_stability stays open.
 
 R4, bandwidth at the extremes
 -----------------------------

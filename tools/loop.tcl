@@ -108,8 +108,19 @@ proc run_deck {name cells instance gatenet ix iy} {
         error "ngspice failed on $name: $message"
     }
     set table [read_table [file join $rundir loop_$name.txt] 4]
+    set ::peakgain 0.0
+    foreach row $table {
+        set gain [expr {hypot([lindex $row 1], [lindex $row 3])}]
+        if {$gain > $::peakgain} {
+            set ::peakgain $gain
+        }
+    }
+    if {$::peakgain < 1.0 && $::open_allowed} {
+        return ""
+    }
     phase_margin_deg [column $table 0] [column $table 1] [column $table 3]
 }
+set open_allowed 0
 
 set source [slurp $netlist]
 set margins {}
@@ -129,9 +140,20 @@ foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
 # comparator loop below the trip point (about 1.5 uA of overdrive), flag low
 set cells [file join $rundir cells_comparator.spice]
 spit $cells [break_gate $source comparator * a in]
+# At slow_cold the gain stage can sit at its rail here, and then the loop
+# gain stays below 1 at every frequency. Such a loop cannot ring, so it is
+# reported by its peak gain and left out of the least margin.
+set open_allowed 1
 set pm [run_deck comparator $cells xdut.xcmp a 0.35 1]
-puts [format "pm_comparator_deg = %.2f" $pm]
-lappend margins $pm
+set open_allowed 0
+puts [format "comparator_peak_loop_gain = %.4g" $peakgain]
+if {$pm eq ""} {
+    puts "comparator_loop_closed = 0"
+} else {
+    puts "comparator_loop_closed = 1"
+    puts [format "pm_comparator_deg = %.2f" $pm]
+    lappend margins $pm
+}
 
 puts [format "phase_margin_deg = %.2f" [worst_min $margins]]
 

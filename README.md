@@ -38,7 +38,7 @@ Every figure is from the schematic with estimated wire loads (2 fF per local net
 | quiescent_current | <= 280 uA | 227 | | | met |
 | function_typical, codes 0 to 3 | <= 4 % | 3.87 (worst, code 0) | | | met |
 | function_corners, codes 0 to 3 | <= 6 % | 3.87 | 4.55 | 7.01 (code 0) | open |
-| loop_stability | >= 45 deg | 29.0 | not measured | 29.6 | open |
+| loop_stability | >= 45 deg | 29.0 | 52.2 | 29.6 | open |
 | model_trip_match | <= 2 % | | | | open, no model yet |
 | trip_sigma (stretch) | <= 1.5 % | 2.45 | 2.72 | 2.08 | missed |
 | thd (stretch) | <= 1 % | | | | no model yet |
