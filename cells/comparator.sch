@@ -87,7 +87,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l31 lab=b}
 N 620 150 680 150 {lab=vdd}
 C {lab_pin.sym} 680 150 0 1 {name=l32 lab=vdd}
 T {minimum hv, squares up the swing} 530 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=QN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=QN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 300 0 0 {name=l33 lab=a}
 N 620 270 620 250 {lab=b}
 C {lab_pin.sym} 620 250 0 1 {name=l34 lab=b}
@@ -95,8 +95,8 @@ N 620 330 620 350 {lab=qb}
 C {lab_pin.sym} 620 350 0 1 {name=l35 lab=qb}
 N 620 300 680 300 {lab=vss}
 C {lab_pin.sym} 680 300 0 1 {name=l36 lab=vss}
-T {minimum hv, squares up the swing} 530 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=QB l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long NMOS, under IB/2 at the low input level} 530 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=QB l=10u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 450 0 0 {name=l37 lab=vbn}
 N 620 420 620 400 {lab=qb}
 C {lab_pin.sym} 620 400 0 1 {name=l38 lab=qb}
@@ -104,7 +104,7 @@ N 620 480 620 500 {lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l39 lab=vss}
 N 620 450 680 450 {lab=vss}
 C {lab_pin.sym} 680 450 0 1 {name=l40 lab=vss}
-T {IB/2 starving sink} 530 512 0 0 0.2 0.2 {}
+T {IB sink, twice the source so pull-down wins} 530 512 0 0 0.2 0.2 {}
 T {output inverter} 820 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=OP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 150 0 0 {name=l41 lab=b}

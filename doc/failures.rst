@@ -41,6 +41,6 @@ F8. Code straps read as zero in DC benches
 ------------------------------------------
 The code sources were written as PWL only, whose DC value is the one at t = 0, so DC sweeps ran at code 0 whatever the row asked. They now carry a DC value as well.
 
-F9. The comparator is slow at fast_hot
---------------------------------------
-At fast_hot the trip delay is 334 ns, of which the product at pmon takes 53 ns (to half its step) and the comparator the rest. The gain stage output crosses mid-supply 90 ns after the step, and the second starved stage's output falls 230 ns later. With equal starving currents on both sides of that stage, and its PMOS still slightly on at 3.6 V and 125 C when its input is high, the output is a contest between two equal currents. Two attempts did not help: the second stage sized like the gain stage (362 ns), and a plain PMOS-strong inverter without starving (712 ns). Both were reverted, and trip_delay stays open at fast_hot.
+F9. The comparator was slow at fast_hot
+---------------------------------------
+At fast_hot the trip delay was 334 ns, of which the product at pmon took 53 ns (to half its step) and the comparator the rest. The gain stage output crossed mid-supply 90 ns after the step, and the second starved stage's output fell 230 ns later. That stage had equal starving currents (IB/2) on both sides, and at 3.6 V and 125 C its PMOS is still slightly on when its input is high, so the output was a contest between two equal currents. Sizing the stage like the gain stage gave 362 ns, and a plain PMOS-strong inverter without starving gave 712 ns. The fix makes the sink twice the source (XQB at IB) and the NMOS long (1u x 8u), so the pull-down wins when the input is high and stays below IB/2 when the input sits at its low level (1.2 V hot). The delay is now 98.5 ns at typ, 80.3 ns at slow_cold and 119 ns at fast_hot (delay bench, schematic), with trip point and hysteresis unchanged.

@@ -10,8 +10,8 @@ XFP vss a in vdd sg13_hv_pmos w=8u l=0.5u
 * second starved stage squares up
 XQT qt vbp vdd vdd sg13_hv_pmos w=10u l=5u
 XQP b a qt vdd sg13_hv_pmos w=2u l=0.45u
-XQN b a qb vss sg13_hv_nmos w=1u l=0.45u
-XQB qb vbn vss vss sg13_hv_nmos w=5u l=10u
+XQN b a qb vss sg13_hv_nmos w=1u l=8u
+XQB qb vbn vss vss sg13_hv_nmos w=10u l=10u ng=2
 * output inverter
 XOP flag b vdd vdd sg13_hv_pmos w=2u l=0.45u
 XON flag b vss vss sg13_hv_nmos w=1u l=0.45u

@@ -31,7 +31,7 @@ Every figure is from the schematic with estimated wire loads (2 fF per local net
 |---|---|---|---|---|---|
 | trip_point, code 3, mean +- 3 sigma (30 samples) | 40 % to 60 % | 41.9 to 56.7 | 41.0 to 57.3 | 43.0 to 55.5 | met on the schematic |
 | trip_point_code0, mean +- 3 sigma | 40 % to 60 % | 41.4 to 59.1 | 40.4 to 59.6 | 42.7 to 57.8 | met on the schematic |
-| trip_delay | <= 300 ns | 121 | 73 | 334 | open |
+| trip_delay | <= 300 ns | 98.5 | 80.3 | 119 | met on the schematic |
 | hysteresis | 3 % to 8 % | 4.95 | 4.85 | 5.0 | met |
 | supply_shift | <= 2 % | 0.45 | 0.45 | 0.40 | met |
 | bandwidth | >= 5 MHz | 17.6 | 18.6 | 14.2 | met on the schematic |
