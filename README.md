@@ -30,17 +30,17 @@ Every figure is from the schematic with estimated wire loads (2 fF per local net
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | trip_point, code 3, mean +- 3 sigma (30 samples) | 40 % to 60 % | 41.9 to 56.7 | 41.0 to 57.3 | 43.0 to 55.5 | met on the schematic |
-| trip_point_code0, mean +- 3 sigma | 40 % to 60 % | 41.4 to 59.1 | 40.4 to 59.6 | 42.7 to 57.8 | met on the schematic |
+| trip_point_code0, mean +- 3 sigma | 40 % to 60 % | 41.4 to 59.1 | 40.3 to 59.7 | 42.7 to 57.8 | met on the schematic |
 | trip_delay | <= 300 ns | 98.5 | 80.3 | 119 | met on the schematic |
 | hysteresis | 3 % to 8 % | 4.95 | 4.85 | 5.0 | met |
 | supply_shift | <= 2 % | 0.45 | 0.45 | 0.40 | met |
 | bandwidth | >= 5 MHz | 17.6 | 18.6 | 14.2 | met on the schematic |
-| quiescent_current | <= 280 uA | 227 | | | met |
+| quiescent_current | <= 280 uA | 226 | | | met |
 | function_typical, codes 0 to 3 | <= 4 % | 3.87 (worst, code 0) | | | met |
 | function_corners, codes 0 to 3 | <= 6 % | 3.87 | 4.55 | 7.01 (code 0) | open |
-| loop_stability | >= 45 deg | 29.0 | 52.2 | 29.6 | open |
+| loop_stability | >= 45 deg | 29.0 | 52.1 | 29.6 | open |
 | model_trip_match | <= 2 % | | | | open, no model yet |
-| trip_sigma (stretch) | <= 1.5 % | 2.45 | 2.72 | 2.08 | missed |
+| trip_sigma (stretch) | <= 1.5 % | 2.45 | 2.72 | 2.08 | missed on the schematic |
 | thd (stretch) | <= 1 % | | | | no model yet |
 
 Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the review table and the notes on design failures are in `doc/`.
@@ -64,7 +64,7 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 
 | Path | Contents |
 |---|---|
-| cells/*.sch | the five leaf cells (xschem), typed out by the scripts in cells/draft from the draft netlists there |
+| cells/*.sch | the five leaf cells (xschem), typed out by the scripts in cells/draft (from the draft netlists there, and squarer_pair from the device table in its script) |
 | cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
 | benches/ | ngspice benches and their fixtures |
 | tools/ | Tcl measurement code, the loop bench and the error budget |
