@@ -33,6 +33,7 @@ typ: netlist
 tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
+	tclsh tests/benches.test
 
 budget: netlist
 	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3

@@ -13,18 +13,6 @@ proc need_env {name} {
     return $::env($name)
 }
 
-set header [need_env SIGNOFF_HEADER]
-set netlist [need_env SIGNOFF_NETLIST]
-set rundir [need_env SIGNOFF_DIR]
-set code [need_env SIGNOFF_CODE]
-set vdd [need_env SIGNOFF_VDD]
-set root [file dirname $here]
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-}
-
 proc slurp {path} {
     set handle [open $path]
     set text [read $handle]
@@ -122,6 +110,31 @@ proc run_deck {name cells instance gatenet ix iy} {
 }
 set open_allowed 0
 
+proc device_by_nets {text cell drain gate source} {
+    set lines [split [string map [list "\n+" " "] $text] "\n"]
+    lassign [subckt_span $lines $cell] start stop
+    for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
+        set words [regexp -all -inline {\S+} [lindex $lines $i]]
+        if {[llength $words] >= 6 && [lrange $words 1 3] eq [list $drain $gate $source]} {
+            return [string tolower [lindex $words 0]]
+        }
+    }
+    error "no device in $cell with drain $drain, gate $gate, source $source"
+}
+
+if {[file tail $argv0] eq "loop.tcl"} {
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set rundir [need_env SIGNOFF_DIR]
+set code [need_env SIGNOFF_CODE]
+set vdd [need_env SIGNOFF_VDD]
+set root [file dirname $here]
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+}
+
 set source [slurp $netlist]
 set margins {}
 
@@ -158,18 +171,6 @@ if {$pm eq ""} {
 puts [format "phase_margin_deg = %.2f" [worst_min $margins]]
 
 # saturation margin of each M3 at x = +2 IB and -2 IB
-proc device_by_nets {text cell drain gate source} {
-    set lines [split [string map [list "\n+" " "] $text] "\n"]
-    lassign [subckt_span $lines $cell] start stop
-    for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
-        set words [regexp -all -inline {\S+} [lindex $lines $i]]
-        if {[llength $words] >= 6 && [lrange $words 1 3] eq [list $drain $gate $source]} {
-            return [string tolower [lindex $words 0]]
-        }
-    }
-    error "no device in $cell with drain $drain, gate $gate, source $source"
-}
-
 set probes {}
 foreach {loop d3 s2} {sum d3s s2s difference d3d s2d} {
     set device [device_by_nets $source squarer_pair $d3 g1 $s2]
@@ -201,4 +202,5 @@ foreach line [split $output "\n"] {
 }
 if {$found != 4} {
     error "M3 margin deck printed $found of 4 figures"
+}
 }

@@ -1,0 +1,124 @@
+# tcltest suite for the bench scripts: tools/post.tcl and the netlist edits of tools/loop.tcl
+package require tcltest
+namespace import ::tcltest::*
+tcltest::configure -verbose e
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases bench_run]
+file mkdir $cases
+
+proc write_case {name text} {
+    set handle [open [file join $::cases $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# runs post.tcl in the case folder; returns {exit-code output}
+proc post {bench code {vdd 3.3}} {
+    set env [list SIGNOFF_DIR=$::cases SIGNOFF_CODE=$code SIGNOFF_VDD=$vdd]
+    set status [catch {exec env {*}$env tclsh [file join $::root tools post.tcl] $bench 2>@1} output]
+    list $status $output
+}
+
+# nested sweep, Ix inner and Iy outer, pmon at gain 0.25 of the product plus an error
+proc sweep_case {code error_at_fs_fs} {
+    set fs [expr {(1 + $code) * 10e-6}]
+    set text ""
+    for {set j 0} {$j < 9} {incr j} {
+        for {set i 0} {$i < 9} {incr i} {
+            set ix [expr {$fs * ($i - 4) / 4.0}]
+            set iy [expr {$fs * ($j - 4) / 4.0}]
+            set product [expr {$ix * $iy / (10e-6 * (1 + $code) ** 2)}]
+            if {$i == 8 && $j == 8} {
+                set product [expr {$product + $error_at_fs_fs}]
+            }
+            append text [format "%.9e %.9e\n" $ix [expr {$product / 4.0}]]
+        }
+    }
+    write_case sweep.txt $text
+}
+
+test sweep-known {one point 0.3 uA off reads 3 % of IB} -body {
+    sweep_case 3 0.3e-6
+    post sweep 3.0
+} -result {0 {product_error_pct = 3}}
+
+test sweep-code {data of code 3 read as code 1 must fail on its grid} -body {
+    sweep_case 3 0
+    post sweep 1
+} -match glob -result {1 *point 0 has Ix*}
+
+test sweep-code1 {a clean sweep at code 1 reads 0 %} -body {
+    sweep_case 1 0
+    lassign [post sweep 1] status output
+    list $status [expr {[lindex $output end] < 1e-9}]
+} -result {0 1}
+
+test sweep-short {a sweep with a missing point must fail} -body {
+    sweep_case 3 0
+    set handle [open [file join $cases sweep.txt]]
+    set lines [lrange [split [string trim [read $handle]] \n] 0 end-1]
+    close $handle
+    write_case sweep.txt [join $lines \n]\n
+    lindex [post sweep 3] 0
+} -result 1
+
+test sweep-code-garbled {a code that is not a whole number must fail} -body {
+    sweep_case 3 0
+    lindex [post sweep 2.5] 0
+} -result 1
+
+# forward and reverse sweeps with a rising edge at 50 % and a falling one at 44.4 %
+proc trip_case {rise fall} {
+    set fs 40e-6
+    set forward ""
+    for {set k 0} {$k <= 400} {incr k} {
+        set ix [expr {$k * 0.005 * $fs}]
+        append forward [format "%.9e %.4f\n" $ix [expr {$ix >= $rise * $fs ? 3.3 : 0.0}]]
+    }
+    set reverse ""
+    for {set k 200} {$k >= 0} {incr k -1} {
+        set ix [expr {$k * 0.005 * $fs}]
+        append reverse [format "%.9e %.4f\n" $ix [expr {$ix > $fall * $fs ? 3.3 : 0.0}]]
+    }
+    write_case trip_forward.txt $forward
+    write_case trip_reverse.txt $reverse
+}
+
+test trip-known {rising at 50 %, falling near 44.4 %} -body {
+    trip_case 0.5 0.444
+    lindex [post trip 3] 1
+} -match regexp -result {trip_pct = 49.7\d*\nhysteresis_pct = 5\.\d+}
+
+test trip-missing {a missing reverse sweep must fail} -body {
+    trip_case 0.5 0.444
+    file delete [file join $cases trip_reverse.txt]
+    lindex [post trip 3] 0
+} -result 1
+
+# loop.tcl netlist edits
+set argv0 tests
+source [file join $root tools loop.tcl]
+set netlist ".subckt other a b\nXF2s b a vdd vdd sg13_hv_pmos w=1u l=1u\n.ends\n.subckt squarer_pair vdd vss s2s f2s\nXF2s s2s f2s vdd vdd sg13_hv_pmos w=40u l=1u ng=1 m=1\nXB f2s f2s vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1\n.ends\n"
+
+test break-gate {only the feed of the named cell moves onto brk} -body {
+    set out [break_gate $netlist squarer_pair s2s f2s vdd]
+    list [regexp {XF2s s2s brk vdd vdd} $out] [regexp {XF2s b a vdd vdd} $out] \
+        [regexp {XB f2s f2s vdd vdd} $out] [regexp {lbrk f2s brk 1e9} $out]
+} -result {1 1 1 1}
+
+test break-gate-missing {a device that is not there must fail} -body {
+    break_gate $netlist squarer_pair s2s nosuchnet vdd
+} -returnCodes error -match glob -result {no device in squarer_pair*}
+
+test device-by-nets {finds the instance by its drain, gate and source} -body {
+    device_by_nets $netlist squarer_pair f2s f2s vdd
+} -result xb
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $cases
+if {$failed > 0} {
+    exit 1
+}
