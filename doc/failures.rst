@@ -44,3 +44,7 @@ The code sources were written as PWL only, whose DC value is the one at t = 0, s
 F9. The comparator was slow at fast_hot
 ---------------------------------------
 At fast_hot the trip delay was 334 ns, of which the product at pmon took 53 ns (to half its step) and the comparator the rest. The gain stage output crossed mid-supply 90 ns after the step, and the second starved stage's output fell 230 ns later. That stage had equal starving currents (IB/2) on both sides, and at 3.6 V and 125 C its PMOS is still slightly on when its input is high, so the output was a contest between two equal currents. Sizing the stage like the gain stage gave 362 ns, and a plain PMOS-strong inverter without starving gave 712 ns. The fix makes the sink twice the source (XQB at IB) and the NMOS long (1u x 8u), so the pull-down wins when the input is high and stays below IB/2 when the input sits at its low level (1.2 V hot). The delay is now 98.5 ns at typ, 80.3 ns at slow_cold and 119 ns at fast_hot (delay bench, schematic), with trip point and hysteresis unchanged.
+
+F10. Product error at fast_hot, code 0
+--------------------------------------
+At fast_hot and code 0 the worst product error is 7.0 % (limit 6 %), at (-FS, -FS) and (-FS, +FS). Both points put one squarer at x = -2 IB, where the loop's I4 reaches zero, and at code 0 the x buffer's gain for negative inputs is a little high, so the loop runs out of range there. Scaling the loop bias (the M1 and M2 sinks) was tried in both directions with the sweep bench: 2.5 % up gave 4.96 % to 6.09 % at typ and 8.56 % at fast_hot code 0, and 2 % down gave 4.38 % to 4.59 % at typ (over the 4 % row) and 5.83 % at fast_hot code 0. Neither was kept. The cause sits in the buffer's 2x legs (their VSD against the diode's at high leg current), which is where the next attempt must go.
