@@ -152,15 +152,18 @@ proc ::vptbudget::lines {devices gm} {
         [list 1.5625 [{*}$s subtractor xp1 gmi_sub_p1]] \
         [list 1.5625 [{*}$s subtractor xpi gmi_sub_pi]]]]
 
-    # buffer legs: every 2x leg against its diode group, carrying about
-    # 2 (IB/8 + |x|) at the trip point; y legs weigh twice (sum and net)
+    # buffer legs: each 2x leg (two unit devices) against its diode group
+    # (four units at code 3), weighted by its current at the trip point in
+    # units of IB times the product's sensitivity to an error there: 0.375
+    # into the sum loop (xs = 1.5 IB), 0.125 into the difference loop
+    # (xd = -0.5 IB) and 1 into the comparator node
     set legs {}
     foreach {cell device key weight} {
-        buffer xo1pa gmi_bx_d10 0.75 buffer xo1na gmi_bx_d11 0.75
-        buffer xo2pa gmi_bx_d10 0.75 buffer xo2na gmi_bx_d11 0.75
-        buffer xo1pa gmi_by_d10 1.0  buffer xo1na gmi_by_d11 2.25
-        subtractor xynd gmi_sub_ynd 1.0 subtractor xypd gmi_sub_ypd 2.25} {
-        lappend legs [list $weight [{*}$s $cell $device $key]]
+        buffer xo1na gmi_bx_d11 0.47 buffer xo2na gmi_bx_d11 0.16
+        buffer xo1pa gmi_bx_d10 0.02 buffer xo2pa gmi_bx_d10 0.01
+        buffer xo1na gmi_by_d11 0.84 buffer xo2na gmi_by_d11 2.25
+        subtractor xypd gmi_sub_ypd 0.28} {
+        lappend legs [list $weight [expr {sqrt(0.75) * [{*}$s $cell $device $key]}]]
     }
     lappend lines buffer_legs [rss $legs]
     return $lines
