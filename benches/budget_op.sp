@@ -1,5 +1,6 @@
 * vinpowertrip budget operating point: gm/I of the matched devices at the trip point
 .include ../cells/vinpowertrip.spice
+.include dc_sources.inc
 .include fixture.inc
 .options method=gear reltol=1e-4
 

@@ -1,6 +1,10 @@
 * vinpowertrip delay: product step from 30 % to 70 % of full scale after a supply ramp
 .include ../cells/vinpowertrip.spice
-.include fixture_ramp.inc
+.include fixture.inc
+.param strap_rise = 10u
+
+* supply and straps ramp over 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
 .options method=gear reltol=1e-4
 .param fs = {(1 + code) * 10u}
 

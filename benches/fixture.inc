@@ -1,21 +1,20 @@
 * bench fixture around vinpowertrip: Norton inputs, code straps, flag and pmon loads
-vdd vdd 0 {vdd}
+* A deck that includes it gives the supply source vdd, the input sources iix and iiy,
+* and the code straps' rise time strap_rise.
 vcodeval ncode 0 {code}
 
 * reference and inputs: 100 Mohm and 20 Mohm Norton sources with 1 pF
 iiref 0 iref 10u
 rref iref 0 100meg
 cref iref 0 1p
-iix 0 ix 0
 rix ix 0 20meg
 cix ix 0 1p
-iiy 0 iy 0
 riy iy 0 20meg
 ciy iy 0 1p
 
-* code straps from vdd through 1 kohm, 10 ns edges
-vc1 c1s 0 dc {vdd*floor(code/2)} pwl(0 0 10n {vdd*floor(code/2)})
-vc0 c0s 0 dc {vdd*(code-2*floor(code/2))} pwl(0 0 10n {vdd*(code-2*floor(code/2))})
+* code straps from vdd through 1 kohm
+vc1 c1s 0 dc {vdd*floor(code/2)} pwl(0 0 {strap_rise} {vdd*floor(code/2)})
+vc0 c0s 0 dc {vdd*(code-2*floor(code/2))} pwl(0 0 {strap_rise} {vdd*(code-2*floor(code/2))})
 rc1 c1s code1 1k
 rc0 c0s code0 1k
 

@@ -1,6 +1,10 @@
 * vinpowertrip quiescent: supply current with both inputs at zero after a supply ramp
 .include ../cells/vinpowertrip.spice
-.include fixture_ramp.inc
+.include fixture.inc
+.param strap_rise = 10u
+
+* supply and straps ramp over 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
 .options method=gear reltol=1e-4
 
 iix 0 ix 0

@@ -1,5 +1,6 @@
 * vinpowertrip squarer operating point at the four input corners
 .include ../cells/vinpowertrip.spice
+.include dc_sources.inc
 .include fixture.inc
 .options method=gear reltol=1e-4
 

@@ -1,5 +1,6 @@
 * vinpowertrip supply: rising crossing at 2.7 V and at 3.6 V, Iy at full scale
 .include ../cells/vinpowertrip.spice
+.include dc_sources.inc
 .include fixture.inc
 .options method=gear reltol=1e-4
 

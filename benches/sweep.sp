@@ -1,5 +1,6 @@
 * vinpowertrip sweep: four-quadrant product against pmon
 .include ../cells/vinpowertrip.spice
+.include dc_sources.inc
 .include fixture.inc
 .options method=gear reltol=1e-4
 

@@ -1,5 +1,6 @@
 * vinpowertrip trip: rising and falling crossings from DC sweeps of Ix, Iy at full scale
 .include ../cells/vinpowertrip.spice
+.include dc_sources.inc
 .include fixture.inc
 .options method=gear reltol=1e-4
 

@@ -1,6 +1,10 @@
 * vinpowertrip trip by a slow transient ramp of Ix, for comparison with the DC sweep
 .include ../cells/vinpowertrip.spice
-.include fixture_ramp.inc
+.include fixture.inc
+.param strap_rise = 10u
+
+* supply and straps ramp over 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
 .options method=gear reltol=1e-4
 .param fs = {(1 + code) * 10u}
 .param ramp_us = 100

@@ -21,4 +21,4 @@ R4, bandwidth at the extremes
 
 R5, DC trip against transient ramps
 -----------------------------------
-The DC sweep (``trip`` bench, typ) gives 48.37 %. ``signoff sim signoff/vinpowertrip.toml trip_ramp --corner typ --at code=3 --at ramp_us=T`` ramps Ix from 30 % to 70 % of full scale in T. With T = 100 us the flag rises at 48.94 %, and with T = 400 us at 48.61 %, so the transient crossing approaches the DC one as the slope falls. The 400 us run took 31 s against under 10 s for both DC sweeps.
+The DC sweep (``trip`` bench, typ) gives 48.37 %. ``signoff sim signoff/vinpowertrip.toml trip_ramp --corner typ --at code=3 --at ramp_us=T`` ramps Ix from 30 % to 70 % of full scale in T. With T = 100 us the flag rises at 48.97 %, and with T = 400 us at 48.63 %, so the transient crossing approaches the DC one as the slope falls. The 400 us run took 31 s against under 10 s for both DC sweeps.

@@ -118,7 +118,7 @@ proc ::vptbudget::lines {devices gm} {
     set lines {}
 
     # master diode: both the product (1/IB) and the limit (IB) follow it
-    lappend lines master [expr {100 * [{*}$s bias xmn0 gmi_bias_mn0] / 100.0 * 1.0}]
+    lappend lines master [{*}$s bias xmn0 gmi_bias_mn0]
 
     # IB/2 limit: XLIM against XMP0, and XMN1 feeding XMP0
     lappend lines limit [expr {0.5 * [rss [list \
@@ -132,12 +132,12 @@ proc ::vptbudget::lines {devices gm} {
         [list 0.46875 [{*}$s squarer_pair xn2d gmi_sq_n2d]]]]
 
     # loop thresholds: each VT error acts on its loop bias as gm/I / 2 at IB
+    variable avt_mv_um
     set g [dict get $gm gmi_sq_m1]
     set vt {}
     foreach {device weight} {xm1 0.25 xm2s 0.4375 xm3s 0.4375 xm4s 0.4375
                              xm2d 0.9375 xm3d 0.9375 xm4d 0.9375} {
         lassign [dict get $devices squarer_pair $device] type w l
-        variable avt_mv_um
         set sigma_mv [expr {[dict get $avt_mv_um $type] / sqrt($w * $l)}]
         lappend vt [list $weight [expr {$g / 2.0 * $sigma_mv * 1e-3 * 100}]]
     }

@@ -42,10 +42,10 @@ proc subckt_span {lines cell} {
     error "subcircuit $cell not found in the netlist"
 }
 
-# Finds the MOS instance of cell whose drain, gate and source are the given
-# nets (a "*" matches any) and moves its gate onto node brk, with the loop
-# closed for DC through a large inductor and opened for AC by a test source.
-proc break_gate {text cell drain gate source} {
+# Instances of cell whose drain, gate and source match the given patterns
+# ("*" matches any net); returns the joined lines, the index of the cell's
+# .ends and the indices of the matching lines.
+proc find_devices {text cell drain gate source} {
     set lines [split [string map [list "\n+" " "] $text] "\n"]
     lassign [subckt_span $lines $cell] start stop
     set hits {}
@@ -62,145 +62,151 @@ proc break_gate {text cell drain gate source} {
     if {[llength $hits] == 0} {
         error "no device in $cell with drain $drain, gate $gate, source $source"
     }
+    list $lines $stop $hits
+}
+
+# Moves the gate of the matching devices onto node brk, with the loop closed
+# for DC through a large inductor and opened for AC by a test source.
+proc break_gate {text cell drain gate source} {
+    lassign [find_devices $text $cell $drain $gate $source] lines stop hits
     foreach i $hits {
         set words [regexp -all -inline {\S+} [lindex $lines $i]]
         lset words 2 brk
         lset lines $i [join $words " "]
     }
-    set gatenet $gate
-    set extra [list "lbrk $gatenet brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
-    set lines [linsert $lines $stop {*}$extra]
-    return [join $lines "\n"]
+    set extra [list "lbrk $gate brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
+    join [linsert $lines $stop {*}$extra] "\n"
 }
 
-proc run_deck {name cells instance gatenet ix iy} {
-    global header root rundir
-    set fs [expr {(1 + $::code) * 10e-6}]
-    set deck [join [list \
-        "* vinpowertrip loop gain, $name" \
-        ".include $header" \
-        ".include $cells" \
-        ".include $root/cells/vinpowertrip.spice" \
-        ".include $root/benches/fixture.inc" \
-        ".control" \
+proc device_by_nets {text cell drain gate source} {
+    lassign [find_devices $text $cell $drain $gate $source] lines stop hits
+    string tolower [lindex [regexp -all -inline {\S+} [lindex $lines [lindex $hits 0]]] 0]
+}
+
+proc deck_head {title cells} {
+    global header root
+    list "* vinpowertrip $title" ".include $header" ".include $cells" \
+        ".include $root/cells/vinpowertrip.spice" ".include $root/benches/dc_sources.inc" \
+        ".include $root/benches/fixture.inc"
+}
+
+proc run_ngspice {path log} {
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed on [file tail $path]: $message"
+    }
+}
+
+# Loop gain table {f re - im} with the loop broken in cells, at Ix and Iy
+# given as fractions of full scale.
+proc loop_gain {name cells instance gatenet ix iy} {
+    global rundir code
+    set fs [expr {(1 + $code) * 10e-6}]
+    set lines [deck_head "loop gain, $name" $cells]
+    lappend lines ".control" \
         "alter iix dc = [expr {$ix * $fs}]" \
         "alter iiy dc = [expr {$iy * $fs}]" \
         "ac dec 40 1k 1g" \
         "let loopgain = -v($instance.$gatenet) / v($instance.brk)" \
         "wrdata $rundir/loop_$name.txt real(loopgain) imag(loopgain)" \
-        ".endc" \
-        ".end"] "\n"]
+        ".endc" ".end"
     set path [file join $rundir loop_$name.sp]
-    spit $path $deck\n
-    if {[catch {exec ngspice -b $path > [file join $rundir loop_$name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set table [read_table [file join $rundir loop_$name.txt] 4]
-    set ::peakgain 0.0
-    foreach row $table {
-        set gain [expr {hypot([lindex $row 1], [lindex $row 3])}]
-        if {$gain > $::peakgain} {
-            set ::peakgain $gain
-        }
-    }
-    if {$::peakgain < 1.0 && $::open_allowed} {
-        return ""
-    }
+    spit $path [join $lines "\n"]\n
+    run_ngspice $path [file join $rundir loop_$name.log]
+    read_table [file join $rundir loop_$name.txt] 4
+}
+
+proc margin_of {table} {
     phase_margin_deg [column $table 0] [column $table 1] [column $table 3]
 }
-set open_allowed 0
 
-proc device_by_nets {text cell drain gate source} {
-    set lines [split [string map [list "\n+" " "] $text] "\n"]
-    lassign [subckt_span $lines $cell] start stop
-    for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
-        set words [regexp -all -inline {\S+} [lindex $lines $i]]
-        if {[llength $words] >= 6 && [lrange $words 1 3] eq [list $drain $gate $source]} {
-            return [string tolower [lindex $words 0]]
+proc peak_gain {table} {
+    set peak 0.0
+    foreach row $table {
+        set peak [expr {max($peak, hypot([lindex $row 1], [lindex $row 3]))}]
+    }
+    return $peak
+}
+
+proc main {} {
+    global header netlist rundir code root here
+    set header [need_env SIGNOFF_HEADER]
+    set netlist [need_env SIGNOFF_NETLIST]
+    set rundir [need_env SIGNOFF_DIR]
+    set code [need_env SIGNOFF_CODE]
+    set root [file dirname $here]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "cannot read $path"
         }
     }
-    error "no device in $cell with drain $drain, gate $gate, source $source"
+    set source [slurp $netlist]
+    set margins {}
+
+    # s2 servo of each squarer, at both ends of Ix with Iy at full scale
+    foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
+        set cells [file join $rundir cells_$loop.spice]
+        spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
+        foreach {tag ix} {minus -1 zero 0 plus 1} {
+            set name ${loop}_ix_$tag
+            set pm [margin_of [loop_gain $name $cells xdut.xsq $f2 $ix 1]]
+            puts [format "pm_%s_deg = %.2f" $name $pm]
+            lappend margins $pm
+        }
+    }
+
+    # Comparator loop below the trip point (about 1.5 uA of overdrive), flag
+    # low. At slow_cold the gain stage can sit at its rail here, and then the
+    # loop gain stays below 1 at every frequency. Such a loop cannot ring, so
+    # it is reported by its peak gain and left out of the least margin.
+    set cells [file join $rundir cells_comparator.spice]
+    spit $cells [break_gate $source comparator * a in]
+    set table [loop_gain comparator $cells xdut.xcmp a 0.35 1]
+    set peak [peak_gain $table]
+    puts [format "comparator_peak_loop_gain = %.4g" $peak]
+    if {$peak < 1.0} {
+        puts "comparator_loop_closed = 0"
+    } else {
+        puts "comparator_loop_closed = 1"
+        set pm [margin_of $table]
+        puts [format "pm_comparator_deg = %.2f" $pm]
+        lappend margins $pm
+    }
+
+    puts [format "phase_margin_deg = %.2f" [worst_min $margins]]
+
+    # saturation margin of each M3 at x = +2 IB and -2 IB
+    set probes {}
+    foreach {loop d3 s2} {sum d3s s2s difference d3d s2d} {
+        set device [device_by_nets $source squarer_pair $d3 g1 $s2]
+        lappend probes $loop "@n.xdut.xsq.$device.nsg13_hv_pmos"
+    }
+    set lines [deck_head "M3 saturation margin" $netlist]
+    lappend lines ".control"
+    set fs [expr {(1 + $code) * 10e-6}]
+    foreach {corner ix iy} [list plus $fs $fs minus [expr {-$fs}] [expr {-$fs}]] {
+        lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op"
+        foreach {loop probe} $probes {
+            lappend lines "let margin = abs($probe\[vds\]) - abs($probe\[vdss\])" \
+                "echo \"m3_${loop}_${corner}_margin_v = \$&margin\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    set path [file join $rundir m3_margin.sp]
+    spit $path [join $lines "\n"]\n
+    set log [file join $rundir m3_margin.log]
+    run_ngspice $path $log
+    set found 0
+    foreach line [split [slurp $log] "\n"] {
+        if {[regexp {^(m3_\w+_margin_v) = (\S+)$} $line -> name value]} {
+            puts [format "%s = %.4g" $name $value]
+            incr found
+        }
+    }
+    if {$found != 4} {
+        error "M3 margin deck printed $found of 4 figures"
+    }
 }
 
 if {[file tail $argv0] eq "loop.tcl"} {
-set header [need_env SIGNOFF_HEADER]
-set netlist [need_env SIGNOFF_NETLIST]
-set rundir [need_env SIGNOFF_DIR]
-set code [need_env SIGNOFF_CODE]
-set vdd [need_env SIGNOFF_VDD]
-set root [file dirname $here]
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-}
-
-set source [slurp $netlist]
-set margins {}
-
-# s2 servo of each squarer, at both ends of Ix with Iy at full scale
-foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
-    set cells [file join $rundir cells_$loop.spice]
-    spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
-    foreach {tag ix} {minus -1 zero 0 plus 1} {
-        set name ${loop}_ix_$tag
-        set pm [run_deck $name $cells xdut.xsq $f2 $ix 1]
-        puts [format "pm_%s_deg = %.2f" $name $pm]
-        lappend margins $pm
-    }
-}
-
-# comparator loop below the trip point (about 1.5 uA of overdrive), flag low
-set cells [file join $rundir cells_comparator.spice]
-spit $cells [break_gate $source comparator * a in]
-# At slow_cold the gain stage can sit at its rail here, and then the loop
-# gain stays below 1 at every frequency. Such a loop cannot ring, so it is
-# reported by its peak gain and left out of the least margin.
-set open_allowed 1
-set pm [run_deck comparator $cells xdut.xcmp a 0.35 1]
-set open_allowed 0
-puts [format "comparator_peak_loop_gain = %.4g" $peakgain]
-if {$pm eq ""} {
-    puts "comparator_loop_closed = 0"
-} else {
-    puts "comparator_loop_closed = 1"
-    puts [format "pm_comparator_deg = %.2f" $pm]
-    lappend margins $pm
-}
-
-puts [format "phase_margin_deg = %.2f" [worst_min $margins]]
-
-# saturation margin of each M3 at x = +2 IB and -2 IB
-set probes {}
-foreach {loop d3 s2} {sum d3s s2s difference d3d s2d} {
-    set device [device_by_nets $source squarer_pair $d3 g1 $s2]
-    set model [string map {x n} [string index $device 0]][string range $device 1 end]
-    lappend probes $loop "@n.xdut.xsq.$device.nsg13_hv_pmos"
-}
-set lines [list "* vinpowertrip M3 saturation margin" ".include $header" ".include $netlist" \
-    ".include $root/cells/vinpowertrip.spice" ".include $root/benches/fixture.inc" ".control"]
-set fs [expr {(1 + $code) * 10e-6}]
-foreach {corner ix iy} [list plus $fs $fs minus [expr {-$fs}] [expr {-$fs}]] {
-    lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op"
-    foreach {loop probe} $probes {
-        lappend lines "let margin = abs($probe\[vds\]) - abs($probe\[vdss\])" \
-            "echo \"m3_${loop}_${corner}_margin_v = \$&margin\""
-    }
-}
-lappend lines ".endc" ".end"
-set path [file join $rundir m3_margin.sp]
-spit $path [join $lines "\n"]\n
-if {[catch {exec ngspice -b $path 2>@1} output]} {
-    error "ngspice failed on the M3 margin deck: $output"
-}
-set found 0
-foreach line [split $output "\n"] {
-    if {[regexp {^(m3_\w+_margin_v) = (\S+)$} $line -> name value]} {
-        puts [format "%s = %.4g" $name $value]
-        incr found
-    }
-}
-if {$found != 4} {
-    error "M3 margin deck printed $found of 4 figures"
-}
+    main
 }
