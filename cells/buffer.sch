@@ -152,7 +152,7 @@ N 1460 450 1520 450 {lab=vss}
 C {lab_pin.sym} 1520 450 0 1 {name=l56 lab=vss}
 T {x2 leg on code1, one unit} 1370 512 0 0 0.2 0.2 {}
 T {o1 output leg} 1720 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=O1Pa l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=O1P l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l57 lab=gp}
 N 1820 -30 1820 -50 {lab=vdd}
 C {lab_pin.sym} 1820 -50 0 1 {name=l58 lab=vdd}
@@ -160,329 +160,293 @@ N 1820 30 1820 50 {lab=o1p}
 C {lab_pin.sym} 1820 50 0 1 {name=l59 lab=o1p}
 N 1820 0 1880 0 {lab=vdd}
 C {lab_pin.sym} 1880 0 0 1 {name=l60 lab=vdd}
-T {2x output, unit PMOS} 1730 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2070 0 0 0 {name=O1Pb l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2050 0 0 0 {name=l61 lab=gp}
-N 2090 -30 2090 -50 {lab=vdd}
-C {lab_pin.sym} 2090 -50 0 1 {name=l62 lab=vdd}
-N 2090 30 2090 50 {lab=o1p}
-C {lab_pin.sym} 2090 50 0 1 {name=l63 lab=o1p}
-N 2090 0 2150 0 {lab=vdd}
-C {lab_pin.sym} 2150 0 0 1 {name=l64 lab=vdd}
-T {2x output, unit PMOS} 2000 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 150 0 0 {name=O1CP l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 150 0 0 {name=l65 lab=vcp}
+T {2k x, five half-unit fingers} 1730 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 150 0 0 {name=O1CP l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 150 0 0 {name=l61 lab=vcp}
 N 1820 120 1820 100 {lab=o1p}
-C {lab_pin.sym} 1820 100 0 1 {name=l66 lab=o1p}
+C {lab_pin.sym} 1820 100 0 1 {name=l62 lab=o1p}
 N 1820 180 1820 200 {lab=o1}
-C {lab_pin.sym} 1820 200 0 1 {name=l67 lab=o1}
+C {lab_pin.sym} 1820 200 0 1 {name=l63 lab=o1}
 N 1820 150 1880 150 {lab=vdd}
-C {lab_pin.sym} 1880 150 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1880 150 0 1 {name=l64 lab=vdd}
 T {cascode keeps VSD near diode} 1730 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=O1Na l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 450 0 0 {name=l69 lab=gn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=O1N l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 450 0 0 {name=l65 lab=gn}
 N 1820 420 1820 400 {lab=o1}
-C {lab_pin.sym} 1820 400 0 1 {name=l70 lab=o1}
+C {lab_pin.sym} 1820 400 0 1 {name=l66 lab=o1}
 N 1820 480 1820 500 {lab=vss}
-C {lab_pin.sym} 1820 500 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1820 500 0 1 {name=l67 lab=vss}
 N 1820 450 1880 450 {lab=vss}
-C {lab_pin.sym} 1880 450 0 1 {name=l72 lab=vss}
-T {2x output, unit NMOS} 1730 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2070 450 0 0 {name=O1Nb l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2050 450 0 0 {name=l73 lab=gn}
-N 2090 420 2090 400 {lab=o1}
-C {lab_pin.sym} 2090 400 0 1 {name=l74 lab=o1}
-N 2090 480 2090 500 {lab=vss}
-C {lab_pin.sym} 2090 500 0 1 {name=l75 lab=vss}
-N 2090 450 2150 450 {lab=vss}
-C {lab_pin.sym} 2150 450 0 1 {name=l76 lab=vss}
-T {2x output, unit NMOS} 2000 512 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 450 0 1 {name=l68 lab=vss}
+T {2k x, five half-unit fingers} 1730 512 0 0 0.2 0.2 {}
 T {o2 output leg} 2320 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=O2Pa l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 0 0 0 {name=l77 lab=gp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=O2P l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 0 {name=l69 lab=gp}
 N 2420 -30 2420 -50 {lab=vdd}
-C {lab_pin.sym} 2420 -50 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 2420 -50 0 1 {name=l70 lab=vdd}
 N 2420 30 2420 50 {lab=o2q}
-C {lab_pin.sym} 2420 50 0 1 {name=l79 lab=o2q}
+C {lab_pin.sym} 2420 50 0 1 {name=l71 lab=o2q}
 N 2420 0 2480 0 {lab=vdd}
-C {lab_pin.sym} 2480 0 0 1 {name=l80 lab=vdd}
-T {2x output, unit PMOS} 2330 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2670 0 0 0 {name=O2Pb l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2650 0 0 0 {name=l81 lab=gp}
-N 2690 -30 2690 -50 {lab=vdd}
-C {lab_pin.sym} 2690 -50 0 1 {name=l82 lab=vdd}
-N 2690 30 2690 50 {lab=o2q}
-C {lab_pin.sym} 2690 50 0 1 {name=l83 lab=o2q}
-N 2690 0 2750 0 {lab=vdd}
-C {lab_pin.sym} 2750 0 0 1 {name=l84 lab=vdd}
-T {2x output, unit PMOS} 2600 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 150 0 0 {name=O2CP l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 150 0 0 {name=l85 lab=vcp}
+C {lab_pin.sym} 2480 0 0 1 {name=l72 lab=vdd}
+T {2k x, five half-unit fingers} 2330 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 150 0 0 {name=O2CP l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 150 0 0 {name=l73 lab=vcp}
 N 2420 120 2420 100 {lab=o2q}
-C {lab_pin.sym} 2420 100 0 1 {name=l86 lab=o2q}
+C {lab_pin.sym} 2420 100 0 1 {name=l74 lab=o2q}
 N 2420 180 2420 200 {lab=o2p}
-C {lab_pin.sym} 2420 200 0 1 {name=l87 lab=o2p}
+C {lab_pin.sym} 2420 200 0 1 {name=l75 lab=o2p}
 N 2420 150 2480 150 {lab=vdd}
-C {lab_pin.sym} 2480 150 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 2480 150 0 1 {name=l76 lab=vdd}
 T {cascode keeps VSD near diode} 2330 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 450 0 0 {name=O2Na l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 450 0 0 {name=l89 lab=gn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 450 0 0 {name=O2N l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 450 0 0 {name=l77 lab=gn}
 N 2420 420 2420 400 {lab=o2n}
-C {lab_pin.sym} 2420 400 0 1 {name=l90 lab=o2n}
+C {lab_pin.sym} 2420 400 0 1 {name=l78 lab=o2n}
 N 2420 480 2420 500 {lab=vss}
-C {lab_pin.sym} 2420 500 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 2420 500 0 1 {name=l79 lab=vss}
 N 2420 450 2480 450 {lab=vss}
-C {lab_pin.sym} 2480 450 0 1 {name=l92 lab=vss}
-T {2x output, unit NMOS} 2330 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2670 450 0 0 {name=O2Nb l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2650 450 0 0 {name=l93 lab=gn}
-N 2690 420 2690 400 {lab=o2n}
-C {lab_pin.sym} 2690 400 0 1 {name=l94 lab=o2n}
-N 2690 480 2690 500 {lab=vss}
-C {lab_pin.sym} 2690 500 0 1 {name=l95 lab=vss}
-N 2690 450 2750 450 {lab=vss}
-C {lab_pin.sym} 2750 450 0 1 {name=l96 lab=vss}
-T {2x output, unit NMOS} 2600 512 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2480 450 0 1 {name=l80 lab=vss}
+T {2k x, five half-unit fingers} 2330 512 0 0 0.2 0.2 {}
 T {gate path switches} -80 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=S0PN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l97 lab=c0}
+C {lab_pin.sym} -20 800 0 0 {name=l81 lab=c0}
 N 20 770 20 750 {lab=gp}
-C {lab_pin.sym} 20 750 0 1 {name=l98 lab=gp}
+C {lab_pin.sym} 20 750 0 1 {name=l82 lab=gp}
 N 20 830 20 850 {lab=lg0p}
-C {lab_pin.sym} 20 850 0 1 {name=l99 lab=lg0p}
+C {lab_pin.sym} 20 850 0 1 {name=l83 lab=lg0p}
 N 20 800 80 800 {lab=vss}
-C {lab_pin.sym} 80 800 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 80 800 0 1 {name=l84 lab=vss}
 T {minimum hv switch, no DC current} -70 862 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 270 800 0 0 {name=S0PP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 250 800 0 0 {name=l101 lab=c0b}
+C {lab_pin.sym} 250 800 0 0 {name=l85 lab=c0b}
 N 290 770 290 750 {lab=lg0p}
-C {lab_pin.sym} 290 750 0 1 {name=l102 lab=lg0p}
+C {lab_pin.sym} 290 750 0 1 {name=l86 lab=lg0p}
 N 290 830 290 850 {lab=gp}
-C {lab_pin.sym} 290 850 0 1 {name=l103 lab=gp}
+C {lab_pin.sym} 290 850 0 1 {name=l87 lab=gp}
 N 290 800 350 800 {lab=vdd}
-C {lab_pin.sym} 350 800 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 350 800 0 1 {name=l88 lab=vdd}
 T {minimum hv switch, no DC current} 200 862 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 800 0 0 {name=S0PO l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 800 0 0 {name=l105 lab=c0}
+C {lab_pin.sym} 520 800 0 0 {name=l89 lab=c0}
 N 560 770 560 750 {lab=vdd}
-C {lab_pin.sym} 560 750 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 560 750 0 1 {name=l90 lab=vdd}
 N 560 830 560 850 {lab=lg0p}
-C {lab_pin.sym} 560 850 0 1 {name=l107 lab=lg0p}
+C {lab_pin.sym} 560 850 0 1 {name=l91 lab=lg0p}
 N 560 800 620 800 {lab=vdd}
-C {lab_pin.sym} 620 800 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 620 800 0 1 {name=l92 lab=vdd}
 T {minimum hv pull-off, no DC current} 470 862 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 950 0 0 {name=S1PN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 950 0 0 {name=l109 lab=c1}
+C {lab_pin.sym} -20 950 0 0 {name=l93 lab=c1}
 N 20 920 20 900 {lab=gp}
-C {lab_pin.sym} 20 900 0 1 {name=l110 lab=gp}
+C {lab_pin.sym} 20 900 0 1 {name=l94 lab=gp}
 N 20 980 20 1000 {lab=lg1p}
-C {lab_pin.sym} 20 1000 0 1 {name=l111 lab=lg1p}
+C {lab_pin.sym} 20 1000 0 1 {name=l95 lab=lg1p}
 N 20 950 80 950 {lab=vss}
-C {lab_pin.sym} 80 950 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 80 950 0 1 {name=l96 lab=vss}
 T {minimum hv switch, no DC current} -70 1012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 270 950 0 0 {name=S1PP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 250 950 0 0 {name=l113 lab=c1b}
+C {lab_pin.sym} 250 950 0 0 {name=l97 lab=c1b}
 N 290 920 290 900 {lab=lg1p}
-C {lab_pin.sym} 290 900 0 1 {name=l114 lab=lg1p}
+C {lab_pin.sym} 290 900 0 1 {name=l98 lab=lg1p}
 N 290 980 290 1000 {lab=gp}
-C {lab_pin.sym} 290 1000 0 1 {name=l115 lab=gp}
+C {lab_pin.sym} 290 1000 0 1 {name=l99 lab=gp}
 N 290 950 350 950 {lab=vdd}
-C {lab_pin.sym} 350 950 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 350 950 0 1 {name=l100 lab=vdd}
 T {minimum hv switch, no DC current} 200 1012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 950 0 0 {name=S1PO l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 950 0 0 {name=l117 lab=c1}
+C {lab_pin.sym} 520 950 0 0 {name=l101 lab=c1}
 N 560 920 560 900 {lab=vdd}
-C {lab_pin.sym} 560 900 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 560 900 0 1 {name=l102 lab=vdd}
 N 560 980 560 1000 {lab=lg1p}
-C {lab_pin.sym} 560 1000 0 1 {name=l119 lab=lg1p}
+C {lab_pin.sym} 560 1000 0 1 {name=l103 lab=lg1p}
 N 560 950 620 950 {lab=vdd}
-C {lab_pin.sym} 620 950 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 620 950 0 1 {name=l104 lab=vdd}
 T {minimum hv pull-off, no DC current} 470 1012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=S0NN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l121 lab=c0}
+C {lab_pin.sym} -20 1100 0 0 {name=l105 lab=c0}
 N 20 1070 20 1050 {lab=gn}
-C {lab_pin.sym} 20 1050 0 1 {name=l122 lab=gn}
+C {lab_pin.sym} 20 1050 0 1 {name=l106 lab=gn}
 N 20 1130 20 1150 {lab=lg0n}
-C {lab_pin.sym} 20 1150 0 1 {name=l123 lab=lg0n}
+C {lab_pin.sym} 20 1150 0 1 {name=l107 lab=lg0n}
 N 20 1100 80 1100 {lab=vss}
-C {lab_pin.sym} 80 1100 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 80 1100 0 1 {name=l108 lab=vss}
 T {minimum hv switch, no DC current} -70 1162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 270 1100 0 0 {name=S0NP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 250 1100 0 0 {name=l125 lab=c0b}
+C {lab_pin.sym} 250 1100 0 0 {name=l109 lab=c0b}
 N 290 1070 290 1050 {lab=lg0n}
-C {lab_pin.sym} 290 1050 0 1 {name=l126 lab=lg0n}
+C {lab_pin.sym} 290 1050 0 1 {name=l110 lab=lg0n}
 N 290 1130 290 1150 {lab=gn}
-C {lab_pin.sym} 290 1150 0 1 {name=l127 lab=gn}
+C {lab_pin.sym} 290 1150 0 1 {name=l111 lab=gn}
 N 290 1100 350 1100 {lab=vdd}
-C {lab_pin.sym} 350 1100 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 350 1100 0 1 {name=l112 lab=vdd}
 T {minimum hv switch, no DC current} 200 1162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 1100 0 0 {name=S0NO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1100 0 0 {name=l129 lab=c0b}
+C {lab_pin.sym} 520 1100 0 0 {name=l113 lab=c0b}
 N 560 1070 560 1050 {lab=lg0n}
-C {lab_pin.sym} 560 1050 0 1 {name=l130 lab=lg0n}
+C {lab_pin.sym} 560 1050 0 1 {name=l114 lab=lg0n}
 N 560 1130 560 1150 {lab=vss}
-C {lab_pin.sym} 560 1150 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 560 1150 0 1 {name=l115 lab=vss}
 N 560 1100 620 1100 {lab=vss}
-C {lab_pin.sym} 620 1100 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 620 1100 0 1 {name=l116 lab=vss}
 T {minimum hv pull-off, no DC current} 470 1162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=S1NN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1250 0 0 {name=l133 lab=c1}
+C {lab_pin.sym} -20 1250 0 0 {name=l117 lab=c1}
 N 20 1220 20 1200 {lab=gn}
-C {lab_pin.sym} 20 1200 0 1 {name=l134 lab=gn}
+C {lab_pin.sym} 20 1200 0 1 {name=l118 lab=gn}
 N 20 1280 20 1300 {lab=lg1n}
-C {lab_pin.sym} 20 1300 0 1 {name=l135 lab=lg1n}
+C {lab_pin.sym} 20 1300 0 1 {name=l119 lab=lg1n}
 N 20 1250 80 1250 {lab=vss}
-C {lab_pin.sym} 80 1250 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 80 1250 0 1 {name=l120 lab=vss}
 T {minimum hv switch, no DC current} -70 1312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 270 1250 0 0 {name=S1NP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 250 1250 0 0 {name=l137 lab=c1b}
+C {lab_pin.sym} 250 1250 0 0 {name=l121 lab=c1b}
 N 290 1220 290 1200 {lab=lg1n}
-C {lab_pin.sym} 290 1200 0 1 {name=l138 lab=lg1n}
+C {lab_pin.sym} 290 1200 0 1 {name=l122 lab=lg1n}
 N 290 1280 290 1300 {lab=gn}
-C {lab_pin.sym} 290 1300 0 1 {name=l139 lab=gn}
+C {lab_pin.sym} 290 1300 0 1 {name=l123 lab=gn}
 N 290 1250 350 1250 {lab=vdd}
-C {lab_pin.sym} 350 1250 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 350 1250 0 1 {name=l124 lab=vdd}
 T {minimum hv switch, no DC current} 200 1312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 1250 0 0 {name=S1NO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1250 0 0 {name=l141 lab=c1b}
+C {lab_pin.sym} 520 1250 0 0 {name=l125 lab=c1b}
 N 560 1220 560 1200 {lab=lg1n}
-C {lab_pin.sym} 560 1200 0 1 {name=l142 lab=lg1n}
+C {lab_pin.sym} 560 1200 0 1 {name=l126 lab=lg1n}
 N 560 1280 560 1300 {lab=vss}
-C {lab_pin.sym} 560 1300 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 560 1300 0 1 {name=l127 lab=vss}
 N 560 1250 620 1250 {lab=vss}
-C {lab_pin.sym} 620 1250 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 620 1250 0 1 {name=l128 lab=vss}
 T {minimum hv pull-off, no DC current} 470 1312 0 0 0.2 0.2 {}
 T {code inverters} 820 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 800 0 0 {name=I0AP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 800 0 0 {name=l145 lab=code0}
+C {lab_pin.sym} 880 800 0 0 {name=l129 lab=code0}
 N 920 770 920 750 {lab=vdd}
-C {lab_pin.sym} 920 750 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 920 750 0 1 {name=l130 lab=vdd}
 N 920 830 920 850 {lab=c0b}
-C {lab_pin.sym} 920 850 0 1 {name=l147 lab=c0b}
+C {lab_pin.sym} 920 850 0 1 {name=l131 lab=c0b}
 N 920 800 980 800 {lab=vdd}
-C {lab_pin.sym} 980 800 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 980 800 0 1 {name=l132 lab=vdd}
 T {minimum hv inverter} 830 862 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1170 800 0 0 {name=I0BP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1150 800 0 0 {name=l149 lab=c0b}
+C {lab_pin.sym} 1150 800 0 0 {name=l133 lab=c0b}
 N 1190 770 1190 750 {lab=vdd}
-C {lab_pin.sym} 1190 750 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 1190 750 0 1 {name=l134 lab=vdd}
 N 1190 830 1190 850 {lab=c0}
-C {lab_pin.sym} 1190 850 0 1 {name=l151 lab=c0}
+C {lab_pin.sym} 1190 850 0 1 {name=l135 lab=c0}
 N 1190 800 1250 800 {lab=vdd}
-C {lab_pin.sym} 1250 800 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 1250 800 0 1 {name=l136 lab=vdd}
 T {second stage, c0 follows code0} 1100 862 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 950 0 0 {name=I0AN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 950 0 0 {name=l153 lab=code0}
+C {lab_pin.sym} 880 950 0 0 {name=l137 lab=code0}
 N 920 920 920 900 {lab=c0b}
-C {lab_pin.sym} 920 900 0 1 {name=l154 lab=c0b}
+C {lab_pin.sym} 920 900 0 1 {name=l138 lab=c0b}
 N 920 980 920 1000 {lab=vss}
-C {lab_pin.sym} 920 1000 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 920 1000 0 1 {name=l139 lab=vss}
 N 920 950 980 950 {lab=vss}
-C {lab_pin.sym} 980 950 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 980 950 0 1 {name=l140 lab=vss}
 T {minimum hv inverter} 830 1012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1170 950 0 0 {name=I0BN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1150 950 0 0 {name=l157 lab=c0b}
+C {lab_pin.sym} 1150 950 0 0 {name=l141 lab=c0b}
 N 1190 920 1190 900 {lab=c0}
-C {lab_pin.sym} 1190 900 0 1 {name=l158 lab=c0}
+C {lab_pin.sym} 1190 900 0 1 {name=l142 lab=c0}
 N 1190 980 1190 1000 {lab=vss}
-C {lab_pin.sym} 1190 1000 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1190 1000 0 1 {name=l143 lab=vss}
 N 1190 950 1250 950 {lab=vss}
-C {lab_pin.sym} 1250 950 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 1250 950 0 1 {name=l144 lab=vss}
 T {second stage, c0 follows code0} 1100 1012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1100 0 0 {name=I1AP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1100 0 0 {name=l161 lab=code1}
+C {lab_pin.sym} 880 1100 0 0 {name=l145 lab=code1}
 N 920 1070 920 1050 {lab=vdd}
-C {lab_pin.sym} 920 1050 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 920 1050 0 1 {name=l146 lab=vdd}
 N 920 1130 920 1150 {lab=c1b}
-C {lab_pin.sym} 920 1150 0 1 {name=l163 lab=c1b}
+C {lab_pin.sym} 920 1150 0 1 {name=l147 lab=c1b}
 N 920 1100 980 1100 {lab=vdd}
-C {lab_pin.sym} 980 1100 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 980 1100 0 1 {name=l148 lab=vdd}
 T {minimum hv inverter} 830 1162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1170 1100 0 0 {name=I1BP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1150 1100 0 0 {name=l165 lab=c1b}
+C {lab_pin.sym} 1150 1100 0 0 {name=l149 lab=c1b}
 N 1190 1070 1190 1050 {lab=vdd}
-C {lab_pin.sym} 1190 1050 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} 1190 1050 0 1 {name=l150 lab=vdd}
 N 1190 1130 1190 1150 {lab=c1}
-C {lab_pin.sym} 1190 1150 0 1 {name=l167 lab=c1}
+C {lab_pin.sym} 1190 1150 0 1 {name=l151 lab=c1}
 N 1190 1100 1250 1100 {lab=vdd}
-C {lab_pin.sym} 1250 1100 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 1250 1100 0 1 {name=l152 lab=vdd}
 T {second stage, c1 follows code1} 1100 1162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=I1AN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 1250 0 0 {name=l169 lab=code1}
+C {lab_pin.sym} 880 1250 0 0 {name=l153 lab=code1}
 N 920 1220 920 1200 {lab=c1b}
-C {lab_pin.sym} 920 1200 0 1 {name=l170 lab=c1b}
+C {lab_pin.sym} 920 1200 0 1 {name=l154 lab=c1b}
 N 920 1280 920 1300 {lab=vss}
-C {lab_pin.sym} 920 1300 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 920 1300 0 1 {name=l155 lab=vss}
 N 920 1250 980 1250 {lab=vss}
-C {lab_pin.sym} 980 1250 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 980 1250 0 1 {name=l156 lab=vss}
 T {minimum hv inverter} 830 1312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1170 1250 0 0 {name=I1BN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1150 1250 0 0 {name=l173 lab=c1b}
+C {lab_pin.sym} 1150 1250 0 0 {name=l157 lab=c1b}
 N 1190 1220 1190 1200 {lab=c1}
-C {lab_pin.sym} 1190 1200 0 1 {name=l174 lab=c1}
+C {lab_pin.sym} 1190 1200 0 1 {name=l158 lab=c1}
 N 1190 1280 1190 1300 {lab=vss}
-C {lab_pin.sym} 1190 1300 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1190 1300 0 1 {name=l159 lab=vss}
 N 1190 1250 1250 1250 {lab=vss}
-C {lab_pin.sym} 1250 1250 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1250 1250 0 1 {name=l160 lab=vss}
 T {second stage, c1 follows code1} 1100 1312 0 0 0.2 0.2 {}
 T {wire load estimates} -80 1430 0 0 0.3 0.3 {}
 C {capa.sym} 0 1550 0 0 {name=CW1 value=2f}
 N 0 1520 0 1500 {lab=bn}
-C {lab_pin.sym} 0 1500 0 1 {name=l177 lab=bn}
+C {lab_pin.sym} 0 1500 0 1 {name=l161 lab=bn}
 N 0 1580 0 1600 {lab=vss}
-C {lab_pin.sym} 0 1600 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 0 1600 0 1 {name=l162 lab=vss}
 C {capa.sym} 140 1550 0 0 {name=CW2 value=2f}
 N 140 1520 140 1500 {lab=bp}
-C {lab_pin.sym} 140 1500 0 1 {name=l179 lab=bp}
+C {lab_pin.sym} 140 1500 0 1 {name=l163 lab=bp}
 N 140 1580 140 1600 {lab=vss}
-C {lab_pin.sym} 140 1600 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 140 1600 0 1 {name=l164 lab=vss}
 C {capa.sym} 280 1550 0 0 {name=CW3 value=2f}
 N 280 1520 280 1500 {lab=lg0p}
-C {lab_pin.sym} 280 1500 0 1 {name=l181 lab=lg0p}
+C {lab_pin.sym} 280 1500 0 1 {name=l165 lab=lg0p}
 N 280 1580 280 1600 {lab=vss}
-C {lab_pin.sym} 280 1600 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 280 1600 0 1 {name=l166 lab=vss}
 C {capa.sym} 420 1550 0 0 {name=CW4 value=2f}
 N 420 1520 420 1500 {lab=lg1p}
-C {lab_pin.sym} 420 1500 0 1 {name=l183 lab=lg1p}
+C {lab_pin.sym} 420 1500 0 1 {name=l167 lab=lg1p}
 N 420 1580 420 1600 {lab=vss}
-C {lab_pin.sym} 420 1600 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 420 1600 0 1 {name=l168 lab=vss}
 C {capa.sym} 560 1550 0 0 {name=CW5 value=2f}
 N 560 1520 560 1500 {lab=lg0n}
-C {lab_pin.sym} 560 1500 0 1 {name=l185 lab=lg0n}
+C {lab_pin.sym} 560 1500 0 1 {name=l169 lab=lg0n}
 N 560 1580 560 1600 {lab=vss}
-C {lab_pin.sym} 560 1600 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 560 1600 0 1 {name=l170 lab=vss}
 C {capa.sym} 700 1550 0 0 {name=CW6 value=2f}
 N 700 1520 700 1500 {lab=lg1n}
-C {lab_pin.sym} 700 1500 0 1 {name=l187 lab=lg1n}
+C {lab_pin.sym} 700 1500 0 1 {name=l171 lab=lg1n}
 N 700 1580 700 1600 {lab=vss}
-C {lab_pin.sym} 700 1600 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 700 1600 0 1 {name=l172 lab=vss}
 C {capa.sym} 840 1550 0 0 {name=CW7 value=2f}
 N 840 1520 840 1500 {lab=c0}
-C {lab_pin.sym} 840 1500 0 1 {name=l189 lab=c0}
+C {lab_pin.sym} 840 1500 0 1 {name=l173 lab=c0}
 N 840 1580 840 1600 {lab=vss}
-C {lab_pin.sym} 840 1600 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 840 1600 0 1 {name=l174 lab=vss}
 C {capa.sym} 980 1550 0 0 {name=CW8 value=2f}
 N 980 1520 980 1500 {lab=c0b}
-C {lab_pin.sym} 980 1500 0 1 {name=l191 lab=c0b}
+C {lab_pin.sym} 980 1500 0 1 {name=l175 lab=c0b}
 N 980 1580 980 1600 {lab=vss}
-C {lab_pin.sym} 980 1600 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 980 1600 0 1 {name=l176 lab=vss}
 C {capa.sym} 0 1700 0 0 {name=CW9 value=2f}
 N 0 1670 0 1650 {lab=c1}
-C {lab_pin.sym} 0 1650 0 1 {name=l193 lab=c1}
+C {lab_pin.sym} 0 1650 0 1 {name=l177 lab=c1}
 N 0 1730 0 1750 {lab=vss}
-C {lab_pin.sym} 0 1750 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 0 1750 0 1 {name=l178 lab=vss}
 C {capa.sym} 140 1700 0 0 {name=CW10 value=2f}
 N 140 1670 140 1650 {lab=c1b}
-C {lab_pin.sym} 140 1650 0 1 {name=l195 lab=c1b}
+C {lab_pin.sym} 140 1650 0 1 {name=l179 lab=c1b}
 N 140 1730 140 1750 {lab=vss}
-C {lab_pin.sym} 140 1750 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 140 1750 0 1 {name=l180 lab=vss}
 C {capa.sym} 280 1700 0 0 {name=CW11 value=2f}
 N 280 1670 280 1650 {lab=o1p}
-C {lab_pin.sym} 280 1650 0 1 {name=l197 lab=o1p}
+C {lab_pin.sym} 280 1650 0 1 {name=l181 lab=o1p}
 N 280 1730 280 1750 {lab=vss}
-C {lab_pin.sym} 280 1750 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 280 1750 0 1 {name=l182 lab=vss}
 C {capa.sym} 420 1700 0 0 {name=CW12 value=2f}
 N 420 1670 420 1650 {lab=o2q}
-C {lab_pin.sym} 420 1650 0 1 {name=l199 lab=o2q}
+C {lab_pin.sym} 420 1650 0 1 {name=l183 lab=o2q}
 N 420 1730 420 1750 {lab=vss}
-C {lab_pin.sym} 420 1750 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 420 1750 0 1 {name=l184 lab=vss}

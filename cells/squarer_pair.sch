@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l3 lab=s1}
 N 20 0 80 0 {lab=vdd}
 C {lab_pin.sym} 80 0 0 1 {name=l4 lab=vdd}
 T {wide, drop near VT at 20 to 60 uA} -70 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 0 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 0 0 0 {name=M1 l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 0 0 0 {name=l5 lab=g1}
 N 270 -30 270 -50 {lab=s1}
 C {lab_pin.sym} 270 -50 0 1 {name=l6 lab=s1}
@@ -32,8 +32,8 @@ N 270 30 270 50 {lab=g1}
 C {lab_pin.sym} 270 50 0 1 {name=l7 lab=g1}
 N 270 0 330 0 {lab=s1}
 C {lab_pin.sym} 330 0 0 1 {name=l8 lab=s1}
-T {W/L = 4 for Vov near 0.4 V at IB} 180 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=N1 l=10u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {k^2 wider than at IB, Vov stays near 0.3 V} 180 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=N1 l=10u w=15.625u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=vbn}
 N 520 -30 520 -50 {lab=g1}
 C {lab_pin.sym} 520 -50 0 1 {name=l10 lab=g1}
@@ -41,7 +41,7 @@ N 520 30 520 50 {lab=vss}
 C {lab_pin.sym} 520 50 0 1 {name=l11 lab=vss}
 N 520 0 580 0 {lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l12 lab=vss}
-T {plain IB sink, no room for cascode} 430 62 0 0 0.2 0.2 {}
+T {loop bias 25/16 IB, plain sink} 430 62 0 0 0.2 0.2 {}
 T {sum loop} -80 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Bs l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l13 lab=f2s}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 770 350 0 1 {name=l27 lab=vss}
 N 770 300 830 300 {lab=vss}
 C {lab_pin.sym} 830 300 0 1 {name=l28 lab=vss}
 T {error amp into feed current} 680 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 450 0 0 {name=M2s l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 450 0 0 {name=M2s l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 450 0 0 {name=l29 lab=g2s}
 N 20 420 20 400 {lab=s2s}
 C {lab_pin.sym} 20 400 0 1 {name=l30 lab=s2s}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 20 500 0 1 {name=l31 lab=g2s}
 N 20 450 80 450 {lab=s2s}
 C {lab_pin.sym} 80 450 0 1 {name=l32 lab=s2s}
 T {own M2 so each loop sets I3} -70 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 450 0 0 {name=M3s l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 450 0 0 {name=M3s l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 450 0 0 {name=l33 lab=g1}
 N 270 420 270 400 {lab=s2s}
 C {lab_pin.sym} 270 400 0 1 {name=l34 lab=s2s}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 270 500 0 1 {name=l35 lab=d3s}
 N 270 450 330 450 {lab=s2s}
 C {lab_pin.sym} 330 450 0 1 {name=l36 lab=s2s}
 T {same size as M1 and M2} 180 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 450 0 0 {name=M4s l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 450 0 0 {name=M4s l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 450 0 0 {name=l37 lab=g2s}
 N 520 420 520 400 {lab=s1}
 C {lab_pin.sym} 520 400 0 1 {name=l38 lab=s1}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 750 400 0 1 {name=l41 lab=es}
 N 750 480 750 500 {lab=vss}
 C {lab_pin.sym} 750 500 0 1 {name=l42 lab=vss}
 T {dominant pole on error node} 680 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=N2s l=10u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=N2s l=10u w=15.625u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l43 lab=vbn}
 N 20 570 20 550 {lab=g2s}
 C {lab_pin.sym} 20 550 0 1 {name=l44 lab=g2s}
@@ -120,8 +120,8 @@ N 20 630 20 650 {lab=vss}
 C {lab_pin.sym} 20 650 0 1 {name=l45 lab=vss}
 N 20 600 80 600 {lab=vss}
 C {lab_pin.sym} 80 600 0 1 {name=l46 lab=vss}
-T {plain IB sink, no room for cascode} -70 662 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 600 0 0 {name=D3s l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {loop bias 25/16 IB, plain sink} -70 662 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 600 0 0 {name=D3s l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 600 0 0 {name=l47 lab=d3s}
 N 270 570 270 550 {lab=d3s}
 C {lab_pin.sym} 270 550 0 1 {name=l48 lab=d3s}
@@ -129,8 +129,8 @@ N 270 630 270 650 {lab=vss}
 C {lab_pin.sym} 270 650 0 1 {name=l49 lab=vss}
 N 270 600 330 600 {lab=vss}
 C {lab_pin.sym} 330 600 0 1 {name=l50 lab=vss}
-T {W/L = 4, 4 fingers for quarter copies} 180 662 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=C3s l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L = 6.25, 5 fingers for fifth copies} 180 662 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=C3s l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 600 0 0 {name=l51 lab=d3s}
 N 520 570 520 550 {lab=es}
 C {lab_pin.sym} 520 550 0 1 {name=l52 lab=es}
@@ -138,7 +138,7 @@ N 520 630 520 650 {lab=vss}
 C {lab_pin.sym} 520 650 0 1 {name=l53 lab=vss}
 N 520 600 580 600 {lab=vss}
 C {lab_pin.sym} 580 600 0 1 {name=l54 lab=vss}
-T {I3 copy, so I4 - I3 = 2x} 430 662 0 0 0.2 0.2 {}
+T {I3 copy, so I4 - I3 = 2k x} 430 662 0 0 0.2 0.2 {}
 T {difference loop} -80 780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=Bd l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l55 lab=f2d}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 770 950 0 1 {name=l69 lab=vss}
 N 770 900 830 900 {lab=vss}
 C {lab_pin.sym} 830 900 0 1 {name=l70 lab=vss}
 T {error amp into feed current} 680 962 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1050 0 0 {name=M2d l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1050 0 0 {name=M2d l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1050 0 0 {name=l71 lab=g2d}
 N 20 1020 20 1000 {lab=s2d}
 C {lab_pin.sym} 20 1000 0 1 {name=l72 lab=s2d}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 20 1100 0 1 {name=l73 lab=g2d}
 N 20 1050 80 1050 {lab=s2d}
 C {lab_pin.sym} 80 1050 0 1 {name=l74 lab=s2d}
 T {own M2 so each loop sets I3} -70 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 1050 0 0 {name=M3d l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 1050 0 0 {name=M3d l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 1050 0 0 {name=l75 lab=g1}
 N 270 1020 270 1000 {lab=s2d}
 C {lab_pin.sym} 270 1000 0 1 {name=l76 lab=s2d}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 270 1100 0 1 {name=l77 lab=d3d}
 N 270 1050 330 1050 {lab=s2d}
 C {lab_pin.sym} 330 1050 0 1 {name=l78 lab=s2d}
 T {same size as M1 and M2} 180 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1050 0 0 {name=M4d l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1050 0 0 {name=M4d l=2u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1050 0 0 {name=l79 lab=g2d}
 N 520 1020 520 1000 {lab=s1}
 C {lab_pin.sym} 520 1000 0 1 {name=l80 lab=s1}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 750 1000 0 1 {name=l83 lab=ed}
 N 750 1080 750 1100 {lab=vss}
 C {lab_pin.sym} 750 1100 0 1 {name=l84 lab=vss}
 T {dominant pole on error node} 680 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=N2d l=10u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=N2d l=10u w=15.625u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l85 lab=vbn}
 N 20 1170 20 1150 {lab=g2d}
 C {lab_pin.sym} 20 1150 0 1 {name=l86 lab=g2d}
@@ -217,8 +217,8 @@ N 20 1230 20 1250 {lab=vss}
 C {lab_pin.sym} 20 1250 0 1 {name=l87 lab=vss}
 N 20 1200 80 1200 {lab=vss}
 C {lab_pin.sym} 80 1200 0 1 {name=l88 lab=vss}
-T {plain IB sink, no room for cascode} -70 1262 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 1200 0 0 {name=D3d l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {loop bias 25/16 IB, plain sink} -70 1262 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 1200 0 0 {name=D3d l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 1200 0 0 {name=l89 lab=d3d}
 N 270 1170 270 1150 {lab=d3d}
 C {lab_pin.sym} 270 1150 0 1 {name=l90 lab=d3d}
@@ -226,8 +226,8 @@ N 270 1230 270 1250 {lab=vss}
 C {lab_pin.sym} 270 1250 0 1 {name=l91 lab=vss}
 N 270 1200 330 1200 {lab=vss}
 C {lab_pin.sym} 330 1200 0 1 {name=l92 lab=vss}
-T {W/L = 4, 4 fingers for quarter copies} 180 1262 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1200 0 0 {name=C3d l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L = 6.25, 5 fingers for fifth copies} 180 1262 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1200 0 0 {name=C3d l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1200 0 0 {name=l93 lab=d3d}
 N 520 1170 520 1150 {lab=ed}
 C {lab_pin.sym} 520 1150 0 1 {name=l94 lab=ed}
@@ -235,7 +235,7 @@ N 520 1230 520 1250 {lab=vss}
 C {lab_pin.sym} 520 1250 0 1 {name=l95 lab=vss}
 N 520 1200 580 1200 {lab=vss}
 C {lab_pin.sym} 580 1200 0 1 {name=l96 lab=vss}
-T {I3 copy, so I4 - I3 = 2x} 430 1262 0 0 0.2 0.2 {}
+T {I3 copy, so I4 - I3 = 2k x} 430 1262 0 0 0.2 0.2 {}
 T {wire load estimates} -80 1380 0 0 0.3 0.3 {}
 C {capa.sym} 0 1500 0 0 {name=CW1 value=2f}
 N 0 1470 0 1450 {lab=g1}

@@ -21,7 +21,7 @@ C {iopin.sym} -480 400 0 0 {name=p12 lab=pmon}
 C {iopin.sym} -480 440 0 0 {name=p13 lab=sp}
 C {iopin.sym} -480 480 0 0 {name=p14 lab=sn}
 T {I3d inverting mirror} -80 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=PI l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=PI l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=pi}
 N 20 -30 20 -50 {lab=vdd}
 C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=vdd}
@@ -29,8 +29,8 @@ N 20 30 20 50 {lab=pi}
 C {lab_pin.sym} 20 50 0 1 {name=l3 lab=pi}
 N 20 0 80 0 {lab=vdd}
 C {lab_pin.sym} 80 0 0 1 {name=l4 lab=vdd}
-T {W/L = 10 for 40 uA peaks} -70 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 270 0 0 0 {name=P1 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L = 12.5 for 50 uA peaks} -70 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 270 0 0 0 {name=P1 l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 0 0 0 {name=l5 lab=pi}
 N 290 -30 290 -50 {lab=vdd}
 C {lab_pin.sym} 290 -50 0 1 {name=l6 lab=vdd}
@@ -38,7 +38,7 @@ N 290 30 290 50 {lab=sp}
 C {lab_pin.sym} 290 50 0 1 {name=l7 lab=sp}
 N 290 0 350 0 {lab=vdd}
 C {lab_pin.sym} 350 0 0 1 {name=l8 lab=vdd}
-T {W/L = 10 for 40 uA peaks} 200 62 0 0 0.2 0.2 {}
+T {W/L = 12.5 for 50 uA peaks} 200 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=IC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l9 lab=vcn}
 N 20 120 20 100 {lab=pi}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 200 0 1 {name=l11 lab=pic}
 N 20 150 80 150 {lab=vss}
 C {lab_pin.sym} 80 150 0 1 {name=l12 lab=vss}
 T {cascode, VDS near squarer diode} -70 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=I1 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=I1 l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l13 lab=d3d}
 N 20 270 20 250 {lab=pic}
 C {lab_pin.sym} 20 250 0 1 {name=l14 lab=pic}
@@ -56,7 +56,7 @@ N 20 330 20 350 {lab=vss}
 C {lab_pin.sym} 20 350 0 1 {name=l15 lab=vss}
 N 20 300 80 300 {lab=vss}
 C {lab_pin.sym} 80 300 0 1 {name=l16 lab=vss}
-T {I3d copy, one squarer d3 unit} -70 362 0 0 0.2 0.2 {}
+T {I3d copy, same as squarer D3} -70 362 0 0 0.2 0.2 {}
 T {comparator node} 520 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=LIM l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l17 lab=vbp}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 620 350 0 1 {name=l27 lab=sn}
 N 620 300 680 300 {lab=vss}
 C {lab_pin.sym} 680 300 0 1 {name=l28 lab=vss}
 T {NMOS cascode at ncmp} 530 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=S1 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=S1 l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 450 0 0 {name=l29 lab=d3s}
 N 620 420 620 400 {lab=sn}
 C {lab_pin.sym} 620 400 0 1 {name=l30 lab=sn}
@@ -93,8 +93,8 @@ N 620 480 620 500 {lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l31 lab=vss}
 N 620 450 680 450 {lab=vss}
 C {lab_pin.sym} 680 450 0 1 {name=l32 lab=vss}
-T {I3s copy, one squarer d3 unit} 530 512 0 0 0.2 0.2 {}
-T {quarter copy to pmon} 820 -120 0 0 0.3 0.3 {}
+T {I3s copy, same as squarer D3} 530 512 0 0 0.2 0.2 {}
+T {fifth copy to pmon} 820 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=P2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l33 lab=pi}
 N 920 -30 920 -50 {lab=vdd}
@@ -103,7 +103,7 @@ N 920 30 920 50 {lab=spq}
 C {lab_pin.sym} 920 50 0 1 {name=l35 lab=spq}
 N 920 0 980 0 {lab=vdd}
 C {lab_pin.sym} 980 0 0 1 {name=l36 lab=vdd}
-T {quarter, one finger of XP1} 830 62 0 0 0.2 0.2 {}
+T {fifth, one finger of XP1} 830 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1170 0 0 0 {name=YQP l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1150 0 0 0 {name=l37 lab=gpy}
 N 1190 -30 1190 -50 {lab=vdd}
@@ -112,8 +112,8 @@ N 1190 30 1190 50 {lab=spq}
 C {lab_pin.sym} 1190 50 0 1 {name=l39 lab=spq}
 N 1190 0 1250 0 {lab=vdd}
 C {lab_pin.sym} 1250 0 0 1 {name=l40 lab=vdd}
-T {half unit, 0.5x y into pmon} 1100 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=CPq l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half unit, 2k x / 5 into pmon} 1100 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=CPq l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 150 0 0 {name=l41 lab=vcp}
 N 920 120 920 100 {lab=spq}
 C {lab_pin.sym} 920 100 0 1 {name=l42 lab=spq}
@@ -121,8 +121,8 @@ N 920 180 920 200 {lab=pmon}
 C {lab_pin.sym} 920 200 0 1 {name=l43 lab=pmon}
 N 920 150 980 150 {lab=vdd}
 C {lab_pin.sym} 980 150 0 1 {name=l44 lab=vdd}
-T {quarter size of XCP} 830 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=CNq l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fifth size of XCP} 830 212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=CNq l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l45 lab=vcn}
 N 920 270 920 250 {lab=pmon}
 C {lab_pin.sym} 920 250 0 1 {name=l46 lab=pmon}
@@ -130,8 +130,8 @@ N 920 330 920 350 {lab=snq}
 C {lab_pin.sym} 920 350 0 1 {name=l47 lab=snq}
 N 920 300 980 300 {lab=vss}
 C {lab_pin.sym} 980 300 0 1 {name=l48 lab=vss}
-T {quarter size of XCN} 830 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 450 0 0 {name=S2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fifth size of XCN} 830 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 450 0 0 {name=S2 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 450 0 0 {name=l49 lab=d3s}
 N 920 420 920 400 {lab=snq}
 C {lab_pin.sym} 920 400 0 1 {name=l50 lab=snq}
@@ -139,7 +139,7 @@ N 920 480 920 500 {lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l51 lab=vss}
 N 920 450 980 450 {lab=vss}
 C {lab_pin.sym} 980 450 0 1 {name=l52 lab=vss}
-T {quarter, one finger of XS1} 830 512 0 0 0.2 0.2 {}
+T {fifth, one finger of XS1} 830 512 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=YQN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1150 450 0 0 {name=l53 lab=gny}
 N 1190 420 1190 400 {lab=snq}
@@ -148,9 +148,9 @@ N 1190 480 1190 500 {lab=vss}
 C {lab_pin.sym} 1190 500 0 1 {name=l55 lab=vss}
 N 1190 450 1250 450 {lab=vss}
 C {lab_pin.sym} 1250 450 0 1 {name=l56 lab=vss}
-T {half unit, 0.5x y into pmon} 1100 512 0 0 0.2 0.2 {}
+T {half unit, 2k x / 5 into pmon} 1100 512 0 0 0.2 0.2 {}
 T {y PMOS copy into ed} 1420 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=YP1a l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=YP1 l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l57 lab=gpy}
 N 1520 -30 1520 -50 {lab=vdd}
 C {lab_pin.sym} 1520 -50 0 1 {name=l58 lab=vdd}
@@ -158,141 +158,123 @@ N 1520 30 1520 50 {lab=yn1c}
 C {lab_pin.sym} 1520 50 0 1 {name=l59 lab=yn1c}
 N 1520 0 1580 0 {lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l60 lab=vdd}
-T {2x y copy, unit PMOS} 1430 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1770 0 0 0 {name=YP1b l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1750 0 0 0 {name=l61 lab=gpy}
-N 1790 -30 1790 -50 {lab=vdd}
-C {lab_pin.sym} 1790 -50 0 1 {name=l62 lab=vdd}
-N 1790 30 1790 50 {lab=yn1c}
-C {lab_pin.sym} 1790 50 0 1 {name=l63 lab=yn1c}
-N 1790 0 1850 0 {lab=vdd}
-C {lab_pin.sym} 1850 0 0 1 {name=l64 lab=vdd}
-T {2x y copy, unit PMOS} 1700 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 150 0 0 {name=YP1C l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 150 0 0 {name=l65 lab=vcp}
+T {2k x y copy, five half units} 1430 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 150 0 0 {name=YP1C l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 150 0 0 {name=l61 lab=vcp}
 N 1520 120 1520 100 {lab=yn1c}
-C {lab_pin.sym} 1520 100 0 1 {name=l66 lab=yn1c}
+C {lab_pin.sym} 1520 100 0 1 {name=l62 lab=yn1c}
 N 1520 180 1520 200 {lab=yn1}
-C {lab_pin.sym} 1520 200 0 1 {name=l67 lab=yn1}
+C {lab_pin.sym} 1520 200 0 1 {name=l63 lab=yn1}
 N 1520 150 1580 150 {lab=vdd}
-C {lab_pin.sym} 1580 150 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1580 150 0 1 {name=l64 lab=vdd}
 T {cascode, VSD near buffer diode} 1430 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=YND l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 300 0 0 {name=l69 lab=yn1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=YND l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 300 0 0 {name=l65 lab=yn1}
 N 1520 270 1520 250 {lab=yn1}
-C {lab_pin.sym} 1520 250 0 1 {name=l70 lab=yn1}
+C {lab_pin.sym} 1520 250 0 1 {name=l66 lab=yn1}
 N 1520 330 1520 350 {lab=vss}
-C {lab_pin.sym} 1520 350 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1520 350 0 1 {name=l67 lab=vss}
 N 1520 300 1580 300 {lab=vss}
-C {lab_pin.sym} 1580 300 0 1 {name=l72 lab=vss}
-T {unit NMOS diode} 1430 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1770 300 0 0 {name=YNO l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1750 300 0 0 {name=l73 lab=yn1}
+C {lab_pin.sym} 1580 300 0 1 {name=l68 lab=vss}
+T {NMOS diode for 2k x} 1430 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1770 300 0 0 {name=YNO l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1750 300 0 0 {name=l69 lab=yn1}
 N 1790 270 1790 250 {lab=ed}
-C {lab_pin.sym} 1790 250 0 1 {name=l74 lab=ed}
+C {lab_pin.sym} 1790 250 0 1 {name=l70 lab=ed}
 N 1790 330 1790 350 {lab=vss}
-C {lab_pin.sym} 1790 350 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1790 350 0 1 {name=l71 lab=vss}
 N 1790 300 1850 300 {lab=vss}
-C {lab_pin.sym} 1850 300 0 1 {name=l76 lab=vss}
-T {unit mirror, -2x y into ed} 1700 362 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1850 300 0 1 {name=l72 lab=vss}
+T {1:1 mirror, -2k x y into ed} 1700 362 0 0 0.2 0.2 {}
 T {y NMOS copy into ed} 2020 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=YPD l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 0 0 0 {name=l77 lab=yp1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=YPD l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 0 0 0 {name=l73 lab=yp1}
 N 2120 -30 2120 -50 {lab=vdd}
-C {lab_pin.sym} 2120 -50 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 2120 -50 0 1 {name=l74 lab=vdd}
 N 2120 30 2120 50 {lab=yp1}
-C {lab_pin.sym} 2120 50 0 1 {name=l79 lab=yp1}
+C {lab_pin.sym} 2120 50 0 1 {name=l75 lab=yp1}
 N 2120 0 2180 0 {lab=vdd}
-C {lab_pin.sym} 2180 0 0 1 {name=l80 lab=vdd}
-T {unit PMOS diode} 2030 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2370 0 0 0 {name=YPO l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2350 0 0 0 {name=l81 lab=yp1}
+C {lab_pin.sym} 2180 0 0 1 {name=l76 lab=vdd}
+T {PMOS diode for 2k x} 2030 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2370 0 0 0 {name=YPO l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2350 0 0 0 {name=l77 lab=yp1}
 N 2390 -30 2390 -50 {lab=vdd}
-C {lab_pin.sym} 2390 -50 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 2390 -50 0 1 {name=l78 lab=vdd}
 N 2390 30 2390 50 {lab=ypoc}
-C {lab_pin.sym} 2390 50 0 1 {name=l83 lab=ypoc}
+C {lab_pin.sym} 2390 50 0 1 {name=l79 lab=ypoc}
 N 2390 0 2450 0 {lab=vdd}
-C {lab_pin.sym} 2450 0 0 1 {name=l84 lab=vdd}
-T {unit mirror, -2x y into ed} 2300 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2350 150 0 0 {name=l85 lab=vcp}
+C {lab_pin.sym} 2450 0 0 1 {name=l80 lab=vdd}
+T {1:1 mirror, -2k x y into ed} 2300 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2350 150 0 0 {name=l81 lab=vcp}
 N 2390 120 2390 100 {lab=ypoc}
-C {lab_pin.sym} 2390 100 0 1 {name=l86 lab=ypoc}
+C {lab_pin.sym} 2390 100 0 1 {name=l82 lab=ypoc}
 N 2390 180 2390 200 {lab=ed}
-C {lab_pin.sym} 2390 200 0 1 {name=l87 lab=ed}
+C {lab_pin.sym} 2390 200 0 1 {name=l83 lab=ed}
 N 2390 150 2450 150 {lab=vdd}
-C {lab_pin.sym} 2450 150 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 2450 150 0 1 {name=l84 lab=vdd}
 T {cascode, VSD near XYPD} 2300 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 300 0 0 {name=l89 lab=vcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=12.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 300 0 0 {name=l85 lab=vcn}
 N 2120 270 2120 250 {lab=yp1}
-C {lab_pin.sym} 2120 250 0 1 {name=l90 lab=yp1}
+C {lab_pin.sym} 2120 250 0 1 {name=l86 lab=yp1}
 N 2120 330 2120 350 {lab=yp1c}
-C {lab_pin.sym} 2120 350 0 1 {name=l91 lab=yp1c}
+C {lab_pin.sym} 2120 350 0 1 {name=l87 lab=yp1c}
 N 2120 300 2180 300 {lab=vss}
-C {lab_pin.sym} 2180 300 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 2180 300 0 1 {name=l88 lab=vss}
 T {cascode, VDS near buffer diode} 2030 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1a l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 450 0 0 {name=l93 lab=gny}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1 l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 450 0 0 {name=l89 lab=gny}
 N 2120 420 2120 400 {lab=yp1c}
-C {lab_pin.sym} 2120 400 0 1 {name=l94 lab=yp1c}
+C {lab_pin.sym} 2120 400 0 1 {name=l90 lab=yp1c}
 N 2120 480 2120 500 {lab=vss}
-C {lab_pin.sym} 2120 500 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2120 500 0 1 {name=l91 lab=vss}
 N 2120 450 2180 450 {lab=vss}
-C {lab_pin.sym} 2180 450 0 1 {name=l96 lab=vss}
-T {2x y copy, unit NMOS} 2030 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2370 450 0 0 {name=YN1b l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2350 450 0 0 {name=l97 lab=gny}
-N 2390 420 2390 400 {lab=yp1c}
-C {lab_pin.sym} 2390 400 0 1 {name=l98 lab=yp1c}
-N 2390 480 2390 500 {lab=vss}
-C {lab_pin.sym} 2390 500 0 1 {name=l99 lab=vss}
-N 2390 450 2450 450 {lab=vss}
-C {lab_pin.sym} 2450 450 0 1 {name=l100 lab=vss}
-T {2x y copy, unit NMOS} 2300 512 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 450 0 1 {name=l92 lab=vss}
+T {2k x y copy, five half units} 2030 512 0 0 0.2 0.2 {}
 T {wire load estimates} -80 630 0 0 0.3 0.3 {}
 C {capa.sym} 0 750 0 0 {name=CW1 value=2f}
 N 0 720 0 700 {lab=pic}
-C {lab_pin.sym} 0 700 0 1 {name=l101 lab=pic}
+C {lab_pin.sym} 0 700 0 1 {name=l93 lab=pic}
 N 0 780 0 800 {lab=vss}
-C {lab_pin.sym} 0 800 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 0 800 0 1 {name=l94 lab=vss}
 C {capa.sym} 140 750 0 0 {name=CW2 value=2f}
 N 140 720 140 700 {lab=pi}
-C {lab_pin.sym} 140 700 0 1 {name=l103 lab=pi}
+C {lab_pin.sym} 140 700 0 1 {name=l95 lab=pi}
 N 140 780 140 800 {lab=vss}
-C {lab_pin.sym} 140 800 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 140 800 0 1 {name=l96 lab=vss}
 C {capa.sym} 280 750 0 0 {name=CW3 value=2f}
 N 280 720 280 700 {lab=snq}
-C {lab_pin.sym} 280 700 0 1 {name=l105 lab=snq}
+C {lab_pin.sym} 280 700 0 1 {name=l97 lab=snq}
 N 280 780 280 800 {lab=vss}
-C {lab_pin.sym} 280 800 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 280 800 0 1 {name=l98 lab=vss}
 C {capa.sym} 420 750 0 0 {name=CW4 value=2f}
 N 420 720 420 700 {lab=spq}
-C {lab_pin.sym} 420 700 0 1 {name=l107 lab=spq}
+C {lab_pin.sym} 420 700 0 1 {name=l99 lab=spq}
 N 420 780 420 800 {lab=vss}
-C {lab_pin.sym} 420 800 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 420 800 0 1 {name=l100 lab=vss}
 C {capa.sym} 560 750 0 0 {name=CW5 value=2f}
 N 560 720 560 700 {lab=yn1c}
-C {lab_pin.sym} 560 700 0 1 {name=l109 lab=yn1c}
+C {lab_pin.sym} 560 700 0 1 {name=l101 lab=yn1c}
 N 560 780 560 800 {lab=vss}
-C {lab_pin.sym} 560 800 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 560 800 0 1 {name=l102 lab=vss}
 C {capa.sym} 700 750 0 0 {name=CW6 value=2f}
 N 700 720 700 700 {lab=yn1}
-C {lab_pin.sym} 700 700 0 1 {name=l111 lab=yn1}
+C {lab_pin.sym} 700 700 0 1 {name=l103 lab=yn1}
 N 700 780 700 800 {lab=vss}
-C {lab_pin.sym} 700 800 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 700 800 0 1 {name=l104 lab=vss}
 C {capa.sym} 840 750 0 0 {name=CW7 value=2f}
 N 840 720 840 700 {lab=yp1c}
-C {lab_pin.sym} 840 700 0 1 {name=l113 lab=yp1c}
+C {lab_pin.sym} 840 700 0 1 {name=l105 lab=yp1c}
 N 840 780 840 800 {lab=vss}
-C {lab_pin.sym} 840 800 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 840 800 0 1 {name=l106 lab=vss}
 C {capa.sym} 980 750 0 0 {name=CW8 value=2f}
 N 980 720 980 700 {lab=yp1}
-C {lab_pin.sym} 980 700 0 1 {name=l115 lab=yp1}
+C {lab_pin.sym} 980 700 0 1 {name=l107 lab=yp1}
 N 980 780 980 800 {lab=vss}
-C {lab_pin.sym} 980 800 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 980 800 0 1 {name=l108 lab=vss}
 C {capa.sym} 0 900 0 0 {name=CW9 value=2f}
 N 0 870 0 850 {lab=ypoc}
-C {lab_pin.sym} 0 850 0 1 {name=l117 lab=ypoc}
+C {lab_pin.sym} 0 850 0 1 {name=l109 lab=ypoc}
 N 0 930 0 950 {lab=vss}
-C {lab_pin.sym} 0 950 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 0 950 0 1 {name=l110 lab=vss}

@@ -21,7 +21,7 @@ proc post {bench code {vdd 3.3}} {
     list $status $output
 }
 
-# nested sweep, Ix inner and Iy outer, pmon at gain 0.25 of the product plus an error
+# nested sweep, Ix inner and Iy outer, pmon at a fifth of the product plus an error
 proc sweep_case {code error_at_fs_fs} {
     set fs [expr {(1 + $code) * 10e-6}]
     set text ""
@@ -33,7 +33,7 @@ proc sweep_case {code error_at_fs_fs} {
             if {$i == 8 && $j == 8} {
                 set product [expr {$product + $error_at_fs_fs}]
             }
-            append text [format "%.9e %.9e\n" $ix [expr {$product / 4.0}]]
+            append text [format "%.9e %.9e\n" $ix [expr {$product / 5.0}]]
         }
     }
     write_case sweep.txt $text

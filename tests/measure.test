@@ -135,7 +135,7 @@ proc polar {dbs degs} {
 }
 
 # ipmon for a product row with an error of dev (fraction of ib).
-proc pmonRow {ix iy code dev {ib 10e-6} {gain 4.0}} {
+proc pmonRow {ix iy code dev {ib 10e-6} {gain 5.0}} {
     set expected [expr {$ix * $iy / ($ib * (1 + $code) ** 2)}]
     return [list $ix $iy [expr {($expected + $dev * $ib) / $gain}]]
 }
@@ -286,10 +286,10 @@ test product_error_pct-1.5 {code 0 ideal} -body {
 } -match within -result {0.0 1e-9}
 
 test product_error_pct-1.6 {gain scales the measured product} -body {
-    # Rows made with gain 4 read with gain 2: measured is half the
-    # expected 10 uA, i.e. 50 % of ib.
+    # Rows made with gain 5 read with gain 2: measured is 0.4 of the
+    # expected 10 uA, i.e. 60 % of ib off.
     product_error_pct [list [pmonRow 10e-6 10e-6 0 0.0]] 0 10e-6 2.0
-} -match within -result {50.0 1e-9}
+} -match within -result {60.0 1e-9}
 
 test product_error_pct-1.7 {ib other than the default} -body {
     product_error_pct [list [pmonRow 20e-6 20e-6 3 0.04 20e-6]] 3 20e-6

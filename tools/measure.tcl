@@ -232,7 +232,7 @@ proc ::vptmeasure::column {rows index} {
 #   rows are {ix iy ipmon} in A. The expected product is
 #   ix*iy/(ib*(1+code)^2) and the measured product is gain*ipmon.
 #   Returns the largest |gain*ipmon - expected| over the rows, in % of ib.
-proc ::vptmeasure::product_error_pct {rows code {ib 10e-6} {gain 4.0}} {
+proc ::vptmeasure::product_error_pct {rows code {ib 10e-6} {gain 5.0}} {
     if {![regexp {^[0-3]$} $code]} {
         return -code error "product_error_pct: code must be an integer\
             0..3, got \"$code\""

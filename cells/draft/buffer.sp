@@ -39,15 +39,11 @@ XI1AN c1b code1 vss vss sg13_hv_nmos w=1u l=0.45u
 XI1AP c1b code1 vdd vdd sg13_hv_pmos w=2u l=0.45u
 XI1BN c1 c1b vss vss sg13_hv_nmos w=1u l=0.45u
 XI1BP c1 c1b vdd vdd sg13_hv_pmos w=2u l=0.45u
-* 2x output legs, PMOS side cascoded
-XO1Pa o1p gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-XO1Pb o1p gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-XO1Na o1 gn vss vss sg13_hv_nmos w=4u l=2u ng=2
-XO1Nb o1 gn vss vss sg13_hv_nmos w=4u l=2u ng=2
-XO1CP o1 vcp o1p vdd sg13_hv_pmos w=20u l=1u
-XO2Pa o2q gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-XO2Pb o2q gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-XO2Na o2n gn vss vss sg13_hv_nmos w=4u l=2u ng=2
-XO2Nb o2n gn vss vss sg13_hv_nmos w=4u l=2u ng=2
-XO2CP o2p vcp o2q vdd sg13_hv_pmos w=20u l=1u
+* 2k x output legs, k = 1.25: five half-unit fingers, PMOS side cascoded
+XO1P o1p gp vdd vdd sg13_hv_pmos w=25u l=2u ng=5
+XO1N o1 gn vss vss sg13_hv_nmos w=10u l=2u ng=5
+XO1CP o1 vcp o1p vdd sg13_hv_pmos w=25u l=1u
+XO2P o2q gp vdd vdd sg13_hv_pmos w=25u l=2u ng=5
+XO2N o2n gn vss vss sg13_hv_nmos w=10u l=2u ng=5
+XO2CP o2p vcp o2q vdd sg13_hv_pmos w=25u l=1u
 .ends

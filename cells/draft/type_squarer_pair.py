@@ -45,10 +45,10 @@ for i, p in enumerate(ports):
 title(-80, -120, "shared M1 and s1 feed")
 mos("pmos", 0, 0, "F1", "s1", "s1", "vdd", "vdd", "80u", "1u", 1,
     "wide, drop near VT at 20 to 60 uA")
-mos("pmos", 250, 0, "M1", "g1", "g1", "s1", "s1", "8u", "2u", 1,
-    "W/L = 4 for Vov near 0.4 V at IB")
-mos("nmos", 500, 0, "N1", "g1", "vbn", "vss", "vss", "10u", "10u", 2,
-    "plain IB sink, no room for cascode")
+mos("pmos", 250, 0, "M1", "g1", "g1", "s1", "s1", "12.5u", "2u", 1,
+    "k^2 wider than at IB, Vov stays near 0.3 V")
+mos("nmos", 500, 0, "N1", "g1", "vbn", "vss", "vss", "15.625u", "10u", 2,
+    "loop bias 25/16 IB, plain sink")
 
 def loop(y0, tag, err, d3, heading):
     s2, g2, f2 = f"s2{tag}", f"g2{tag}", f"f2{tag}"
@@ -59,15 +59,15 @@ def loop(y0, tag, err, d3, heading):
         "long bleed holds phase margin near I3 = 0")
     mos("nmos", 750, y0, f"A{tag}", f2, err, "vss", "vss", "4u", "2u", 1, "error amp into feed current")
     y1 = y0 + 150
-    mos("pmos", 0, y1, f"M2{tag}", g2, g2, s2, s2, "8u", "2u", 1, "own M2 so each loop sets I3")
-    mos("pmos", 250, y1, f"M3{tag}", d3, "g1", s2, s2, "8u", "2u", 1, "same size as M1 and M2")
-    mos("pmos", 500, y1, f"M4{tag}", err, g2, "s1", "s1", "8u", "2u", 1, "same size as M1 and M2")
+    mos("pmos", 0, y1, f"M2{tag}", g2, g2, s2, s2, "12.5u", "2u", 1, "own M2 so each loop sets I3")
+    mos("pmos", 250, y1, f"M3{tag}", d3, "g1", s2, s2, "12.5u", "2u", 1, "same size as M1 and M2")
+    mos("pmos", 500, y1, f"M4{tag}", err, g2, "s1", "s1", "12.5u", "2u", 1, "same size as M1 and M2")
     mim(750, y1, f"C{tag}", err, "vss", "56u", "56u", "dominant pole on error node")
     y2 = y0 + 300
-    mos("nmos", 0, y2, f"N2{tag}", g2, "vbn", "vss", "vss", "10u", "10u", 2, "plain IB sink, no room for cascode")
-    mos("nmos", 250, y2, f"D3{tag}", d3, d3, "vss", "vss", "16u", "4u", 4,
-        "W/L = 4, 4 fingers for quarter copies")
-    mos("nmos", 500, y2, f"C3{tag}", err, d3, "vss", "vss", "16u", "4u", 4, "I3 copy, so I4 - I3 = 2x")
+    mos("nmos", 0, y2, f"N2{tag}", g2, "vbn", "vss", "vss", "15.625u", "10u", 2, "loop bias 25/16 IB, plain sink")
+    mos("nmos", 250, y2, f"D3{tag}", d3, d3, "vss", "vss", "25u", "4u", 5,
+        "W/L = 6.25, 5 fingers for fifth copies")
+    mos("nmos", 500, y2, f"C3{tag}", err, d3, "vss", "vss", "25u", "4u", 5, "I3 copy, so I4 - I3 = 2k x")
 
 loop(300, "s", "es", "d3s", "sum loop")
 loop(900, "d", "ed", "d3d", "difference loop")
