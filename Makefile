@@ -4,6 +4,7 @@ CELLS := bias buffer squarer_pair subtractor comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vinpowertrip.toml
+CORE_CONFIG := signoff/vinpowertrip_core.toml
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
 export PDK := ihp-sg13g2
@@ -50,9 +51,12 @@ test: netlist tcltest
 	@cat signoff/pending
 	signoff run $(CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
+	signoff run $(CORE_CONFIG) | tee build/signoff_core.txt
+	@tail -n 1 build/signoff_core.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 signoff: netlist
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 clean:
 	rm -rf build

@@ -69,6 +69,38 @@ test sweep-code-garbled {a code that is not a whole number must fail} -body {
     lindex [post sweep 2.5] 0
 } -result 1
 
+# the core grid: x and y from -IB to +IB, pmon a fifth of the product
+proc core_case {error_at_corner} {
+    set text ""
+    for {set j 0} {$j < 9} {incr j} {
+        for {set i 0} {$i < 9} {incr i} {
+            set x [expr {10e-6 * ($i - 4) / 4.0}]
+            set y [expr {10e-6 * ($j - 4) / 4.0}]
+            set product [expr {$x * $y / 10e-6}]
+            if {$i == 0 && $j == 0} {
+                set product [expr {$product + $error_at_corner}]
+            }
+            append text [format "%.9e %.9e\n" $x [expr {$product / 5.0}]]
+        }
+    }
+    write_case core_sweep.txt $text
+}
+
+test core-known {a corner 0.45 uA off reads 4.5 %, whatever the code} -body {
+    core_case 0.45e-6
+    post core 3
+} -result {0 {product_error_pct = 4.5}}
+
+test core-sign {a product of the wrong sign at one corner reads 200 %} -body {
+    core_case -20e-6
+    post core 0
+} -result {0 {product_error_pct = 200}}
+
+test core-missing {no core data must fail} -body {
+    file delete [file join $cases core_sweep.txt]
+    lindex [post core 0] 0
+} -result 1
+
 # forward and reverse sweeps with a rising edge at 50 % and a falling one at 44.4 %
 proc trip_case {rise fall} {
     set fs 40e-6

@@ -33,12 +33,11 @@ proc figure {name value} {
     puts [format "%s = %.4g" $name $value]
 }
 
-# sweep.txt: ix ipmon from a nested sweep, Ix inner and Iy outer, nine
-# points each from -FS to +FS
-proc do_sweep {} {
-    set code [code_of]
+# ix ipmon from a nested sweep, Ix inner and Iy outer, nine points each
+# from -FS to +FS
+proc grid_error {name code} {
     set fs [expr {(1 + $code) * $::ib}]
-    set table [data sweep.txt 2]
+    set table [data $name 2]
     if {[llength $table] != 81} {
         error "expected 81 points, read [llength $table]"
     }
@@ -54,7 +53,16 @@ proc do_sweep {} {
         lappend rows [list $ix $iy $ipmon]
         incr n
     }
-    figure product_error_pct [product_error_pct $rows $code]
+    product_error_pct $rows $code
+}
+
+proc do_sweep {} {
+    figure product_error_pct [grid_error sweep.txt [code_of]]
+}
+
+# the core alone sees the inputs already divided by 1 + m
+proc do_core {} {
+    figure product_error_pct [grid_error core_sweep.txt 0]
 }
 
 proc full_scale {} {
