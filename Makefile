@@ -35,6 +35,7 @@ tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
 	tclsh tests/benches.test
+	tclsh tests/kit_rules.test
 
 budget: netlist
 	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3

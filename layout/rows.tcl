@@ -123,18 +123,16 @@ proc rows::pin {net side x number} {
     uplevel #0 [list port make $number]
 }
 
-# Builds a cell from its devices and a placement order, then writes build/layout/CELL.gds.
-# devices: name -> {model w l d g s b}; order: unit instances {name device} left to right,
-# where device is a name in devices or a dummy {model w l rail}; ports: nets in port order.
-proc rows::build {cell devices order ports gap extra} {
-    variable pos
-    variable track
+# Starts a cell and places its units: order is a list of {instance device}, where device
+# is a name in devices (name -> {model w l d g s b}) or a dummy {model w l rail}.
+# Returns the next free x.
+proc rows::start {cell devices order gap} {
+    variable nets {}
+    variable caps {}
+    variable cellname $cell
     load $cell -force
     units internal
-
-    # place
     set units {}
-    set nets {}
     foreach item $order {
         lassign $item name device
         if {[dict exists $devices $device]} {
@@ -146,13 +144,58 @@ proc rows::build {cell devices order ports gap extra} {
         lappend units [list $name $model $w $l]
         lappend nets [list $name $d $g $s $b]
     }
-    set xend [place $units 0 $gap]
-    save $cell
+    place $units 0 $gap
+}
+
+# MIM capacitor w x l um with its lower left corner at x, y = 0: the top plate (first
+# terminal) leaves upwards on TopMetal1, the bottom plate to the right on Metal5.
+proc rows::cap {name w l top bottom x} {
+    variable caps
+    box $x 0 $x 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    units internal
+    lappend caps [list $name $top $bottom]
+    select cell $name
+    set x [lindex [box values] 2]
+    select clear
+    return $x
+}
+
+# Wires the caps' plates: TopMetal1 up to a Metal5 landing above the cap, Metal5 out to the
+# right; both continue on metal4 from a via4 stack.
+proc rows::hookup_cap {name top bottom} {
+    variable pos
+    variable track
+    lassign $pos($name,C1) cx cy
+    lassign $pos($name,C2) bx by
+    set ylanding [expr {$cy + 2 * ($bx - $cx) + 800}]
+    rect [expr {$cx - 400}] $cy [expr {$cx + 400}] [expr {$ylanding + 400}] metal6
+    rect [expr {$cx - 300}] [expr {$ylanding - 300}] [expr {$cx + 300}] [expr {$ylanding + 300}] via5
+    rect [expr {$cx - 300}] [expr {$ylanding - 300}] [expr {$cx + 300}] [expr {$ylanding + 300}] via4
+    rect [expr {$cx - 20}] $ylanding [expr {$cx + 20}] $track(top,$top) metal4
+    rect [expr {$cx - 40}] [expr {$track(top,$top) - 40}] [expr {$cx + 40}] [expr {$track(top,$top) + 40}] via3
+
+    set xout [expr {$bx + 600}]
+    rect $bx [expr {$by - 200}] [expr {$xout + 200}] [expr {$by + 200}] metal5
+    rect [expr {$xout - 100}] [expr {$by - 100}] [expr {$xout + 100}] [expr {$by + 100}] via4
+    rect [expr {$xout - 20}] $by [expr {$xout + 20}] $track(bottom,$bottom) metal4
+    rect [expr {$xout - 40}] [expr {$track(bottom,$bottom) - 40}] [expr {$xout + 40}] [expr {$track(bottom,$bottom) + 40}] via3
+}
+
+# Tracks, wiring, straps and ports; then saves the cell and writes its GDS.
+proc rows::finish {ports} {
+    variable pos
+    variable track
+    variable nets
+    variable caps
+    variable cellname
+    save $cellname
     writeall force
-    read_terminals $cell
+    read_terminals $cellname
 
     # extent of every net on each side
     set ytop 0
+    set xend 0
     foreach item $nets {
         lassign $item name d g s b
         set sx [lindex $pos($name,S) 0]
@@ -164,22 +207,29 @@ proc rows::build {cell devices order ports gap extra} {
             dict lappend span $side,$net $x
         }
         set ytop [expr {max($ytop, [lindex $pos($name,G) 1])}]
+        set xend [expr {max($xend, $sx + 400)}]
     }
-    foreach {side net x} $extra {
-        dict lappend span $side,$net $x
+    foreach item $caps {
+        lassign $item name top bottom
+        lassign $pos($name,C1) cx cy
+        lassign $pos($name,C2) bx by
+        dict lappend span top,$top $cx
+        dict lappend span bottom,$bottom [expr {$bx + 600}]
+        set ytop [expr {max($ytop, $cy + 2 * ($bx - $cx) + 1200)}]
+        set xend [expr {max($xend, $bx + 1200)}]
     }
 
     # tracks, with room on the right for the straps
-    set strapx [expr {$xend + 200}]
+    set keys [lsort [dict keys $span]]
     set bottom 0
     set top 0
-    foreach key [lsort [dict keys $span]] {
+    foreach key $keys {
         lassign [split $key ,] side net
         set xs [dict get $span $key]
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $span top,$net] && [dict exists $span bottom,$net]} {
-            set x1 [expr {$strapx + 200 * [lsearch [lsort [dict keys $span]] top,$net]}]
+            set x1 [expr {$xend + 200 * [lsearch $keys top,$net]}]
         }
         if {$side eq "bottom"} {
             set y [expr {-600 - 160 * $bottom}]
@@ -195,10 +245,13 @@ proc rows::build {cell devices order ports gap extra} {
     foreach item $nets {
         hookup {*}$item
     }
-    foreach key [lsort [dict keys $span]] {
+    foreach item $caps {
+        hookup_cap {*}$item
+    }
+    foreach key $keys {
         lassign [split $key ,] side net
         if {$side eq "top" && [dict exists $span bottom,$net]} {
-            strap $net [expr {$strapx + 200 * [lsearch [lsort [dict keys $span]] top,$net]}]
+            strap $net [expr {$xend + 200 * [lsearch $keys top,$net]}]
         }
     }
 
@@ -209,6 +262,6 @@ proc rows::build {cell devices order ports gap extra} {
         pin $net $side -30 $number
         incr number
     }
-    save $cell
-    gds write $cell.gds
+    save $cellname
+    gds write $cellname.gds
 }

@@ -54,7 +54,10 @@ set order [interleave [list \
     XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPC]]
 
 # a failure must reach make, so leave Magic with a non-zero exit
-if {[catch {rows::build subtractor $devices $order {vdd vss d3s d3d gpy gny vbp vcn vcp ed ncmp pmon sp sn} 3 {}}]} {
+if {[catch {
+    rows::start subtractor $devices $order 3
+    rows::finish {vdd vss d3s d3d gpy gny vbp vcn vcp ed ncmp pmon sp sn}
+}]} {
     puts stderr $::errorInfo
     exit 1
 }
