@@ -1,0 +1,69 @@
+# squarer pair: two up-down PMOS loops sharing M1, each loop PMOS in a well of its own
+source [file join [file dirname [info script]] rows.tcl]
+
+# one entry per unit: fingers of a device are drawn as separate units
+set devices {
+    XF1  {sg13_hv_pmos 10 1 s1 s1 vdd vdd}
+    XM1  {sg13_hv_pmos 6.25 2 g1 g1 s1 s1}
+    XN1  {sg13_hv_nmos 7.8125 10 g1 vbn vss vss}
+    XBs  {sg13_hv_pmos 10 1 f2s f2s vdd vdd}
+    XF2s {sg13_hv_pmos 10 1 s2s f2s vdd vdd}
+    XAs  {sg13_hv_nmos 4 2 f2s es vss vss}
+    XM2s {sg13_hv_pmos 6.25 2 g2s g2s s2s s2s}
+    XM3s {sg13_hv_pmos 6.25 2 d3s g1 s2s s2s}
+    XM4s {sg13_hv_pmos 6.25 2 es g2s s1 s1}
+    XN2s {sg13_hv_nmos 7.8125 10 g2s vbn vss vss}
+    XD3s {sg13_hv_nmos 5 4 d3s d3s vss vss}
+    XC3s {sg13_hv_nmos 5 4 es d3s vss vss}
+    XBd  {sg13_hv_pmos 10 1 f2d f2d vdd vdd}
+    XF2d {sg13_hv_pmos 10 1 s2d f2d vdd vdd}
+    XAd  {sg13_hv_nmos 4 2 f2d ed vss vss}
+    XM2d {sg13_hv_pmos 6.25 2 g2d g2d s2d s2d}
+    XM3d {sg13_hv_pmos 6.25 2 d3d g1 s2d s2d}
+    XM4d {sg13_hv_pmos 6.25 2 ed g2d s1 s1}
+    XN2d {sg13_hv_nmos 7.8125 10 g2d vbn vss vss}
+    XD3d {sg13_hv_nmos 5 4 d3d d3d vss vss}
+    XC3d {sg13_hv_nmos 5 4 ed d3d vss vss}
+}
+
+proc interleave {pattern} {
+    set order {}
+    set count [dict create]
+    foreach device $pattern {
+        if {[llength $device] > 1} {
+            dict incr count dummy
+            lappend order [list dummy[dict get $count dummy] $device]
+        } else {
+            dict incr count $device
+            lappend order [list ${device}_[dict get $count $device] $device]
+        }
+    }
+    return $order
+}
+
+# loop devices and sinks common-centroid about M1, dummies at the ends
+set ploop {sg13_hv_pmos 6.25 2 vdd}
+set nsink {sg13_hv_nmos 7.8125 10 vss}
+set order [interleave [list \
+    XF1 XF1 XF1 XF1 XF1 XF1 XF1 XF1 \
+    XBs XF2s XF2s XF2s XF2s XAs XBd XF2d XF2d XF2d XF2d XAd \
+    $ploop XM2s XM2d XM3s XM3d XM4s XM4d XM1 XM1 XM4d XM4s XM3d XM3s XM2d XM2s $ploop \
+    $nsink XN2s XN2d XN1 XN1 XN2d XN2s $nsink \
+    XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s \
+    XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d]]
+
+# a failure must reach make, so leave Magic with a non-zero exit
+if {[catch {
+    set x [rows::start squarer_pair $devices $order 3]
+    # the generator stops at 30 um, so each capacitor is four 28 um units
+    foreach {cap net} {XCs es XCd ed} {
+        foreach unit {1 2 3 4} {
+            set x [rows::cap ${cap}_$unit 28 28 $net vss [expr {$x + 1000}]]
+        }
+    }
+    rows::finish {vdd vss vbn es ed d3s d3d}
+}]} {
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
