@@ -34,6 +34,7 @@ tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
 	tclsh tests/benches.test
+	tclsh tests/margin.test
 
 budget: netlist
 	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3

@@ -1,0 +1,480 @@
+#!/usr/bin/env tclsh
+# Margin bench. A current source is a MOS whose gate is a mirror line (a net with a diode-connected device of the same type anywhere in the block) or a bias line (iref, vbn, vbp, vcn, vcp, by whatever name each cell gives it), and whose drain is not its gate.
+
+set here [file dirname [file normalize [info script]]]
+
+set bias_nets {iref vbn vbp vcn vcp}
+set passives {cap_cmim rhigh rppd rsil}
+
+# A stage source feeds only the source of a stage or switch device. It is
+# judged only while that device is on and its drain sits more than this
+# share of vdd away from either rail, because a starved stage at a rail
+# leaves its source with no current and no VDS.
+set rail_share 0.1
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Subcircuits of a netlist: cell -> {ports devices instances}, where a
+# device is {name model type drain gate source} and an instance {name cell nets}.
+proc read_netlist {text} {
+    global passives
+    set joined {}
+    set lineno 0
+    foreach line [split $text "\n"] {
+        incr lineno
+        if {[string index $line 0] eq "+" && [llength $joined] > 0} {
+            lset joined end 1 "[lindex $joined end 1] [string range $line 1 end]"
+        } else {
+            lappend joined [list $lineno $line]
+        }
+    }
+
+    set cells [dict create]
+    set cell ""
+    foreach entry $joined {
+        lassign $entry lineno line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set cells $cell [list [lrange $words 2 end] {} {}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set cell ""
+            continue
+        }
+        if {$cell eq ""} {
+            error "line $lineno outside a subcircuit: $line"
+        }
+
+        # wire loads and kit passives carry no current source
+        if {[regexp {^[cr]} $first]} {
+            continue
+        }
+        if {![string match x* $first]} {
+            error "line $lineno not understood: $line"
+        }
+        set nets {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                if {![regexp {^\w+=\S+$} $word]} {
+                    error "line $lineno has a garbled parameter \"$word\": $line"
+                }
+                lappend params $word
+            } elseif {[llength $params] > 0} {
+                error "line $lineno has a net after its parameters: $line"
+            } else {
+                lappend nets $word
+            }
+        }
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        if {[regexp {^sg13_(?:hv|lv)_([np])mos$} $model -> type]} {
+            if {[llength $nets] != 4} {
+                error "line $lineno is a MOS with [llength $nets] nets: $line"
+            }
+            lassign $nets drain gate source
+            set entry [dict get $cells $cell]
+            lset entry 1 end+1 [list $first $model $type $drain $gate $source]
+            dict set cells $cell $entry
+        } elseif {$model in $passives} {
+            continue
+        } elseif {[llength $nets] == 0} {
+            error "line $lineno not understood: $line"
+        } else {
+            set entry [dict get $cells $cell]
+            lset entry 2 end+1 [list $first $model $nets]
+            dict set cells $cell $entry
+        }
+    }
+    if {$cell ne ""} {
+        error "subcircuit $cell has no .ends"
+    }
+    return $cells
+}
+
+# Every MOS below instance path with its nets named from the top: ports take
+# the net of the level above, inner nets get the instance path.
+proc flatten {cells cell path netmap} {
+    if {![dict exists $cells $cell]} {
+        error "no subcircuit $cell for instance $path"
+    }
+    lassign [dict get $cells $cell] ports devices instances
+    if {[llength $ports] != [llength $netmap]} {
+        error "instance $path has [llength $netmap] nets, $cell has [llength $ports] ports"
+    }
+    set names [dict create]
+    foreach port $ports net $netmap {
+        dict set names $port $net
+    }
+    set out {}
+    foreach device $devices {
+        lassign $device name model type drain gate source
+        set full {}
+        foreach net [list $drain $gate $source] {
+            if {[dict exists $names $net]} {
+                lappend full [dict get $names $net]
+            } elseif {$net eq "0"} {
+                lappend full 0
+            } else {
+                lappend full $path.$net
+            }
+        }
+        lappend out [list $path.$name $model $type {*}$full]
+    }
+    foreach instance $instances {
+        lassign $instance name child nets
+        set mapped {}
+        foreach net $nets {
+            if {[dict exists $names $net]} {
+                lappend mapped [dict get $names $net]
+            } else {
+                lappend mapped $path.$net
+            }
+        }
+        lappend out {*}[flatten $cells $child $path.$name $mapped]
+    }
+    return $out
+}
+
+# Role of every device: {name role reason fed}, role source, stage or out.
+# fed lists the devices a stage source feeds.
+proc classify {devices bias} {
+    set mirror [dict create]
+    foreach device $devices {
+        lassign $device name model type drain gate
+        if {$drain eq $gate} {
+            dict set mirror $type,$gate 1
+        }
+    }
+
+    set roles [dict create]
+    foreach device $devices {
+        lassign $device name model type drain gate
+        if {$drain eq $gate} {
+            dict set roles $name [list out "drain is its gate"]
+        } elseif {[dict exists $mirror $type,$gate]} {
+            dict set roles $name [list source "gate on mirror line $gate"]
+        } elseif {$gate in $bias} {
+            dict set roles $name [list source "gate on bias line $gate"]
+        } else {
+            dict set roles $name [list out "gate on $gate, not a bias or mirror line"]
+        }
+    }
+
+    # stage sources: every other terminal on the drain net is the source
+    # of a device that is no current source
+    set result {}
+    foreach device $devices {
+        lassign $device name model type drain
+        lassign [dict get $roles $name] role reason
+        set fed {}
+        if {$role eq "source" && $drain ni {0 vdd}} {
+            set stage 1
+            foreach other $devices {
+                lassign $other oname omodel otype od og os
+                if {$oname eq $name || $drain ni [list $od $og $os]} {
+                    continue
+                }
+                if {$od eq $drain || $og eq $drain || [lindex [dict get $roles $oname] 0] eq "source"} {
+                    set stage 0
+                    break
+                }
+                lappend fed $oname
+            }
+            if {$stage && [llength $fed] > 0} {
+                set role stage
+                set reason "$reason, feeds [join $fed {, }]"
+            } else {
+                set fed {}
+            }
+        }
+        lappend result [list $name $role $reason $fed]
+    }
+    return $result
+}
+
+# Input plane and trip point as fractions of full scale
+proc points {} {
+    list {-1 -1} {-1 0} {-1 1} {0 -1} {0 0} {0 1} {1 -1} {1 0} {1 1} {0.5 1}
+}
+
+proc point_tag {point} {
+    lassign $point ix iy
+    return "${ix}_$iy"
+}
+
+proc point_label {point} {
+    set parts {}
+    foreach value $point {
+        switch -- $value {
+            0 {lappend parts 0}
+            1 {lappend parts +FS}
+            -1 {lappend parts -FS}
+            0.5 {lappend parts +FS/2}
+            default {lappend parts "$value FS"}
+        }
+    }
+    return "([join $parts {, }])"
+}
+
+proc probe {device quantity} {
+    lassign $device name model
+    return "@n.$name.n$model\[$quantity\]"
+}
+
+# .control lines: one op per point, then a line per source and stage
+proc control_lines {devices roles fs} {
+    set byname [dict create]
+    foreach device $devices {
+        dict set byname [lindex $device 0] $device
+    }
+    set lines {}
+    foreach point [points] {
+        lassign $point ix iy
+        set tag [point_tag $point]
+        lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op"
+        foreach role $roles {
+            lassign $role name kind reason fed
+            if {$kind eq "out"} {
+                continue
+            }
+            set device [dict get $byname $name]
+            lappend lines "let m0 = [probe $device vds]" "let m1 = [probe $device vdss]" \
+                "let m2 = [probe $device sdint]" "echo \"margin $tag $name \$&m0 \$&m1 \$&m2\""
+            foreach other $fed {
+                set stage [dict get $byname $other]
+                set out [lindex $stage 3]
+                lappend lines "let m0 = [probe $stage vgt]" "let m1 = v($out)" \
+                    "echo \"stage $tag $name $other \$&m0 \$&m1\""
+            }
+        }
+    }
+    return $lines
+}
+
+proc number {text what} {
+    if {![string is double -strict $text]} {
+        error "$what is not a number: \"$text\""
+    }
+    return $text
+}
+
+# Margin of every judged source at every point from the ngspice output:
+# {point device margin_mv} rows plus the {point device why} skips.
+proc read_results {log roles vdd} {
+    global rail_share
+    set values [dict create]
+    set stages [dict create]
+    foreach line [split $log "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            margin {
+                if {[llength $words] != 6} {
+                    error "garbled margin line: $line"
+                }
+                lassign $words - tag name vds vdss sdint
+                foreach value [list $vds $vdss $sdint] {
+                    number $value "$name at $tag"
+                }
+                dict set values $tag,$name [list $vds $vdss $sdint]
+            }
+            stage {
+                if {[llength $words] != 6} {
+                    error "garbled stage line: $line"
+                }
+                lassign $words - tag name other vgt vout
+                number $vgt "$other at $tag"
+                number $vout "$other at $tag"
+                dict set stages $tag,$name,$other [list $vgt $vout]
+            }
+        }
+    }
+
+    set rows {}
+    set skips {}
+    foreach point [points] {
+        set tag [point_tag $point]
+        foreach role $roles {
+            lassign $role name kind reason fed
+            if {$kind eq "out"} {
+                continue
+            }
+            if {![dict exists $values $tag,$name]} {
+                error "no value for $name at [point_label $point]"
+            }
+            set why ""
+            foreach other $fed {
+                if {![dict exists $stages $tag,$name,$other]} {
+                    error "no stage value for $other at [point_label $point]"
+                }
+                lassign [dict get $stages $tag,$name,$other] vgt vout
+                if {$vgt <= 0} {
+                    set why "$other is off"
+                } elseif {$vout < $rail_share * $vdd || $vout > (1 - $rail_share) * $vdd} {
+                    set why [format "stage at a rail (%s of %s at %.3f V)" drain $other $vout]
+                }
+            }
+            if {$why ne ""} {
+                lappend skips [list $tag $name $why]
+                continue
+            }
+
+            # the kit reports vds with drain and source swapped when the
+            # device conducts backwards, and says so in sdint
+            lassign [dict get $values $tag,$name] vds vdss sdint
+            lappend rows [list $tag $name [expr {1000.0 * ($sdint * $vds - $vdss)}]]
+        }
+    }
+    return [list $rows $skips]
+}
+
+# Least margin of each device, and the least of all, in the order of rows
+proc least {rows} {
+    if {[llength $rows] == 0} {
+        error "no margin to judge"
+    }
+    set worst [dict create]
+    foreach row $rows {
+        lassign $row tag name margin
+        if {![dict exists $worst $name] || $margin < [lindex [dict get $worst $name] 1]} {
+            dict set worst $name [list $tag $margin]
+        }
+    }
+    set all [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 2] < [lindex $all 2]} {
+            set all $row
+        }
+    }
+    return [list $worst $all]
+}
+
+proc label_of {tag} {
+    point_label [split $tag _]
+}
+
+proc check_log {log} {
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|singular matrix|timestep too small} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc main {top fixture sources} {
+    global bias_nets
+    set header [need_env SIGNOFF_HEADER]
+    set netlist [need_env SIGNOFF_NETLIST]
+    set rundir [need_env SIGNOFF_DIR]
+    set code [need_env SIGNOFF_CODE]
+    set vdd [need_env SIGNOFF_VDD]
+    if {![string is double -strict $code] || $code != round($code)} {
+        error "SIGNOFF_CODE is not a whole number: $code"
+    }
+    set code [expr {int(round($code))}]
+    set fs [expr {(1 + $code) * 10e-6}]
+
+    # block as the fixture instantiates it
+    set cells [read_netlist "[slurp $netlist]\n[slurp $top]"]
+    set dut ""
+    foreach line [split [slurp $fixture] "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq "xdut"} {
+            set dut $words
+        }
+    }
+    if {$dut eq ""} {
+        error "no xdut line in $fixture"
+    }
+    set netmap [lrange $dut 1 end-1]
+    set devices [flatten $cells [lindex $dut end] xdut $netmap]
+    set bias {}
+    foreach net $bias_nets {
+        lappend bias $net xdut.$net
+    }
+    set roles [classify $devices $bias]
+
+    puts "left out:"
+    foreach role $roles {
+        lassign $role name kind reason
+        if {$kind eq "out"} {
+            puts "  $name: $reason"
+        }
+    }
+
+    # one deck, one op per point
+    set lines [list "* vinpowertrip saturation margin of the current sources" \
+        ".include $header" ".include $netlist" ".include $top" \
+        ".include $sources" ".include $fixture" ".control"]
+    lappend lines {*}[control_lines $devices $roles $fs] ".endc" ".end"
+    set deck [file join $rundir margin.sp]
+    set logfile [file join $rundir margin.log]
+    set errfile [file join $rundir margin.err]
+    spit $deck [join $lines "\n"]\n
+    if {[catch {exec ngspice -b $deck > $logfile 2> $errfile} message]} {
+        error "ngspice failed on margin.sp: $message"
+    }
+    set log [slurp $logfile]
+    check_log "$log\n[slurp $errfile]"
+    lassign [read_results $log $roles $vdd] rows skips
+
+    set table ""
+    foreach row $rows {
+        lassign $row tag name margin
+        append table [format "%-8s %-20s %9.1f\n" $tag $name $margin]
+    }
+    spit [file join $rundir margins.txt] $table
+
+    puts "not judged where the stage does not conduct:"
+    foreach skip $skips {
+        lassign $skip tag name why
+        puts "  $name at [label_of $tag]: $why"
+    }
+    lassign [least $rows] worst all
+    puts "least VDS - Vdsat of each source (mV):"
+    dict for {name entry} $worst {
+        lassign $entry tag margin
+        puts [format "  %-20s %8.1f at %s" $name $margin [label_of $tag]]
+    }
+    lassign $all tag name margin
+    puts [format "min_margin_mv = %.1f" $margin]
+    puts "set by $name at [label_of $tag], code $code"
+}
+
+if {[file tail $argv0] eq "margin.tcl"} {
+    set root [file dirname $here]
+    set top [file join $root cells vinpowertrip.spice]
+    set fixture [file join $root benches fixture.inc]
+    set sources [file join $root benches dc_sources.inc]
+    if {[catch {main $top $fixture $sources} message]} {
+        puts stderr "margin.tcl: $message"
+        exit 1
+    }
+}
