@@ -97,6 +97,92 @@ test trip-missing {a missing reverse sweep must fail} -body {
     lindex [post trip 3] 0
 } -result 1
 
+# overload sweeps at code 3 and 3.6 V with the right flag everywhere, then
+# the flags of {file index} pairs in wrong set to the given level
+proc overload_case {{wrong {}}} {
+    set fs 40e-6
+    set files [dict create]
+    foreach {name sign} {ix_pp 1 iy_pp 1 ix_mm -1 iy_mm -1} {
+        set rows {}
+        for {set k 0} {$k <= 28} {incr k} {
+            lappend rows [list [expr {$sign * (0.6 + 0.05 * $k) * $fs}] 3.6]
+        }
+        dict set files $name $rows
+    }
+    foreach {name ixlow iylow} {mp -1 0 pm 0 -1} {
+        set rows {}
+        for {set n 0} {$n < 25} {incr n} {
+            lappend rows [list [expr {($ixlow + ($n % 5) / 4.0) * $fs}] 0.0]
+        }
+        dict set files $name $rows
+    }
+    foreach {name index level} $wrong {
+        set rows [dict get $files $name]
+        lset rows $index 1 $level
+        dict set files $name $rows
+    }
+    dict for {name rows} $files {
+        set text ""
+        foreach row $rows {
+            append text [format "%.9e %.6e\n" {*}$row]
+        }
+        write_case overload_$name.txt $text
+    }
+}
+
+test overload-clean {no wrong point} -body {
+    overload_case
+    post overload 3.0 3.6
+} -result {0 {wrong_flag_points = 0}}
+
+test overload-foldback {fold-back from Ix = -1.40 FS with Iy = -FS} -body {
+    set wrong {}
+    for {set k 16} {$k <= 28} {incr k} {
+        lappend wrong ix_mm $k 0.0
+    }
+    overload_case $wrong
+    post overload 3.0 3.6
+} -result {0 {first wrong point of the ix_mm sweep: Ix -1.40 FS, Iy -1.00 FS, flag 0.000 V
+wrong_flag_points = 13
+worst point: Ix -2.00 FS, Iy -1.00 FS, product 200 %, flag 0.000 V, high expected}}
+
+test overload-worst-first {the point furthest from the trip wins, found first} -body {
+    overload_case {ix_pp 28 0.0 pm 6 3.6}
+    lindex [post overload 3.0 3.6] 1
+} -match glob -result {*wrong_flag_points = 2
+worst point: Ix 2.00 FS, Iy 1.00 FS, product 200 %, flag 0.000 V, high expected}
+
+test overload-worst-last {the point furthest from the trip wins, found last} -body {
+    overload_case {ix_pp 2 0.0 pm 4 3.6}
+    lindex [post overload 3.0 3.6] 1
+} -match glob -result {*wrong_flag_points = 2
+worst point: Ix 1.00 FS, Iy -1.00 FS, product -100 %, flag 3.600 V, low expected}
+
+test overload-midlevel {a flag at mid supply is wrong either way} -body {
+    overload_case {iy_mm 0 1.8 mp 12 1.8}
+    lindex [post overload 3.0 3.6] 1
+} -match glob -result {*wrong_flag_points = 2*}
+
+test overload-range {sweeps read at the wrong code must fail} -body {
+    overload_case
+    post overload 1.0 3.6
+} -match glob -result {1 *overload_ix_pp.txt runs from 1.2 FS to 4 FS, not from 0.6 FS to 2 FS*}
+
+test overload-missing {a missing quadrant must fail} -body {
+    overload_case
+    file delete [file join $cases overload_pm.txt]
+    lindex [post overload 3.0 3.6] 0
+} -result 1
+
+test overload-short {a quadrant short of a point must fail} -body {
+    overload_case
+    set handle [open [file join $cases overload_mp.txt]]
+    set lines [lrange [split [string trim [read $handle]] \n] 0 end-1]
+    close $handle
+    write_case overload_mp.txt [join $lines \n]\n
+    post overload 3.0 3.6
+} -match glob -result {1 {post.tcl overload: overload_mp.txt holds 24 points, expected 25*}}
+
 # loop.tcl netlist edits
 set argv0 tests
 source [file join $root tools loop.tcl]

@@ -100,6 +100,100 @@ proc do_bandwidth {} {
     figure bw_mhz [expr {[bw_hz [column $table 0] [column $table 1]] / 1e6}]
 }
 
+# Flag of one point {ix iy flag}, inputs in full scales: 1 where it is
+# wrong, 0 where it is right, "" where the product lies inside the trip
+# window and either level is allowed. The flag must be high from the top
+# of the window (60 %) up and low for every negative product, and counts
+# as high above 90 % and low below 10 % of vdd.
+proc flag_wrong {point vdd} {
+    lassign $point ix iy flag
+    set product [expr {$ix * $iy}]
+    if {$product >= 0.6} {
+        return [expr {$flag < 0.9 * $vdd}]
+    }
+    if {$product <= 0} {
+        return [expr {$flag > 0.1 * $vdd}]
+    }
+    return ""
+}
+
+# Count of wrong points and the one furthest from the trip point
+proc overload_verdict {points vdd} {
+    set count 0
+    set worst ""
+    foreach point $points {
+        if {[flag_wrong $point $vdd] ne "1"} {
+            continue
+        }
+        incr count
+        lassign $point ix iy
+        set distance [expr {abs($ix * $iy - 0.5)}]
+        if {$worst eq "" || $distance > $best} {
+            set worst $point
+            set best $distance
+        }
+    }
+    list $count $worst
+}
+
+# overload_{ix,iy}_{pp,mm}.txt: one input swept from 0.6 FS to 2 FS (or
+# both negative) with the other at FS, swept input and flag.
+# overload_{mp,pm}.txt: Ix inner and Iy outer over one quadrant of negative
+# product, five points each, ix and flag.
+proc do_overload {} {
+    set fs [full_scale]
+    set vdd [vdd_of]
+    set points {}
+    foreach {name axis sign} {ix_pp ix 1 iy_pp iy 1 ix_mm ix -1 iy_mm iy -1} {
+        set table [data overload_$name.txt 2]
+        set swept [column $table 0]
+        if {abs([lindex $swept 0] - 0.6 * $sign * $fs) > 1e-3 * $fs
+                || abs([lindex $swept end] - 2 * $sign * $fs) > 1e-3 * $fs} {
+            error [format "overload_%s.txt runs from %.3g FS to %.3g FS, not from 0.6 FS to 2 FS" \
+                $name [expr {[lindex $swept 0] / $fs}] [expr {[lindex $swept end] / $fs}]]
+        }
+        set first ""
+        foreach row $table {
+            lassign $row value flag
+            if {$axis eq "ix"} {
+                set point [list [expr {$value / $fs}] $sign $flag]
+            } else {
+                set point [list $sign [expr {$value / $fs}] $flag]
+            }
+            if {$first eq "" && [flag_wrong $point $vdd] eq "1"} {
+                set first $point
+                puts [format "first wrong point of the %s sweep: Ix %.2f FS, Iy %.2f FS, flag %.3f V" \
+                    $name {*}$point]
+            }
+            lappend points $point
+        }
+    }
+    foreach {name ixlow iylow} {mp -1 0 pm 0 -1} {
+        set table [data overload_$name.txt 2]
+        if {[llength $table] != 25} {
+            error "overload_$name.txt holds [llength $table] points, expected 25"
+        }
+        set n 0
+        foreach row $table {
+            lassign $row ix flag
+            set want [expr {$ixlow + ($n % 5) / 4.0}]
+            if {abs($ix / $fs - $want) > 1e-3} {
+                error "overload_$name.txt point $n has Ix $ix, expected $want FS"
+            }
+            lappend points [list $want [expr {$iylow + ($n / 5) / 4.0}] $flag]
+            incr n
+        }
+    }
+
+    lassign [overload_verdict $points $vdd] count worst
+    figure wrong_flag_points $count
+    if {$worst ne ""} {
+        lassign $worst ix iy flag
+        puts [format "worst point: Ix %.2f FS, Iy %.2f FS, product %.0f %%, flag %.3f V, %s expected" \
+            $ix $iy [expr {100 * $ix * $iy}] $flag [expr {$ix * $iy > 0 ? "high" : "low"}]]
+    }
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"
