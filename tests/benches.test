@@ -183,6 +183,82 @@ test overload-short {a quadrant short of a point must fail} -body {
     post overload 3.0 3.6
 } -match glob -result {1 {post.tcl overload: overload_mp.txt holds 24 points, expected 25*}}
 
+# power-up at 2.7 V: every case settled on its DC state, then the changes
+# in edits, each {case file node value} with file tran (last row) or dc
+proc powerup_files {{edits {}}} {
+    set nodes {flag 1 s1 2 s2s 3 s2d 4 es 5 ed 6}
+    foreach {name high} {zero 0 pp 1 pm 0 mp 0 mm 1} {
+        set state [list [expr {$high ? 2.7 : 0.0}] 1.75 1.34 1.74 0.83 0.93]
+        set tran {}
+        for {set k 0} {$k <= 6} {incr k} {
+            lappend tran [list [expr {$k * 5e-6}] {*}$state]
+        }
+        set dc [list [list [lindex $state 0] {*}$state]]
+        foreach {case file node value} $edits {
+            if {$case ne $name} {
+                continue
+            }
+            set column [dict get $nodes $node]
+            if {$file eq "dc"} {
+                lset dc 0 $column $value
+            } else {
+                lset tran end $column $value
+            }
+        }
+        foreach {file rows} [list tran $tran dc $dc] {
+            set text ""
+            foreach row $rows {
+                append text [join $row " "]\n
+            }
+            write_case powerup_${file}_$name.txt $text
+        }
+    }
+}
+
+test powerup-clean {every case on its DC state} -body {
+    powerup_files
+    lrange [split [lindex [post powerup 3.0 2.7] 1] \n] end-1 end
+} -result {{max_difference_mv = 0} {mismatched_states = 0}}
+
+test powerup-known {s2s 25 mV off its DC value is one mismatch} -body {
+    powerup_files {pm dc s2s 1.315}
+    lindex [post powerup 3.0 2.7] 1
+} -match glob -result {*pm: largest difference 25.000 mV (s2s)*mismatch
+*max_difference_mv = 25
+mismatched_states = 1}
+
+test powerup-small {a difference under 10 mV is no mismatch, and the larger one is printed, first} -body {
+    powerup_files {pp tran s1 1.757 mm dc es 0.825}
+    lrange [split [lindex [post powerup 3.0 2.7] 1] \n] end-1 end
+} -result {{max_difference_mv = 7} {mismatched_states = 0}}
+
+test powerup-small-reversed {the larger difference found last} -body {
+    powerup_files {pp tran s1 1.755 mm dc es 0.823}
+    lrange [split [lindex [post powerup 3.0 2.7] 1] \n] end-1 end
+} -result {{max_difference_mv = 7} {mismatched_states = 0}}
+
+test powerup-flag {a flag low after the ramp where the product is high} -body {
+    powerup_files {mm tran flag 0.0 mm dc flag 0.0}
+    lindex [post powerup 3.0 2.7] 1
+} -match glob -result {*mm: *flag 0.000 V after the ramp and 0.000 V at DC, high expected, mismatch*mismatched_states = 1}
+
+test powerup-drift {a node still moving at the end is a mismatch} -body {
+    powerup_files {zero tran ed 0.95 zero dc ed 0.95}
+    lindex [post powerup 3.0 2.7] 1
+} -match glob -result {*zero: largest difference 0.000 mV (flag), drift 20.000 mV*mismatch*mismatched_states = 1}
+
+test powerup-missing {a missing DC file must fail} -body {
+    powerup_files
+    file delete [file join $cases powerup_dc_mp.txt]
+    lindex [post powerup 3.0 2.7] 0
+} -result 1
+
+test powerup-short {a transient that stops early must fail} -body {
+    powerup_files
+    write_case powerup_tran_pp.txt "0 0 1 1 1 1 1\n1e-05 2.7 1.75 1.34 1.74 0.83 0.93\n"
+    post powerup 3.0 2.7
+} -match glob -result {1 *powerup_tran_pp.txt ends at 10 us, before 30 us*}
+
 # loop.tcl netlist edits
 set argv0 tests
 source [file join $root tools loop.tcl]

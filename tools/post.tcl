@@ -194,6 +194,77 @@ proc do_overload {} {
     }
 }
 
+# powerup_tran_CASE.txt: time and the nodes after a supply ramp to 30 us;
+# powerup_dc_CASE.txt: one row, a scale and the same nodes at DC. A case
+# mismatches when a node differs from its DC value by more than 10 mV,
+# still moves by more than that over the last 5 us, or the flag after the
+# ramp or at DC is not at the level the product asks for.
+set powerup_nodes {flag s1 s2s s2d es ed}
+set powerup_cases {zero 0 0 pp 1 1 pm 1 -1 mp -1 1 mm -1 -1}
+
+proc powerup_case {name sx sy vdd} {
+    set tran [data powerup_tran_$name.txt 7]
+    set dc [data powerup_dc_$name.txt 7]
+    if {[llength $dc] != 1} {
+        error "powerup_dc_$name.txt holds [llength $dc] rows, expected one"
+    }
+    set final [lindex $tran end]
+    if {[lindex $final 0] < 29.9e-6} {
+        error [format "powerup_tran_%s.txt ends at %.3g us, before 30 us" $name [expr {[lindex $final 0] * 1e6}]]
+    }
+    set earlier ""
+    foreach row $tran {
+        if {[lindex $row 0] <= 25e-6} {
+            set earlier $row
+        }
+    }
+    if {$earlier eq ""} {
+        error "powerup_tran_$name.txt has no point before 25 us"
+    }
+
+    set worst -1.0
+    set worst_node ""
+    set drift 0.0
+    set column 1
+    foreach node $::powerup_nodes {
+        set difference [expr {abs([lindex $final $column] - [lindex $dc 0 $column])}]
+        if {$difference > $worst} {
+            set worst $difference
+            set worst_node $node
+        }
+        set drift [expr {max($drift, abs([lindex $final $column] - [lindex $earlier $column]))}]
+        incr column
+    }
+
+    set high [expr {$sx * $sy > 0}]
+    set flags [list [lindex $final 1] [lindex $dc 0 1]]
+    set flag_ok 1
+    foreach flag $flags {
+        if {$high ? $flag < 0.9 * $vdd : $flag > 0.1 * $vdd} {
+            set flag_ok 0
+        }
+    }
+    set mismatch [expr {$worst > 10e-3 || $drift > 10e-3 || !$flag_ok}]
+    puts [format "%s: largest difference %.3f mV (%s), drift %.3f mV, flag %.3f V after the ramp and %.3f V at DC, %s expected%s" \
+        $name [expr {$worst * 1e3}] $worst_node [expr {$drift * 1e3}] {*}$flags \
+        [expr {$high ? "high" : "low"}] [expr {$mismatch ? ", mismatch" : ""}]]
+    list $worst $mismatch
+}
+
+proc do_powerup {} {
+    set vdd [vdd_of]
+    full_scale
+    set largest 0.0
+    set count 0
+    foreach {name sx sy} $::powerup_cases {
+        lassign [powerup_case $name $sx $sy $vdd] worst mismatch
+        set largest [expr {max($largest, $worst)}]
+        incr count $mismatch
+    }
+    figure max_difference_mv [expr {$largest * 1e3}]
+    figure mismatched_states $count
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"

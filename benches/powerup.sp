@@ -1,0 +1,61 @@
+* vinpowertrip power-up: state after a supply ramp against the DC operating point, inputs at zero and at the plane corners
+.include ../cells/vinpowertrip.spice
+.include fixture.inc
+.param strap_rise = 10u
+.param fs = {(1 + code) * 10u}
+.param sx = 0
+.param sy = 0
+
+* supply, straps and inputs ramp over 10 us; the DC values serve the op
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+iix 0 ix dc {sx * fs} pwl(0 0 10u {sx * fs})
+iiy 0 iy dc {sy * fs} pwl(0 0 10u {sy * fs})
+.options method=gear reltol=1e-4
+.save v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+
+.control
+set wr_singlescale
+
+* each case: a fresh op first, then the ramp, which starts from zero supply
+
+alterparam sx = 0
+alterparam sy = 0
+reset
+op
+wrdata powerup_dc_zero.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+tran 100n 30u
+wrdata powerup_tran_zero.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+
+alterparam sx = 1
+alterparam sy = 1
+reset
+op
+wrdata powerup_dc_pp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+tran 100n 30u
+wrdata powerup_tran_pp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+
+alterparam sx = 1
+alterparam sy = -1
+reset
+op
+wrdata powerup_dc_pm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+tran 100n 30u
+wrdata powerup_tran_pm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+
+alterparam sx = -1
+alterparam sy = 1
+reset
+op
+wrdata powerup_dc_mp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+tran 100n 30u
+wrdata powerup_tran_mp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+
+alterparam sx = -1
+alterparam sy = -1
+reset
+op
+wrdata powerup_dc_mm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+tran 100n 30u
+wrdata powerup_tran_mm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+.endc
+.end
