@@ -2,7 +2,10 @@
 .include ../cells/vinpowertrip.spice
 .include dc_sources.inc
 .include fixture.inc
-.options method=gear reltol=1e-4
+* Near each crossing the comparator sits at the fold of its hysteresis loop,
+* where Newton needs more than the default 50 iterations a sweep point;
+* with the default, ngspice fell back to its transient operating point.
+.options method=gear reltol=1e-4 itl2=200
 
 .control
 set appendwrite

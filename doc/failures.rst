@@ -48,3 +48,12 @@ At fast_hot the trip delay was 334 ns, of which the product at pmon took 53 ns (
 F10. Product error at fast_hot, code 0
 --------------------------------------
 At fast_hot and code 0 the worst product error is 7.0 % (limit 6 %), at (-FS, -FS) and (-FS, +FS). Both points put one squarer at x = -2 IB, where the loop's I4 reaches zero, and at code 0 the x buffer's gain for negative inputs is a little high, so the loop runs out of range there. Scaling the loop bias (the M1 and M2 sinks) was tried in both directions with the sweep bench: 2.5 % up gave 4.96 % to 6.09 % at typ and 8.56 % at fast_hot code 0, and 2 % down gave 4.38 % to 4.59 % at typ (over the 4 % row) and 5.83 % at fast_hot code 0. Neither was kept. The cause sits in the buffer's 2x legs (their VSD against the diode's at high leg current), which is where the next attempt must go.
+
+F11. Trip sweeps fell back to ngspice's transient operating point
+-----------------------------------------------------------------
+About one trip run in three at slow_cold reached some of its sweep points only through ngspice's transient fallback, after dynamic gmin, true gmin and source stepping had all failed. ``signoff sim signoff/vinpowertrip.toml trip --corner slow_cold --at code=3 --samples 30`` showed it in 11 of the 31 runs (17 fallbacks), never at the deck's first operating point. Eleven were in the fine forward sweep, five in the fine reverse sweep and one in the coarse sweep out to 2 FS, all beside a crossing of the flag.
+
+In sample 6 fresh operating points at Ix = 20.40 uA and 20.42 uA (Iy = FS) both need the fallback, while 20.38 uA and 20.44 uA converge at once. Those two points lie at the rising crossing, where the comparator's gain stage leaves its rail and the loop through the hysteresis leg has a gain near one. The DC solution sits at the fold of the hysteresis curve there, and Newton runs out of iterations. It is not a second state. A transient that holds Ix at 20.40 uA for 59 us from the low state stays low, as the fallback found, and at 20.42 uA it flips after 7 us, where the sweep puts the crossing. No strap or floating node is involved.
+
+The iteration limit of the bench was the cause, so the trip deck now sets itl2=200 (Newton iterations at each DC sweep point, default 50). The same 30-sample run then has no fallback in any run. Seven trip points move by 0.01 % (a fifth of a fine step), no hysteresis moves, and the run takes 7 min 20 s of CPU instead of 9 min 42 s. Only slow_cold at code 3 was run this way. The supply bench sweeps through the same crossing and showed no fallback at slow_cold, so it keeps the default.
+
