@@ -259,6 +259,83 @@ test powerup-short {a transient that stops early must fail} -body {
     post powerup 3.0 2.7
 } -match glob -result {1 *powerup_tran_pp.txt ends at 10 us, before 30 us*}
 
+# code change at 3.3 V: code1 falls at 1 us, the product goes from 10 % to
+# 40 % of full scale through the given bumps {start end peak}, and the flag
+# is high on the samples from rise to fall, both in us, so each pulse
+# reads 5 ns longer than fall - rise
+proc code_change_case {bumps spans {code0 3.3} {stop 3.0}} {
+    set text ""
+    for {set k 0} {$k <= round($stop * 200)} {incr k} {
+        set t [expr {$k * 0.005}]
+        set code1 [expr {$t < 1.0 ? 3.3 : ($t >= 1.01 ? 0.0 : 3.3 * (1.01 - $t) / 0.01)}]
+        set product [expr {$t <= 1.01 ? 10.0 : 40.0}]
+        foreach {start end peak} $bumps {
+            if {$t >= $start && $t <= $end} {
+                set product $peak
+            }
+        }
+        set flag 0.0
+        foreach {rise fall} $spans {
+            if {$t >= $rise && $t <= $fall} {
+                set flag 3.3
+            }
+        }
+        append text [format "%.6e %.4f %.6e %.4f %.4f\n" [expr {$t * 1e-6}] $flag \
+            [expr {$product / 400.0 * 10e-6}] $code1 $code0]
+    }
+    write_case code_change.txt $text
+}
+
+test code-change-known {a 180 ns flag pulse and a peak of 106 %} -body {
+    code_change_case {1.015 1.03 106.0} {1.05 1.225}
+    lindex [post code_change 3.0] 1
+} -result {product_before_pct = 10
+product_after_pct = 40
+peak_product_pct = 106
+overshoot_pct = 66
+flag_pulses = 1
+flag_pulse_ns = 180}
+
+test code-change-peak-first {the higher of two bumps, first} -body {
+    code_change_case {1.015 1.03 106.0 1.1 1.12 70.0} {}
+    lindex [split [lindex [post code_change 3.0] 1] \n] 2
+} -result {peak_product_pct = 106}
+
+test code-change-peak-last {the higher of two bumps, last} -body {
+    code_change_case {1.015 1.03 70.0 1.1 1.12 106.0} {}
+    lindex [split [lindex [post code_change 3.0] 1] \n] 2
+} -result {peak_product_pct = 106}
+
+test code-change-two-pulses {two pulses add up} -body {
+    code_change_case {} {1.05 1.1 1.5 1.6}
+    lrange [split [lindex [post code_change 3.0] 1] \n] end-1 end
+} -result {{flag_pulses = 2} {flag_pulse_ns = 160}}
+
+test code-change-code0 {a code0 that falls too is not a change from 3 to 1} -body {
+    code_change_case {} {} 0.0
+    post code_change 3.0
+} -match glob -result {1 *code0 leaves vdd*}
+
+test code-change-latched {a flag still high at the end must fail} -body {
+    code_change_case {} {1.05 3.1}
+    post code_change 3.0
+} -match glob -result {1 *flag still high at the end of the run*}
+
+test code-change-high-before {a flag high before the change must fail} -body {
+    code_change_case {} {0.5 0.6}
+    post code_change 3.0
+} -match glob -result {1 *flag high before the code change*}
+
+test code-change-short {a run that stops soon after the change must fail} -body {
+    code_change_case {} {} 3.3 1.5
+    post code_change 3.0
+} -match glob -result {1 *under 1 us*}
+
+test code-change-missing {a missing waveform must fail} -body {
+    file delete [file join $cases code_change.txt]
+    lindex [post code_change 3.0] 0
+} -result 1
+
 # loop.tcl netlist edits
 set argv0 tests
 source [file join $root tools loop.tcl]

@@ -265,6 +265,82 @@ proc do_powerup {} {
     figure mismatched_states $count
 }
 
+# code_change.txt: time, flag, i(vpmon), code1 and code0. The change is
+# taken where code1 falls through vdd/2, and the settled product is the
+# mean of the last 0.5 us.
+proc do_code_change {} {
+    set vdd [vdd_of]
+    set table [data code_change.txt 5]
+    set times [column $table 0]
+    set flags [column $table 1]
+    set products {}
+    foreach value [column $table 2] {
+        lappend products [expr {400.0 * $value / $::ib}]
+    }
+    set level [expr {$vdd / 2.0}]
+
+    set edges [crossings $times [column $table 3] $level]
+    if {[llength $edges] != 1 || [lindex $edges 0 1] ne "fall"} {
+        error "code1 does not fall exactly once: $edges"
+    }
+    set step [lindex $edges 0 0]
+    if {[worst_min [column $table 4]] < 0.9 * $vdd} {
+        error "code0 leaves vdd, so the code does not go from 3 to 1"
+    }
+    set end [lindex $times end]
+    if {$end - $step < 1e-6} {
+        error "the run ends [expr {($end - $step) * 1e9}] ns after the change, under 1 us"
+    }
+
+    set before ""
+    set peak ""
+    set settled {}
+    foreach time $times flag $flags product $products {
+        if {$time <= $step} {
+            set before $product
+            if {$flag > $level} {
+                error "flag high before the code change, at $time s"
+            }
+        } else {
+            if {$peak eq "" || $product > $peak} {
+                set peak $product
+            }
+            if {$time >= $end - 0.5e-6} {
+                lappend settled $product
+            }
+        }
+    }
+    set after [expr {[tcl::mathop::+ {*}$settled] / [llength $settled]}]
+
+    # high time of the flag after the change
+    set width 0.0
+    set pulses 0
+    set rise ""
+    foreach edge [crossings $times $flags $level] {
+        lassign $edge time direction
+        if {$time <= $step} {
+            continue
+        }
+        if {$direction eq "rise"} {
+            set rise $time
+            incr pulses
+        } elseif {$rise ne ""} {
+            set width [expr {$width + $time - $rise}]
+            set rise ""
+        }
+    }
+    if {$rise ne ""} {
+        error "flag still high at the end of the run"
+    }
+
+    figure product_before_pct $before
+    figure product_after_pct $after
+    figure peak_product_pct $peak
+    figure overshoot_pct [expr {$peak - $after}]
+    figure flag_pulses $pulses
+    figure flag_pulse_ns [expr {$width * 1e9}]
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"
