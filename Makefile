@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist typ test tcltest signoff budget schematics clean
+.PHONY: all netlist typ corners corner_runs test tcltest signoff budget schematics clean
 
 all: netlist
 
@@ -30,11 +30,37 @@ typ: netlist
 	done
 	$(SIGNOFF_SIM) trip --corner typ --at code=3 | tee build/typ/trip_code3.txt
 
+# Every bench at the lock corners, each run in build/corners/BENCH-CORNER-CODE
+# with one thread. Narrow it with CORNERS=slow_cold and JOBS=2.
+CORNERS := typ slow_cold fast_hot fast_hot_low
+JOBS ?= $(shell nproc)
+CORNER_RUNS := $(foreach corner,$(CORNERS),\
+  $(foreach code,0 1 2 3,sweep-$(corner)-$(code)) trip-$(corner)-3 trip-$(corner)-0 \
+  $(foreach bench,delay supply bandwidth loop powerup,$(bench)-$(corner)-3) \
+  $(foreach bench,margin overload,$(bench)-$(corner)-0 $(bench)-$(corner)-3))
+
+corners: netlist
+	rm -rf build/corners
+	$(MAKE) --no-print-directory -j $(JOBS) corner_runs
+	status=0; tclsh tools/corners_table.tcl build/corners > build/corners/table.md || status=$$?; \
+	  cat build/corners/table.md; exit $$status
+
+corner_runs: $(CORNER_RUNS:%=build/corners/%.txt)
+
+# A missed row exits non-zero and is still a result; a run that gave no
+# value at all fails the table instead.
+build/corners/%.txt:
+	@mkdir -p build/corners
+	run=$*; set -- $${run//-/ }; \
+	  $(SIGNOFF_SIM) $$1 --corner $$2 --at code=$$3 --samples $$([ $$1 = trip ] && echo 30 || echo 0) \
+	  -j 1 --out build/corners/$* > $@ 2>&1 || true
+
 tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
 	tclsh tests/benches.test
 	tclsh tests/margin.test
+	tclsh tests/corners.test
 
 budget: netlist
 	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3
