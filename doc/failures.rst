@@ -55,5 +55,5 @@ About one trip run in three at slow_cold reached some of its sweep points only t
 
 In sample 6 fresh operating points at Ix = 20.40 uA and 20.42 uA (Iy = FS) both need the fallback, while 20.38 uA and 20.44 uA converge at once. Those two points lie at the rising crossing, where the comparator's gain stage leaves its rail and the loop through the hysteresis leg has a gain near one. The DC solution sits at the fold of the hysteresis curve there, and Newton runs out of iterations. It is not a second state. A transient that holds Ix at 20.40 uA for 59 us from the low state stays low, as the fallback found, and at 20.42 uA it flips after 7 us, where the sweep puts the crossing. No strap or floating node is involved.
 
-The iteration limit of the bench was the cause, so the trip deck now sets itl2=200 (Newton iterations at each DC sweep point, default 50). The same 30-sample run then has no fallback in any run. Seven trip points move by 0.01 % (a fifth of a fine step), no hysteresis moves, and the run takes 7 min 20 s of CPU instead of 9 min 42 s. Only slow_cold at code 3 was run this way. The supply bench sweeps through the same crossing and showed no fallback at slow_cold, so it keeps the default.
+Most of the fallbacks came from the iteration limit of the bench, so the trip deck now sets itl2=200 (Newton iterations at each DC sweep point, default 50). The same 30-sample run then has no fallback in any run. Seven trip points move by 0.01 % (a fifth of a fine step), no hysteresis moves, and the run takes 7 min 20 s of CPU instead of 9 min 42 s. In the slow_cold runs of ``make corners CORNERS=slow_cold`` one of the 31 code-0 runs (sample 23) still fell back once in the fine forward sweep. With itl2=500 it still does, and its crossings (50.75 % and 45.85 %) do not move, so we kept 200. The supply bench sweeps through the same crossing and showed no fallback at slow_cold, so it keeps the default.
 

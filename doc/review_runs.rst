@@ -22,3 +22,41 @@ R4, bandwidth at the extremes
 R5, DC trip against transient ramps
 -----------------------------------
 The DC sweep (``trip`` bench, typ) gives 48.37 %. ``signoff sim signoff/vinpowertrip.toml trip_ramp --corner typ --at code=3 --at ramp_us=T`` ramps Ix from 30 % to 70 % of full scale in T. With T = 100 us the flag rises at 48.97 %, and with T = 400 us at 48.63 %, so the transient crossing approaches the DC one as the slope falls. The 400 us run took 31 s against under 10 s for both DC sweeps.
+
+Second revision findings
+------------------------
+
+These runs measure the first circuit against findings C3, C4, C6 and C7 of the second design review. Each was made by ``signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0`` on the schematic.
+
+C3, overload. The overload bench counts wrong flag points over the two quadrants of positive product out to 2 FS and the two quadrants of negative product within full scale. typ and slow_cold have none at codes 0 and 3. At fast_hot, with Iy = -FS, the flag falls again from Ix = -1.40 FS at code 3 (19 wrong points) and from -1.45 FS at code 0 (17), and with Ix = -FS from Iy = -1.75 FS and -1.80 FS. fast_hot_low has 20 wrong points at either code, from Ix = -1.40 FS and Iy = -1.70 FS. No negative product trips at any corner. At the crossing ss, 2.7 V, 125 C (``signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0``) the flag falls from Ix = -1.65 FS, which gives 8 wrong points.
+
+C4, current sources at slow_cold. The margin bench gives -264.2 mV at code 3 and -268.1 mV at code 0, both set by the y buffer's o2p cascode (xby.xo2cp) at (-FS, +FS). That cascode drains into the source of the subtractor's cascode XCP, and both gates sit on vcp, so it is 148 mV to 268 mV into triode at every point of the plane, zero input included. The M2 sinks are 125 mV to 128 mV into triode at (+FS, +FS) and (+FS, -FS), as the squarer_op bench found. Further sources under 150 mV are the bias sink XMN2 (125 mV), the subtractor cascode XCP (84 mV at (+FS, -FS)), the class-AB followers xbx.xfn and xby.xfn at code 0 (109 mV at (-FS, -FS)), and the comparator's gain-stage sources XGT and XGB while the flag is high (-10 mV and -29 mV).
+
+C6, operating point. The powerup bench compares the state 20 us after a 10 us supply ramp with a fresh DC operating point, with the inputs at zero and at the four plane corners. At every lock corner all five cases settle on the DC state (largest difference 0.06 mV, at slow_cold) with the flag as the product asks. The fallbacks of the trip bench came from the sweep's iteration limit at the comparator's fold, not from a second state (Design failures, F11).
+
+C7, live code change. The code_change bench starts at code 3 with Ix = 8 uA and Iy = 20 uA and lets code1 fall at 1 us with a 10 ns edge (code0 stays high). The product goes from 10.7 % to 41.6 % of full scale and overshoots to about 106 % on the way, which holds the flag high for a while.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak product (% of FS)
+     - Settled product (% of FS)
+     - Flag pulse (ns)
+   * - typ
+     - 106.5
+     - 41.6
+     - 178
+   * - slow_cold
+     - 105.2
+     - 41.9
+     - 122
+   * - fast_hot
+     - 107.4
+     - 41.4
+     - 281
+   * - fast_hot_low
+     - 106.7
+     - 41.7
+     - 172
+

@@ -42,8 +42,26 @@ Every figure is from the schematic with estimated wire loads (2 fF per local net
 | model_trip_match | <= 2 % | | | | open, no model yet |
 | trip_sigma (stretch) | <= 1.5 % | 2.45 | 2.72 | 2.08 | missed on the schematic |
 | thd (stretch) | <= 1 % | | | | no model yet |
+| current_source_margin, codes 0 and 3 | >= 150 mV | | -268 (code 0), -264 (code 3) | | open |
+| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 17 (code 0), 19 (code 3) | open, 20 at fast_hot_low |
+| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | met, 0 at fast_hot_low |
+
+The last three rows were added after that run. Their figures come from `signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0`, one bench at one corner at a time.
 
 Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the review table and the notes on design failures are in `doc/`.
+
+## Benches of our own
+
+| Bench | Row | What it shows |
+|---|---|---|
+| margin | current_source_margin | least VDS - Vdsat of every current source, at the nine plane points (each input at -FS, 0 and +FS) and the trip point (FS/2, FS) |
+| overload | overload | flag high from 60 % of full scale (the top of the trip window) out to 2 FS on either input, with both inputs positive and both negative, and low over both quadrants of negative product within full scale |
+| powerup | powerup | state after a 10 us supply ramp against a fresh DC operating point, inputs at zero and at the four plane corners, with the flag at the level the product asks for |
+| code_change | none | flag pulse width and product overshoot at pmon when code1 falls (code 3 to code 1) at Ix = 8 uA, Iy = 20 uA |
+
+The margin bench reads the netlists and finds the current sources by one rule. A current source is a MOS whose gate is a mirror line or a bias line, and whose drain is not its gate. A mirror line is a net on which a diode-connected device of the same type sits anywhere in the block, and the bias lines are iref, vbn, vbp, vcn and vcp under whatever name each cell gives them. Cascodes are current sources by this rule. Code switches, inverters and the comparator's gain stages are not, and the bench lists every device it left out with the reason. A source that feeds nothing but the source of a device outside the rule (the comparator's starving sources and its hysteresis sink) only carries current while that stage conducts, so it is judged only at points where that device is on and its drain sits more than 10 % of vdd from either rail.
+
+The kit's operating point gives VDS and Vdsat as positive numbers for either device type, measured in the direction of conduction, and sets sdint to -1 for a device that conducts backwards. The bench takes VDS with that sign, so a reversed source reads far below zero.
 
 ## Sign-off
 
@@ -59,6 +77,10 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 ```
 
 `make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, and `make budget` regenerates the slow_cold gm/I table and prints the error budget.
+
+`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload and powerup benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread, and writes build/corners/table.md. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`).
+
+The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss cold at 3.6 V, the MIM capacitors at the opposite corner to the transistors, sf and fs) are in signoff/crossings.toml, which CI never reads. They are run by hand, for example `signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0`.
 
 ## Layout of the repository
 
