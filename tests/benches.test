@@ -129,6 +129,245 @@ test trip-missing {a missing reverse sweep must fail} -body {
     lindex [post trip 3] 0
 } -result 1
 
+# overload sweeps at code 3 and 3.6 V with the right flag everywhere, then
+# the flags of {file index} pairs in wrong set to the given level
+proc overload_case {{wrong {}}} {
+    set fs 40e-6
+    set files [dict create]
+    foreach {name sign} {ix_pp 1 iy_pp 1 ix_mm -1 iy_mm -1} {
+        set rows {}
+        for {set k 0} {$k <= 28} {incr k} {
+            lappend rows [list [expr {$sign * (0.6 + 0.05 * $k) * $fs}] 3.6]
+        }
+        dict set files $name $rows
+    }
+    foreach {name ixlow iylow} {mp -1 0 pm 0 -1} {
+        set rows {}
+        for {set n 0} {$n < 25} {incr n} {
+            lappend rows [list [expr {($ixlow + ($n % 5) / 4.0) * $fs}] 0.0]
+        }
+        dict set files $name $rows
+    }
+    foreach {name index level} $wrong {
+        set rows [dict get $files $name]
+        lset rows $index 1 $level
+        dict set files $name $rows
+    }
+    dict for {name rows} $files {
+        set text ""
+        foreach row $rows {
+            append text [format "%.9e %.6e\n" {*}$row]
+        }
+        write_case overload_$name.txt $text
+    }
+}
+
+test overload-clean {no wrong point} -body {
+    overload_case
+    post overload 3.0 3.6
+} -result {0 {wrong_flag_points = 0}}
+
+test overload-foldback {fold-back from Ix = -1.40 FS with Iy = -FS} -body {
+    set wrong {}
+    for {set k 16} {$k <= 28} {incr k} {
+        lappend wrong ix_mm $k 0.0
+    }
+    overload_case $wrong
+    post overload 3.0 3.6
+} -result {0 {first wrong point of the ix_mm sweep: Ix -1.40 FS, Iy -1.00 FS, flag 0.000 V
+wrong_flag_points = 13
+worst point: Ix -2.00 FS, Iy -1.00 FS, product 200 %, flag 0.000 V, high expected}}
+
+test overload-worst-first {the point furthest from the trip wins, found first} -body {
+    overload_case {ix_pp 28 0.0 pm 6 3.6}
+    lindex [post overload 3.0 3.6] 1
+} -match glob -result {*wrong_flag_points = 2
+worst point: Ix 2.00 FS, Iy 1.00 FS, product 200 %, flag 0.000 V, high expected}
+
+test overload-worst-last {the point furthest from the trip wins, found last} -body {
+    overload_case {ix_pp 2 0.0 pm 4 3.6}
+    lindex [post overload 3.0 3.6] 1
+} -match glob -result {*wrong_flag_points = 2
+worst point: Ix 1.00 FS, Iy -1.00 FS, product -100 %, flag 3.600 V, low expected}
+
+test overload-midlevel {a flag at mid supply is wrong either way} -body {
+    overload_case {iy_mm 0 1.8 mp 12 1.8}
+    lindex [post overload 3.0 3.6] 1
+} -match glob -result {*wrong_flag_points = 2*}
+
+test overload-range {sweeps read at the wrong code must fail} -body {
+    overload_case
+    post overload 1.0 3.6
+} -match glob -result {1 *overload_ix_pp.txt runs from 1.2 FS to 4 FS, not from 0.6 FS to 2 FS*}
+
+test overload-missing {a missing quadrant must fail} -body {
+    overload_case
+    file delete [file join $cases overload_pm.txt]
+    lindex [post overload 3.0 3.6] 0
+} -result 1
+
+test overload-short {a quadrant short of a point must fail} -body {
+    overload_case
+    set handle [open [file join $cases overload_mp.txt]]
+    set lines [lrange [split [string trim [read $handle]] \n] 0 end-1]
+    close $handle
+    write_case overload_mp.txt [join $lines \n]\n
+    post overload 3.0 3.6
+} -match glob -result {1 {post.tcl overload: overload_mp.txt holds 24 points, expected 25*}}
+
+# power-up at 2.7 V: every case settled on its DC state, then the changes
+# in edits, each {case file node value} with file tran (last row) or dc
+proc powerup_files {{edits {}}} {
+    set nodes {flag 1 s1 2 s2s 3 s2d 4 es 5 ed 6}
+    foreach {name high} {zero 0 pp 1 pm 0 mp 0 mm 1} {
+        set state [list [expr {$high ? 2.7 : 0.0}] 1.75 1.34 1.74 0.83 0.93]
+        set tran {}
+        for {set k 0} {$k <= 6} {incr k} {
+            lappend tran [list [expr {$k * 5e-6}] {*}$state]
+        }
+        set dc [list [list [lindex $state 0] {*}$state]]
+        foreach {case file node value} $edits {
+            if {$case ne $name} {
+                continue
+            }
+            set column [dict get $nodes $node]
+            if {$file eq "dc"} {
+                lset dc 0 $column $value
+            } else {
+                lset tran end $column $value
+            }
+        }
+        foreach {file rows} [list tran $tran dc $dc] {
+            set text ""
+            foreach row $rows {
+                append text [join $row " "]\n
+            }
+            write_case powerup_${file}_$name.txt $text
+        }
+    }
+}
+
+test powerup-clean {every case on its DC state} -body {
+    powerup_files
+    lrange [split [lindex [post powerup 3.0 2.7] 1] \n] end-1 end
+} -result {{max_difference_mv = 0} {mismatched_states = 0}}
+
+test powerup-known {s2s 25 mV off its DC value is one mismatch} -body {
+    powerup_files {pm dc s2s 1.315}
+    lindex [post powerup 3.0 2.7] 1
+} -match glob -result {*pm: largest difference 25.000 mV (s2s)*mismatch
+*max_difference_mv = 25
+mismatched_states = 1}
+
+test powerup-small {a difference under 10 mV is no mismatch, and the larger one is printed, first} -body {
+    powerup_files {pp tran s1 1.757 mm dc es 0.825}
+    lrange [split [lindex [post powerup 3.0 2.7] 1] \n] end-1 end
+} -result {{max_difference_mv = 7} {mismatched_states = 0}}
+
+test powerup-small-reversed {the larger difference found last} -body {
+    powerup_files {pp tran s1 1.755 mm dc es 0.823}
+    lrange [split [lindex [post powerup 3.0 2.7] 1] \n] end-1 end
+} -result {{max_difference_mv = 7} {mismatched_states = 0}}
+
+test powerup-flag {a flag low after the ramp where the product is high} -body {
+    powerup_files {mm tran flag 0.0 mm dc flag 0.0}
+    lindex [post powerup 3.0 2.7] 1
+} -match glob -result {*mm: *flag 0.000 V after the ramp and 0.000 V at DC, high expected, mismatch*mismatched_states = 1}
+
+test powerup-drift {a node still moving at the end is a mismatch} -body {
+    powerup_files {zero tran ed 0.95 zero dc ed 0.95}
+    lindex [post powerup 3.0 2.7] 1
+} -match glob -result {*zero: largest difference 0.000 mV (flag), drift 20.000 mV*mismatch*mismatched_states = 1}
+
+test powerup-missing {a missing DC file must fail} -body {
+    powerup_files
+    file delete [file join $cases powerup_dc_mp.txt]
+    lindex [post powerup 3.0 2.7] 0
+} -result 1
+
+test powerup-short {a transient that stops early must fail} -body {
+    powerup_files
+    write_case powerup_tran_pp.txt "0 0 1 1 1 1 1\n1e-05 2.7 1.75 1.34 1.74 0.83 0.93\n"
+    post powerup 3.0 2.7
+} -match glob -result {1 *powerup_tran_pp.txt ends at 10 us, before 30 us*}
+
+# code change at 3.3 V: code1 falls at 1 us, the product goes from 10 % to
+# 40 % of full scale through the given bumps {start end peak}, and the flag
+# is high on the samples from rise to fall, both in us, so each pulse
+# reads 5 ns longer than fall - rise
+proc code_change_case {bumps spans {code0 3.3} {stop 3.0}} {
+    set text ""
+    for {set k 0} {$k <= round($stop * 200)} {incr k} {
+        set t [expr {$k * 0.005}]
+        set code1 [expr {$t < 1.0 ? 3.3 : ($t >= 1.01 ? 0.0 : 3.3 * (1.01 - $t) / 0.01)}]
+        set product [expr {$t <= 1.01 ? 10.0 : 40.0}]
+        foreach {start end peak} $bumps {
+            if {$t >= $start && $t <= $end} {
+                set product $peak
+            }
+        }
+        set flag 0.0
+        foreach {rise fall} $spans {
+            if {$t >= $rise && $t <= $fall} {
+                set flag 3.3
+            }
+        }
+        append text [format "%.6e %.4f %.6e %.4f %.4f\n" [expr {$t * 1e-6}] $flag \
+            [expr {$product / 400.0 * 10e-6}] $code1 $code0]
+    }
+    write_case code_change.txt $text
+}
+
+test code-change-known {a 180 ns flag pulse and a peak of 106 %} -body {
+    code_change_case {1.015 1.03 106.0} {1.05 1.225}
+    lindex [post code_change 3.0] 1
+} -result {product_before_pct = 10
+product_after_pct = 40
+peak_product_pct = 106
+overshoot_pct = 66
+flag_pulses = 1
+flag_pulse_ns = 180}
+
+test code-change-peak-first {the higher of two bumps, first} -body {
+    code_change_case {1.015 1.03 106.0 1.1 1.12 70.0} {}
+    lindex [split [lindex [post code_change 3.0] 1] \n] 2
+} -result {peak_product_pct = 106}
+
+test code-change-peak-last {the higher of two bumps, last} -body {
+    code_change_case {1.015 1.03 70.0 1.1 1.12 106.0} {}
+    lindex [split [lindex [post code_change 3.0] 1] \n] 2
+} -result {peak_product_pct = 106}
+
+test code-change-two-pulses {two pulses add up} -body {
+    code_change_case {} {1.05 1.1 1.5 1.6}
+    lrange [split [lindex [post code_change 3.0] 1] \n] end-1 end
+} -result {{flag_pulses = 2} {flag_pulse_ns = 160}}
+
+test code-change-code0 {a code0 that falls too is not a change from 3 to 1} -body {
+    code_change_case {} {} 0.0
+    post code_change 3.0
+} -match glob -result {1 *code0 leaves vdd*}
+
+test code-change-latched {a flag still high at the end must fail} -body {
+    code_change_case {} {1.05 3.1}
+    post code_change 3.0
+} -match glob -result {1 *flag still high at the end of the run*}
+
+test code-change-high-before {a flag high before the change must fail} -body {
+    code_change_case {} {0.5 0.6}
+    post code_change 3.0
+} -match glob -result {1 *flag high before the code change*}
+
+test code-change-short {a run that stops soon after the change must fail} -body {
+    code_change_case {} {} 3.3 1.5
+    post code_change 3.0
+} -match glob -result {1 *under 1 us*}
+
+test code-change-missing {a missing waveform must fail} -body {
+    file delete [file join $cases code_change.txt]
+    lindex [post code_change 3.0] 0
+} -result 1
+
 # loop.tcl netlist edits
 set argv0 tests
 source [file join $root tools loop.tcl]

@@ -108,6 +108,247 @@ proc do_bandwidth {} {
     figure bw_mhz [expr {[bw_hz [column $table 0] [column $table 1]] / 1e6}]
 }
 
+# Flag of one point {ix iy flag}, inputs in full scales: 1 where it is
+# wrong, 0 where it is right, "" where the product lies inside the trip
+# window and either level is allowed. The flag must be high from the top
+# of the window (60 %) up and low for every negative product, and counts
+# as high above 90 % and low below 10 % of vdd.
+proc flag_wrong {point vdd} {
+    lassign $point ix iy flag
+    set product [expr {$ix * $iy}]
+    if {$product >= 0.6} {
+        return [expr {$flag < 0.9 * $vdd}]
+    }
+    if {$product <= 0} {
+        return [expr {$flag > 0.1 * $vdd}]
+    }
+    return ""
+}
+
+# Count of wrong points and the one furthest from the trip point
+proc overload_verdict {points vdd} {
+    set count 0
+    set worst ""
+    foreach point $points {
+        if {[flag_wrong $point $vdd] ne "1"} {
+            continue
+        }
+        incr count
+        lassign $point ix iy
+        set distance [expr {abs($ix * $iy - 0.5)}]
+        if {$worst eq "" || $distance > $best} {
+            set worst $point
+            set best $distance
+        }
+    }
+    list $count $worst
+}
+
+# overload_{ix,iy}_{pp,mm}.txt: one input swept from 0.6 FS to 2 FS (or
+# both negative) with the other at FS, swept input and flag.
+# overload_{mp,pm}.txt: Ix inner and Iy outer over one quadrant of negative
+# product, five points each, ix and flag.
+proc do_overload {} {
+    set fs [full_scale]
+    set vdd [vdd_of]
+    set points {}
+    foreach {name axis sign} {ix_pp ix 1 iy_pp iy 1 ix_mm ix -1 iy_mm iy -1} {
+        set table [data overload_$name.txt 2]
+        set swept [column $table 0]
+        if {abs([lindex $swept 0] - 0.6 * $sign * $fs) > 1e-3 * $fs
+                || abs([lindex $swept end] - 2 * $sign * $fs) > 1e-3 * $fs} {
+            error [format "overload_%s.txt runs from %.3g FS to %.3g FS, not from 0.6 FS to 2 FS" \
+                $name [expr {[lindex $swept 0] / $fs}] [expr {[lindex $swept end] / $fs}]]
+        }
+        set first ""
+        foreach row $table {
+            lassign $row value flag
+            if {$axis eq "ix"} {
+                set point [list [expr {$value / $fs}] $sign $flag]
+            } else {
+                set point [list $sign [expr {$value / $fs}] $flag]
+            }
+            if {$first eq "" && [flag_wrong $point $vdd] eq "1"} {
+                set first $point
+                puts [format "first wrong point of the %s sweep: Ix %.2f FS, Iy %.2f FS, flag %.3f V" \
+                    $name {*}$point]
+            }
+            lappend points $point
+        }
+    }
+    foreach {name ixlow iylow} {mp -1 0 pm 0 -1} {
+        set table [data overload_$name.txt 2]
+        if {[llength $table] != 25} {
+            error "overload_$name.txt holds [llength $table] points, expected 25"
+        }
+        set n 0
+        foreach row $table {
+            lassign $row ix flag
+            set want [expr {$ixlow + ($n % 5) / 4.0}]
+            if {abs($ix / $fs - $want) > 1e-3} {
+                error "overload_$name.txt point $n has Ix $ix, expected $want FS"
+            }
+            lappend points [list $want [expr {$iylow + ($n / 5) / 4.0}] $flag]
+            incr n
+        }
+    }
+
+    lassign [overload_verdict $points $vdd] count worst
+    figure wrong_flag_points $count
+    if {$worst ne ""} {
+        lassign $worst ix iy flag
+        puts [format "worst point: Ix %.2f FS, Iy %.2f FS, product %.0f %%, flag %.3f V, %s expected" \
+            $ix $iy [expr {100 * $ix * $iy}] $flag [expr {$ix * $iy > 0 ? "high" : "low"}]]
+    }
+}
+
+# powerup_tran_CASE.txt: time and the nodes after a supply ramp to 30 us;
+# powerup_dc_CASE.txt: one row, a scale and the same nodes at DC. A case
+# mismatches when a node differs from its DC value by more than 10 mV,
+# still moves by more than that over the last 5 us, or the flag after the
+# ramp or at DC is not at the level the product asks for.
+set powerup_nodes {flag s1 s2s s2d es ed}
+set powerup_cases {zero 0 0 pp 1 1 pm 1 -1 mp -1 1 mm -1 -1}
+
+proc powerup_case {name sx sy vdd} {
+    set tran [data powerup_tran_$name.txt 7]
+    set dc [data powerup_dc_$name.txt 7]
+    if {[llength $dc] != 1} {
+        error "powerup_dc_$name.txt holds [llength $dc] rows, expected one"
+    }
+    set final [lindex $tran end]
+    if {[lindex $final 0] < 29.9e-6} {
+        error [format "powerup_tran_%s.txt ends at %.3g us, before 30 us" $name [expr {[lindex $final 0] * 1e6}]]
+    }
+    set earlier ""
+    foreach row $tran {
+        if {[lindex $row 0] <= 25e-6} {
+            set earlier $row
+        }
+    }
+    if {$earlier eq ""} {
+        error "powerup_tran_$name.txt has no point before 25 us"
+    }
+
+    set worst -1.0
+    set worst_node ""
+    set drift 0.0
+    set column 1
+    foreach node $::powerup_nodes {
+        set difference [expr {abs([lindex $final $column] - [lindex $dc 0 $column])}]
+        if {$difference > $worst} {
+            set worst $difference
+            set worst_node $node
+        }
+        set drift [expr {max($drift, abs([lindex $final $column] - [lindex $earlier $column]))}]
+        incr column
+    }
+
+    set high [expr {$sx * $sy > 0}]
+    set flags [list [lindex $final 1] [lindex $dc 0 1]]
+    set flag_ok 1
+    foreach flag $flags {
+        if {$high ? $flag < 0.9 * $vdd : $flag > 0.1 * $vdd} {
+            set flag_ok 0
+        }
+    }
+    set mismatch [expr {$worst > 10e-3 || $drift > 10e-3 || !$flag_ok}]
+    puts [format "%s: largest difference %.3f mV (%s), drift %.3f mV, flag %.3f V after the ramp and %.3f V at DC, %s expected%s" \
+        $name [expr {$worst * 1e3}] $worst_node [expr {$drift * 1e3}] {*}$flags \
+        [expr {$high ? "high" : "low"}] [expr {$mismatch ? ", mismatch" : ""}]]
+    list $worst $mismatch
+}
+
+proc do_powerup {} {
+    set vdd [vdd_of]
+    full_scale
+    set largest 0.0
+    set count 0
+    foreach {name sx sy} $::powerup_cases {
+        lassign [powerup_case $name $sx $sy $vdd] worst mismatch
+        set largest [expr {max($largest, $worst)}]
+        incr count $mismatch
+    }
+    figure max_difference_mv [expr {$largest * 1e3}]
+    figure mismatched_states $count
+}
+
+# code_change.txt: time, flag, i(vpmon), code1 and code0. The change is
+# taken where code1 falls through vdd/2, and the settled product is the
+# mean of the last 0.5 us.
+proc do_code_change {} {
+    set vdd [vdd_of]
+    set table [data code_change.txt 5]
+    set times [column $table 0]
+    set flags [column $table 1]
+    set products {}
+    foreach value [column $table 2] {
+        lappend products [expr {400.0 * $value / $::ib}]
+    }
+    set level [expr {$vdd / 2.0}]
+
+    set edges [crossings $times [column $table 3] $level]
+    if {[llength $edges] != 1 || [lindex $edges 0 1] ne "fall"} {
+        error "code1 does not fall exactly once: $edges"
+    }
+    set step [lindex $edges 0 0]
+    if {[worst_min [column $table 4]] < 0.9 * $vdd} {
+        error "code0 leaves vdd, so the code does not go from 3 to 1"
+    }
+    set end [lindex $times end]
+    if {$end - $step < 1e-6} {
+        error "the run ends [expr {($end - $step) * 1e9}] ns after the change, under 1 us"
+    }
+
+    set before ""
+    set peak ""
+    set settled {}
+    foreach time $times flag $flags product $products {
+        if {$time <= $step} {
+            set before $product
+            if {$flag > $level} {
+                error "flag high before the code change, at $time s"
+            }
+        } else {
+            if {$peak eq "" || $product > $peak} {
+                set peak $product
+            }
+            if {$time >= $end - 0.5e-6} {
+                lappend settled $product
+            }
+        }
+    }
+    set after [expr {[tcl::mathop::+ {*}$settled] / [llength $settled]}]
+
+    # high time of the flag after the change
+    set width 0.0
+    set pulses 0
+    set rise ""
+    foreach edge [crossings $times $flags $level] {
+        lassign $edge time direction
+        if {$time <= $step} {
+            continue
+        }
+        if {$direction eq "rise"} {
+            set rise $time
+            incr pulses
+        } elseif {$rise ne ""} {
+            set width [expr {$width + $time - $rise}]
+            set rise ""
+        }
+    }
+    if {$rise ne ""} {
+        error "flag still high at the end of the run"
+    }
+
+    figure product_before_pct $before
+    figure product_after_pct $after
+    figure peak_product_pct $peak
+    figure overshoot_pct [expr {$peak - $after}]
+    figure flag_pulses $pulses
+    figure flag_pulse_ns [expr {$width * 1e9}]
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"
