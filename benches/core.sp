@@ -30,8 +30,8 @@ xdpy gpy gpy vdd vdd sg13_hv_pmos w=40u l=2u ng=8
 bgny 0 gny i = {iq} + 4 * max(v(yin), 0)
 xdny gny gny 0 0 sg13_hv_nmos w=16u l=2u ng=8
 
-bysp 0 sp i = 0.625 * ({iq} + 4 * max(-v(yin), 0))
-rysp sp 0 20meg
+bysp 0 ncmp i = 0.625 * ({iq} + 4 * max(-v(yin), 0))
+rysp ncmp 0 20meg
 bysn sn 0 i = 0.625 * ({iq} + 4 * max(v(yin), 0))
 rysn sn 0 20meg
 

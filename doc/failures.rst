@@ -57,3 +57,7 @@ In sample 6 fresh operating points at Ix = 20.40 uA and 20.42 uA (Iy = FS) both 
 
 Most of the fallbacks came from the iteration limit of the bench, so the trip deck now sets itl2=200 (Newton iterations at each DC sweep point, default 50). The same 30-sample run then has no fallback in any run. Seven trip points move by 0.01 % (a fifth of a fine step), no hysteresis moves, and the run takes 7 min 20 s of CPU instead of 9 min 42 s. In the slow_cold runs of ``make corners CORNERS=slow_cold`` one of the 31 code-0 runs (sample 23) still fell back once in the fine forward sweep. With itl2=500 it still does, and its crossings (50.75 % and 45.85 %) do not move, so we kept 200. The supply bench sweeps through the same crossing and showed no fallback at slow_cold, so it keeps the default.
 
+
+F12. A cascode fed into a cascode
+---------------------------------
+The margin bench found the y buffer's second PMOS output cascode XO2CP 148 mV to 268 mV into triode at every plane point at slow_cold. Its drain went to sp, the source of the subtractor's own PMOS cascode XCP, and both gates sit on vcp, so its VSD was the difference of two nearly equal VSG. The leg is already cascoded, so its drain now goes straight to the comparator node ncmp, and sp carries only XP1 and the limit. The NMOS half (o2n) has no cascode in the buffer and still joins sn, as F6 requires. After the change the same device is 51 mV and 75 mV into triode only at (0, FS) and (-FS, FS), where the comparator has decided and its input node has moved.

@@ -9,8 +9,10 @@ set passives {cap_cmim rhigh rppd rsil}
 # A stage source feeds only the source of a stage or switch device. It is
 # judged only while that device is on and its drain sits more than this
 # share of vdd away from either rail, because a starved stage at a rail
-# leaves its source with no current and no VDS.
-set rail_share 0.1
+# leaves its source with no current and no VDS. The comparator's decided
+# high state sits about 0.4 V below vdd at 2.7 V (its PMOS side runs out
+# first), so the share is a fifth of vdd rather than a tenth.
+set rail_share 0.2
 
 proc slurp {path} {
     if {![file readable $path]} {
