@@ -129,6 +129,7 @@ proc rows::pin {net side x number} {
 proc rows::start {cell devices order gap} {
     variable nets {}
     variable caps {}
+    variable resistors {}
     variable cellname $cell
     load $cell -force
     units internal
@@ -161,6 +162,33 @@ proc rows::cap {name w l top bottom x} {
     return $x
 }
 
+# p+ poly resistor w x l um at x, its body (guard ring) on a net of its own
+proc rows::res {name w l top bottom body x} {
+    variable resistors
+    box $x 0 $x 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 viagr 100
+    units internal
+    lappend resistors [list $name $top $bottom $body]
+    select cell $name
+    set x [lindex [box values] 2]
+    select clear
+    return $x
+}
+
+# A resistor's top contact leaves upwards like a gate, its bottom contact and ring downwards.
+proc rows::hookup_res {name top bottom body} {
+    variable pos
+    variable track
+    lassign $pos($name,R1) x y
+    drop $x $y 80 80 $track(top,$top)
+    lassign $pos($name,R2) x y
+    drop $x $y 80 80 $track(bottom,$bottom)
+    set bx [expr {$x + 162}]
+    rect [expr {$bx - 29}] [expr {$y - 60}] [expr {$bx + 40}] [expr {$y + 60}] metal2 via2 via3
+    rect [expr {$bx - 20}] $y [expr {$bx + 20}] $track(bottom,$body) metal4
+    rect [expr {$bx - 40}] [expr {$track(bottom,$body) - 40}] [expr {$bx + 40}] [expr {$track(bottom,$body) + 40}] via3
+}
+
 # Wires the caps' plates: TopMetal1 up to a Metal5 landing above the cap, Metal5 out to the
 # right; both continue on metal4 from a via4 stack.
 proc rows::hookup_cap {name top bottom} {
@@ -188,6 +216,7 @@ proc rows::finish {ports} {
     variable track
     variable nets
     variable caps
+    variable resistors
     variable cellname
     save $cellname
     writeall force
@@ -208,6 +237,16 @@ proc rows::finish {ports} {
         }
         set ytop [expr {max($ytop, [lindex $pos($name,G) 1])}]
         set xend [expr {max($xend, $sx + 400)}]
+    }
+    foreach item $resistors {
+        lassign $item name top bottom body
+        lassign $pos($name,R1) x1 y1
+        lassign $pos($name,R2) x2 y2
+        dict lappend span top,$top $x1
+        dict lappend span bottom,$bottom $x2
+        dict lappend span bottom,$body [expr {$x2 + 162}]
+        set ytop [expr {max($ytop, $y1)}]
+        set xend [expr {max($xend, $x2 + 400)}]
     }
     foreach item $caps {
         lassign $item name top bottom
@@ -247,6 +286,9 @@ proc rows::finish {ports} {
     }
     foreach item $caps {
         hookup_cap {*}$item
+    }
+    foreach item $resistors {
+        hookup_res {*}$item
     }
     foreach key $keys {
         lassign [split $key ,] side net
