@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Loop bench: breaks each feedback loop of the block at one gate and
-# prints the least phase margin, plus the saturation margin of each M3.
+# Loop bench: phase margin of the block's feedback loops over the input plane.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -51,7 +50,8 @@ proc find_devices {text cell drain gate source} {
     set hits {}
     for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
         set words [regexp -all -inline {\S+} [lindex $lines $i]]
-        if {[llength $words] < 6 || ![string match -nocase x* [lindex $words 0]]} {
+        if {[llength $words] < 6 || ![string match -nocase x* [lindex $words 0]]
+                || ![string match -nocase *mos [lindex $words 5]]} {
             continue
         }
         lassign $words name d g s
@@ -67,14 +67,24 @@ proc find_devices {text cell drain gate source} {
 
 # Moves the gate of the matching devices onto node brk, with the loop closed
 # for DC through a large inductor and opened for AC by a test source.
+# Each moved device leaves a shadow copy on the old gate net, with its drain
+# and source driven by unity VCVS from the real ones, so that the net keeps
+# its gate load (Miller part included) and no current is added anywhere.
 proc break_gate {text cell drain gate source} {
     lassign [find_devices $text $cell $drain $gate $source] lines stop hits
+    set extra [list "lbrk $gate brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
     foreach i $hits {
         set words [regexp -all -inline {\S+} [lindex $lines $i]]
+        lassign $words name d g s b
+        set shadow_d shadow_${name}_d
+        set shadow_s shadow_${name}_s
+        set shadow_b [expr {$b eq $s ? $shadow_s : ($b eq $d ? $shadow_d : $b)}]
+        lappend extra [join [list ${name}_shadow $shadow_d $g $shadow_s $shadow_b \
+            {*}[lrange $words 5 end]] " "]
+        lappend extra "e${name}_d $shadow_d 0 $d 0 1" "e${name}_s $shadow_s 0 $s 0 1"
         lset words 2 brk
         lset lines $i [join $words " "]
     }
-    set extra [list "lbrk $gate brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
     join [linsert $lines $stop {*}$extra] "\n"
 }
 
@@ -90,29 +100,72 @@ proc deck_head {title cells} {
         ".include $root/benches/fixture.inc"
 }
 
+# ngspice notes go to a file of their own, so that they never split an
+# echoed figure in the log
 proc run_ngspice {path log} {
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+    if {[catch {exec ngspice -b $path > $log 2> $log.notes} message]} {
         error "ngspice failed on [file tail $path]: $message"
     }
 }
 
-# Loop gain table {f re - im} with the loop broken in cells, at Ix and Iy
-# given as fractions of full scale.
-proc loop_gain {name cells instance gatenet ix iy} {
-    global rundir code
-    set fs [expr {(1 + $code) * 10e-6}]
-    set lines [deck_head "loop gain, $name" $cells]
-    lappend lines ".control" \
-        "alter iix dc = [expr {$ix * $fs}]" \
-        "alter iiy dc = [expr {$iy * $fs}]" \
-        "ac dec 40 1k 1g" \
-        "let loopgain = -v($instance.$gatenet) / v($instance.brk)" \
-        "wrdata $rundir/loop_$name.txt real(loopgain) imag(loopgain)" \
-        ".endc" ".end"
-    set path [file join $rundir loop_$name.sp]
-    spit $path [join $lines "\n"]\n
-    run_ngspice $path [file join $rundir loop_$name.log]
-    read_table [file join $rundir loop_$name.txt] 4
+# Deck text for one loop break: an op (flag level echoed) and an ac at each
+# point {name ix iy}, inputs in amperes. Each ac result is written to
+# dir/loop_NAME.txt, and the plots are destroyed after each point, so that a
+# point whose ac fails writes nothing rather than the last one's data.
+proc plane_deck {title cells instance gatenet points dir} {
+    set lines [deck_head $title $cells]
+    lappend lines ".control"
+    foreach point $points {
+        lassign $point name ix iy
+        lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op" \
+            "let flag_level = v(flag)" "echo \"flag_$name = \$&flag_level\"" "destroy all" \
+            "ac dec 40 1k 1g" \
+            "let loopgain = -v($instance.$gatenet) / v($instance.brk)" \
+            "wrdata [file join $dir loop_$name.txt] real(loopgain) imag(loopgain)" \
+            "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines "\n"]\n
+}
+
+# Loop gain table {f re - im} of one point; the ac sweep must be whole.
+proc gain_table {dir name} {
+    set table [read_table [file join $dir loop_$name.txt] 4]
+    if {[llength $table] != 241} {
+        error "loop_$name.txt holds [llength $table] of 241 frequencies"
+    }
+    return $table
+}
+
+# Flag level at each point from the deck's log.
+proc flag_levels {log names} {
+    set levels [dict create]
+    foreach line [split [slurp $log] "\n"] {
+        if {[regexp {^flag_(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set levels $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $levels $name]} {
+            error "no operating point at $name in [file tail $log]"
+        }
+    }
+    return $levels
+}
+
+proc run_plane {loop cells instance gatenet points} {
+    global rundir
+    set names {}
+    foreach point $points {
+        set name [lindex $point 0]
+        lappend names $name
+        file delete [file join $rundir loop_$name.txt]
+    }
+    set path [file join $rundir loop_$loop.sp]
+    spit $path [plane_deck "loop gain, $loop" $cells $instance $gatenet $points $rundir]
+    set log [file join $rundir loop_$loop.log]
+    run_ngspice $path $log
+    flag_levels $log $names
 }
 
 proc margin_of {table} {
@@ -125,6 +178,44 @@ proc peak_gain {table} {
         set peak [expr {max($peak, hypot([lindex $row 1], [lindex $row 3]))}]
     }
     return $peak
+}
+
+# Nine plane points {name ix iy}, each input at -FS, 0 and +FS.
+proc plane_points {loop fs} {
+    set points {}
+    foreach {ytag y} {minus -1 zero 0 plus 1} {
+        foreach {xtag x} {minus -1 zero 0 plus 1} {
+            lappend points [list ${loop}_ix_${xtag}_iy_$ytag [expr {$x * $fs}] [expr {$y * $fs}]]
+        }
+    }
+    return $points
+}
+
+# Least margin over the figures {name margin}, with its point.
+proc least_margin {figures} {
+    if {[llength $figures] == 0} {
+        error "no loop margin to judge"
+    }
+    set least [worst_min [dict values $figures]]
+    foreach {name value} $figures {
+        if {$value == $least} {
+            return [list $least $name]
+        }
+    }
+}
+
+# Comparator margin of one state: a loop whose gain stays below 1 at every
+# frequency cannot ring, so it is reported by its peak gain alone.
+proc comparator_figures {table state} {
+    set peak [peak_gain $table]
+    set lines [list [format "comparator_%s_peak_loop_gain = %.4g" $state $peak]]
+    if {$peak < 1.0} {
+        lappend lines "comparator_${state}_loop_closed = 0"
+        return [list $lines {}]
+    }
+    set pm [margin_of $table]
+    lappend lines "comparator_${state}_loop_closed = 1" [format "pm_comparator_%s_deg = %.2f" $state $pm]
+    list $lines [list comparator_$state $pm]
 }
 
 proc main {} {
@@ -140,39 +231,44 @@ proc main {} {
         }
     }
     set source [slurp $netlist]
-    set margins {}
+    set fs [expr {(1 + $code) * 10e-6}]
+    set figures {}
 
-    # s2 servo of each squarer, at both ends of Ix with Iy at full scale
+    # s2 servo of each squarer, broken at the s2 feed gate
     foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
         set cells [file join $rundir cells_$loop.spice]
         spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
-        foreach {tag ix} {minus -1 zero 0 plus 1} {
-            set name ${loop}_ix_$tag
-            set pm [margin_of [loop_gain $name $cells xdut.xsq $f2 $ix 1]]
+        set points [plane_points $loop $fs]
+        run_plane $loop $cells xdut.xsq $f2 $points
+        foreach point $points {
+            set name [lindex $point 0]
+            set pm [margin_of [gain_table $rundir $name]]
             puts [format "pm_%s_deg = %.2f" $name $pm]
-            lappend margins $pm
+            lappend figures $name $pm
         }
     }
 
-    # Comparator loop below the trip point (about 1.5 uA of overdrive), flag
-    # low. At slow_cold the gain stage can sit at its rail here, and then the
-    # loop gain stays below 1 at every frequency. Such a loop cannot ring, so
-    # it is reported by its peak gain and left out of the least margin.
+    # comparator input loop, Iy at FS and the product 15 % of FS either side
+    # of the trip point, so the flag is low in one and high in the other
     set cells [file join $rundir cells_comparator.spice]
     spit $cells [break_gate $source comparator * a in]
-    set table [loop_gain comparator $cells xdut.xcmp a 0.35 1]
-    set peak [peak_gain $table]
-    puts [format "comparator_peak_loop_gain = %.4g" $peak]
-    if {$peak < 1.0} {
-        puts "comparator_loop_closed = 0"
-    } else {
-        puts "comparator_loop_closed = 1"
-        set pm [margin_of $table]
-        puts [format "pm_comparator_deg = %.2f" $pm]
-        lappend margins $pm
+    set points [list [list comparator_low [expr {0.35 * $fs}] $fs] \
+        [list comparator_high [expr {0.65 * $fs}] $fs]]
+    set levels [run_plane comparator $cells xdut.xcmp a $points]
+    set vdd [vdd_of $header]
+    foreach {state want} {low 0 high 1} {
+        set level [dict get $levels comparator_$state]
+        if {($level > $vdd / 2) != $want} {
+            error "flag at $level V where the comparator should be $state"
+        }
+        lassign [comparator_figures [gain_table $rundir comparator_$state] $state] lines pair
+        puts [join $lines "\n"]
+        lappend figures {*}$pair
     }
 
-    puts [format "phase_margin_deg = %.2f" [worst_min $margins]]
+    lassign [least_margin $figures] least where
+    puts [format "phase_margin_deg = %.2f" $least]
+    puts stderr "least margin at $where"
 
     # saturation margin of each M3 at x = +2 IB and -2 IB
     set probes {}
@@ -182,7 +278,6 @@ proc main {} {
     }
     set lines [deck_head "M3 saturation margin" $netlist]
     lappend lines ".control"
-    set fs [expr {(1 + $code) * 10e-6}]
     foreach {corner ix iy} [list plus $fs $fs minus [expr {-$fs}] [expr {-$fs}]] {
         lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op"
         foreach {loop probe} $probes {
@@ -205,6 +300,14 @@ proc main {} {
     if {$found != 4} {
         error "M3 margin deck printed $found of 4 figures"
     }
+}
+
+# supply of the corner, from the header's vdd parameter
+proc vdd_of {header} {
+    if {![regexp -line {^\.param vdd=(\S+)$} [slurp $header] -> vdd]} {
+        error "no vdd parameter in [file tail $header]"
+    }
+    return $vdd
 }
 
 if {[file tail $argv0] eq "loop.tcl"} {
