@@ -48,3 +48,37 @@ At fast_hot the trip delay was 334 ns, of which the product at pmon took 53 ns (
 F10. Product error at fast_hot, code 0
 --------------------------------------
 At fast_hot and code 0 the worst product error is 7.0 % (limit 6 %), at (-FS, -FS) and (-FS, +FS). Both points put one squarer at x = -2 IB, where the loop's I4 reaches zero, and at code 0 the x buffer's gain for negative inputs is a little high, so the loop runs out of range there. Scaling the loop bias (the M1 and M2 sinks) was tried in both directions with the sweep bench: 2.5 % up gave 4.96 % to 6.09 % at typ and 8.56 % at fast_hot code 0, and 2 % down gave 4.38 % to 4.59 % at typ (over the 4 % row) and 5.83 % at fast_hot code 0. Neither was kept. The cause sits in the buffer's 2x legs (their VSD against the diode's at high leg current), which is where the next attempt must go.
+
+F11. The loop bench read the s2 loops high
+------------------------------------------
+The bench broke each s2 loop at the gate of F2 and moved that gate onto the test node, so node f2 lost the gate load of the largest device on it. On the first revision's circuit it read 32.1 degrees for the sum loop at (+FS, +FS) at typ, where a break that keeps the load reads 21.1 degrees. Each moved gate now leaves a shadow copy on its old net, with drain and source driven by unity VCVS from the real ones. A break at the error amplifier's gate instead gives the same margins within 1.6 degrees, which is how we checked the shadow.
+
+F12. Wide F2 at 1 um length cost 7 degrees
+------------------------------------------
+Doubling the s2 feed mirror for headroom (B 20u x 1u, F2 80u x 1u) lowered the least margin at typ from 51.3 to 44.6 degrees, because the f2 pole fell with the doubled gate area. The same W/L at L = 0.5 um (B 20u x 0.5u, F2 80u x 0.5u) has half that area, and the sum loop's least margin at typ came back to 60.8 degrees.
+
+F13. Resistors from s2 straight to s1
+-------------------------------------
+A 40 kohm rppd from each s2 to s1 replaced the bleeds at no current at zero input, and the sum loop's least margin was 52.8 degrees at slow_cold and 60.7 at fast_hot. Under overload both resistors drive current into s1, which F1 can only source. At fast_hot, Iy = -FS, F1 fell to 4.6 uA at Ix = -2 FS, D shrank from 0.53 V to 0.42 V, F2 ran out of room and the flag fell at Ix = -1.83 FS (-1.80 FS at fast_hot_low). We dropped it.
+
+F14. One resistor between the two s2 nodes
+------------------------------------------
+A single 40 kohm between s2s and s2d draws no current at zero input or along Iy = 0 and leaves s1 alone. The weak loop's s2 then sits in the other loop's feedback path, which cost margin at (+FS, -FS), and at Iy = -2 FS and Ix = -0.3 FS the two nodes are 0.71 V apart and the resistor pushes 17.8 uA into s2d, more than I2 + I3 of that loop (17.2 uA), so the difference loop lost control and the flag stayed low at a 60 % product at fast_hot and fast_hot_low. With this resistor one op sequence at slow_cold also reached, through ngspice's transient fallback, a state with F2s off and s2s fed from s2d. The fix is a 40 kohm from each s2 to a common node c2, held at AC by a 50 um MIM capacitor to vdd. The DC current between the loops halves, and each s2 sees its own 40 kohm at AC. A 35 um capacitor there gave only 48.5 degrees at fast_hot.
+
+F15. s1 feed drop against the corners
+-------------------------------------
+A wide PMOS diode for s1 tracks VT. The first circuit's 80 um diode dropped 0.88 V to 0.99 V at slow_cold (M2 sink 92 mV into triode), and a 400 um diode still 0.78 V to 0.85 V. Shifting F1's gate by IB/4 through rppd below a replica at F1's own density gave 0.64 V to 0.71 V at slow_cold but only about 0.5 V at fast_hot. There the sum loop needs s2 0.5 V above s1 at (-2 FS, -FS), F2 ran out of room and, with the resistor of F14, the flag fell at Ix = -1.91 FS (Iy = -FS). Two changes made room. The replica LP runs at an eighth of F1's density, which adds n Vt ln 8 and so grows hot, and the loop devices are 1.1 times wider (13.75 um), which trims the s2 swing. D is now 0.68 V to 0.74 V at slow_cold and 0.61 V to 0.70 V at fast_hot_low.
+
+F16. Error-node clamp
+---------------------
+At overload the error node rose above s1 and M4 conducted backwards into s1. A PMOS from the error node to vss with its gate on g1 stopped that, but the squarer pair with the bias cell alone then reached its operating point only through ngspice's transient fallback. Once D had room (F15) the overload passed without the clamp, so we left it out.
+
+F17. Product error without the bleeds
+-------------------------------------
+Removing the bleeds raised the worst product error at typ, code 0, from 4.17 % to between 4.7 % and 5.2 %, and 1.5 times wider loop devices took code 3 to 4.78 %. The error node sits at VGS of the error amplifier A, whose current now varies eightfold over the plane, and the output conductance of the 2k x legs and of C3 turns that swing into error current. A at W/L 12 (12u x 1u instead of 4u x 2u) brought typ to 2.8 % at codes 0 and 3. The extra loop gain then needed larger error capacitors. With 80 um ones and the resistor of F14 the least margin was 49.8 degrees at fast_hot, and 95 um ones gave 60.8 degrees.
+
+F18. Centring the loop bias
+---------------------------
+Sinks of 16 um instead of 15.625 um (2.4 % more loop bias) moved the worst error to 4.37 % at typ (-FS, -FS) and 5.90 % at slow_cold (-FS, +FS), because the remaining errors already lean opposite ways at typ and slow_cold. The sinks stay at 15.625 um.
+
+The figures in F11 to F18 come from the loop bench (``tools/loop.tcl`` run on the committed and on trial netlists) and from DC sweep, operating-point and supply-ramp decks of our own outside the repository, at code 3 unless stated. The final circuit's figures come from ``signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0``.
