@@ -11,29 +11,42 @@ cref vbn 0 1p
 xbias vdd 0 vbn vbp vcn vcp vmid bias
 
 * Grid inputs x and y in amperes, each divided by 1 + m as the buffers do.
-* The bench stands in for the two buffers at code 3: Norton legs of 2k x
-* into the error nodes and the y terms, and diodes of eight fingers (the
-* core diode with its three code legs) that give the subtractor its y gates.
+* The bench stands in for the two buffers at code 3. Each output leg is a
+* bench mirror fed from a Norton source, so a leg runs out of compliance at
+* the rails as the buffer's does. The y gates come from diodes of eight
+* fingers, the core diode with its three code legs.
 vxin xin 0 0
 vyin yin 0 0
-.param iq = 5u
+.param iq = 2u
 
-bes es 0 i = {2.5} * (v(xin) + v(yin))
+* es takes 2k (x + y) out, ed takes 2k x out
+bpes npes 0 i = {iq} + 2.5 * max(-(v(xin) + v(yin)), 0)
+xpesd npes npes vdd vdd sg13_hv_pmos w=10u l=2u
+xpes es npes vdd vdd sg13_hv_pmos w=10u l=2u
+bnes 0 nnes i = {iq} + 2.5 * max(v(xin) + v(yin), 0)
+xnesd nnes nnes 0 0 sg13_hv_nmos w=5u l=2u
+xnes es nnes 0 0 sg13_hv_nmos w=5u l=2u
 res es 0 20meg
 ces es 0 1p
-bed ed 0 i = {2.5} * v(xin)
+
+bped nped 0 i = {iq} + 2.5 * max(-v(xin), 0)
+xpedd nped nped vdd vdd sg13_hv_pmos w=10u l=2u
+xped ed nped vdd vdd sg13_hv_pmos w=10u l=2u
+bned 0 nned i = {iq} + 2.5 * max(v(xin), 0)
+xnedd nned nned 0 0 sg13_hv_nmos w=5u l=2u
+xned ed nned 0 0 sg13_hv_nmos w=5u l=2u
 red ed 0 20meg
 ced ed 0 1p
 
-bgpy gpy 0 i = {iq} + 4 * max(-v(yin), 0)
+* y diodes for the subtractor's own copies
+bgpy gpy 0 i = {5u} + 4 * max(-v(yin), 0)
 xdpy gpy gpy vdd vdd sg13_hv_pmos w=40u l=2u ng=8
-bgny 0 gny i = {iq} + 4 * max(v(yin), 0)
+bgny 0 gny i = {5u} + 4 * max(v(yin), 0)
 xdny gny gny 0 0 sg13_hv_nmos w=16u l=2u ng=8
 
-bysp 0 ncmp i = 0.625 * ({iq} + 4 * max(-v(yin), 0))
-rysp ncmp 0 20meg
-bysn sn 0 i = 0.625 * ({iq} + 4 * max(v(yin), 0))
-rysn sn 0 20meg
+* the y buffer's second leg: PMOS half into ncmp, NMOS half out of sn
+xysp ncmp gpy vdd vdd sg13_hv_pmos w=25u l=2u ng=5
+xysn sn gny 0 0 sg13_hv_nmos w=10u l=2u ng=5
 
 xsq vdd 0 vbn vbp es ed d3s d3d squarer_pair
 xsub vdd 0 d3s d3d gpy gny vbp vcn vcp ed ncmp pmon sp sn subtractor

@@ -95,3 +95,7 @@ F20. Centring the loop bias
 Sinks of 16 um instead of 15.625 um (2.4 % more loop bias) moved the worst error to 4.37 % at typ (-FS, -FS) and 5.90 % at slow_cold (-FS, +FS), because the remaining errors already lean opposite ways at typ and slow_cold. The sinks stay at 15.625 um.
 
 The figures in F13 to F20 come from the loop bench (``tools/loop.tcl`` run on the committed and on trial netlists) and from DC sweep, operating-point and supply-ramp decks of our own outside the repository, at code 3 unless stated. The final circuit's figures come from ``signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0``.
+
+F21. Ideal leg sources in the core bench
+----------------------------------------
+The core bench first fed the error nodes from ideal current sources. At (-FS, -FS) and fast_hot they pushed es to 4.0 V, above the 3.6 V supply, so M4 conducted backwards into s1 and the bench read 350 %, while the whole block at the same point was within 2.2 %. A buffer leg cannot do that, because it runs out of compliance at the rail. Each leg of the bench is now a MOS mirror fed from a Norton source, and the core reads 3.6 % to 4.5 % at the four lock corners (``signoff sim signoff/vinpowertrip_core.toml core --corner C``).
