@@ -85,8 +85,15 @@ proc rows::hookup {name d g s b} {
     drop $x $y 48 140 $track(bottom,$d)
     lassign $pos($name,S) x y
     drop $x $y 48 140 $track(bottom,$s)
+    # The via stack sits 0.4 um above the gate contact, clear of the drain and
+    # source columns on short devices, and the bottom gate contact's metal2 is
+    # lengthened to the minimum area.
     lassign $pos($name,G) x y
-    drop $x $y 80 80 $track(top,$g)
+    lassign $pos($name,S) sx sy
+    rect [expr {$x - 40}] $y [expr {$x + 40}] [expr {$y + 80}] metal2
+    drop $x [expr {$y + 80}] 80 80 $track(top,$g)
+    set yb [expr {2 * $sy - $y}]
+    rect [expr {$x - 25}] [expr {$yb - 110}] [expr {$x + 25}] [expr {$yb + 25}] metal2
 
     # the ring's right side carries via1 and metal2 (viagr)
     lassign $pos($name,S) sx sy

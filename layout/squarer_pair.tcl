@@ -3,24 +3,27 @@ source [file join [file dirname [info script]] rows.tcl]
 
 # one entry per unit: fingers of a device are drawn as separate units
 set devices {
-    XF1  {sg13_hv_pmos 10 1 s1 s1 vdd vdd}
-    XM1  {sg13_hv_pmos 6.25 2 g1 g1 s1 s1}
+    XF1  {sg13_hv_pmos 50 1 s1 h1 vdd vdd}
+    XLP  {sg13_hv_pmos 40 1 k1 k1 s1 s1}
+    XLI  {sg13_hv_pmos 5 5 h1 vbp vdd vdd}
+    XLN  {sg13_hv_nmos 5 10 k1 vbn vss vss}
+    XM1  {sg13_hv_pmos 6.875 2 g1 g1 s1 s1}
     XN1  {sg13_hv_nmos 7.8125 10 g1 vbn vss vss}
-    XBs  {sg13_hv_pmos 10 1 f2s f2s vdd vdd}
-    XF2s {sg13_hv_pmos 10 1 s2s f2s vdd vdd}
-    XAs  {sg13_hv_nmos 4 2 f2s es vss vss}
-    XM2s {sg13_hv_pmos 6.25 2 g2s g2s s2s s2s}
-    XM3s {sg13_hv_pmos 6.25 2 d3s g1 s2s s2s}
-    XM4s {sg13_hv_pmos 6.25 2 es g2s s1 s1}
+    XBs  {sg13_hv_pmos 20 0.5 f2s f2s vdd vdd}
+    XF2s {sg13_hv_pmos 20 0.5 s2s f2s vdd vdd}
+    XAs  {sg13_hv_nmos 12 1 f2s es vss vss}
+    XM2s {sg13_hv_pmos 6.875 2 g2s g2s s2s s2s}
+    XM3s {sg13_hv_pmos 6.875 2 d3s g1 s2s s2s}
+    XM4s {sg13_hv_pmos 6.875 2 es g2s s1 s1}
     XN2s {sg13_hv_nmos 7.8125 10 g2s vbn vss vss}
     XD3s {sg13_hv_nmos 5 4 d3s d3s vss vss}
     XC3s {sg13_hv_nmos 5 4 es d3s vss vss}
-    XBd  {sg13_hv_pmos 10 1 f2d f2d vdd vdd}
-    XF2d {sg13_hv_pmos 10 1 s2d f2d vdd vdd}
-    XAd  {sg13_hv_nmos 4 2 f2d ed vss vss}
-    XM2d {sg13_hv_pmos 6.25 2 g2d g2d s2d s2d}
-    XM3d {sg13_hv_pmos 6.25 2 d3d g1 s2d s2d}
-    XM4d {sg13_hv_pmos 6.25 2 ed g2d s1 s1}
+    XBd  {sg13_hv_pmos 20 0.5 f2d f2d vdd vdd}
+    XF2d {sg13_hv_pmos 20 0.5 s2d f2d vdd vdd}
+    XAd  {sg13_hv_nmos 12 1 f2d ed vss vss}
+    XM2d {sg13_hv_pmos 6.875 2 g2d g2d s2d s2d}
+    XM3d {sg13_hv_pmos 6.875 2 d3d g1 s2d s2d}
+    XM4d {sg13_hv_pmos 6.875 2 ed g2d s1 s1}
     XN2d {sg13_hv_nmos 7.8125 10 g2d vbn vss vss}
     XD3d {sg13_hv_nmos 5 4 d3d d3d vss vss}
     XC3d {sg13_hv_nmos 5 4 ed d3d vss vss}
@@ -41,27 +44,41 @@ proc interleave {pattern} {
     return $order
 }
 
+# F1 and its replica interleaved; each feed mirror with its diode in the middle;
 # loop devices and sinks common-centroid about M1, dummies at the ends
-set ploop {sg13_hv_pmos 6.25 2 vdd}
+set ploop {sg13_hv_pmos 6.875 2 vdd}
 set nsink {sg13_hv_nmos 7.8125 10 vss}
 set order [interleave [list \
-    XF1 XF1 XF1 XF1 XF1 XF1 XF1 XF1 \
-    XBs XF2s XF2s XF2s XF2s XAs XBd XF2d XF2d XF2d XF2d XAd \
+    XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XLI XLN \
+    XF2s XF2s XBs XF2s XF2s XAs XF2d XF2d XBd XF2d XF2d XAd \
     $ploop XM2s XM2d XM3s XM3d XM4s XM4d XM1 XM1 XM4d XM4s XM3d XM3s XM2d XM2s $ploop \
     $nsink XN2s XN2d XN1 XN1 XN2d XN2s $nsink \
     XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s \
     XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d]]
 
 # a failure must reach make, so leave Magic with a non-zero exit
+# a failure must reach make, so leave Magic with a non-zero exit
 if {[catch {
     set x [rows::start squarer_pair $devices $order 3]
-    # the generator stops at 30 um, so each capacitor is four 28 um units
+
+    # resistors straight, so the drawn length is the simulated one
+    set x [rows::res XRL 0.5 48 h1 k1 vss [expr {$x + 600}]]
+    set x [rows::res XRs 0.5 78 s2s c2 vss [expr {$x + 600}]]
+    set x [rows::res XRd 0.5 78 s2d c2 vss [expr {$x + 600}]]
+
+    # The generator stops at 30 um, so the big capacitors are units in
+    # parallel of the same total area: 95 um square as ten 30 x 30.085,
+    # 50 um square as four 25 um units.
+    set x [rows::cap XCL 20 20 s1 h1 [expr {$x + 1000}]]
+    foreach unit {1 2 3 4} {
+        set x [rows::cap XCC_$unit 25 25 c2 vdd [expr {$x + 1000}]]
+    }
     foreach {cap net} {XCs es XCd ed} {
-        foreach unit {1 2 3 4} {
-            set x [rows::cap ${cap}_$unit 28 28 $net vss [expr {$x + 1000}]]
+        foreach unit {1 2 3 4 5 6 7 8 9 10} {
+            set x [rows::cap ${cap}_$unit 30 30.085 $net vss [expr {$x + 1000}]]
         }
     }
-    rows::finish {vdd vss vbn es ed d3s d3d}
+    rows::finish {vdd vss vbn vbp es ed d3s d3d}
 }]} {
     puts stderr $::errorInfo
     exit 1
