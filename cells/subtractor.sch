@@ -76,7 +76,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l23 lab=ncmp}
 N 620 150 680 150 {lab=vdd}
 C {lab_pin.sym} 680 150 0 1 {name=l24 lab=vdd}
 T {PMOS cascode at ncmp} 530 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=CN l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=CN l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 300 0 0 {name=l25 lab=vcn}
 N 620 270 620 250 {lab=ncmp}
 C {lab_pin.sym} 620 250 0 1 {name=l26 lab=ncmp}
@@ -84,7 +84,7 @@ N 620 330 620 350 {lab=sn}
 C {lab_pin.sym} 620 350 0 1 {name=l27 lab=sn}
 N 620 300 680 300 {lab=vss}
 C {lab_pin.sym} 680 300 0 1 {name=l28 lab=vss}
-T {NMOS cascode at ncmp} 530 362 0 0 0.2 0.2 {}
+T {wide, sn high enough for XO2N} 530 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=S1 l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 450 0 0 {name=l29 lab=d3s}
 N 620 420 620 400 {lab=sn}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 920 200 0 1 {name=l43 lab=pmon}
 N 920 150 980 150 {lab=vdd}
 C {lab_pin.sym} 980 150 0 1 {name=l44 lab=vdd}
 T {fifth size of XCP} 830 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=CNq l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=CNq l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l45 lab=vcn}
 N 920 270 920 250 {lab=pmon}
 C {lab_pin.sym} 920 250 0 1 {name=l46 lab=pmon}
@@ -130,7 +130,7 @@ N 920 330 920 350 {lab=snq}
 C {lab_pin.sym} 920 350 0 1 {name=l47 lab=snq}
 N 920 300 980 300 {lab=vss}
 C {lab_pin.sym} 980 300 0 1 {name=l48 lab=vss}
-T {fifth size of XCN} 830 362 0 0 0.2 0.2 {}
+T {pmon cascode, XYQN margin} 830 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 450 0 0 {name=S2 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 450 0 0 {name=l49 lab=d3s}
 N 920 420 920 400 {lab=snq}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 920 500 0 1 {name=l51 lab=vss}
 N 920 450 980 450 {lab=vss}
 C {lab_pin.sym} 980 450 0 1 {name=l52 lab=vss}
 T {fifth, one finger of XS1} 830 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=YQN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=YQN l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1150 450 0 0 {name=l53 lab=gny}
 N 1190 420 1190 400 {lab=snq}
 C {lab_pin.sym} 1190 400 0 1 {name=l54 lab=snq}
@@ -148,7 +148,7 @@ N 1190 480 1190 500 {lab=vss}
 C {lab_pin.sym} 1190 500 0 1 {name=l55 lab=vss}
 N 1190 450 1250 450 {lab=vss}
 C {lab_pin.sym} 1250 450 0 1 {name=l56 lab=vss}
-T {half unit, 2k x / 5 into pmon} 1100 512 0 0 0.2 0.2 {}
+T {one buffer NMOS finger, 2k x / 5} 1100 512 0 0 0.2 0.2 {}
 T {y PMOS copy into ed} 1420 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=YP1 l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l57 lab=gpy}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2390 200 0 1 {name=l83 lab=ed}
 N 2390 150 2450 150 {lab=vdd}
 C {lab_pin.sym} 2450 150 0 1 {name=l84 lab=vdd}
 T {cascode, VSD near XYPD} 2300 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=12.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 300 0 0 {name=l85 lab=vcn}
 N 2120 270 2120 250 {lab=yp1}
 C {lab_pin.sym} 2120 250 0 1 {name=l86 lab=yp1}
@@ -222,8 +222,8 @@ N 2120 330 2120 350 {lab=yp1c}
 C {lab_pin.sym} 2120 350 0 1 {name=l87 lab=yp1c}
 N 2120 300 2180 300 {lab=vss}
 C {lab_pin.sym} 2180 300 0 1 {name=l88 lab=vss}
-T {cascode, VDS near buffer diode} 2030 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1 l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide, XYN1 margin at code 0} 2030 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1 l=12u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 450 0 0 {name=l89 lab=gny}
 N 2120 420 2120 400 {lab=yp1c}
 C {lab_pin.sym} 2120 400 0 1 {name=l90 lab=yp1c}
@@ -231,7 +231,7 @@ N 2120 480 2120 500 {lab=vss}
 C {lab_pin.sym} 2120 500 0 1 {name=l91 lab=vss}
 N 2120 450 2180 450 {lab=vss}
 C {lab_pin.sym} 2180 450 0 1 {name=l92 lab=vss}
-T {2k x y copy, five half units} 2030 512 0 0 0.2 0.2 {}
+T {2k x y copy, five buffer NMOS fingers} 2030 512 0 0 0.2 0.2 {}
 T {wire load estimates} -80 630 0 0 0.3 0.3 {}
 C {capa.sym} 0 750 0 0 {name=CW1 value=2f}
 N 0 720 0 700 {lab=pic}

@@ -1,7 +1,7 @@
 .subckt subtractor vdd vss d3s d3d gpy gny vbp vcn vcp ed ncmp pmon sp sn
 * product into the comparator: sinks I3s, sources I3d and the IB/2 limit
 XS1 sn d3s vss vss sg13_hv_nmos w=25u l=4u ng=5
-XCN ncmp vcn sn vss sg13_hv_nmos w=10u l=1u
+XCN ncmp vcn sn vss sg13_hv_nmos w=40u l=1u
 XI1 pic d3d vss vss sg13_hv_nmos w=25u l=4u ng=5
 XIC pi vcn pic vss sg13_hv_nmos w=10u l=1u
 XPI pi pi vdd vdd sg13_hv_pmos w=50u l=4u ng=5
@@ -10,7 +10,7 @@ XLIM sp vbp vdd vdd sg13_hv_pmos w=10u l=5u
 XCP ncmp vcp sp vdd sg13_hv_pmos w=20u l=1u
 * fifth copy to pmon
 XS2 snq d3s vss vss sg13_hv_nmos w=5u l=4u
-XCNq pmon vcn snq vss sg13_hv_nmos w=2u l=1u
+XCNq pmon vcn snq vss sg13_hv_nmos w=8u l=1u
 XP2 spq pi vdd vdd sg13_hv_pmos w=10u l=4u
 XCPq pmon vcp spq vdd sg13_hv_pmos w=4u l=1u
 * y terms: -2k x into the difference loop, 2k x / 5 into pmon
@@ -18,11 +18,11 @@ XYP1 yn1c gpy vdd vdd sg13_hv_pmos w=25u l=2u ng=5
 XYP1C yn1 vcp yn1c vdd sg13_hv_pmos w=25u l=1u
 XYND yn1 yn1 vss vss sg13_hv_nmos w=10u l=2u ng=5
 XYNO ed yn1 vss vss sg13_hv_nmos w=10u l=2u ng=5
-XYN1 yp1c gny vss vss sg13_hv_nmos w=10u l=2u ng=5
-XYN1C yp1 vcn yp1c vss sg13_hv_nmos w=12.5u l=1u
+XYN1 yp1c gny vss vss sg13_hv_nmos w=10u l=12u ng=5
+XYN1C yp1 vcn yp1c vss sg13_hv_nmos w=25u l=1u
 XYPD yp1 yp1 vdd vdd sg13_hv_pmos w=25u l=2u ng=5
 XYPO ypoc yp1 vdd vdd sg13_hv_pmos w=25u l=2u ng=5
 XYPC ed vcp ypoc vdd sg13_hv_pmos w=25u l=1u
 XYQP spq gpy vdd vdd sg13_hv_pmos w=5u l=2u
-XYQN snq gny vss vss sg13_hv_nmos w=2u l=2u
+XYQN snq gny vss vss sg13_hv_nmos w=2u l=12u
 .ends
