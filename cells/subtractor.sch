@@ -21,16 +21,16 @@ C {iopin.sym} -480 400 0 0 {name=p12 lab=pmon}
 C {iopin.sym} -480 440 0 0 {name=p13 lab=sp}
 C {iopin.sym} -480 480 0 0 {name=p14 lab=sn}
 T {I3d inverting mirror} -80 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=PI l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=PI l=6u w=77u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=pi}
 N 20 -30 20 -50 {lab=vdd}
 C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=vdd}
-N 20 30 20 50 {lab=pi}
-C {lab_pin.sym} 20 50 0 1 {name=l3 lab=pi}
+N 20 30 20 50 {lab=pid}
+C {lab_pin.sym} 20 50 0 1 {name=l3 lab=pid}
 N 20 0 80 0 {lab=vdd}
 C {lab_pin.sym} 80 0 0 1 {name=l4 lab=vdd}
-T {W/L = 12.5 for 50 uA peaks} -70 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 270 0 0 0 {name=P1 l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {eleven fingers for 2.2 I3d} -70 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 270 0 0 0 {name=P1 l=6u w=35u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 0 0 0 {name=l5 lab=pi}
 N 290 -30 290 -50 {lab=vdd}
 C {lab_pin.sym} 290 -50 0 1 {name=l6 lab=vdd}
@@ -38,243 +38,257 @@ N 290 30 290 50 {lab=sp}
 C {lab_pin.sym} 290 50 0 1 {name=l7 lab=sp}
 N 290 0 350 0 {lab=vdd}
 C {lab_pin.sym} 350 0 0 1 {name=l8 lab=vdd}
-T {W/L = 12.5 for 50 uA peaks} 200 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=IC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 150 0 0 {name=l9 lab=vcn}
-N 20 120 20 100 {lab=pi}
-C {lab_pin.sym} 20 100 0 1 {name=l10 lab=pi}
-N 20 180 20 200 {lab=pic}
-C {lab_pin.sym} 20 200 0 1 {name=l11 lab=pic}
-N 20 150 80 150 {lab=vss}
-C {lab_pin.sym} 80 150 0 1 {name=l12 lab=vss}
-T {cascode, VDS near squarer diode} -70 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=I1 l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l13 lab=d3d}
-N 20 270 20 250 {lab=pic}
-C {lab_pin.sym} 20 250 0 1 {name=l14 lab=pic}
-N 20 330 20 350 {lab=vss}
-C {lab_pin.sym} 20 350 0 1 {name=l15 lab=vss}
+T {five fingers of XPI, I3d} 200 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=PIC l=1u w=70u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=l9 lab=vcp}
+N 20 120 20 100 {lab=pid}
+C {lab_pin.sym} 20 100 0 1 {name=l10 lab=pid}
+N 20 180 20 200 {lab=pi}
+C {lab_pin.sym} 20 200 0 1 {name=l11 lab=pi}
+N 20 150 80 150 {lab=vdd}
+C {lab_pin.sym} 80 150 0 1 {name=l12 lab=vdd}
+T {diode cascode, VSD of XPI as XP1} -70 212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=IC l=1u w=45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l13 lab=vcn}
+N 20 270 20 250 {lab=pi}
+C {lab_pin.sym} 20 250 0 1 {name=l14 lab=pi}
+N 20 330 20 350 {lab=pic}
+C {lab_pin.sym} 20 350 0 1 {name=l15 lab=pic}
 N 20 300 80 300 {lab=vss}
 C {lab_pin.sym} 80 300 0 1 {name=l16 lab=vss}
-T {I3d copy, same as squarer D3} -70 362 0 0 0.2 0.2 {}
+T {cascode, XI1 VDS near D3d} -70 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 450 0 0 {name=I1 l=4u w=55u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 450 0 0 {name=l17 lab=d3d}
+N 20 420 20 400 {lab=pic}
+C {lab_pin.sym} 20 400 0 1 {name=l18 lab=pic}
+N 20 480 20 500 {lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l19 lab=vss}
+N 20 450 80 450 {lab=vss}
+C {lab_pin.sym} 80 450 0 1 {name=l20 lab=vss}
+T {2.2 I3d, eleven fingers of D3d} -70 512 0 0 0.2 0.2 {}
 T {comparator node} 520 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=LIM l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 580 0 0 0 {name=l21 lab=vbp}
 N 620 -30 620 -50 {lab=vdd}
-C {lab_pin.sym} 620 -50 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 620 -50 0 1 {name=l22 lab=vdd}
 N 620 30 620 50 {lab=sp}
-C {lab_pin.sym} 620 50 0 1 {name=l19 lab=sp}
+C {lab_pin.sym} 620 50 0 1 {name=l23 lab=sp}
 N 620 0 680 0 {lab=vdd}
-C {lab_pin.sym} 680 0 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 680 0 0 1 {name=l24 lab=vdd}
 T {IB/2 limit, one 10u bias finger} 530 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 150 0 0 {name=CP l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 150 0 0 {name=l21 lab=vcp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 150 0 0 {name=CP l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 150 0 0 {name=l25 lab=vcp}
 N 620 120 620 100 {lab=sp}
-C {lab_pin.sym} 620 100 0 1 {name=l22 lab=sp}
+C {lab_pin.sym} 620 100 0 1 {name=l26 lab=sp}
 N 620 180 620 200 {lab=ncmp}
-C {lab_pin.sym} 620 200 0 1 {name=l23 lab=ncmp}
+C {lab_pin.sym} 620 200 0 1 {name=l27 lab=ncmp}
 N 620 150 680 150 {lab=vdd}
-C {lab_pin.sym} 680 150 0 1 {name=l24 lab=vdd}
-T {PMOS cascode at ncmp} 530 212 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 150 0 1 {name=l28 lab=vdd}
+T {wide, XP1 VSD near XPI} 530 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=CN l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l25 lab=vcn}
+C {lab_pin.sym} 580 300 0 0 {name=l29 lab=vcn}
 N 620 270 620 250 {lab=ncmp}
-C {lab_pin.sym} 620 250 0 1 {name=l26 lab=ncmp}
+C {lab_pin.sym} 620 250 0 1 {name=l30 lab=ncmp}
 N 620 330 620 350 {lab=sn}
-C {lab_pin.sym} 620 350 0 1 {name=l27 lab=sn}
+C {lab_pin.sym} 620 350 0 1 {name=l31 lab=sn}
 N 620 300 680 300 {lab=vss}
-C {lab_pin.sym} 680 300 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 680 300 0 1 {name=l32 lab=vss}
 T {wide, sn high enough for XO2N} 530 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=S1 l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 450 0 0 {name=l29 lab=d3s}
+C {lab_pin.sym} 580 450 0 0 {name=l33 lab=d3s}
 N 620 420 620 400 {lab=sn}
-C {lab_pin.sym} 620 400 0 1 {name=l30 lab=sn}
+C {lab_pin.sym} 620 400 0 1 {name=l34 lab=sn}
 N 620 480 620 500 {lab=vss}
-C {lab_pin.sym} 620 500 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 500 0 1 {name=l35 lab=vss}
 N 620 450 680 450 {lab=vss}
-C {lab_pin.sym} 680 450 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 680 450 0 1 {name=l36 lab=vss}
 T {I3s copy, same as squarer D3} 530 512 0 0 0.2 0.2 {}
 T {fifth copy to pmon} 820 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=P2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 0 0 0 {name=l33 lab=pi}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=P2 l=6u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 0 0 0 {name=l37 lab=pi}
 N 920 -30 920 -50 {lab=vdd}
-C {lab_pin.sym} 920 -50 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 920 -50 0 1 {name=l38 lab=vdd}
 N 920 30 920 50 {lab=spq}
-C {lab_pin.sym} 920 50 0 1 {name=l35 lab=spq}
+C {lab_pin.sym} 920 50 0 1 {name=l39 lab=spq}
 N 920 0 980 0 {lab=vdd}
-C {lab_pin.sym} 980 0 0 1 {name=l36 lab=vdd}
-T {fifth, one finger of XP1} 830 62 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 0 0 1 {name=l40 lab=vdd}
+T {one finger of XPI, I3d / 5} 830 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1170 0 0 0 {name=YQP l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1150 0 0 0 {name=l37 lab=gpy}
+C {lab_pin.sym} 1150 0 0 0 {name=l41 lab=gpy}
 N 1190 -30 1190 -50 {lab=vdd}
-C {lab_pin.sym} 1190 -50 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 1190 -50 0 1 {name=l42 lab=vdd}
 N 1190 30 1190 50 {lab=spq}
-C {lab_pin.sym} 1190 50 0 1 {name=l39 lab=spq}
+C {lab_pin.sym} 1190 50 0 1 {name=l43 lab=spq}
 N 1190 0 1250 0 {lab=vdd}
-C {lab_pin.sym} 1250 0 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1250 0 0 1 {name=l44 lab=vdd}
 T {half unit, 2k x / 5 into pmon} 1100 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=CPq l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 150 0 0 {name=l41 lab=vcp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=CPq l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l45 lab=vcp}
 N 920 120 920 100 {lab=spq}
-C {lab_pin.sym} 920 100 0 1 {name=l42 lab=spq}
+C {lab_pin.sym} 920 100 0 1 {name=l46 lab=spq}
 N 920 180 920 200 {lab=pmon}
-C {lab_pin.sym} 920 200 0 1 {name=l43 lab=pmon}
+C {lab_pin.sym} 920 200 0 1 {name=l47 lab=pmon}
 N 920 150 980 150 {lab=vdd}
-C {lab_pin.sym} 980 150 0 1 {name=l44 lab=vdd}
-T {fifth size of XCP} 830 212 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 150 0 1 {name=l48 lab=vdd}
+T {XCP current density} 830 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=CNq l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 300 0 0 {name=l45 lab=vcn}
+C {lab_pin.sym} 880 300 0 0 {name=l49 lab=vcn}
 N 920 270 920 250 {lab=pmon}
-C {lab_pin.sym} 920 250 0 1 {name=l46 lab=pmon}
+C {lab_pin.sym} 920 250 0 1 {name=l50 lab=pmon}
 N 920 330 920 350 {lab=snq}
-C {lab_pin.sym} 920 350 0 1 {name=l47 lab=snq}
+C {lab_pin.sym} 920 350 0 1 {name=l51 lab=snq}
 N 920 300 980 300 {lab=vss}
-C {lab_pin.sym} 980 300 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 980 300 0 1 {name=l52 lab=vss}
 T {pmon cascode, XYQN margin} 830 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 450 0 0 {name=S2 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 450 0 0 {name=l49 lab=d3s}
+C {lab_pin.sym} 880 450 0 0 {name=l53 lab=d3s}
 N 920 420 920 400 {lab=snq}
-C {lab_pin.sym} 920 400 0 1 {name=l50 lab=snq}
+C {lab_pin.sym} 920 400 0 1 {name=l54 lab=snq}
 N 920 480 920 500 {lab=vss}
-C {lab_pin.sym} 920 500 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 920 500 0 1 {name=l55 lab=vss}
 N 920 450 980 450 {lab=vss}
-C {lab_pin.sym} 980 450 0 1 {name=l52 lab=vss}
-T {fifth, one finger of XS1} 830 512 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 450 0 1 {name=l56 lab=vss}
+T {one finger of D3s, I3s / 5} 830 512 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=YQN l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1150 450 0 0 {name=l53 lab=gny}
+C {lab_pin.sym} 1150 450 0 0 {name=l57 lab=gny}
 N 1190 420 1190 400 {lab=snq}
-C {lab_pin.sym} 1190 400 0 1 {name=l54 lab=snq}
+C {lab_pin.sym} 1190 400 0 1 {name=l58 lab=snq}
 N 1190 480 1190 500 {lab=vss}
-C {lab_pin.sym} 1190 500 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1190 500 0 1 {name=l59 lab=vss}
 N 1190 450 1250 450 {lab=vss}
-C {lab_pin.sym} 1250 450 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1250 450 0 1 {name=l60 lab=vss}
 T {one buffer NMOS finger, 2k x / 5} 1100 512 0 0 0.2 0.2 {}
 T {y PMOS copy into ed} 1420 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=YP1 l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 0 0 0 {name=l57 lab=gpy}
+C {lab_pin.sym} 1480 0 0 0 {name=l61 lab=gpy}
 N 1520 -30 1520 -50 {lab=vdd}
-C {lab_pin.sym} 1520 -50 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 1520 -50 0 1 {name=l62 lab=vdd}
 N 1520 30 1520 50 {lab=yn1c}
-C {lab_pin.sym} 1520 50 0 1 {name=l59 lab=yn1c}
+C {lab_pin.sym} 1520 50 0 1 {name=l63 lab=yn1c}
 N 1520 0 1580 0 {lab=vdd}
-C {lab_pin.sym} 1580 0 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1580 0 0 1 {name=l64 lab=vdd}
 T {2k x y copy, five half units} 1430 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 150 0 0 {name=YP1C l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 150 0 0 {name=l61 lab=vcp}
+C {lab_pin.sym} 1480 150 0 0 {name=l65 lab=vcp}
 N 1520 120 1520 100 {lab=yn1c}
-C {lab_pin.sym} 1520 100 0 1 {name=l62 lab=yn1c}
+C {lab_pin.sym} 1520 100 0 1 {name=l66 lab=yn1c}
 N 1520 180 1520 200 {lab=yn1}
-C {lab_pin.sym} 1520 200 0 1 {name=l63 lab=yn1}
+C {lab_pin.sym} 1520 200 0 1 {name=l67 lab=yn1}
 N 1520 150 1580 150 {lab=vdd}
-C {lab_pin.sym} 1580 150 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 1580 150 0 1 {name=l68 lab=vdd}
 T {cascode, VSD near buffer diode} 1430 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=YND l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 300 0 0 {name=l65 lab=yn1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=YND l=4u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 300 0 0 {name=l69 lab=yn1}
 N 1520 270 1520 250 {lab=yn1}
-C {lab_pin.sym} 1520 250 0 1 {name=l66 lab=yn1}
+C {lab_pin.sym} 1520 250 0 1 {name=l70 lab=yn1}
 N 1520 330 1520 350 {lab=vss}
-C {lab_pin.sym} 1520 350 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1520 350 0 1 {name=l71 lab=vss}
 N 1520 300 1580 300 {lab=vss}
-C {lab_pin.sym} 1580 300 0 1 {name=l68 lab=vss}
-T {NMOS diode for 2k x} 1430 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1770 300 0 0 {name=YNO l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1750 300 0 0 {name=l69 lab=yn1}
+C {lab_pin.sym} 1580 300 0 1 {name=l72 lab=vss}
+T {NMOS diode for 2k x, long for code 0} 1430 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1770 300 0 0 {name=YNO l=4u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1750 300 0 0 {name=l73 lab=yn1}
 N 1790 270 1790 250 {lab=ed}
-C {lab_pin.sym} 1790 250 0 1 {name=l70 lab=ed}
+C {lab_pin.sym} 1790 250 0 1 {name=l74 lab=ed}
 N 1790 330 1790 350 {lab=vss}
-C {lab_pin.sym} 1790 350 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1790 350 0 1 {name=l75 lab=vss}
 N 1790 300 1850 300 {lab=vss}
-C {lab_pin.sym} 1850 300 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 1850 300 0 1 {name=l76 lab=vss}
 T {1:1 mirror, -2k x y into ed} 1700 362 0 0 0.2 0.2 {}
 T {y NMOS copy into ed} 2020 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=YPD l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 0 0 0 {name=l73 lab=yp1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=YPD l=6u w=15u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 0 0 0 {name=l77 lab=yp1}
 N 2120 -30 2120 -50 {lab=vdd}
-C {lab_pin.sym} 2120 -50 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 2120 -50 0 1 {name=l78 lab=vdd}
 N 2120 30 2120 50 {lab=yp1}
-C {lab_pin.sym} 2120 50 0 1 {name=l75 lab=yp1}
+C {lab_pin.sym} 2120 50 0 1 {name=l79 lab=yp1}
 N 2120 0 2180 0 {lab=vdd}
-C {lab_pin.sym} 2180 0 0 1 {name=l76 lab=vdd}
-T {PMOS diode for 2k x} 2030 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2370 0 0 0 {name=YPO l=2u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2350 0 0 0 {name=l77 lab=yp1}
+C {lab_pin.sym} 2180 0 0 1 {name=l80 lab=vdd}
+T {PMOS diode for 2k x, 3u x 6u fingers} 2030 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2370 0 0 0 {name=YPO l=6u w=15u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2350 0 0 0 {name=l81 lab=yp1}
 N 2390 -30 2390 -50 {lab=vdd}
-C {lab_pin.sym} 2390 -50 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 2390 -50 0 1 {name=l82 lab=vdd}
 N 2390 30 2390 50 {lab=ypoc}
-C {lab_pin.sym} 2390 50 0 1 {name=l79 lab=ypoc}
+C {lab_pin.sym} 2390 50 0 1 {name=l83 lab=ypoc}
 N 2390 0 2450 0 {lab=vdd}
-C {lab_pin.sym} 2450 0 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 2450 0 0 1 {name=l84 lab=vdd}
 T {1:1 mirror, -2k x y into ed} 2300 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2350 150 0 0 {name=l81 lab=vcp}
+C {lab_pin.sym} 2350 150 0 0 {name=l85 lab=vcp}
 N 2390 120 2390 100 {lab=ypoc}
-C {lab_pin.sym} 2390 100 0 1 {name=l82 lab=ypoc}
+C {lab_pin.sym} 2390 100 0 1 {name=l86 lab=ypoc}
 N 2390 180 2390 200 {lab=ed}
-C {lab_pin.sym} 2390 200 0 1 {name=l83 lab=ed}
+C {lab_pin.sym} 2390 200 0 1 {name=l87 lab=ed}
 N 2390 150 2450 150 {lab=vdd}
-C {lab_pin.sym} 2450 150 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 2450 150 0 1 {name=l88 lab=vdd}
 T {cascode, VSD near XYPD} 2300 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 300 0 0 {name=l85 lab=vcn}
+C {lab_pin.sym} 2080 300 0 0 {name=l89 lab=vcn}
 N 2120 270 2120 250 {lab=yp1}
-C {lab_pin.sym} 2120 250 0 1 {name=l86 lab=yp1}
+C {lab_pin.sym} 2120 250 0 1 {name=l90 lab=yp1}
 N 2120 330 2120 350 {lab=yp1c}
-C {lab_pin.sym} 2120 350 0 1 {name=l87 lab=yp1c}
+C {lab_pin.sym} 2120 350 0 1 {name=l91 lab=yp1c}
 N 2120 300 2180 300 {lab=vss}
-C {lab_pin.sym} 2180 300 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 2180 300 0 1 {name=l92 lab=vss}
 T {wide, XYN1 margin at code 0} 2030 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1 l=12u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 450 0 0 {name=l89 lab=gny}
+C {lab_pin.sym} 2080 450 0 0 {name=l93 lab=gny}
 N 2120 420 2120 400 {lab=yp1c}
-C {lab_pin.sym} 2120 400 0 1 {name=l90 lab=yp1c}
+C {lab_pin.sym} 2120 400 0 1 {name=l94 lab=yp1c}
 N 2120 480 2120 500 {lab=vss}
-C {lab_pin.sym} 2120 500 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 2120 500 0 1 {name=l95 lab=vss}
 N 2120 450 2180 450 {lab=vss}
-C {lab_pin.sym} 2180 450 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 2180 450 0 1 {name=l96 lab=vss}
 T {2k x y copy, five buffer NMOS fingers} 2030 512 0 0 0.2 0.2 {}
 T {wire load estimates} -80 630 0 0 0.3 0.3 {}
 C {capa.sym} 0 750 0 0 {name=CW1 value=2f}
 N 0 720 0 700 {lab=pic}
-C {lab_pin.sym} 0 700 0 1 {name=l93 lab=pic}
+C {lab_pin.sym} 0 700 0 1 {name=l97 lab=pic}
 N 0 780 0 800 {lab=vss}
-C {lab_pin.sym} 0 800 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 0 800 0 1 {name=l98 lab=vss}
 C {capa.sym} 140 750 0 0 {name=CW2 value=2f}
 N 140 720 140 700 {lab=pi}
-C {lab_pin.sym} 140 700 0 1 {name=l95 lab=pi}
+C {lab_pin.sym} 140 700 0 1 {name=l99 lab=pi}
 N 140 780 140 800 {lab=vss}
-C {lab_pin.sym} 140 800 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 140 800 0 1 {name=l100 lab=vss}
 C {capa.sym} 280 750 0 0 {name=CW3 value=2f}
-N 280 720 280 700 {lab=snq}
-C {lab_pin.sym} 280 700 0 1 {name=l97 lab=snq}
+N 280 720 280 700 {lab=pid}
+C {lab_pin.sym} 280 700 0 1 {name=l101 lab=pid}
 N 280 780 280 800 {lab=vss}
-C {lab_pin.sym} 280 800 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 280 800 0 1 {name=l102 lab=vss}
 C {capa.sym} 420 750 0 0 {name=CW4 value=2f}
-N 420 720 420 700 {lab=spq}
-C {lab_pin.sym} 420 700 0 1 {name=l99 lab=spq}
+N 420 720 420 700 {lab=snq}
+C {lab_pin.sym} 420 700 0 1 {name=l103 lab=snq}
 N 420 780 420 800 {lab=vss}
-C {lab_pin.sym} 420 800 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 420 800 0 1 {name=l104 lab=vss}
 C {capa.sym} 560 750 0 0 {name=CW5 value=2f}
-N 560 720 560 700 {lab=yn1c}
-C {lab_pin.sym} 560 700 0 1 {name=l101 lab=yn1c}
+N 560 720 560 700 {lab=spq}
+C {lab_pin.sym} 560 700 0 1 {name=l105 lab=spq}
 N 560 780 560 800 {lab=vss}
-C {lab_pin.sym} 560 800 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 560 800 0 1 {name=l106 lab=vss}
 C {capa.sym} 700 750 0 0 {name=CW6 value=2f}
-N 700 720 700 700 {lab=yn1}
-C {lab_pin.sym} 700 700 0 1 {name=l103 lab=yn1}
+N 700 720 700 700 {lab=yn1c}
+C {lab_pin.sym} 700 700 0 1 {name=l107 lab=yn1c}
 N 700 780 700 800 {lab=vss}
-C {lab_pin.sym} 700 800 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 700 800 0 1 {name=l108 lab=vss}
 C {capa.sym} 840 750 0 0 {name=CW7 value=2f}
-N 840 720 840 700 {lab=yp1c}
-C {lab_pin.sym} 840 700 0 1 {name=l105 lab=yp1c}
+N 840 720 840 700 {lab=yn1}
+C {lab_pin.sym} 840 700 0 1 {name=l109 lab=yn1}
 N 840 780 840 800 {lab=vss}
-C {lab_pin.sym} 840 800 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 840 800 0 1 {name=l110 lab=vss}
 C {capa.sym} 980 750 0 0 {name=CW8 value=2f}
-N 980 720 980 700 {lab=yp1}
-C {lab_pin.sym} 980 700 0 1 {name=l107 lab=yp1}
+N 980 720 980 700 {lab=yp1c}
+C {lab_pin.sym} 980 700 0 1 {name=l111 lab=yp1c}
 N 980 780 980 800 {lab=vss}
-C {lab_pin.sym} 980 800 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 980 800 0 1 {name=l112 lab=vss}
 C {capa.sym} 0 900 0 0 {name=CW9 value=2f}
-N 0 870 0 850 {lab=ypoc}
-C {lab_pin.sym} 0 850 0 1 {name=l109 lab=ypoc}
+N 0 870 0 850 {lab=yp1}
+C {lab_pin.sym} 0 850 0 1 {name=l113 lab=yp1}
 N 0 930 0 950 {lab=vss}
-C {lab_pin.sym} 0 950 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 0 950 0 1 {name=l114 lab=vss}
+C {capa.sym} 140 900 0 0 {name=CW10 value=2f}
+N 140 870 140 850 {lab=ypoc}
+C {lab_pin.sym} 140 850 0 1 {name=l115 lab=ypoc}
+N 140 930 140 950 {lab=vss}
+C {lab_pin.sym} 140 950 0 1 {name=l116 lab=vss}
