@@ -67,7 +67,7 @@ N 20 450 80 450 {lab=vss}
 C {lab_pin.sym} 80 450 0 1 {name=l20 lab=vss}
 T {2.2 I3d, eleven fingers of D3d} -70 512 0 0 0.2 0.2 {}
 T {comparator node} 520 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=LIM l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=LIM l=5u w=10.33u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=vbp}
 N 620 -30 620 -50 {lab=vdd}
 C {lab_pin.sym} 620 -50 0 1 {name=l22 lab=vdd}
@@ -75,7 +75,7 @@ N 620 30 620 50 {lab=sp}
 C {lab_pin.sym} 620 50 0 1 {name=l23 lab=sp}
 N 620 0 680 0 {lab=vdd}
 C {lab_pin.sym} 680 0 0 1 {name=l24 lab=vdd}
-T {IB/2 limit, one 10u bias finger} 530 62 0 0 0.2 0.2 {}
+T {IB/2 plus 3.3 %, centres the trip} 530 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 150 0 0 {name=CP l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 0 {name=l25 lab=vcp}
 N 620 120 620 100 {lab=sp}

@@ -8,7 +8,7 @@ XPIC pi vcp pid vdd sg13_hv_pmos w=70u l=1u
 XIC pi vcn pic vss sg13_hv_nmos w=45u l=1u
 XPI pid pi vdd vdd sg13_hv_pmos w=77u l=6u ng=11
 XP1 sp pi vdd vdd sg13_hv_pmos w=35u l=6u ng=5
-XLIM sp vbp vdd vdd sg13_hv_pmos w=10u l=5u
+XLIM sp vbp vdd vdd sg13_hv_pmos w=10.33u l=5u
 XCP ncmp vcp sp vdd sg13_hv_pmos w=40u l=1u
 * fifth copy to pmon
 XS2 snq d3s vss vss sg13_hv_nmos w=5u l=4u

@@ -125,7 +125,7 @@ NOTES = {
         "XPIC": "diode cascode, VSD of XPI as XP1",
         "XPI": "eleven fingers for 2.2 I3d",
         "XP1": "five fingers of XPI, I3d",
-        "XLIM": "IB/2 limit, one 10u bias finger",
+        "XLIM": "IB/2 plus 3.3 %, centres the trip",
         "XCP": "wide, XP1 VSD near XPI",
         "XS2": "one finger of D3s, I3s / 5",
         "XCNq": "pmon cascode, XYQN margin",
