@@ -234,9 +234,9 @@ test bench-aborted {an aborted operating point fails the bench} -body {
     run_bench "op simulation(s) aborted\n"
 } -output * -match glob -result {1 {ngspice reported: op simulation(s) aborted}}
 
-test bench-stepping-failed {a gmin stepping that fails fails the bench} -body {
-    run_bench "Warning: singular matrix:  check node n1\nWarning: Dynamic gmin stepping failed\n[fake_log $clean]"
-} -output * -match glob -result {1 {ngspice reported: Warning: Dynamic gmin stepping failed}}
+test bench-stepping-recovered {a failed stepping that the transient operating point rescues is no failure} -body {
+    lindex [run_bench "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op finished successfully\n[fake_log $clean]"] 0
+} -output * -match glob -result 0
 
 test bench-singular-recovered {a singular matrix that gmin stepping then clears is no failure} -body {
     lindex [run_bench "Warning: singular matrix:  check node n1\nNote: Dynamic gmin stepping completed\n[fake_log $clean]"] 0

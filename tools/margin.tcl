@@ -375,12 +375,12 @@ proc label_of {tag} {
     point_label [split $tag _]
 }
 
-# A singular matrix on the way is not fatal where gmin or source stepping then
-# completes, which is how the rppd resistors' inner nodes start; a stepping
-# that fails is.
+# A singular matrix or a failed stepping on the way is not fatal where a later
+# stepping or ngspice's transient operating point then converges (the rppd
+# resistors' inner nodes start that way); ngspice says aborted where none does.
 proc check_log {log} {
     foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|stepping failed|iteration limit|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small} $line]} {
             error "ngspice reported: [string trim $line]"
         }
     }
