@@ -43,7 +43,7 @@ N 320 150 380 150 {lab=vss}
 C {lab_pin.sym} 380 150 0 1 {name=l12 lab=vss}
 T {unit IB copy into PMOS diode} 230 212 0 0 0.2 0.2 {}
 T {cascode gate diodes} 520 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1 l=20u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l13 lab=vbp}
 N 620 -30 620 -50 {lab=vdd}
 C {lab_pin.sym} 620 -50 0 1 {name=l14 lab=vdd}
@@ -51,8 +51,8 @@ N 620 30 620 50 {lab=vcn}
 C {lab_pin.sym} 620 50 0 1 {name=l15 lab=vcn}
 N 620 0 680 0 {lab=vdd}
 C {lab_pin.sym} 680 0 0 1 {name=l16 lab=vdd}
-T {twice XMP0 length, about IB/4 into vcn} 530 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 870 0 0 0 {name=MPC l=17.5u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four times XMP0 length, about IB/8 into vcn} 530 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 870 0 0 0 {name=MPC l=35u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 0 0 0 {name=l17 lab=vcp}
 N 890 -30 890 -50 {lab=vdd}
 C {lab_pin.sym} 890 -50 0 1 {name=l18 lab=vdd}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 890 50 0 1 {name=l19 lab=vcp}
 N 890 0 950 0 {lab=vdd}
 C {lab_pin.sym} 950 0 0 1 {name=l20 lab=vdd}
 T {long, XMN2 keeps 200 mV at slow_cold} 800 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MNC l=24u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MNC l=48u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 0 {name=l21 lab=vcn}
 N 620 120 620 100 {lab=vcn}
 C {lab_pin.sym} 620 100 0 1 {name=l22 lab=vcn}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l23 lab=vss}
 N 620 150 680 150 {lab=vss}
 C {lab_pin.sym} 680 150 0 1 {name=l24 lab=vss}
 T {long, vcn 1.73 V at slow_cold} 530 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 870 150 0 0 {name=MN2 l=20u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 870 150 0 0 {name=MN2 l=40u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 850 150 0 0 {name=l25 lab=vbn}
 N 890 120 890 100 {lab=vcp}
 C {lab_pin.sym} 890 100 0 1 {name=l26 lab=vcp}
@@ -78,7 +78,7 @@ N 890 180 890 200 {lab=vss}
 C {lab_pin.sym} 890 200 0 1 {name=l27 lab=vss}
 N 890 150 950 150 {lab=vss}
 C {lab_pin.sym} 950 150 0 1 {name=l28 lab=vss}
-T {twice XMN0 length, about IB/4 into vcp} 800 212 0 0 0.2 0.2 {}
+T {four times XMN0 length, about IB/8 into vcp} 800 212 0 0 0.2 0.2 {}
 T {mid rail divider} 1120 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MM1 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l29 lab=vmid}
