@@ -35,9 +35,15 @@ tcltest:
 	tclsh tests/budget.test
 	tclsh tests/benches.test
 
+# operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
 budget: netlist
-	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3
-	tclsh tools/budget.tcl build/netlist doc/budget_gm_slow_cold.txt
+	for corner in typ slow_cold; do \
+	  $(SIGNOFF_SIM) budget_op --corner $$corner --at code=3 --samples 0 --out build/budget/$$corner > /dev/null || exit 1; \
+	  tclsh tools/budget.tcl extract build/budget/$$corner/spec/budget_op/$${corner}_code_3.0/run.log \
+	    doc/budget_op_$$corner.txt "budget_op at $$corner, code 3, trip point; made by make budget" || exit 1; \
+	  echo "$$corner:"; \
+	  tclsh tools/budget.tcl build/netlist doc/budget_op_$$corner.txt || exit 1; \
+	done
 
 # schematics are typed out from the draft netlists; run after editing a draft
 schematics:

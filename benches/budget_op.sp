@@ -1,4 +1,4 @@
-* vinpowertrip budget operating point: gm/I of the matched devices at the trip point
+* vinpowertrip budget operating point: current and gm of every device in the error budget at the trip point
 .include ../cells/vinpowertrip.spice
 .include dc_sources.inc
 .include fixture.inc
@@ -13,55 +13,63 @@ set half = "$&half"
 alter iiy dc = $fs
 alter iix dc = $half
 op
-let gmi = @n.xdut.xbias.xmn0.nsg13_hv_nmos[gm] / abs(@n.xdut.xbias.xmn0.nsg13_hv_nmos[ids])
-echo "gmi_bias_mn0 = $&gmi"
-let gmi = @n.xdut.xbias.xmp0.nsg13_hv_pmos[gm] / abs(@n.xdut.xbias.xmp0.nsg13_hv_pmos[ids])
-echo "gmi_bias_mp0 = $&gmi"
-let gmi = @n.xdut.xsub.xlim.nsg13_hv_pmos[gm] / abs(@n.xdut.xsub.xlim.nsg13_hv_pmos[ids])
-echo "gmi_sub_lim = $&gmi"
-let gmi = @n.xdut.xsq.xn1.nsg13_hv_nmos[gm] / abs(@n.xdut.xsq.xn1.nsg13_hv_nmos[ids])
-echo "gmi_sq_n1 = $&gmi"
-let gmi = @n.xdut.xsq.xn2s.nsg13_hv_nmos[gm] / abs(@n.xdut.xsq.xn2s.nsg13_hv_nmos[ids])
-echo "gmi_sq_n2s = $&gmi"
-let gmi = @n.xdut.xsq.xn2d.nsg13_hv_nmos[gm] / abs(@n.xdut.xsq.xn2d.nsg13_hv_nmos[ids])
-echo "gmi_sq_n2d = $&gmi"
-let gmi = @n.xdut.xsq.xm1.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm1.nsg13_hv_pmos[ids])
-echo "gmi_sq_m1 = $&gmi"
-let gmi = @n.xdut.xsq.xm2s.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm2s.nsg13_hv_pmos[ids])
-echo "gmi_sq_m2s = $&gmi"
-let gmi = @n.xdut.xsq.xm3s.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm3s.nsg13_hv_pmos[ids])
-echo "gmi_sq_m3s = $&gmi"
-let gmi = @n.xdut.xsq.xm4s.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm4s.nsg13_hv_pmos[ids])
-echo "gmi_sq_m4s = $&gmi"
-let gmi = @n.xdut.xsq.xm2d.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm2d.nsg13_hv_pmos[ids])
-echo "gmi_sq_m2d = $&gmi"
-let gmi = @n.xdut.xsq.xm3d.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm3d.nsg13_hv_pmos[ids])
-echo "gmi_sq_m3d = $&gmi"
-let gmi = @n.xdut.xsq.xm4d.nsg13_hv_pmos[gm] / abs(@n.xdut.xsq.xm4d.nsg13_hv_pmos[ids])
-echo "gmi_sq_m4d = $&gmi"
-let gmi = @n.xdut.xsq.xd3s.nsg13_hv_nmos[gm] / abs(@n.xdut.xsq.xd3s.nsg13_hv_nmos[ids])
-echo "gmi_sq_d3s = $&gmi"
-let gmi = @n.xdut.xsub.xs1.nsg13_hv_nmos[gm] / abs(@n.xdut.xsub.xs1.nsg13_hv_nmos[ids])
-echo "gmi_sub_s1 = $&gmi"
-let gmi = @n.xdut.xsq.xd3d.nsg13_hv_nmos[gm] / abs(@n.xdut.xsq.xd3d.nsg13_hv_nmos[ids])
-echo "gmi_sq_d3d = $&gmi"
-let gmi = @n.xdut.xsub.xi1.nsg13_hv_nmos[gm] / abs(@n.xdut.xsub.xi1.nsg13_hv_nmos[ids])
-echo "gmi_sub_i1 = $&gmi"
-let gmi = @n.xdut.xsub.xpi.nsg13_hv_pmos[gm] / abs(@n.xdut.xsub.xpi.nsg13_hv_pmos[ids])
-echo "gmi_sub_pi = $&gmi"
-let gmi = @n.xdut.xsub.xp1.nsg13_hv_pmos[gm] / abs(@n.xdut.xsub.xp1.nsg13_hv_pmos[ids])
-echo "gmi_sub_p1 = $&gmi"
-let gmi = @n.xdut.xbx.xd10.nsg13_hv_pmos[gm] / abs(@n.xdut.xbx.xd10.nsg13_hv_pmos[ids])
-echo "gmi_bx_d10 = $&gmi"
-let gmi = @n.xdut.xbx.xd11.nsg13_hv_nmos[gm] / abs(@n.xdut.xbx.xd11.nsg13_hv_nmos[ids])
-echo "gmi_bx_d11 = $&gmi"
-let gmi = @n.xdut.xby.xd10.nsg13_hv_pmos[gm] / abs(@n.xdut.xby.xd10.nsg13_hv_pmos[ids])
-echo "gmi_by_d10 = $&gmi"
-let gmi = @n.xdut.xby.xd11.nsg13_hv_nmos[gm] / abs(@n.xdut.xby.xd11.nsg13_hv_nmos[ids])
-echo "gmi_by_d11 = $&gmi"
-let gmi = @n.xdut.xsub.xynd.nsg13_hv_nmos[gm] / abs(@n.xdut.xsub.xynd.nsg13_hv_nmos[ids])
-echo "gmi_sub_ynd = $&gmi"
-let gmi = @n.xdut.xsub.xypd.nsg13_hv_pmos[gm] / abs(@n.xdut.xsub.xypd.nsg13_hv_pmos[ids])
-echo "gmi_sub_ypd = $&gmi"
+let ncode = v(ncode)
+echo "code = $&ncode"
+
+* bias master and PMOS unit
+foreach dev xmn0 xmn1
+  let ids = abs(@n.xdut.xbias.{$dev}.nsg13_hv_nmos[ids])
+  let gm = @n.xdut.xbias.{$dev}.nsg13_hv_nmos[gm]
+  echo "ids_xbias_{$dev} = $&ids"
+  echo "gm_xbias_{$dev} = $&gm"
+end
+let ids = abs(@n.xdut.xbias.xmp0.nsg13_hv_pmos[ids])
+let gm = @n.xdut.xbias.xmp0.nsg13_hv_pmos[gm]
+echo "ids_xbias_xmp0 = $&ids"
+echo "gm_xbias_xmp0 = $&gm"
+
+* both buffers: diode units and 2k x legs
+foreach inst xbx xby
+  foreach dev xd11 xl0n xl1na xl1nb xo1n xo2n
+    let ids = abs(@n.xdut.{$inst}.{$dev}.nsg13_hv_nmos[ids])
+    let gm = @n.xdut.{$inst}.{$dev}.nsg13_hv_nmos[gm]
+    echo "ids_{$inst}_{$dev} = $&ids"
+    echo "gm_{$inst}_{$dev} = $&gm"
+  end
+  foreach dev xd10 xl0p xl1pa xl1pb xo1p xo2p
+    let ids = abs(@n.xdut.{$inst}.{$dev}.nsg13_hv_pmos[ids])
+    let gm = @n.xdut.{$inst}.{$dev}.nsg13_hv_pmos[gm]
+    echo "ids_{$inst}_{$dev} = $&ids"
+    echo "gm_{$inst}_{$dev} = $&gm"
+  end
+end
+
+* squarer pair: sinks, I3 diodes and copies, loop devices
+foreach dev xn1 xn2s xn2d xd3s xc3s xd3d xc3d
+  let ids = abs(@n.xdut.xsq.{$dev}.nsg13_hv_nmos[ids])
+  let gm = @n.xdut.xsq.{$dev}.nsg13_hv_nmos[gm]
+  echo "ids_xsq_{$dev} = $&ids"
+  echo "gm_xsq_{$dev} = $&gm"
+end
+foreach dev xm1 xm2s xm3s xm4s xm2d xm3d xm4d
+  let ids = abs(@n.xdut.xsq.{$dev}.nsg13_hv_pmos[ids])
+  let gm = @n.xdut.xsq.{$dev}.nsg13_hv_pmos[gm]
+  echo "ids_xsq_{$dev} = $&ids"
+  echo "gm_xsq_{$dev} = $&gm"
+end
+
+* subtractor: copies into the comparator node and the y mirrors into ed
+foreach dev xs1 xi1 xyn1 xynd xyno
+  let ids = abs(@n.xdut.xsub.{$dev}.nsg13_hv_nmos[ids])
+  let gm = @n.xdut.xsub.{$dev}.nsg13_hv_nmos[gm]
+  echo "ids_xsub_{$dev} = $&ids"
+  echo "gm_xsub_{$dev} = $&gm"
+end
+foreach dev xpi xp1 xlim xypd xypo xyp1
+  let ids = abs(@n.xdut.xsub.{$dev}.nsg13_hv_pmos[ids])
+  let gm = @n.xdut.xsub.{$dev}.nsg13_hv_pmos[gm]
+  echo "ids_xsub_{$dev} = $&ids"
+  echo "gm_xsub_{$dev} = $&gm"
+end
 .endc
 .end

@@ -1,14 +1,17 @@
 #!/usr/bin/env tclsh
-# Error budget of the trip point: sigma lines from the drawn device areas and
-# the gm/I of a slow_cold operating point, plus the systematic lines.
+# Error budget of the trip point, from the drawn devices and the budget_op operating point.
 
-package provide vptbudget 1.0
+package provide vptbudget 2.0
 
 namespace eval ::vptbudget {
-    # Pelgrom coefficients of the kit's hv mismatch model, per device
+    # kit's hv mismatch model: A_VT and A_beta per device, and 3 nm sigma on
+    # every device's length whatever its size
     variable avt_mv_um {n 7.0 p 4.5}
     variable abeta_pct_um {n 0.5 p 0.4}
+    variable dl_nm 3.0
     variable ib 10e-6
+    variable cells {bias buffer squarer_pair subtractor comparator}
+    variable instances {xbias bias xbx buffer xby buffer xsq squarer_pair xsub subtractor}
 }
 
 # Device table of one netlist: name -> {type w_um l_um}
@@ -46,151 +49,318 @@ proc ::vptbudget::read_netlist {path} {
     return $devices
 }
 
-# gm/I table written by the budget_op bench: name value per line
-proc ::vptbudget::read_gm {path} {
+# Operating-point table: "name value" per line, # starts a comment
+proc ::vptbudget::read_op {path} {
     if {![file readable $path]} {
-        error "read_gm: cannot read $path"
+        error "read_op: cannot read $path"
     }
     set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
     set table [dict create]
-    foreach line [split [read $handle] "\n"] {
+    foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]
-                || [lindex $line 1] <= 0} {
-            close $handle
-            error "read_gm: bad line \"$line\""
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![regexp {^[a-z0-9_]+$} [lindex $words 0]]
+                || ![string is double -strict [lindex $words 1]]} {
+            error "read_op: bad line \"$line\""
         }
-        dict set table [lindex $line 0] [lindex $line 1]
+        lassign $words name value
+        if {[dict exists $table $name]} {
+            error "read_op: $name given twice"
+        }
+        dict set table $name $value
     }
-    close $handle
     if {[dict size $table] == 0} {
-        error "read_gm: no entries in $path"
+        error "read_op: no entries in $path"
     }
     return $table
 }
 
-# Sigma of the current of one device against an ideal copy, in per cent
-proc ::vptbudget::device_sigma_pct {type w l gmi} {
+# Pulls the "name = value" lines that budget_op echoes out of its ngspice log
+# and writes them as an operating-point table under a header line.
+proc ::vptbudget::extract {logpath tablepath header} {
+    if {![file readable $logpath]} {
+        error "extract: cannot read $logpath"
+    }
+    set handle [open $logpath]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set out {}
+    foreach line $lines {
+        if {![regexp {^((ids|gm)_x[a-z0-9]+_x[a-z0-9]+|code) = (.*)$} $line -> name - value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "extract: $name has no value in $logpath: \"$value\""
+        }
+        lappend out "$name $value"
+    }
+    if {[llength $out] == 0} {
+        error "extract: no operating point in $logpath"
+    }
+    set handle [open $tablepath w]
+    puts $handle "# $header"
+    puts $handle [join $out "\n"]
+    close $handle
+    return [llength $out]
+}
+
+# Equivalent threshold sigma of one device in volts: A_VT over the root of
+# the area, plus its beta and length errors referred to the gate by gm/I
+proc ::vptbudget::sigma_v {type w l gmi} {
     variable avt_mv_um
     variable abeta_pct_um
+    variable dl_nm
     foreach value [list $w $l $gmi] {
         if {![string is double -strict $value] || $value <= 0} {
-            error "device_sigma_pct: bad value \"$value\""
+            error "sigma_v: bad value \"$value\""
         }
     }
     if {![dict exists $avt_mv_um $type]} {
-        error "device_sigma_pct: unknown type \"$type\""
+        error "sigma_v: unknown type \"$type\""
     }
     set root [expr {sqrt($w * $l)}]
-    set vt [expr {[dict get $avt_mv_um $type] / $root * 1e-3 * $gmi * 100}]
-    set beta [expr {[dict get $abeta_pct_um $type] / $root}]
-    expr {sqrt($vt * $vt + $beta * $beta)}
+    set vt [expr {[dict get $avt_mv_um $type] * 1e-3 / $root}]
+    set beta [expr {hypot([dict get $abeta_pct_um $type] * 1e-2 / $root, $dl_nm * 1e-3 / $l)}]
+    expr {hypot($vt, $beta / $gmi)}
 }
 
-# Root sum of squares of weighted sigmas: list of {weight sigma}
-proc ::vptbudget::rss {terms} {
+proc ::vptbudget::op_value {op name} {
+    if {![dict exists $op $name]} {
+        error "operating point has no $name"
+    }
+    dict get $op $name
+}
+
+proc ::vptbudget::current {op key} {
+    set value [op_value $op ids_[string map {. _} $key]]
+    if {$value <= 0} {
+        error "$key carries no current"
+    }
+    return $value
+}
+
+proc ::vptbudget::gm {op key} {
+    set value [op_value $op gm_[string map {. _} $key]]
+    if {$value <= 0} {
+        error "$key has no transconductance"
+    }
+    return $value
+}
+
+proc ::vptbudget::gmi {op key} {
+    expr {[gm $op $key] / [current $op $key]}
+}
+
+# Transconductance weight of every device in A/V: the shift of the
+# comparator-node current for one volt of threshold error. Copies carry a
+# weight W (A per unit relative error of their current) times their gm/I.
+# Each squarer loop is solved in small signal from the op gm of M3 and M4:
+# an error du on the 2k x input moves I3 by -du g3 / (g3 + g4), and a
+# threshold error in the loop moves it by g3 g4 / (g3 + g4) per volt.
+proc ::vptbudget::weights {op} {
+    set code [op_value $op code]
+    if {$code != round($code) || $code < 0 || $code > 3} {
+        error "operating point has code $code"
+    }
+    set code [expr {int(round($code))}]
+    foreach key {xsq.xm3s xsq.xm4s xsq.xm3d xsq.xm4d} {
+        set g($key) [gm $op $key]
+    }
+    set gs [expr {$g(xsq.xm3s) * $g(xsq.xm4s) / ($g(xsq.xm3s) + $g(xsq.xm4s))}]
+    set gd [expr {$g(xsq.xm3d) * $g(xsq.xm4d) / ($g(xsq.xm3d) + $g(xsq.xm4d))}]
+    set fs [expr {$g(xsq.xm3s) / ($g(xsq.xm3s) + $g(xsq.xm4s))}]
+    set fd [expr {$g(xsq.xm3d) / ($g(xsq.xm3d) + $g(xsq.xm4d))}]
+    set i [list ::vptbudget::current $op]
+
+    # copies into the comparator node, I3d through XI1 and the PMOS mirror
+    set w(xsub.xp1) [{*}$i xsub.xp1]
+    set w(xsub.xlim) [{*}$i xsub.xlim]
+    set w(xby.xo2p) [{*}$i xby.xo2p]
+    set w(xsub.xs1) [expr {-[{*}$i xsub.xs1]}]
+    set w(xby.xo2n) [expr {-[{*}$i xby.xo2n]}]
+    set w(xsub.xpi) [expr {-$w(xsub.xp1)}]
+    set w(xsub.xi1) $w(xsub.xp1)
+
+    # I3 copies inside the loops, and the diodes they share with the subtractor
+    set w(xsq.xc3d) [expr {-[{*}$i xsq.xd3d] * $fd}]
+    set w(xsq.xd3d) [expr {$w(xsub.xi1) + $w(xsq.xc3d)}]
+    set w(xsq.xc3s) [expr {[{*}$i xsq.xd3s] * $fs}]
+    set w(xsq.xd3s) [expr {$w(xsub.xs1) + $w(xsq.xc3s)}]
+
+    # 2k x legs into es and ed, the y inversion into ed
+    foreach b {xbx xby} {
+        set w($b.xo1n) [expr {[{*}$i $b.xo1n] * $fs}]
+        set w($b.xo1p) [expr {-[{*}$i $b.xo1p] * $fs}]
+    }
+    set w(xbx.xo2n) [expr {-[{*}$i xbx.xo2n] * $fd}]
+    set w(xbx.xo2p) [expr {[{*}$i xbx.xo2p] * $fd}]
+    set w(xsub.xyno) [expr {-[{*}$i xsub.xyno] * $fd}]
+    set w(xsub.xypo) [expr {[{*}$i xsub.xypo] * $fd}]
+    set w(xsub.xynd) [expr {-$w(xsub.xyno)}]
+    set w(xsub.xypd) [expr {-$w(xsub.xypo)}]
+    set w(xsub.xyp1) $w(xsub.xyno)
+    set w(xsub.xyn1) $w(xsub.xypo)
+
+    # diode units of each buffer share the weight of all copies of their gate
+    set nunits {xd11}
+    set punits {xd10}
+    if {$code & 1} {
+        lappend nunits xl0n
+        lappend punits xl0p
+    }
+    if {$code & 2} {
+        lappend nunits xl1na xl1nb
+        lappend punits xl1pa xl1pb
+    }
+    foreach b {xbx xby} extran {{} xsub.xyn1} extrap {{} xsub.xyp1} {
+        set sumn [expr {$w($b.xo1n) + $w($b.xo2n)}]
+        set sump [expr {$w($b.xo1p) + $w($b.xo2p)}]
+        foreach key $extran {
+            set sumn [expr {$sumn + $w($key)}]
+        }
+        foreach key $extrap {
+            set sump [expr {$sump + $w($key)}]
+        }
+        foreach unit $nunits {
+            set w($b.$unit) [expr {-$sumn / [llength $nunits]}]
+        }
+        foreach unit $punits {
+            set w($b.$unit) [expr {-$sump / [llength $punits]}]
+        }
+    }
+
+    # loop bias sinks act through VSG of M1 and M2, the limit through XMP0
+    set w(xsq.xn2s) [expr {-$gs * [{*}$i xsq.xn2s] / [gm $op xsq.xm2s]}]
+    set w(xsq.xn2d) [expr {$gd * [{*}$i xsq.xn2d] / [gm $op xsq.xm2d]}]
+    set w(xsq.xn1) [expr {($gd - $gs) * [{*}$i xsq.xn1] / [gm $op xsq.xm1]}]
+    set w(xbias.xmn1) $w(xsub.xlim)
+    set w(xbias.xmp0) [expr {-$w(xsub.xlim)}]
+
+    set t [dict create]
+    foreach key [array names w] {
+        dict set t $key [expr {$w($key) * [gmi $op $key]}]
+    }
+
+    # the master moves every NMOS copy of its gate
+    set master 0.0
+    foreach key {xsq.xn1 xsq.xn2s xsq.xn2d xbias.xmn1} {
+        set master [expr {$master - [dict get $t $key]}]
+    }
+    dict set t xbias.xmn0 $master
+
+    # loop thresholds
+    dict set t xsq.xm1 [expr {$gd - $gs}]
+    foreach key {xsq.xm2s xsq.xm3s xsq.xm4s} {
+        dict set t $key $gs
+    }
+    foreach key {xsq.xm2d xsq.xm3d xsq.xm4d} {
+        dict set t $key $gd
+    }
+    return $t
+}
+
+# One sigma term per device: {cell key percent}, percent of full scale
+proc ::vptbudget::terms {devices op} {
+    variable ib
+    variable instances
+    set out {}
+    dict for {key weight} [weights $op] {
+        lassign [split $key .] inst name
+        if {![dict exists $instances $inst]} {
+            error "no cell for instance $inst"
+        }
+        set cell [dict get $instances $inst]
+        if {![dict exists $devices $cell $name]} {
+            error "device $name not found in cell $cell"
+        }
+        lassign [dict get $devices $cell $name] type w l
+        set sigma [sigma_v $type $w $l [gmi $op $key]]
+        lappend out [list $cell $key [expr {abs($weight) * $sigma / $ib * 100}]]
+    }
+    return $out
+}
+
+# Root sum of squares of a list of sigmas
+proc ::vptbudget::rss {values} {
     set sum 0.0
-    foreach term $terms {
-        lassign $term weight sigma
-        set sum [expr {$sum + ($weight * $sigma) ** 2}]
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
     }
     expr {sqrt($sum)}
 }
 
-proc ::vptbudget::lookup {devices gm cell device gmkey} {
-    if {![dict exists $devices $cell $device]} {
-        error "device $device not found in cell $cell"
-    }
-    if {![dict exists $gm $gmkey]} {
-        error "gm/I of $gmkey not found"
-    }
-    lassign [dict get $devices $cell $device] type w l
-    device_sigma_pct $type $w $l [dict get $gm $gmkey]
-}
-
-# Sigma lines at the trip point (code 3, Iy = FS), each in per cent of full
-# scale. A product error dP moves the trip by 100 dP / IB per cent.
-proc ::vptbudget::lines {devices gm} {
-    set s [list ::vptbudget::lookup $devices $gm]
+# One line per cell, in the order of the cell list; a cell without terms is 0
+proc ::vptbudget::cell_lines {terms} {
+    variable cells
     set lines {}
-
-    # master diode: both the product (1/IB) and the limit (IB) follow it
-    lappend lines master [{*}$s bias xmn0 gmi_bias_mn0]
-
-    # IB/2 limit: XLIM against XMP0, and XMN1 feeding XMP0
-    lappend lines limit [expr {0.5 * [rss [list \
-        [list 1 [{*}$s subtractor xlim gmi_sub_lim]] \
-        [list 1 [{*}$s bias xmp0 gmi_bias_mp0]]]]}]
-
-    # sinks of M1 and both M2, against the master
-    lappend lines sinks [rss [list \
-        [list 0.25 [{*}$s squarer_pair xn1 gmi_sq_n1]] \
-        [list 0.21875 [{*}$s squarer_pair xn2s gmi_sq_n2s]] \
-        [list 0.46875 [{*}$s squarer_pair xn2d gmi_sq_n2d]]]]
-
-    # loop thresholds: each VT error acts on its loop bias as gm/I / 2 at IB
-    variable avt_mv_um
-    set g [dict get $gm gmi_sq_m1]
-    set vt {}
-    foreach {device weight} {xm1 0.25 xm2s 0.4375 xm3s 0.4375 xm4s 0.4375
-                             xm2d 0.9375 xm3d 0.9375 xm4d 0.9375} {
-        lassign [dict get $devices squarer_pair $device] type w l
-        set sigma_mv [expr {[dict get $avt_mv_um $type] / sqrt($w * $l)}]
-        lappend vt [list $weight [expr {$g / 2.0 * $sigma_mv * 1e-3 * 100}]]
+    foreach cell $cells {
+        set values {}
+        foreach term $terms {
+            if {[lindex $term 0] eq $cell} {
+                lappend values [lindex $term 2]
+            }
+        }
+        lappend lines $cell [rss $values]
     }
-    lappend lines loop_thresholds [rss $vt]
-
-    # output mirrors: I3s = IB/16 and I3d = 1.5625 IB at the trip point
-    lappend lines output_mirrors [rss [list \
-        [list 0.0625 [{*}$s subtractor xs1 gmi_sub_s1]] \
-        [list 0.0625 [{*}$s squarer_pair xd3s gmi_sq_d3s]] \
-        [list 1.5625 [{*}$s subtractor xi1 gmi_sub_i1]] \
-        [list 1.5625 [{*}$s squarer_pair xd3d gmi_sq_d3d]] \
-        [list 1.5625 [{*}$s subtractor xp1 gmi_sub_p1]] \
-        [list 1.5625 [{*}$s subtractor xpi gmi_sub_pi]]]]
-
-    # buffer legs: each 2x leg (two unit devices) against its diode group
-    # (four units at code 3), weighted by its current at the trip point in
-    # units of IB times the product's sensitivity to an error there: 0.375
-    # into the sum loop (xs = 1.5 IB), 0.125 into the difference loop
-    # (xd = -0.5 IB) and 1 into the comparator node
-    set legs {}
-    foreach {cell device key weight} {
-        buffer xo1na gmi_bx_d11 0.47 buffer xo2na gmi_bx_d11 0.16
-        buffer xo1pa gmi_bx_d10 0.02 buffer xo2pa gmi_bx_d10 0.01
-        buffer xo1na gmi_by_d11 0.84 buffer xo2na gmi_by_d11 2.25
-        subtractor xypd gmi_sub_ypd 0.28} {
-        lappend legs [list $weight [expr {sqrt(0.75) * [{*}$s $cell $device $key]}]]
-    }
-    lappend lines buffer_legs [rss $legs]
     return $lines
 }
 
 proc ::vptbudget::total {lines} {
-    set terms {}
+    set values {}
     foreach {name sigma} $lines {
-        lappend terms [list 1 $sigma]
+        lappend values $sigma
     }
-    rss $terms
+    rss $values
+}
+
+# The count largest terms, largest first
+proc ::vptbudget::largest {terms count} {
+    lrange [lsort -real -decreasing -index 2 $terms] 0 [expr {$count - 1}]
+}
+
+proc ::vptbudget::load {netdir} {
+    variable cells
+    set devices [dict create]
+    foreach cell $cells {
+        dict set devices $cell [read_netlist [file join $netdir $cell.spice]]
+    }
+    return $devices
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "budget.tcl"} {
+    if {[lindex $argv 0] eq "extract" && [llength $argv] == 4} {
+        lassign $argv - logpath tablepath header
+        if {[catch {::vptbudget::extract $logpath $tablepath $header} message]} {
+            puts stderr "budget.tcl: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] != 2} {
-        puts stderr "usage: budget.tcl NETLIST_DIR GM_TABLE"
+        puts stderr "usage: budget.tcl NETLIST_DIR OP_TABLE | budget.tcl extract RUN_LOG OP_TABLE HEADER"
         exit 2
     }
-    lassign $argv dir gmfile
-    set devices [dict create]
-    foreach cell {bias buffer squarer_pair subtractor comparator} {
-        dict set devices $cell [::vptbudget::read_netlist [file join $dir $cell.spice]]
+    lassign $argv netdir optable
+    if {[catch {
+        set terms [::vptbudget::terms [::vptbudget::load $netdir] [::vptbudget::read_op $optable]]
+    } message]} {
+        puts stderr "budget.tcl: $message"
+        exit 1
     }
-    set gm [::vptbudget::read_gm $gmfile]
-    set lines [::vptbudget::lines $devices $gm]
+    set lines [::vptbudget::cell_lines $terms]
     foreach {name sigma} $lines {
         puts [format "%-16s %6.3f %%" $name $sigma]
     }
     puts [format "%-16s %6.3f %%" total [::vptbudget::total $lines]]
+    puts ""
+    foreach term [::vptbudget::largest $terms 12] {
+        lassign $term cell key sigma
+        puts [format "%-16s %6.3f %%" $key $sigma]
+    }
 }
