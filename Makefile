@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist typ test tcltest signoff budget schematics clean
+.PHONY: all netlist typ test tcltest signoff budget attribution schematics clean
 
 all: netlist
 
@@ -33,6 +33,7 @@ typ: netlist
 tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
+	tclsh tests/attribution.test
 	tclsh tests/benches.test
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
@@ -44,6 +45,25 @@ budget: netlist
 	  echo "$$corner:"; \
 	  tclsh tools/budget.tcl build/netlist doc/budget_op_$$corner.txt || exit 1; \
 	done
+
+# trip sigma at typ, code 3, 30 samples, with mismatch on one cell at a time
+# (and on all), beside the budget's line for each cell; about 15 min on two
+# cores. signoff sim exits 1 for a missed row (the stretch trip_sigma row),
+# so only a higher code stops the loop; the report fails on a missing run.
+attribution: netlist
+	@mkdir -p build/attribution
+	$(SIGNOFF_SIM) budget_op --corner typ --at code=3 --samples 0 --out build/attribution/op > /dev/null
+	tclsh tools/budget.tcl extract build/attribution/op/spec/budget_op/typ_code_3.0/run.log \
+	  build/attribution/op_typ.txt "budget_op at typ, code 3, trip point"
+	for cell in all $(CELLS); do \
+	  tclsh tools/attribution.tcl prepare $$cell build/netlist build/attribution/$$cell || exit 1; \
+	  status=0; \
+	  signoff sim build/attribution/$$cell/vinpowertrip.toml trip --corner typ --at code=3 --samples 30 \
+	    --out build/attribution/$$cell/run -j 2 > build/attribution/$$cell/sim.txt || status=$$?; \
+	  test $$status -le 1 || { cat build/attribution/$$cell/sim.txt; exit $$status; }; \
+	done
+	tclsh tools/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
+	  | tee build/attribution/report.txt
 
 # schematics are typed out from the draft netlists; run after editing a draft
 schematics:
