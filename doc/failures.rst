@@ -48,3 +48,35 @@ At fast_hot the trip delay was 334 ns, of which the product at pmon took 53 ns (
 F10. Product error at fast_hot, code 0
 --------------------------------------
 At fast_hot and code 0 the worst product error is 7.0 % (limit 6 %), at (-FS, -FS) and (-FS, +FS). Both points put one squarer at x = -2 IB, where the loop's I4 reaches zero, and at code 0 the x buffer's gain for negative inputs is a little high, so the loop runs out of range there. Scaling the loop bias (the M1 and M2 sinks) was tried in both directions with the sweep bench: 2.5 % up gave 4.96 % to 6.09 % at typ and 8.56 % at fast_hot code 0, and 2 % down gave 4.38 % to 4.59 % at typ (over the 4 % row) and 5.83 % at fast_hot code 0. Neither was kept. The cause sits in the buffer's 2x legs (their VSD against the diode's at high leg current), which is where the next attempt must go.
+
+F30. Longer buffer NMOS fingers cost the x bandwidth
+----------------------------------------------------
+At the trip point both buffers run on their NMOS side alone, so the y buffer's 25 uA leg into the comparator node sets the buffer line. With the NMOS unit at two 2u x 10u fingers, an operating-point Monte Carlo of our own at the trip point (ngspice with the trip bench's 30 seeds and the comparator node held at vdd/2, which tracked the trip bench to a correlation of 0.9999 on one check) gave 2.02 % at slow_cold. Fingers of 2u x 14u gave 1.91 %, but an AC run of the bandwidth bench's circuit at fast_hot_low fell from 12.2 MHz to 8.9 MHz. At Ix = 0 the x buffer runs its NMOS diodes on IB/2 shared by four units, so the pole of gn moves with the gate area and not with the trip current. We kept 2u x 12u fingers (10.5 MHz in the bandwidth bench at fast_hot_low).
+
+F31. A low-gm/I y mirror moved the trip mean
+--------------------------------------------
+XYPD and XYPO, the PMOS mirror that turns the y buffer's NMOS current into -2k x_y at ed, were tried at 2u x 10u fingers (W/L 0.2). The same seeded run barely moved (2.02 % to 2.00 % at slow_cold), but the mean of the comparator-node error moved by 2 points (from -2.5 % to -4.5 % of IB), because XYPO's VSD sat far below XYPD's VSG of about 1.5 V, and the AC bandwidth at fast_hot_low fell from 12.2 MHz to 11.2 MHz. We kept 3u x 6u fingers.
+
+F32. Longer PMOS fingers in the I3d mirror bought nothing
+---------------------------------------------------------
+XPI, XP1 and XP2 at 7u x 8u fingers instead of 7u x 6u lower gm/I by about 13 %. The seeded run at slow_cold went from 1.965 % to 1.968 %, and the AC bandwidth at fast_hot_low from 10.7 MHz to 9.8 MHz, since pi is a pole of the I3d path, the larger of the two squarer outputs in the bandwidth bench. Dropped.
+
+F33. A higher vmid traded one follower's margin for the other's
+--------------------------------------------------------------
+With the NMOS unit at W/L 1/3 the buffer's VGS11 at code 0 is 1.21 V at slow_cold with zero input, and the PMOS follower XFP leaves saturation as the input reaches full scale (VSD - Vdsat of -110 mV at code 0). XMM1 at 2u x 20u raised vmid, and with it the input node, by 75 mV. XFP improved to -64 mV, but the NMOS follower XFN fell from 109 mV to 34 mV at (-FS, -FS). Neither follower is a current source, and the current through a follower is the input current whatever its region, so we kept vmid at vdd/2.
+
+F34. pmon's I3d copy fell short at the plane corners
+----------------------------------------------------
+With XI1 at 2.2 I3d the PMOS diode XPI carries up to 120 uA at (-FS, +FS), code 0, where its VSG reaches 1.5 V at slow_cold while XP2 into pmon sits at 0.7 V. The sweep bench at typ gave 4.25 % at code 0 (row limit 4 %), with the error largest at that corner. Widening the pmon cascode XCNq (2u to 8u, for XYQN's saturation margin) had moved it up from 3.64 %. The cascoded diode XPIC gives XPI about the VSD of XP1 and XP2, and the sweep bench now gives 2.79 % at code 0 and at most 3.32 % at any corner and code.
+
+F35. Class-AB bias stack at IB/4
+--------------------------------
+To save 5 uA, the buffers' stack ran at about IB/4 (XBT 10u x 10u, XBB 5u x 20u, half-width replicas XBN and XBP). The two halves of the stack are then not finger copies of their masters and differed by 43 nA at slow_cold. The vmid divider (0.3 uA) took the difference, vmid moved, and XBB kept only 107 mV of VDS - Vdsat. Dropped; the cascode gate diodes of the bias cell gave the current instead (IB/8 each).
+
+F36. The I3d copy at 2.6 times its size
+---------------------------------------
+XI1 at thirteen fingers of D3d (2.6 I3d) lowers its line by 8 % against eleven fingers, but draws 6.2 uA more with zero input and puts the cells other than the squarer pair at about 127 uA, over the 125 uA that the quiescent budget leaves them. We kept eleven fingers (2.2 I3d). The seeded sigma at slow_cold moved between 1.79 % and 1.97 % over these changes of one device, which is the scatter of a 30-sample sigma, so changes smaller than that were judged on the budget's linear lines.
+
+F37. The buffer stage misses 16 MHz at zero input
+-------------------------------------------------
+Each pole of the signal path should stay above 16 MHz at the worst corner. In an AC run of our own at fast_hot_low with Ix = 0 and Iy = FS (the bandwidth bench's point), the x buffer's output current into es falls 3 dB at 4.9 MHz, against 8.9 MHz in the first circuit, and the y buffer's at 3.9 MHz with Iy = 0. The slow node is gn: its diode units share IB/2 and give 27 uS against 1.28 pF of gates. The input node alone is at 20.6 MHz. The bandwidth bench still reads 10.5 MHz there, because the product is the difference of the two squarer outputs and the slower one lifts it. Reaching 16 MHz at gn would take about five times the class-AB quiescent current, some 40 uA more per buffer, or the first circuit's fingers back with the buffer line at 2.7 %. Neither fits the current or the trip sigma, so the stage stays as it is and the bandwidth row rests on the bench.
