@@ -79,4 +79,4 @@ XI1 at thirteen fingers of D3d (2.6 I3d) lowers its line by 8 % against eleven f
 
 F37. The buffer stage misses 16 MHz at zero input
 -------------------------------------------------
-Each pole of the signal path should stay above 16 MHz at the worst corner. In an AC run of our own at fast_hot_low with Ix = 0 and Iy = FS (the bandwidth bench's point), the x buffer's output current into es falls 3 dB at 4.9 MHz, against 8.9 MHz in the first circuit, and the y buffer's at 3.9 MHz with Iy = 0. The slow node is gn: its diode units share IB/2 and give 27 uS against 1.28 pF of gates. The input node alone is at 20.6 MHz. The bandwidth bench still reads 10.5 MHz there, because the product is the difference of the two squarer outputs and the slower one lifts it. Reaching 16 MHz at gn would take about five times the class-AB quiescent current, some 40 uA more per buffer, or the first circuit's fingers back with the buffer line at 2.7 %. Neither fits the current or the trip sigma, so the stage stays as it is and the bandwidth row rests on the bench.
+Each pole of the signal path should stay above 16 MHz at the worst corner. In an AC run of our own at fast_hot_low with Ix = 0 and Iy = FS (the bandwidth bench's point), the x buffer's output current into es falls 3 dB at 4.9 MHz, against 8.9 MHz in the first circuit, and the y buffer's at 3.9 MHz with Iy = 0. The slow node is gn: its diode units share IB/2 and give 27 uS against 1.28 pF of gates. The input node alone is at 20.6 MHz. The bandwidth bench still reads 10.5 MHz there, because the product is the difference of the two squarer outputs and the slower one lifts it. Reaching 16 MHz at gn would take about five times the class-AB quiescent current, over 40 uA more per buffer, or the first circuit's fingers back with the buffer line at 2.7 %. Neither fits the current or the trip sigma, so the stage stays as it is and the bandwidth row rests on the bench.
