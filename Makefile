@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist typ corners corner_runs test tcltest signoff budget schematics clean
+.PHONY: all netlist typ corners corner_runs test tcltest signoff budget attribution schematics clean
 
 all: netlist
 
@@ -59,14 +59,40 @@ build/corners/%.txt:
 tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
+	tclsh tests/attribution.test
 	tclsh tests/benches.test
 	tclsh tests/margin.test
 	tclsh tests/corners.test
 	tclsh tests/kit_rules.test
 
+# operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
 budget: netlist
-	$(SIGNOFF_SIM) budget_op --corner slow_cold --at code=3
-	tclsh tools/budget.tcl build/netlist doc/budget_gm_slow_cold.txt
+	for corner in typ slow_cold; do \
+	  $(SIGNOFF_SIM) budget_op --corner $$corner --at code=3 --samples 0 --out build/budget/$$corner > /dev/null || exit 1; \
+	  tclsh tools/budget.tcl extract build/budget/$$corner/spec/budget_op/$${corner}_code_3.0/run.log \
+	    doc/budget_op_$$corner.txt "budget_op at $$corner, code 3, trip point; made by make budget" || exit 1; \
+	  echo "$$corner:"; \
+	  tclsh tools/budget.tcl build/netlist doc/budget_op_$$corner.txt || exit 1; \
+	done
+
+# trip sigma at typ, code 3, 30 samples, with mismatch on one cell at a time
+# (and on all), beside the budget's line for each cell; about 15 min on two
+# cores. signoff sim exits 1 for a missed row (the stretch trip_sigma row),
+# so only a higher code stops the loop; the report fails on a missing run.
+attribution: netlist
+	@mkdir -p build/attribution
+	$(SIGNOFF_SIM) budget_op --corner typ --at code=3 --samples 0 --out build/attribution/op > /dev/null
+	tclsh tools/budget.tcl extract build/attribution/op/spec/budget_op/typ_code_3.0/run.log \
+	  build/attribution/op_typ.txt "budget_op at typ, code 3, trip point"
+	for cell in all $(CELLS); do \
+	  tclsh tools/attribution.tcl prepare $$cell build/netlist build/attribution/$$cell || exit 1; \
+	  status=0; \
+	  signoff sim build/attribution/$$cell/vinpowertrip.toml trip --corner typ --at code=3 --samples 30 \
+	    --out build/attribution/$$cell/run -j 2 > build/attribution/$$cell/sim.txt || status=$$?; \
+	  test $$status -le 1 || { cat build/attribution/$$cell/sim.txt; exit $$status; }; \
+	done
+	tclsh tools/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
+	  | tee build/attribution/report.txt
 
 # schematics are typed out from the draft netlists; run after editing a draft
 schematics:
