@@ -87,7 +87,7 @@ C {lab_pin.sym} 620 50 0 1 {name=l27 lab=gp}
 N 620 0 680 0 {lab=vdd}
 C {lab_pin.sym} 680 0 0 1 {name=l28 lab=vdd}
 T {core PMOS diode, one unit} 530 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=D11 l=12u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=D11 l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 450 0 0 {name=l29 lab=gn}
 N 620 420 620 400 {lab=gn}
 C {lab_pin.sym} 620 400 0 1 {name=l30 lab=gn}
@@ -95,7 +95,7 @@ N 620 480 620 500 {lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l31 lab=vss}
 N 620 450 680 450 {lab=vss}
 C {lab_pin.sym} 680 450 0 1 {name=l32 lab=vss}
-T {NMOS unit, 2u x 12u fingers, low gm/I} 530 512 0 0 0.2 0.2 {}
+T {NMOS unit, 2u x 8u fingers; 12u starved the legs at fast_hot} 530 512 0 0 0.2 0.2 {}
 T {code legs} 820 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=L0P l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l33 lab=lg0p}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1460 50 0 1 {name=l43 lab=gp}
 N 1460 0 1520 0 {lab=vdd}
 C {lab_pin.sym} 1520 0 0 1 {name=l44 lab=vdd}
 T {x2 leg on code1, one unit} 1370 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 450 0 0 {name=L0N l=12u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 450 0 0 {name=L0N l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 450 0 0 {name=l45 lab=lg0n}
 N 920 420 920 400 {lab=gn}
 C {lab_pin.sym} 920 400 0 1 {name=l46 lab=gn}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 920 500 0 1 {name=l47 lab=vss}
 N 920 450 980 450 {lab=vss}
 C {lab_pin.sym} 980 450 0 1 {name=l48 lab=vss}
 T {x1 leg on code0, one NMOS unit} 830 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=L1Na l=12u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=L1Na l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1150 450 0 0 {name=l49 lab=lg1n}
 N 1190 420 1190 400 {lab=gn}
 C {lab_pin.sym} 1190 400 0 1 {name=l50 lab=gn}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1190 500 0 1 {name=l51 lab=vss}
 N 1190 450 1250 450 {lab=vss}
 C {lab_pin.sym} 1250 450 0 1 {name=l52 lab=vss}
 T {x2 leg on code1, one NMOS unit} 1100 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 450 0 0 {name=L1Nb l=12u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 450 0 0 {name=L1Nb l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 450 0 0 {name=l53 lab=lg1n}
 N 1460 420 1460 400 {lab=gn}
 C {lab_pin.sym} 1460 400 0 1 {name=l54 lab=gn}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1820 200 0 1 {name=l63 lab=o1}
 N 1820 150 1880 150 {lab=vdd}
 C {lab_pin.sym} 1880 150 0 1 {name=l64 lab=vdd}
 T {cascode keeps VSD near diode} 1730 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=O1N l=12u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=O1N l=8u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 450 0 0 {name=l65 lab=gn}
 N 1820 420 1820 400 {lab=o1}
 C {lab_pin.sym} 1820 400 0 1 {name=l66 lab=o1}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2420 200 0 1 {name=l75 lab=o2p}
 N 2420 150 2480 150 {lab=vdd}
 C {lab_pin.sym} 2480 150 0 1 {name=l76 lab=vdd}
 T {cascode keeps VSD near diode} 2330 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 450 0 0 {name=O2N l=12u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 450 0 0 {name=O2N l=8u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 450 0 0 {name=l77 lab=gn}
 N 2420 420 2420 400 {lab=o2n}
 C {lab_pin.sym} 2420 400 0 1 {name=l78 lab=o2n}

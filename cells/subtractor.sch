@@ -149,7 +149,7 @@ C {lab_pin.sym} 920 500 0 1 {name=l55 lab=vss}
 N 920 450 980 450 {lab=vss}
 C {lab_pin.sym} 980 450 0 1 {name=l56 lab=vss}
 T {one finger of D3s, I3s / 5} 830 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=YQN l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1170 450 0 0 {name=YQN l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1150 450 0 0 {name=l57 lab=gny}
 N 1190 420 1190 400 {lab=snq}
 C {lab_pin.sym} 1190 400 0 1 {name=l58 lab=snq}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 2120 350 0 1 {name=l91 lab=yp1c}
 N 2120 300 2180 300 {lab=vss}
 C {lab_pin.sym} 2180 300 0 1 {name=l92 lab=vss}
 T {wide, XYN1 margin at code 0} 2030 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1 l=12u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=YN1 l=8u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 450 0 0 {name=l93 lab=gny}
 N 2120 420 2120 400 {lab=yp1c}
 C {lab_pin.sym} 2120 400 0 1 {name=l94 lab=yp1c}

@@ -131,3 +131,11 @@ XI1 at thirteen fingers of D3d (2.6 I3d) lowers its line by 8 % against eleven f
 F37. The buffer stage misses 16 MHz at zero input
 -------------------------------------------------
 Each pole of the signal path should stay above 16 MHz at the worst corner. In an AC run of our own at fast_hot_low with Ix = 0 and Iy = FS (the bandwidth bench's point), the x buffer's output current into es falls 3 dB at 4.9 MHz, against 8.9 MHz in the first circuit, and the y buffer's at 3.9 MHz with Iy = 0. The slow node is gn: its diode units share IB/2 and give 27 uS against 1.28 pF of gates. The input node alone is at 20.6 MHz. The bandwidth bench still reads 10.5 MHz there, because the product is the difference of the two squarer outputs and the slower one lifts it. Reaching 16 MHz at gn would take about five times the class-AB quiescent current, over 40 uA more per buffer, or the first circuit's fingers back with the buffer line at 2.7 %. Neither fits the current or the trip sigma, so the stage stays as it is and the bandwidth row rests on the bench.
+
+F22. Sweep points rescued into a wrong state
+--------------------------------------------
+With the new squarer pair and the buffer legs merged, the sweep at slow_cold, code 2 read 252 %: one grid point, (-0.75 FS, -0.5 FS), needed ngspice's transient operating point after every stepping had failed, and came back with the product at 9.66 uA where its neighbours read 1.24 uA. A 10 us supply ramp at the same inputs settles at 1.26 uA, so the circuit has one state there and the rescued point was numerical. The sweep deck now allows 200 Newton iterations per point, as the trip deck does, and the same run needs no rescue (1.98 %).
+
+F23. Buffer NMOS fingers of 12 um starved the legs when hot
+-----------------------------------------------------------
+The buffer's NMOS unit at 2u x 12u was sized for the trip sigma on the first squarer pair. With the squarer pair of the second revision, whose error nodes sit lower, it read 7.45 % at fast_hot, code 0, and the trip fell to 46.5 % to 47.1 % at both hot corners. Back at 2u x 2u the same sweep read 3.40 %. At 2u x 6u and 2u x 8u it read 3.54 %, with the trip at 50.3 % and 49.6 %. We kept 8u. All four corners then read 1.59 % to 3.64 % on every code and the trip 49.1 % to 51.6 % (sweep and trip benches, ``--samples 0``).

@@ -9,14 +9,14 @@ XFN gp bn in in sg13_hv_nmos w=10u l=1u
 XFP gn bp in in sg13_hv_pmos w=20u l=1u
 * core diodes
 XD10 gp gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-XD11 gn gn vss vss sg13_hv_nmos w=4u l=12u ng=2
+XD11 gn gn vss vss sg13_hv_nmos w=4u l=8u ng=2
 * code legs, code0 x1 and code1 x2, switched in the gate path
 XL0P gp lg0p vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XL1Pa gp lg1p vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XL1Pb gp lg1p vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-XL0N gn lg0n vss vss sg13_hv_nmos w=4u l=12u ng=2
-XL1Na gn lg1n vss vss sg13_hv_nmos w=4u l=12u ng=2
-XL1Nb gn lg1n vss vss sg13_hv_nmos w=4u l=12u ng=2
+XL0N gn lg0n vss vss sg13_hv_nmos w=4u l=8u ng=2
+XL1Na gn lg1n vss vss sg13_hv_nmos w=4u l=8u ng=2
+XL1Nb gn lg1n vss vss sg13_hv_nmos w=4u l=8u ng=2
 * gate switches
 XS0PN gp c0 lg0p vss sg13_hv_nmos w=1u l=0.45u
 XS0PP gp c0b lg0p vdd sg13_hv_pmos w=2u l=0.45u
@@ -41,9 +41,9 @@ XI1BN c1 c1b vss vss sg13_hv_nmos w=1u l=0.45u
 XI1BP c1 c1b vdd vdd sg13_hv_pmos w=2u l=0.45u
 * 2k x output legs, k = 1.25: five half-unit fingers, PMOS side cascoded
 XO1P o1p gp vdd vdd sg13_hv_pmos w=25u l=2u ng=5
-XO1N o1 gn vss vss sg13_hv_nmos w=10u l=12u ng=5
+XO1N o1 gn vss vss sg13_hv_nmos w=10u l=8u ng=5
 XO1CP o1 vcp o1p vdd sg13_hv_pmos w=25u l=1u
 XO2P o2q gp vdd vdd sg13_hv_pmos w=25u l=2u ng=5
-XO2N o2n gn vss vss sg13_hv_nmos w=10u l=12u ng=5
+XO2N o2n gn vss vss sg13_hv_nmos w=10u l=8u ng=5
 XO2CP o2p vcp o2q vdd sg13_hv_pmos w=25u l=1u
 .ends

@@ -20,11 +20,11 @@ XYP1 yn1c gpy vdd vdd sg13_hv_pmos w=25u l=2u ng=5
 XYP1C yn1 vcp yn1c vdd sg13_hv_pmos w=25u l=1u
 XYND yn1 yn1 vss vss sg13_hv_nmos w=10u l=4u ng=5
 XYNO ed yn1 vss vss sg13_hv_nmos w=10u l=4u ng=5
-XYN1 yp1c gny vss vss sg13_hv_nmos w=10u l=12u ng=5
+XYN1 yp1c gny vss vss sg13_hv_nmos w=10u l=8u ng=5
 XYN1C yp1 vcn yp1c vss sg13_hv_nmos w=25u l=1u
 XYPD yp1 yp1 vdd vdd sg13_hv_pmos w=15u l=6u ng=5
 XYPO ypoc yp1 vdd vdd sg13_hv_pmos w=15u l=6u ng=5
 XYPC ed vcp ypoc vdd sg13_hv_pmos w=25u l=1u
 XYQP spq gpy vdd vdd sg13_hv_pmos w=5u l=2u
-XYQN snq gny vss vss sg13_hv_nmos w=2u l=12u
+XYQN snq gny vss vss sg13_hv_nmos w=2u l=8u
 .ends

@@ -95,7 +95,7 @@ NOTES = {
         "XFN": "wide and short, isolated p-well",
         "XFP": "wide and short, low input impedance",
         "XD10": "core PMOS diode, one unit",
-        "XD11": "NMOS unit, 2u x 12u fingers, low gm/I",
+        "XD11": "NMOS unit, 2u x 8u fingers; 12u starved the legs at fast_hot",
         "XL0P": "x1 leg on code0, one unit",
         "XL1Pa": "x2 leg on code1, one unit",
         "XL1Pb": "x2 leg on code1, one unit",
