@@ -52,7 +52,7 @@ C {lab_pin.sym} 620 50 0 1 {name=l15 lab=vcn}
 N 620 0 680 0 {lab=vdd}
 C {lab_pin.sym} 680 0 0 1 {name=l16 lab=vdd}
 T {four times XMP0 length, about IB/8 into vcn} 530 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 870 0 0 0 {name=MPC l=35u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 870 0 0 0 {name=MPC l=24u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 0 0 0 {name=l17 lab=vcp}
 N 890 -30 890 -50 {lab=vdd}
 C {lab_pin.sym} 890 -50 0 1 {name=l18 lab=vdd}
@@ -60,7 +60,7 @@ N 890 30 890 50 {lab=vcp}
 C {lab_pin.sym} 890 50 0 1 {name=l19 lab=vcp}
 N 890 0 950 0 {lab=vdd}
 C {lab_pin.sym} 950 0 0 1 {name=l20 lab=vdd}
-T {long, XMN2 keeps 200 mV at slow_cold} 800 62 0 0 0.2 0.2 {}
+T {24u sets vcp for the PMOS cascodes at slow_cold} 800 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MNC l=48u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 0 {name=l21 lab=vcn}
 N 620 120 620 100 {lab=vcn}

@@ -139,3 +139,7 @@ With the new squarer pair and the buffer legs merged, the sweep at slow_cold, co
 F23. Buffer NMOS fingers of 12 um starved the legs when hot
 -----------------------------------------------------------
 The buffer's NMOS unit at 2u x 12u was sized for the trip sigma on the first squarer pair. With the squarer pair of the second revision, whose error nodes sit lower, it read 7.45 % at fast_hot, code 0, and the trip fell to 46.5 % to 47.1 % at both hot corners. Back at 2u x 2u the same sweep read 3.40 %. At 2u x 6u and 2u x 8u it read 3.54 %, with the trip at 50.3 % and 49.6 %. We kept 8u. All four corners then read 1.59 % to 3.64 % on every code and the trip 49.1 % to 51.6 % (sweep and trip benches, ``--samples 0``).
+
+F24. PMOS cascode gate too low for the comparator node
+------------------------------------------------------
+With the cascode gate diode XMPC at 1.4u x 35u, vcp sat at 0.55 V at slow_cold, so the PMOS cascodes that drain into the comparator node (XO2CP of the y buffer, XCP) kept only 30 mV to 210 mV of VSD when the comparator had decided and its input node had moved to 1.55 V, and the cascode XPIC of the I3d diode was in triode at its low-current corner. The margin bench read -161.7 mV at slow_cold, code 3 (``signoff sim signoff/vinpowertrip.toml margin --corner slow_cold --at code=3``). A shorter diode raises vcp. At 12u the I3d mirror lost its own headroom (-78.5 mV, code 0 product error 15.4 % at typ), at 18u XYPO fell to 47 mV and code 0 read 4.6 % at fast_hot, and at 28u the margin was -87.5 mV. At 24u the margin is -37.6 mV with code 0 at 1.6 % (typ) and 3.4 % (fast_hot). What remains is the class-AB followers XFP, which no cascode gate reaches, one point of XO2CP and one of XPIC, so current_source_margin stays open with these three attempts (F12, the bias cell's cascode gate diodes at IB/8, which lifted XMN2 from 125 mV to 204 mV, and this one).

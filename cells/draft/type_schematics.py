@@ -83,7 +83,7 @@ NOTES = {
         "XMP1": "four times XMP0 length, about IB/8 into vcn",
         "XMNC": "long, vcn 1.73 V at slow_cold",
         "XMN2": "four times XMN0 length, about IB/8 into vcp",
-        "XMPC": "long, XMN2 keeps 200 mV at slow_cold",
+        "XMPC": "24u sets vcp for the PMOS cascodes at slow_cold",
         "XMM1": "long diode, own well, vmid at vdd/2",
         "XMM2": "matches XMM1, own well on vmid",
     },
