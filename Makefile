@@ -5,15 +5,19 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vinpowertrip.toml
 CORE_CONFIG := signoff/vinpowertrip_core.toml
+DRAWN := squarer_pair subtractor
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist typ corners corner_runs test tcltest signoff budget attribution schematics clean
+.PHONY: all netlist layout core pictures typ corners corner_runs test tcltest signoff budget attribution schematics clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +26,28 @@ build/netlist/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set netlist_dir $(CURDIR)/build/netlist; set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# drawn core: one Magic script a cell, then EXTBlock over the resistors that Magic leaves out
+layout: $(LAYOUTS)
+
+# each run starts in an empty folder, because Magic loads a cell left there before
+build/layout/%.gds: layout/rows.tcl tools/extblock.py
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $(basename $@)).tcl > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	$(PYTHON_EXE) tools/extblock.py $@
+
+build/layout/squarer_pair/squarer_pair.gds: layout/squarer_pair.tcl
+build/layout/subtractor/subtractor.gds: layout/subtractor.tcl
+
+# the core alone: our own kit-rule check, then DRC, LVS, extraction and the core bench
+core: netlist layout
+	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
+	signoff run $(CORE_CONFIG)
+
+# committed pictures of the drawn cells, made by tools/layout_png.py
+pictures: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png; done
 
 # whole block at typical: the sweep at every code, then the trip
 typ: netlist
@@ -100,7 +126,8 @@ schematics:
 	python3 cells/draft/type_squarer_pair.py
 
 # the open items first, then the whole sign-off; only SIGNOFF PASS is signed off
-test: netlist tcltest
+test: netlist layout tcltest
+	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG) | tee build/signoff.txt
@@ -108,7 +135,7 @@ test: netlist tcltest
 	signoff run $(CORE_CONFIG) | tee build/signoff_core.txt
 	@tail -n 1 build/signoff_core.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 

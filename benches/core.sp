@@ -14,7 +14,7 @@ xbias vdd 0 vbn vbp vcn vcp vmid bias
 * The bench stands in for the two buffers at code 3. Each output leg is a
 * bench mirror fed from a Norton source, so a leg runs out of compliance at
 * the rails as the buffer's does. The y gates come from diodes of eight
-* fingers, the core diode with its three code legs.
+* fingers of the buffer's unit, the core diode with its three code legs.
 vxin xin 0 0
 vyin yin 0 0
 .param iq = 2u
@@ -42,11 +42,11 @@ ced ed 0 1p
 bgpy gpy 0 i = {5u} + 4 * max(-v(yin), 0)
 xdpy gpy gpy vdd vdd sg13_hv_pmos w=40u l=2u ng=8
 bgny 0 gny i = {5u} + 4 * max(v(yin), 0)
-xdny gny gny 0 0 sg13_hv_nmos w=16u l=2u ng=8
+xdny gny gny 0 0 sg13_hv_nmos w=16u l=8u ng=8
 
 * the y buffer's second leg: PMOS half into ncmp, NMOS half out of sn
 xysp ncmp gpy vdd vdd sg13_hv_pmos w=25u l=2u ng=5
-xysn sn gny 0 0 sg13_hv_nmos w=10u l=2u ng=5
+xysn sn gny 0 0 sg13_hv_nmos w=10u l=8u ng=5
 
 xsq vdd 0 vbn vbp es ed d3s d3d squarer_pair
 xsub vdd 0 d3s d3d gpy gny vbp vcn vcp ed ncmp pmon sp sn subtractor

@@ -241,54 +241,3 @@ C {lab_pin.sym} 2120 500 0 1 {name=l95 lab=vss}
 N 2120 450 2180 450 {lab=vss}
 C {lab_pin.sym} 2180 450 0 1 {name=l96 lab=vss}
 T {2k x y copy, five buffer NMOS fingers} 2030 512 0 0 0.2 0.2 {}
-T {wire load estimates} -80 630 0 0 0.3 0.3 {}
-C {capa.sym} 0 750 0 0 {name=CW1 value=2f}
-N 0 720 0 700 {lab=pic}
-C {lab_pin.sym} 0 700 0 1 {name=l97 lab=pic}
-N 0 780 0 800 {lab=vss}
-C {lab_pin.sym} 0 800 0 1 {name=l98 lab=vss}
-C {capa.sym} 140 750 0 0 {name=CW2 value=2f}
-N 140 720 140 700 {lab=pi}
-C {lab_pin.sym} 140 700 0 1 {name=l99 lab=pi}
-N 140 780 140 800 {lab=vss}
-C {lab_pin.sym} 140 800 0 1 {name=l100 lab=vss}
-C {capa.sym} 280 750 0 0 {name=CW3 value=2f}
-N 280 720 280 700 {lab=pid}
-C {lab_pin.sym} 280 700 0 1 {name=l101 lab=pid}
-N 280 780 280 800 {lab=vss}
-C {lab_pin.sym} 280 800 0 1 {name=l102 lab=vss}
-C {capa.sym} 420 750 0 0 {name=CW4 value=2f}
-N 420 720 420 700 {lab=snq}
-C {lab_pin.sym} 420 700 0 1 {name=l103 lab=snq}
-N 420 780 420 800 {lab=vss}
-C {lab_pin.sym} 420 800 0 1 {name=l104 lab=vss}
-C {capa.sym} 560 750 0 0 {name=CW5 value=2f}
-N 560 720 560 700 {lab=spq}
-C {lab_pin.sym} 560 700 0 1 {name=l105 lab=spq}
-N 560 780 560 800 {lab=vss}
-C {lab_pin.sym} 560 800 0 1 {name=l106 lab=vss}
-C {capa.sym} 700 750 0 0 {name=CW6 value=2f}
-N 700 720 700 700 {lab=yn1c}
-C {lab_pin.sym} 700 700 0 1 {name=l107 lab=yn1c}
-N 700 780 700 800 {lab=vss}
-C {lab_pin.sym} 700 800 0 1 {name=l108 lab=vss}
-C {capa.sym} 840 750 0 0 {name=CW7 value=2f}
-N 840 720 840 700 {lab=yn1}
-C {lab_pin.sym} 840 700 0 1 {name=l109 lab=yn1}
-N 840 780 840 800 {lab=vss}
-C {lab_pin.sym} 840 800 0 1 {name=l110 lab=vss}
-C {capa.sym} 980 750 0 0 {name=CW8 value=2f}
-N 980 720 980 700 {lab=yp1c}
-C {lab_pin.sym} 980 700 0 1 {name=l111 lab=yp1c}
-N 980 780 980 800 {lab=vss}
-C {lab_pin.sym} 980 800 0 1 {name=l112 lab=vss}
-C {capa.sym} 0 900 0 0 {name=CW9 value=2f}
-N 0 870 0 850 {lab=yp1}
-C {lab_pin.sym} 0 850 0 1 {name=l113 lab=yp1}
-N 0 930 0 950 {lab=vss}
-C {lab_pin.sym} 0 950 0 1 {name=l114 lab=vss}
-C {capa.sym} 140 900 0 0 {name=CW10 value=2f}
-N 140 870 140 850 {lab=ypoc}
-C {lab_pin.sym} 140 850 0 1 {name=l115 lab=ypoc}
-N 140 930 140 950 {lab=vss}
-C {lab_pin.sym} 140 950 0 1 {name=l116 lab=vss}

@@ -143,3 +143,11 @@ The buffer's NMOS unit at 2u x 12u was sized for the trip sigma on the first squ
 F24. PMOS cascode gate too low for the comparator node
 ------------------------------------------------------
 With the cascode gate diode XMPC at 1.4u x 35u, vcp sat at 0.55 V at slow_cold, so the PMOS cascodes that drain into the comparator node (XO2CP of the y buffer, XCP) kept only 30 mV to 210 mV of VSD when the comparator had decided and its input node had moved to 1.55 V, and the cascode XPIC of the I3d diode was in triode at its low-current corner. The margin bench read -161.7 mV at slow_cold, code 3 (``signoff sim signoff/vinpowertrip.toml margin --corner slow_cold --at code=3``). A shorter diode raises vcp. At 12u the I3d mirror lost its own headroom (-78.5 mV, code 0 product error 15.4 % at typ), at 18u XYPO fell to 47 mV and code 0 read 4.6 % at fast_hot, and at 28u the margin was -87.5 mV. At 24u the margin is -37.6 mV with code 0 at 1.6 % (typ) and 3.4 % (fast_hot). What remains is the class-AB followers XFP, which no cascode gate reaches, one point of XO2CP and one of XPIC, so current_source_margin stays open with these three attempts (F12, the bias cell's cascode gate diodes at IB/8, which lifted XMN2 from 125 mV to 204 mV, and this one).
+
+F25. A bent resistor straightened for layout
+--------------------------------------------
+The gate shift of the s1 feed was drawn in the schematic as one rppd of 48 um with eight bends (b = 8). For the layout we first set b = 0, taking b for a bend count that only shapes the drawing. The kit's model reads b as the number of extra 48 um segments, so RL fell from 222 kohm to 24.5 kohm (an operating point of the two resistors alone, typ). The feed's drop D then shrank, the sum loop ran out of room at (-FS, -FS) and the core bench read 217 %. RL is now nine straight 48 um pieces in series, 220 kohm in all, and the core bench reads 2.7 % to 4.6 % on the schematic.
+
+F26. A stale cell under the layout script
+-----------------------------------------
+The layout scripts load their cell by name, and Magic read the cell left in the build folder by the run before, so an old resistor instance stayed in and took the name of a new one. The make rule now empties the cell's folder before each run.

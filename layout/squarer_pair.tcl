@@ -62,7 +62,9 @@ if {[catch {
     set x [rows::start squarer_pair $devices $order 3]
 
     # resistors straight, so the drawn length is the simulated one
-    set x [rows::res XRL 0.5 48 h1 k1 vss [expr {$x + 600}]]
+    foreach {piece top bottom} {1 h1 rl1 2 rl1 rl2 3 rl2 rl3 4 rl3 rl4 5 rl4 rl5 6 rl5 rl6 7 rl6 rl7 8 rl7 rl8 9 rl8 k1} {
+        set x [rows::res XRL_$piece 0.5 48 $top $bottom vss [expr {$x + 600}]]
+    }
     set x [rows::res XRs 0.5 78 s2s c2 vss [expr {$x + 600}]]
     set x [rows::res XRd 0.5 78 s2d c2 vss [expr {$x + 600}]]
 

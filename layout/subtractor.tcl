@@ -2,29 +2,30 @@
 source [file join [file dirname [info script]] rows.tcl]
 
 set devices {
-    XS1   {sg13_hv_nmos 5 4 sn d3s vss vss}
-    XCN   {sg13_hv_nmos 10 1 ncmp vcn sn vss}
+    XPI   {sg13_hv_pmos 7 6 pid pi vdd vdd}
+    XP1   {sg13_hv_pmos 7 6 sp pi vdd vdd}
+    XP2   {sg13_hv_pmos 7 6 spq pi vdd vdd}
+    XPIC  {sg13_hv_pmos 70 1 pi vcp pid vdd}
+    XIC   {sg13_hv_nmos 45 1 pi vcn pic vss}
     XI1   {sg13_hv_nmos 5 4 pic d3d vss vss}
-    XIC   {sg13_hv_nmos 10 1 pi vcn pic vss}
-    XPI   {sg13_hv_pmos 10 4 pi pi vdd vdd}
-    XP1   {sg13_hv_pmos 10 4 sp pi vdd vdd}
-    XLIM  {sg13_hv_pmos 10 5 sp vbp vdd vdd}
-    XCP   {sg13_hv_pmos 20 1 ncmp vcp sp vdd}
+    XLIM  {sg13_hv_pmos 10.33 5 sp vbp vdd vdd}
+    XCP   {sg13_hv_pmos 40 1 ncmp vcp sp vdd}
+    XCN   {sg13_hv_nmos 40 1 ncmp vcn sn vss}
+    XS1   {sg13_hv_nmos 5 4 sn d3s vss vss}
     XS2   {sg13_hv_nmos 5 4 snq d3s vss vss}
-    XCNq  {sg13_hv_nmos 2 1 pmon vcn snq vss}
-    XP2   {sg13_hv_pmos 10 4 spq pi vdd vdd}
-    XCPq  {sg13_hv_pmos 4 1 pmon vcp spq vdd}
+    XYQP  {sg13_hv_pmos 5 2 spq gpy vdd vdd}
+    XCPq  {sg13_hv_pmos 8 1 pmon vcp spq vdd}
+    XCNq  {sg13_hv_nmos 8 1 pmon vcn snq vss}
+    XYQN  {sg13_hv_nmos 2 8 snq gny vss vss}
     XYP1  {sg13_hv_pmos 5 2 yn1c gpy vdd vdd}
     XYP1C {sg13_hv_pmos 25 1 yn1 vcp yn1c vdd}
-    XYND  {sg13_hv_nmos 2 2 yn1 yn1 vss vss}
-    XYNO  {sg13_hv_nmos 2 2 ed yn1 vss vss}
-    XYN1  {sg13_hv_nmos 2 2 yp1c gny vss vss}
-    XYN1C {sg13_hv_nmos 12.5 1 yp1 vcn yp1c vss}
-    XYPD  {sg13_hv_pmos 5 2 yp1 yp1 vdd vdd}
-    XYPO  {sg13_hv_pmos 5 2 ypoc yp1 vdd vdd}
+    XYND  {sg13_hv_nmos 2 4 yn1 yn1 vss vss}
+    XYNO  {sg13_hv_nmos 2 4 ed yn1 vss vss}
+    XYPD  {sg13_hv_pmos 3 6 yp1 yp1 vdd vdd}
+    XYPO  {sg13_hv_pmos 3 6 ypoc yp1 vdd vdd}
     XYPC  {sg13_hv_pmos 25 1 ed vcp ypoc vdd}
-    XYQP  {sg13_hv_pmos 5 2 spq gpy vdd vdd}
-    XYQN  {sg13_hv_nmos 2 2 snq gny vss vss}
+    XYN1C {sg13_hv_nmos 25 1 yp1 vcn yp1c vss}
+    XYN1  {sg13_hv_nmos 2 8 yp1c gny vss vss}
 }
 
 # units: fingers of one device are drawn as separate units and interleaved with their mirror partner
@@ -43,11 +44,14 @@ proc interleave {pattern} {
     return $order
 }
 
-set pdummy {sg13_hv_pmos 10 4 vdd}
+# I3d mirror fingers interleaved with their copies, I3 copies likewise, dummies at the ends
+set pdummy {sg13_hv_pmos 7 6 vdd}
 set ndummy {sg13_hv_nmos 5 4 vss}
 set order [interleave [list \
-    $pdummy XPI XP1 XPI XP1 XPI XP2 XPI XP1 XPI XP1 XP1 $pdummy XLIM XCP XCPq \
-    $ndummy XS1 XI1 XS1 XI1 XS2 XS1 XI1 XS1 XI1 XS1 XI1 $ndummy XCN XIC XCNq \
+    $pdummy XPI XP1 XPI XPI XP1 XPI XPI XP1 XPI XP2 XPI XP1 XPI XPI XP1 XPI XPI $pdummy \
+    XPIC XLIM XCP XCPq \
+    $ndummy XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS2 XI1 XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS1 $ndummy \
+    XIC XCN XCNq \
     XYP1 XYP1 XYQP XYP1 XYP1 XYP1 XYP1C \
     XYND XYNO XYND XYNO XYND XYNO XYND XYNO XYND XYNO \
     XYN1 XYN1 XYQN XYN1 XYN1 XYN1 XYN1C \

@@ -12,6 +12,7 @@ import os
 REF = os.path.dirname(os.path.abspath(__file__))
 OUT = os.path.dirname(REF)
 PITCH_X = 270
+DRAWN = {"subtractor"}
 PITCH_Y = 150
 CAP_PITCH_X = 140
 CAP_COLUMNS = 8
@@ -226,8 +227,11 @@ def build(cell):
     if missing or len(placed) != len(set(placed)):
         sys.exit(f"{cell}: placement error, missing {sorted(missing)}")
 
+    # drawn cells take their wiring from extraction, and LVS refuses ideal capacitors
     internal = []
     for ref, device in devices.items():
+        if cell in DRAWN:
+            break
         for net in device["nets"]:
             if net not in ports and net not in internal:
                 internal.append(net)

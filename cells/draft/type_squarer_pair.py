@@ -66,8 +66,11 @@ mos("pmos", 250, 300, "LI", "h1", "vbp", "vdd", "vdd", "5u", "5u", 1,
     "IB/4 through RL")
 mos("nmos", 500, 300, "LN", "k1", "vbn", "vss", "vss", "5u", "10u", 1,
     "IB/2, LI plus IB/4 in LP")
-res(750, 300, "RL", "h1", "k1", "0.5u", "48u", 8,
-    "D 0.68 V to 0.74 V at slow_cold, 0.6 V hot")
+# RL is nine straight 48 um pieces in series, drawn as it is simulated
+rl_nets = ["h1"] + [f"rl{i}" for i in range(1, 9)] + ["k1"]
+for i in range(9):
+    res(750 + 250 * i, 450, f"RL{i+1}", rl_nets[i], rl_nets[i + 1], "0.5u", "48u", 0,
+        "RL 220 kohm in all, D 0.68 V to 0.74 V at slow_cold" if i == 0 else "ninth of RL")
 mim(1000, 300, "CL", "s1", "h1", "20u", "20u", "h1 follows s1 during steps")
 
 def loop(y0, tag, err, d3, heading):
@@ -98,16 +101,6 @@ loop(1300, "d", "ed", "d3d", "difference loop")
 title(-80, 1780, "s2 common node")
 mim(0, 1900, "CC", "c2", "vdd", "50u", "50u",
     "holds c2 at AC, so each s2 sees its own R")
-
-title(-80, 2080, "wire load estimates")
-internal = "g1 s1 h1 k1 c2 s2s g2s f2s s2d g2d f2d".split()
-for i, net in enumerate(internal):
-    x, y = 140 * i, 2200
-    out.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=CW{i+1} value=2f}}")
-    out.append(f"N {x} {y-30} {x} {y-50} {{lab={net}}}")
-    lab(x, y - 50, net, True)
-    out.append(f"N {x} {y+30} {x} {y+50} {{lab=vss}}")
-    lab(x, y + 50, "vss", True)
 
 import os
 open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "squarer_pair.sch"), "w").write("\n".join(out) + "\n")
