@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout core pictures typ corners corner_runs test tcltest signoff budget attribution schematics clean
+.PHONY: all netlist layout core pictures typ corners corner_runs test tcltest signoff budget attribution clean
 
 all: netlist layout
 
@@ -119,11 +119,6 @@ attribution: netlist
 	done
 	tclsh tools/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
 	  | tee build/attribution/report.txt
-
-# schematics are typed out from the draft netlists; run after editing a draft
-schematics:
-	python3 cells/draft/type_schematics.py
-	python3 cells/draft/type_squarer_pair.py
 
 # the open items first, then the whole sign-off; only SIGNOFF PASS is signed off
 test: netlist layout tcltest

@@ -1,6 +1,6 @@
 * vinpowertrip core: squarer pair and subtractor alone over the four-quadrant grid
 .include ../build/netlist/bias.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500 itl2=200
 
 vdd vdd 0 {vdd}
 

@@ -2,7 +2,7 @@
 .include ../cells/vinpowertrip.spice
 .include dc_sources.inc
 .include fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500 itl2=200
 
 .control
 op

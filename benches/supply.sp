@@ -2,28 +2,29 @@
 .include ../cells/vinpowertrip.spice
 .include dc_sources.inc
 .include fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500 itl2=200
+.param fs = {(1 + code) * 10u}
+
+* one sweep of a step counter from zero input, 0.05 % steps from 30 % to 70 %,
+* as in the trip bench
+vstep step 0 0
+bforward 0 fwd i = {fs} * pwl(v(step), 0, 0, 60, 0.3, 860, 0.7)
+vforward fwd ix 0
 
 .control
 alterparam vdd = 2.7
 reset
 op
 let fsv = (1 + v(ncode)) * 10u
-let fine = 0.0005 * fsv
-let p1 = 0.3 * fsv
-let p2 = 0.7 * fsv
 set fsv = "$&fsv"
-set fine = "$&fine"
-set p1 = "$&p1"
-set p2 = "$&p2"
 alter iiy dc = $fsv
-dc iix $p1 $p2 $fine
-wrdata trip_low.txt v(flag)
+dc vstep 0 860 1
+wrdata trip_low.txt i(vforward) v(flag)
 
 alterparam vdd = 3.6
 reset
 alter iiy dc = $fsv
-dc iix $p1 $p2 $fine
-wrdata trip_high.txt v(flag)
+dc vstep 0 860 1
+wrdata trip_high.txt i(vforward) v(flag)
 .endc
 .end

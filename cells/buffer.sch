@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/draft/type_schematics.py} -500 -220 0 0 0.25 0.25 {}
 T {cell ports} -500 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -480 -40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -480 0 0 0 {name=p2 lab=vss}
@@ -14,7 +13,6 @@ C {iopin.sym} -480 120 0 0 {name=p5 lab=code1}
 C {iopin.sym} -480 160 0 0 {name=p6 lab=vmid}
 C {iopin.sym} -480 200 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -480 240 0 0 {name=p8 lab=vbp}
-C {iopin.sym} -480 280 0 0 {name=p9 lab=vcn}
 C {iopin.sym} -480 320 0 0 {name=p10 lab=vcp}
 C {iopin.sym} -480 360 0 0 {name=p11 lab=o1}
 C {iopin.sym} -480 400 0 0 {name=p12 lab=o2p}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/draft/type_squarer_pair.py} -500 -220 0 0 0.25 0.25 {}
 T {cell ports} -500 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -480 -40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -480 0 0 0 {name=p2 lab=vss}

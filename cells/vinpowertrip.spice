@@ -3,8 +3,8 @@
 
 .subckt vinpowertrip vdd vss iref ix iy code1 code0 flag pmon
 xbias vdd vss iref vbp vcn vcp vmid bias
-xbx vdd vss ix code0 code1 vmid iref vbp vcn vcp es ed ed gpx gnx buffer
-xby vdd vss iy code0 code1 vmid iref vbp vcn vcp es ncmp ysn gpy gny buffer
+xbx vdd vss ix code0 code1 vmid iref vbp vcp es ed ed gpx gnx buffer
+xby vdd vss iy code0 code1 vmid iref vbp vcp es ncmp ysn gpy gny buffer
 xsq vdd vss iref vbp es ed d3s d3d squarer_pair
 xsub vdd vss d3s d3d gpy gny vbp vcn vcp ed ncmp pmon ysp ysn subtractor
 xcmp vdd vss ncmp iref vbp flag comparator

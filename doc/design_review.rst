@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan added two cases (S1, S2). This table keeps each finding with the run that covers it in this first circuit. Runs are on the schematic with estimated wire loads unless noted.
+The plan was reviewed before design work, and a second reading of the plan added two cases (S1, S2). The first circuit was then reviewed on its netlists and runs (C1 to C7), and the revised plan once more (V1 to V5). This table keeps each finding with the run that covers it. Runs are on the schematic with estimated wire loads unless noted, and the second revision's figures come from the benches named in the last column at the four lock corners.
 
 .. list-table::
    :header-rows: 1
@@ -50,15 +50,75 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - R8
      - With iref open the flag is undefined under overload.
      - missed trip in the field
-     - Not built yet. The reference-good leg comes with the corner work.
+     - Not built yet. The reference-good leg comes after the drawn core, with the model and the datasheet.
      - listed in signoff/pending
    * - S1
      - A reference-good leg with its own small current, set to trip at 5 uA at typ, reads a good 10 uA iref as missing at ff, -40 C, 3.6 V, because its own current rises with mobility and supply. The flag would then stay high on a healthy chip.
      - blocks the reference-good leg
-     - Not built yet. The leg's nominal threshold must sit near 1.5 uA, and its bench must show the flag low with good iref and zero inputs at ff, -40 C, 3.6 V, and high with iref open at ss, 125 C, 2.7 V.
+     - Not built yet, it comes with the reference-good leg after the drawn core. The leg's nominal threshold must sit near 1.5 uA, and its bench must show the flag low with good iref and zero inputs at ff, -40 C, 3.6 V, and high with iref open at ss, 125 C, 2.7 V.
      - listed in signoff/pending
    * - S2
      - The class-AB bias stack has no spare voltage at 2.7 V, -40 C, ss, and body effect on its NMOS diode and follower (sources near 1.35 V) adds about 0.2 V, leaving the current sources short of 150 mV margin.
      - margin row not measured
      - The class-AB NMOS diode and follower have their bulk tied to their source, which needs an isolated p-well in layout. The stack's mid point is held at vdd/2 by a PMOS divider, so both sources see about vdd/2 minus one VGS. The slow_cold margin check of every current source is not built yet.
      - listed in signoff/pending
+   * - C1
+     - The s2 servo lost its phase margin at the plane corners (29 degrees at typ, 20.5 at ff, 125 C, 2.7 V), because s2 had no conductance but gm3, which vanishes where x reaches 2 IB.
+     - blocked loop_stability
+     - Fixed. Range margin k = 1.25, a 40 kohm rppd from each s2 to a node c2 held by a MIM capacitor (no current at zero input), 95 um error-node capacitors sized at the plane corner (Design failures, F13 to F19).
+     - loop bench over the nine plane points and the comparator in both flag states: 58.2 to 59.6 degrees at the four lock corners
+   * - C2
+     - Product error at the range end, 7.0 % at fast_hot, code 0, where one loop device carried no current.
+     - blocked function_corners
+     - Fixed by the range margin (the weak device carries IB/16 at the plane corner) and by buffer NMOS fingers short enough for the lower error nodes (F23).
+     - sweep bench, every code at every lock corner: 1.5 % to 3.5 %
+   * - C3
+     - Fold-back in the third quadrant: at fast_hot with Iy = -FS the flag fell again from Ix = -1.39 FS.
+     - missed trip under overload
+     - Fixed. The s1 feed drop leaves F2 room to deliver 75 uA into the sum loop at (-2 FS, -FS) (F17).
+     - overload bench and its own row, codes 0 and 3, every lock corner: no wrong point
+   * - C4
+     - An M2 sink 128 mV into triode at slow_cold, because the s1 diode feed dropped 0.95 V.
+     - broke the 150 mV rule
+     - Fixed for the squarer pair: the feed's gate is shifted below s1 (D of 0.68 V to 0.74 V at slow_cold), and every squarer source keeps 199 mV or more. The row stays open for the class-AB followers and two cascode points (F12, F24).
+     - margin bench, row current_source_margin, listed in signoff/pending
+   * - C5
+     - Trip sigma was dominated by the buffer (2.20 % of 2.45 %), and the budget script used hand estimates of the leg currents.
+     - cost margin, stretch row missed
+     - Fixed. Copies sized against their poles, the I3d copy in PMOS at 2.2 times, the budget taken from operating-point currents, and ``make attribution`` checking it one cell at a time (Error budget).
+     - trip_point rows; make attribution, within 12 % of the budget per cell
+   * - C6
+     - About one trip run in fifteen reached its first operating point only by ngspice's transient fallback.
+     - a hidden second state or an unsettled start
+     - Not the circuit. The fallbacks sit at the comparator's fold or at a fresh operating point at the start of a sweep segment, and a supply ramp at the same inputs settles on the right state (F11, F22). The DC benches now allow 500 iterations for the first point and 200 at each sweep point.
+     - powerup bench and its own row at every lock corner: every case settles on the DC state
+   * - C7
+     - A live code change from 3 to 1 pulses the flag for about 180 ns.
+     - minor, the code pins are static straps
+     - No change to the circuit. The behaviour is recorded for the datasheet.
+     - code_change bench (no row): 122 ns to 281 ns of flag, product peak 105 % to 107 %
+   * - V1
+     - A ceiling of 0.5 V on the s1 feed drop leaves the s2 feed no room at (-FS, -FS).
+     - would block margin, function and overload
+     - Followed. The drop sits in a window, 0.68 V to 0.74 V at slow_cold and 0.61 V to 0.70 V hot, nearly flat over the feed's current (F17).
+     - squarer_op and overload benches
+   * - V2
+     - An error-node capacitor alone cannot hold the margin over the plane, because the ratio of crossover to the s2 pole spreads about 18 times.
+     - would block loop_stability or bandwidth
+     - Followed. The fixed conductance on s2 takes the spread down, and the capacitor is sized at the plane corner. Bandwidth stays at 11 MHz or more on the schematic.
+     - loop and bandwidth benches
+   * - V3
+     - Tight sigma targets cost more bandwidth than the budget allows.
+     - would block bandwidth
+     - Followed. Copies sized for their poles and sigma at most 2.0 % on the schematic. The buffer stage's own pole at zero input misses 16 MHz (F37), which the block's bandwidth absorbs.
+     - bandwidth and trip_point rows
+   * - V4
+     - The range margin costs current: about 288 uA at k = 1.25 with the bleeds.
+     - would block quiescent_current
+     - Followed. k = 1.25 with the bleeds removed: 253.5 uA at typ.
+     - quiescent bench
+   * - V5
+     - The new benches and the drawn core add CPU time.
+     - costs CI time
+     - The loop bench runs the nine points of each break in one deck, and power-up has its own short bench. The trip's mismatch sweeps still run to twice full scale, and the whole sign-off takes about 21 minutes on 8 cores with the core extracted.
+     - CI wall time in the closing note

@@ -151,3 +151,7 @@ The gate shift of the s1 feed was drawn in the schematic as one rppd of 48 um wi
 F26. A stale cell under the layout script
 -----------------------------------------
 The layout scripts load their cell by name, and Magic read the cell left in the build folder by the run before, so an old resistor instance stayed in and took the name of a new one. The make rule now empties the cell's folder before each run.
+
+F27. A fresh operating point at a sweep segment
+-----------------------------------------------
+The trip bench swept Ix in five segments, and every ngspice ``dc`` starts from a fresh operating point. At slow_cold one or two samples in 30 could not find it at the start of the fine segment (30 % of full scale), fell back to the transient operating point and came back with the flag high, which the measurement rightly read as a fold-back. More Newton iterations for the first point (itl1=500) cleared one of the two. Each direction is now one sweep of a step counter that a bench source maps to Ix, coarse away from the crossings and fine near them, so a sweep starts fresh only at zero input or at full scale. The supply bench starts from zero input the same way.

@@ -101,22 +101,51 @@ test core-missing {no core data must fail} -body {
     lindex [post core 0] 0
 } -result 1
 
-# forward and reverse sweeps with a rising edge at 50 % and a falling one at 44.4 %
+# forward and reverse sweeps (step, ix, step, flag) with a rising edge at 50 % and a falling one at 44.4 %
 proc trip_case {rise fall} {
     set fs 40e-6
     set forward ""
     for {set k 0} {$k <= 400} {incr k} {
         set ix [expr {$k * 0.005 * $fs}]
-        append forward [format "%.9e %.4f\n" $ix [expr {$ix >= $rise * $fs ? 3.3 : 0.0}]]
+        append forward [format "%d %.9e %d %.4f\n" $k $ix $k [expr {$ix >= $rise * $fs ? 3.3 : 0.0}]]
     }
     set reverse ""
     for {set k 200} {$k >= 0} {incr k -1} {
         set ix [expr {$k * 0.005 * $fs}]
-        append reverse [format "%.9e %.4f\n" $ix [expr {$ix > $fall * $fs ? 3.3 : 0.0}]]
+        append reverse [format "%d %.9e %d %.4f\n" [expr {200 - $k}] $ix [expr {200 - $k}] [expr {$ix > $fall * $fs ? 3.3 : 0.0}]]
     }
     write_case trip_forward.txt $forward
     write_case trip_reverse.txt $reverse
 }
+
+# supply sweeps (step, ix, step, flag) rising at low and high fractions of full scale
+proc supply_case {low high} {
+    set fs 40e-6
+    foreach {name fraction level} [list trip_low.txt $low 2.7 trip_high.txt $high 3.6] {
+        set text ""
+        for {set k 0} {$k <= 800} {incr k} {
+            set ix [expr {(0.3 + $k * 0.0005) * $fs}]
+            append text [format "%d %.9e %d %.4f\n" $k $ix $k [expr {$ix >= $fraction * $fs ? $level : 0.0}]]
+        }
+        write_case $name $text
+    }
+}
+
+test supply-known {rising at 49.5 % and 50.2 % reads a 0.7 % shift} -body {
+    supply_case 0.495 0.502
+    lindex [post supply 3] 1
+} -match regexp -result {trip_low_pct = 49.4\d*\ntrip_high_pct = 50.1\d*\ntrip_shift_pct = 0.7}
+
+test supply-order {the shift is the same with the supplies the other way round} -body {
+    supply_case 0.502 0.495
+    lindex [split [lindex [post supply 3] 1] \n] end
+} -result {trip_shift_pct = 0.7}
+
+test supply-missing {a missing high-supply sweep must fail} -body {
+    supply_case 0.495 0.502
+    file delete [file join $cases trip_high.txt]
+    lindex [post supply 3] 0
+} -result 1
 
 test trip-known {rising at 50 %, falling near 44.4 %} -body {
     trip_case 0.5 0.444

@@ -76,27 +76,27 @@ proc vdd_of {} {
     return $::env(SIGNOFF_VDD)
 }
 
-# trip_forward.txt, trip_reverse.txt: ix flag
+# trip_forward.txt, trip_reverse.txt: step ix step flag, one row per step
 proc do_trip {} {
     set fs [full_scale]
     set level [expr {[vdd_of] / 2.0}]
-    set forward [data trip_forward.txt 2]
-    set reverse [data trip_reverse.txt 2]
-    set fx [column $forward 0]
-    set fy [column $forward 1]
-    set rx [column $reverse 0]
-    set ry [column $reverse 1]
+    set forward [data trip_forward.txt 4]
+    set reverse [data trip_reverse.txt 4]
+    set fx [column $forward 1]
+    set fy [column $forward 3]
+    set rx [column $reverse 1]
+    set ry [column $reverse 3]
     figure trip_pct [trip_pct $fx $fy $level $fs]
     figure hysteresis_pct [hysteresis_pct $fx $fy $rx $ry $level $fs]
 }
 
-# trip_low.txt at 2.7 V, trip_high.txt at 3.6 V: ix flag
+# trip_low.txt at 2.7 V, trip_high.txt at 3.6 V: step ix step flag
 proc do_supply {} {
     set fs [full_scale]
-    set low [data trip_low.txt 2]
-    set high [data trip_high.txt 2]
-    set tlow [trip_pct [column $low 0] [column $low 1] 1.35 $fs]
-    set thigh [trip_pct [column $high 0] [column $high 1] 1.8 $fs]
+    set low [data trip_low.txt 4]
+    set high [data trip_high.txt 4]
+    set tlow [trip_pct [column $low 1] [column $low 3] 1.35 $fs]
+    set thigh [trip_pct [column $high 1] [column $high 3] 1.8 $fs]
     figure trip_low_pct $tlow
     figure trip_high_pct $thigh
     figure trip_shift_pct [expr {abs($thigh - $tlow)}]
