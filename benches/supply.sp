@@ -6,9 +6,9 @@
 .param fs = {(1 + code) * 10u}
 
 * one sweep of a step counter from zero input, 0.05 % steps from 30 % to 70 %,
-* as in the trip bench
+* with five lead-in steps at its start, as in the trip bench
 vstep step 0 0
-bforward 0 fwd i = {fs} * pwl(v(step), 0, 0, 60, 0.3, 860, 0.7)
+bforward 0 fwd i = {fs} * pwl(v(step), 5, 0, 65, 0.3, 865, 0.7)
 vforward fwd ix 0
 
 .control
@@ -18,13 +18,13 @@ op
 let fsv = (1 + v(ncode)) * 10u
 set fsv = "$&fsv"
 alter iiy dc = $fsv
-dc vstep 0 860 1
+dc vstep 0 865 1
 wrdata trip_low.txt i(vforward) v(flag)
 
 alterparam vdd = 3.6
 reset
 alter iiy dc = $fsv
-dc vstep 0 860 1
+dc vstep 0 865 1
 wrdata trip_high.txt i(vforward) v(flag)
 .endc
 .end

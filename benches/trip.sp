@@ -10,14 +10,16 @@
 
 * Each direction is one sweep of a step counter, which a bench source maps
 * to Ix: 0.5 % steps away from the crossings and 0.05 % steps near them.
-* Every new sweep starts from a fresh operating point, and a fresh start at
-* a segment boundary sometimes came back on the wrong side of the comparator.
+* Every new sweep starts from a fresh operating point, which at slow_cold
+* sometimes comes back from ngspice's transient fallback with the comparator
+* unsettled, so each sweep holds its first input for five lead-in steps,
+* which the measurement skips.
 vstep step 0 0
 venf enf 0 1
-bforward 0 fwd i = {fs} * v(enf) * pwl(v(step), 0, 0, 60, 0.3, 860, 0.7, 1120, 2.0)
+bforward 0 fwd i = {fs} * v(enf) * pwl(v(step), 5, 0, 65, 0.3, 865, 0.7, 1125, 2.0)
 vforward fwd ix 0
 venr enr 0 0
-breverse 0 rev i = {fs} * v(enr) * pwl(v(step), 0, 1.0, 80, 0.6, 880, 0.2)
+breverse 0 rev i = {fs} * v(enr) * pwl(v(step), 5, 1.0, 85, 0.6, 885, 0.2)
 vreverse rev ix 0
 
 .control
@@ -27,13 +29,13 @@ set fsv = "$&fsv"
 alter iiy dc = $fsv
 
 * forward: coarse, fine near the rising crossing, coarse on to 2 FS for fold-back
-dc vstep 0 1120 1
+dc vstep 0 1125 1
 wrdata trip_forward.txt i(vforward) v(flag)
 
 * reverse: starts above the rising crossing, so the flag starts high
 alter venf dc = 0
 alter venr dc = 1
-dc vstep 0 880 1
+dc vstep 0 885 1
 wrdata trip_reverse.txt i(vreverse) v(flag)
 .endc
 .end

@@ -102,17 +102,24 @@ test core-missing {no core data must fail} -body {
 } -result 1
 
 # forward and reverse sweeps (step, ix, step, flag) with a rising edge at 50 % and a falling one at 44.4 %
-proc trip_case {rise fall} {
+proc trip_case {rise fall {lead_flag 0.0} {stuck 0}} {
     set fs 40e-6
     set forward ""
+    for {set k 0} {$k < 5} {incr k} {
+        append forward [format "%d %.9e %d %.4f\n" $k 0.0 $k [expr {$k == 0 ? $lead_flag : 0.0}]]
+    }
     for {set k 0} {$k <= 400} {incr k} {
         set ix [expr {$k * 0.005 * $fs}]
-        append forward [format "%d %.9e %d %.4f\n" $k $ix $k [expr {$ix >= $rise * $fs ? 3.3 : 0.0}]]
+        set high [expr {$ix >= $rise * $fs || $k < $stuck}]
+        append forward [format "%d %.9e %d %.4f\n" [expr {$k + 5}] $ix [expr {$k + 5}] [expr {$high ? 3.3 : 0.0}]]
     }
     set reverse ""
+    for {set k 0} {$k < 5} {incr k} {
+        append reverse [format "%d %.9e %d %.4f\n" $k $fs $k 3.3]
+    }
     for {set k 200} {$k >= 0} {incr k -1} {
         set ix [expr {$k * 0.005 * $fs}]
-        append reverse [format "%d %.9e %d %.4f\n" [expr {200 - $k}] $ix [expr {200 - $k}] [expr {$ix > $fall * $fs ? 3.3 : 0.0}]]
+        append reverse [format "%d %.9e %d %.4f\n" [expr {205 - $k}] $ix [expr {205 - $k}] [expr {$ix > $fall * $fs ? 3.3 : 0.0}]]
     }
     write_case trip_forward.txt $forward
     write_case trip_reverse.txt $reverse
@@ -123,9 +130,12 @@ proc supply_case {low high} {
     set fs 40e-6
     foreach {name fraction level} [list trip_low.txt $low 2.7 trip_high.txt $high 3.6] {
         set text ""
+        for {set k 0} {$k < 5} {incr k} {
+            append text [format "%d %.9e %d %.4f\n" $k 0.0 $k 0.0]
+        }
         for {set k 0} {$k <= 800} {incr k} {
             set ix [expr {(0.3 + $k * 0.0005) * $fs}]
-            append text [format "%d %.9e %d %.4f\n" $k $ix $k [expr {$ix >= $fraction * $fs ? $level : 0.0}]]
+            append text [format "%d %.9e %d %.4f\n" [expr {$k + 5}] $ix [expr {$k + 5}] [expr {$ix >= $fraction * $fs ? $level : 0.0}]]
         }
         write_case $name $text
     }
@@ -151,6 +161,16 @@ test trip-known {rising at 50 %, falling near 44.4 %} -body {
     trip_case 0.5 0.444
     lindex [post trip 3] 1
 } -match regexp -result {trip_pct = 49.7\d*\nhysteresis_pct = 5\.\d+}
+
+test trip-lead-in {a flag high in the lead-in steps alone is skipped} -body {
+    trip_case 0.5 0.444 3.3
+    lindex [post trip 3] 1
+} -match regexp -result {trip_pct = 49.7\d*\nhysteresis_pct = 5\.\d+}
+
+test trip-stuck {a flag still high after the lead-in must fail} -body {
+    trip_case 0.5 0.444 3.3 3
+    lindex [post trip 3] 0
+} -result 1
 
 test trip-missing {a missing reverse sweep must fail} -body {
     trip_case 0.5 0.444

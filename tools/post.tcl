@@ -18,6 +18,22 @@ proc data {name ncols} {
     read_table [file join [run_dir] $name] $ncols
 }
 
+# Rows of a step-counter sweep (step first) after its lead-in steps, which
+# hold the first input while ngspice's first solution settles.
+set lead_in 5
+proc swept {name} {
+    set rows {}
+    foreach row [data $name 4] {
+        if {[lindex $row 0] >= $::lead_in} {
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$name has no row after its $::lead_in lead-in steps"
+    }
+    return $rows
+}
+
 proc code_of {} {
     if {![info exists ::env(SIGNOFF_CODE)]} {
         error "SIGNOFF_CODE is not set"
@@ -80,8 +96,8 @@ proc vdd_of {} {
 proc do_trip {} {
     set fs [full_scale]
     set level [expr {[vdd_of] / 2.0}]
-    set forward [data trip_forward.txt 4]
-    set reverse [data trip_reverse.txt 4]
+    set forward [swept trip_forward.txt]
+    set reverse [swept trip_reverse.txt]
     set fx [column $forward 1]
     set fy [column $forward 3]
     set rx [column $reverse 1]
@@ -93,8 +109,8 @@ proc do_trip {} {
 # trip_low.txt at 2.7 V, trip_high.txt at 3.6 V: step ix step flag
 proc do_supply {} {
     set fs [full_scale]
-    set low [data trip_low.txt 4]
-    set high [data trip_high.txt 4]
+    set low [swept trip_low.txt]
+    set high [swept trip_high.txt]
     set tlow [trip_pct [column $low 1] [column $low 3] 1.35 $fs]
     set thigh [trip_pct [column $high 1] [column $high 3] 1.8 $fs]
     figure trip_low_pct $tlow

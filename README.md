@@ -4,13 +4,13 @@ vinpowertrip is an over-power trip for IHP SG13G2 3.3 V power-management chips. 
 
 ```
  iref --> bias --> IB sinks, IB/2 limit, cascode gates, vmid
- ix ----> buffer x --+-- +2x_x --> sum loop error node ---+
- iy ----> buffer y --+-- +2x_y --> sum loop error node    +--> squarer_pair --> I3s, I3d --> subtractor --+--> comparator --> flag
-                     +-- copies --> -2x_y into the difference loop, +2x_y and 0.5x_y into the subtractor  +--> pmon
+ ix ----> buffer x --+-- 2k x_x legs --> sum and difference error nodes --+
+ iy ----> buffer y --+-- 2k x_y legs --> sum error node                   +--> squarer_pair --> I3s, I3d --> subtractor --+--> comparator --> flag
+                     +-- copies --> -2k x_y into the difference loop, 2k x_y and 2k x_y / 5 into the subtractor   +--> pmon
  code1, code0 --> both buffers (m = 2 code1 + code0, input divided by 1 + m)
 ```
 
-Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well) in which M1 and M2 are diodes on IB sinks, so VSG1 + VSG2 = VSG3 + VSG4 and sqrt(I3) + sqrt(I4) = 2 sqrt(IB). A servo drives s2 so that I4 - I3 = 2x, which gives Isq = I3 + x = IB + x^2 / (4 IB). Both loops share M1 and its source node s1. The subtractor forms I3s - I3d + 2x_y - IB/2 = Ix Iy / (IB (1 + m)^2) - IB/2 at the comparator node, and a quarter-scale copy without the limit goes to `pmon`. The comparator is a push-pull current comparator whose hysteresis leg (IB/18) is switched in while `flag` is high.
+Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well) in which M1 and M2 are diodes on sinks of IBl = k^2 IB, so VSG1 + VSG2 = VSG3 + VSG4 and sqrt(I3) + sqrt(I4) = 2 sqrt(IBl). A servo drives s2 so that I4 - I3 = 2k x, which gives Isq = IBl + (k x)^2 / (4 IBl) = IBl + x^2 / (4 IB). With k = 1.25 the loops keep a margin over the input range, so the weak device of a loop still carries IB/16 at the corners of the input plane. Both loops share M1 and its source node s1, whose feed is a wide PMOS with its gate shifted below s1, and each s2 has a fixed 40 kohm conductance to a node that sits at s2's zero-input level. The subtractor forms I3s - I3d + 2k x_y - IB/2 = Ix Iy / (IB (1 + m)^2) - IB/2 at the comparator node, and a fifth-scale copy without the limit goes to `pmon`. The comparator is a push-pull current comparator whose hysteresis leg (IB/18) is switched in while `flag` is high.
 
 ## Ports
 
@@ -21,7 +21,7 @@ Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well
 | ix, iy | current in | +-(1 + m) 10 uA | rail-voltage and load-current sense |
 | code1, code0 | logic in | 0 or vdd | m = 2 code1 + code0, static straps |
 | flag | logic out | 0 or vdd | high while the product is above IB/2, drives one gate |
-| pmon | current in | +-IB/4 | quarter-scale product, Ix Iy / (4 IB (1 + m)^2), held near vdd/2 |
+| pmon | current in | +-IB/5 | fifth-scale product, Ix Iy / (5 IB (1 + m)^2), held near vdd/2 |
 
 ## Results
 
@@ -59,7 +59,7 @@ Everything not met, and every part of the specification not built yet, is listed
 | powerup | powerup | state after a 10 us supply ramp against a fresh DC operating point, inputs at zero and at the four plane corners, with the flag at the level the product asks for |
 | code_change | none | flag pulse width and product overshoot at pmon when code1 falls (code 3 to code 1) at Ix = 8 uA, Iy = 20 uA |
 
-The margin bench reads the netlists and finds the current sources by one rule. A current source is a MOS whose gate is a mirror line or a bias line, and whose drain is not its gate. A mirror line is a net on which a diode-connected device of the same type sits anywhere in the block, and the bias lines are iref, vbn, vbp, vcn and vcp under whatever name each cell gives them. Cascodes are current sources by this rule. Code switches, inverters and the comparator's gain stages are not, and the bench lists every device it left out with the reason. A source that feeds nothing but the source of a device outside the rule (the comparator's starving sources and its hysteresis sink) only carries current while that stage conducts, so it is judged only at points where that device is on and its drain sits more than 10 % of vdd from either rail.
+The margin bench reads the netlists and finds the current sources by one rule. A current source is a MOS whose gate is a mirror line or a bias line, and whose drain is not its gate. A mirror line is a net on which a diode-connected device of the same type sits anywhere in the block, and the bias lines are iref, vbn, vbp, vcn and vcp under whatever name each cell gives them. Cascodes are current sources by this rule. Code switches, inverters and the comparator's gain stages are not, and the bench lists every device it left out with the reason. A source that feeds nothing but the source of a device outside the rule (the comparator's starving sources and its hysteresis sink) only carries current while that stage conducts, so it is judged only at points where that device is on and its drain sits more than a fifth of vdd from either rail (the comparator's decided high state sits about 0.4 V below vdd at 2.7 V).
 
 The kit's operating point gives VDS and Vdsat as positive numbers for either device type, measured in the direction of conduction, and sets sdint to -1 for a device that conducts backwards. The bench takes VDS with that sign, so a reversed source reads far below zero.
 
@@ -76,7 +76,7 @@ make typ          # the whole block at typical: sweep at every code, then the tr
 bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl tests and the whole sign-off
 ```
 
-`make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, and `make budget` regenerates the slow_cold gm/I table and prints the error budget.
+`make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, `make layout` draws the core (squarer pair and subtractor) with Magic into build/layout, `make core` checks it (our own LU.b and wide-metal spacing script, then the core configuration's DRC, LVS, extraction and core bench, about 20 s on 8 cores), and `make pictures` redraws the two layout pictures in doc/. `make budget` prints the error budget from the budget_op bench, and `make attribution` reruns the trip at typ with mismatch on one cell at a time (about 18 min on 2 cores).
 
 `make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload and powerup benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread, and writes build/corners/table.md. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`).
 
@@ -86,10 +86,11 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 
 | Path | Contents |
 |---|---|
-| cells/*.sch | the five leaf cells (xschem), typed out by the scripts in cells/draft (from the draft netlists there, and squarer_pair from the device table in its script) |
+| cells/*.sch | the five leaf cells (xschem), each device with the reason for its size beside it |
 | cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
+| layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
 | benches/ | ngspice benches and their fixtures |
-| tools/ | Tcl measurement code, the loop bench and the error budget |
+| tools/ | Tcl measurement code, the loop and margin benches, the error budget, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | error budget, design review, review runs and failure notes |
+| signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
+| doc/ | error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
