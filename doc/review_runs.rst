@@ -26,7 +26,7 @@ The DC sweep (``trip`` bench, typ) gives 48.37 %. ``signoff sim signoff/vinpower
 Second revision findings
 ------------------------
 
-These runs measure the first circuit against findings C3, C4, C6 and C7 of the second design review. Each was made by ``signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0`` on the schematic.
+These runs measure the first circuit against findings C3, C4, C6 and C7 of the second design review. Each was made by ``signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0`` on the schematic.  The same findings on the second revision are in the design review table and in the README.
 
 C3, overload. The overload bench counts wrong flag points over the two quadrants of positive product out to 2 FS and the two quadrants of negative product within full scale. typ and slow_cold have none at codes 0 and 3. At fast_hot, with Iy = -FS, the flag falls again from Ix = -1.40 FS at code 3 (19 wrong points) and from -1.45 FS at code 0 (17), and with Ix = -FS from Iy = -1.75 FS and -1.80 FS. fast_hot_low has 20 wrong points at either code, from Ix = -1.40 FS and Iy = -1.70 FS. No negative product trips at any corner. At the crossing ss, 2.7 V, 125 C (``signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0``) the flag falls from Ix = -1.65 FS, which gives 8 wrong points.
 

@@ -447,10 +447,18 @@ test device-by-nets-resistor {a resistor on the same nets is not a transistor} -
     device_by_nets $netlist squarer_pair s2s c2 vss
 } -returnCodes error -match glob -result {no device in squarer_pair*}
 
-test plane-points {nine points, Iy outer, each input at -FS, 0 and +FS} -body {
+test plane-points {nine distinct points, each input at -FS, 0 and +FS, from zero input one step at a time} -body {
     set points [plane_points sum 40e-6]
-    list [llength $points] [lindex $points 0] [lindex $points 4] [lindex $points 5] [lindex $points 8]
-} -result {9 {sum_ix_minus_iy_minus -4e-5 -4e-5} {sum_ix_zero_iy_zero 0.0 0.0} {sum_ix_plus_iy_zero 4e-5 0.0} {sum_ix_plus_iy_plus 4e-5 4e-5}}
+    set names [lsort -unique [lmap point $points {lindex $point 0}]]
+    set steps 1
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set moved [expr {abs([lindex $a 1] - [lindex $b 1]) + abs([lindex $a 2] - [lindex $b 2])}]
+        if {abs($moved - 40e-6) > 1e-12} {
+            set steps 0
+        }
+    }
+    list [llength $points] [llength $names] [lindex $points 0] [lindex $points 6] $steps
+} -result {9 9 {sum_ix_zero_iy_zero 0.0 0.0} {sum_ix_minus_iy_minus -4e-5 -4e-5} 1}
 
 test plane-deck {one op and one ac per point, plots cleared after each} -body {
     set header /h.spice
@@ -460,7 +468,7 @@ test plane-deck {one op and one ac per point, plots cleared after each} -body {
         [llength [regexp -all -inline {\nop\n} $deck]] \
         [llength [regexp -all -inline {destroy all} $deck]] \
         [regexp {alter iix dc = 4e-5\nalter iiy dc = -4e-5\n} $deck] \
-        [regexp {wrdata /d/loop_sum_ix_plus_iy_plus.txt real\(loopgain\) imag\(loopgain\)\ndestroy all\n\.endc} $deck] \
+        [regexp {wrdata /d/loop_sum_ix_plus_iy_minus.txt real\(loopgain\) imag\(loopgain\)\ndestroy all\n\.endc} $deck] \
         [regexp {let loopgain = -v\(xdut.xsq.f2s\) / v\(xdut.xsq.brk\)} $deck]
 } -result {9 9 18 1 1 1}
 

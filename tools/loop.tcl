@@ -181,12 +181,15 @@ proc peak_gain {table} {
 }
 
 # Nine plane points {name ix iy}, each input at -FS, 0 and +FS.
+# The points run in a spiral out of zero input, one step of one input at a
+# time, because each operating point starts from the one before it; a cold
+# start at (-FS, -FS) found the sum loop dead at ff, -40 C, 3.6 V.
 proc plane_points {loop fs} {
     set points {}
-    foreach {ytag y} {minus -1 zero 0 plus 1} {
-        foreach {xtag x} {minus -1 zero 0 plus 1} {
-            lappend points [list ${loop}_ix_${xtag}_iy_$ytag [expr {$x * $fs}] [expr {$y * $fs}]]
-        }
+    foreach {xtag x ytag y} {zero 0 zero 0  plus 1 zero 0  plus 1 plus 1  zero 0 plus 1
+                             minus -1 plus 1  minus -1 zero 0  minus -1 minus -1
+                             zero 0 minus -1  plus 1 minus -1} {
+        lappend points [list ${loop}_ix_${xtag}_iy_$ytag [expr {$x * $fs}] [expr {$y * $fs}]]
     }
     return $points
 }
