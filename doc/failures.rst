@@ -159,3 +159,7 @@ The trip bench swept Ix in five segments, and every ngspice ``dc`` starts from a
 F28. Singular matrices at the resistors' inner nodes
 ----------------------------------------------------
 Even with the step-counter sweeps, one trip run in 30 at slow_cold lost a point at the falling crossing, where every stepping and then the transient operating point failed and ngspice aborted the run. The log showed singular matrices at the inner nodes of the rppd resistors and between the pieces of RL, which have no DC path but through the resistor models. A 1 Tohm shunt from every node to ground (ngspice's rshunt option, 1 pA per volt, against currents of 1 uA and more) removed every singular matrix and every fallback of that run, and the 30-sample runs at slow_cold, codes 3 and 0, then completed (sigma 1.59 % and 1.83 %). The option is set for every simulation of both configurations.
+
+F29. The margin bench's trip point inside the hysteresis window
+---------------------------------------------------------------
+The margin bench took its operating points in a fixed order and jumped to the trip point (FS/2, FS) from (+FS, +FS). That point lies inside the hysteresis window, where the comparator has two states, and at slow_cold, code 3 the jump needed ngspice's transient fallback, which came back half switched and read -403.6 mV on the y buffer's legs. The points now run one step of one input at a time out of zero input, and the trip point is reached from below in eighths of full scale, with the flag low. The same run then needs no fallback and reads -37.5 mV.

@@ -95,11 +95,11 @@ test probe-name {operating-point probe of the kit's inner device} -body {
     probe [lsearch -index 0 -inline [case_devices] xdut.xa.xs1] vdss
 } -result {@n.xdut.xa.xs1.nsg13_hv_pmos[vdss]}
 
-test deck-lines {one op per point, three values per source} -body {
+test deck-lines {one op per point and three on the way to the trip point, three values per source} -body {
     set lines [control_lines [case_devices] [case_roles] 40e-6]
     list [llength [lsearch -all $lines op]] [llength [lsearch -all -glob $lines {echo "margin *}]] \
         [llength [lsearch -all -glob $lines {echo "stage *}]] [lindex $lines 0] [lindex $lines 1]
-} -result {10 30 10 {alter iix dc = -4e-5} {alter iiy dc = -4e-5}}
+} -result {13 30 10 {alter iix dc = 0.0} {alter iiy dc = 0.0}}
 
 test known-margin {VDS - Vdsat in mV, least at its point} -body {
     set log [fake_log $clean {1_-1 xdut.xa.xs1 {0.45 0.2 1}}]
@@ -145,7 +145,7 @@ test stage-rail {a stage source is not judged while its stage sits at a rail} -b
 test stage-off {a stage source is not judged while its stage is off} -body {
     lassign [read_results [fake_log $clean {} {-0.2 1.2}] [case_roles] 3.3] rows skips
     lindex $skips 0
-} -result {-1_-1 xdut.xa.xt1 {xdut.xa.xw1 is off}}
+} -result {0_0 xdut.xa.xt1 {xdut.xa.xw1 is off}}
 
 test stage-judged {a stage source with its stage in the middle is judged} -body {
     set log [fake_log $clean {1_1 xdut.xa.xt1 {0.1 0.2 1}} {0.4 1.7}]

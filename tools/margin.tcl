@@ -216,8 +216,19 @@ proc classify {devices bias} {
 }
 
 # Input plane and trip point as fractions of full scale
+# Each operating point starts from the one before, so the points run one
+# step of one input at a time out of zero input. The trip point lies inside
+# the hysteresis window, where the comparator has two states, so it is
+# reached from below in eighths of full scale, with the flag low.
 proc points {} {
-    list {-1 -1} {-1 0} {-1 1} {0 -1} {0 0} {0 1} {1 -1} {1 0} {1 1} {0.5 1}
+    list {0 0} {0 1} {0.5 1} {1 1} {1 0} {1 -1} {0 -1} {-1 -1} {-1 0} {-1 1}
+}
+
+proc approach {point} {
+    if {$point eq {0.5 1}} {
+        return {{0.125 1} {0.25 1} {0.375 1}}
+    }
+    return {}
 }
 
 proc point_tag {point} {
@@ -252,6 +263,10 @@ proc control_lines {devices roles fs} {
     }
     set lines {}
     foreach point [points] {
+        foreach step [approach $point] {
+            lassign $step ix iy
+            lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op"
+        }
         lassign $point ix iy
         set tag [point_tag $point]
         lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op"
