@@ -130,6 +130,23 @@ proc rows::pin {net side x number} {
     uplevel #0 [list port make $number]
 }
 
+# Unit instances of a placement pattern: a device name gives its next finger
+# (NAME_1, NAME_2, ...), a dummy {model w l rail} gives dummyN.
+proc rows::interleave {pattern} {
+    set order {}
+    set count [dict create]
+    foreach device $pattern {
+        if {[llength $device] > 1} {
+            dict incr count dummy
+            lappend order [list dummy[dict get $count dummy] $device]
+        } else {
+            dict incr count $device
+            lappend order [list ${device}_[dict get $count $device] $device]
+        }
+    }
+    return $order
+}
+
 # Starts a cell and places its units: order is a list of {instance device}, where device
 # is a name in devices (name -> {model w l d g s b}) or a dummy {model w l rail}.
 # Returns the next free x.

@@ -29,26 +29,12 @@ set devices {
     XC3d {sg13_hv_nmos 5 4 ed d3d vss vss}
 }
 
-proc interleave {pattern} {
-    set order {}
-    set count [dict create]
-    foreach device $pattern {
-        if {[llength $device] > 1} {
-            dict incr count dummy
-            lappend order [list dummy[dict get $count dummy] $device]
-        } else {
-            dict incr count $device
-            lappend order [list ${device}_[dict get $count $device] $device]
-        }
-    }
-    return $order
-}
 
 # F1 and its replica interleaved; each feed mirror with its diode in the middle;
 # loop devices and sinks common-centroid about M1, dummies at the ends
 set ploop {sg13_hv_pmos 6.875 2 vdd}
 set nsink {sg13_hv_nmos 7.8125 10 vss}
-set order [interleave [list \
+set order [rows::interleave [list \
     XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XLI XLN \
     XF2s XF2s XBs XF2s XF2s XAs XF2d XF2d XBd XF2d XF2d XAd \
     $ploop XM2s XM2d XM3s XM3d XM4s XM4d XM1 XM1 XM4d XM4s XM3d XM3s XM2d XM2s $ploop \

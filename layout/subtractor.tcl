@@ -28,26 +28,10 @@ set devices {
     XYN1  {sg13_hv_nmos 2 8 yp1c gny vss vss}
 }
 
-# units: fingers of one device are drawn as separate units and interleaved with their mirror partner
-proc interleave {pattern} {
-    set order {}
-    set count [dict create]
-    foreach device $pattern {
-        if {[llength $device] > 1} {
-            dict incr count dummy
-            lappend order [list dummy[dict get $count dummy] $device]
-        } else {
-            dict incr count $device
-            lappend order [list ${device}_[dict get $count $device] $device]
-        }
-    }
-    return $order
-}
-
 # I3d mirror fingers interleaved with their copies, I3 copies likewise, dummies at the ends
 set pdummy {sg13_hv_pmos 7 6 vdd}
 set ndummy {sg13_hv_nmos 5 4 vss}
-set order [interleave [list \
+set order [rows::interleave [list \
     $pdummy XPI XP1 XPI XPI XP1 XPI XPI XP1 XPI XP2 XPI XP1 XPI XPI XP1 XPI XPI $pdummy \
     XPIC XLIM XCP XCPq \
     $ndummy XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS2 XI1 XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS1 $ndummy \
