@@ -24,6 +24,8 @@ The untrimmed trip point spreads with the mismatch of every copy on its way to t
 
 So a 1 % error in the I3d or the y term moves the trip by about 2.3 to 2.5 points, while the same error in I3s moves it by 0.3.
 
+The figures of this page (the operating-point table, the sigma lines, the one-cell runs, the trip runs and the bandwidth) were made on the buffer, subtractor and bias as they stand, with the squarer pair of the first circuit scaled to k = 1.25 (bleeds in, diode s1 feed), before the squarer pair of the second revision was merged. On the merged circuit the whole sign-off gives a trip sigma of 1.44 % at typ, 1.59 % at slow_cold, 1.26 % at fast_hot and 1.25 % at fast_hot_low (README, Results); the budget and ``make attribution`` have not been rerun on it.
+
 How the budget is computed
 --------------------------
 

@@ -25,30 +25,31 @@ Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (2 fF per local net, 20 fF per net between cells), made by `signoff run signoff/vinpowertrip.toml` on this commit's circuit, unless the table says otherwise. No layout is drawn yet, so no figure is extracted, although several rows ask for extracted figures.
+The figures come from the schematic with estimated wire loads (2 fF per local net, 20 fF per net between cells), made by `signoff run signoff/vinpowertrip.toml` on the circuit of this commit, unless the row says otherwise. Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma. The drawn core (squarer pair and subtractor) has its own configuration, whose one row is extracted, and its DRC, LVS and extracted figures are in doc/layout.rst.
 
-| Row | Limit | typ | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| trip_point, code 3, mean +- 3 sigma (30 samples) | 40 % to 60 % | 41.9 to 56.7 | 41.0 to 57.3 | 43.0 to 55.5 | met on the schematic |
-| trip_point_code0, mean +- 3 sigma | 40 % to 60 % | 41.4 to 59.1 | 40.3 to 59.7 | 42.7 to 57.8 | met on the schematic |
-| trip_delay | <= 300 ns | 98.5 | 80.3 | 119 | met on the schematic |
-| hysteresis | 3 % to 8 % | 4.95 | 4.85 | 5.0 | met |
-| supply_shift | <= 2 % | 0.45 | 0.45 | 0.40 | met |
-| bandwidth | >= 5 MHz | 17.6 | 18.6 | 14.2 | met on the schematic |
-| quiescent_current | <= 280 uA | 226 | | | met |
-| function_typical, codes 0 to 3 | <= 4 % | 3.87 (worst, code 0) | | | met |
-| function_corners, codes 0 to 3 | <= 6 % | 3.87 | 4.55 | 7.01 (code 0) | open |
-| loop_stability | >= 45 deg | 29.0 | 52.1 | 29.6 | open |
-| model_trip_match | <= 2 % | | | | open, no model yet |
-| trip_sigma (stretch) | <= 1.5 % | 2.45 | 2.72 | 2.08 | missed on the schematic |
-| thd (stretch) | <= 1 % | | | | no model yet |
-| current_source_margin, codes 0 and 3 | >= 150 mV | | -268 (code 0), -264 (code 3) | | open |
-| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 17 (code 0), 19 (code 3) | open, 20 at fast_hot_low |
-| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | met, 0 at fast_hot_low |
+| Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Status |
+|---|---|---|---|---|---|---|
+| trip_point, code 3 | 40 % to 60 % | 46.0 to 54.6 | 44.9 to 54.4 | 45.5 to 53.0 | 45.0 to 52.5 | met on the schematic |
+| trip_point_code0 | 40 % to 60 % | 46.2 to 56.2 | 44.9 to 55.9 | 44.8 to 53.9 | 44.4 to 53.3 | met on the schematic |
+| trip_delay (ns) | at most 300 | 128.8 | 101.9 | 152.5 | 124.6 | met on the schematic |
+| hysteresis (%) | 3 to 8 | 4.90 | 4.80 | 5.05 | 4.95 | met |
+| supply_shift (%) | at most 2 | 0.65 | 0.70 | 0.45 | 0.45 | met |
+| bandwidth (MHz) | at least 5 | 13.8 | 14.6 | 11.6 | 11.4 | met on the schematic |
+| quiescent_current (uA) | at most 280 | 253.7 | | | | met |
+| function_typical, worst code (%) | at most 4 | 1.61 (code 0) | | | | met |
+| function_corners, worst code (%) | at most 6 | 1.61 | 2.74 | 3.37 | 3.47 | met |
+| loop_stability (deg) | at least 45 | 58.4 | 58.6 | 58.3 | 58.1 | met |
+| current_source_margin (mV), codes 0 and 3 | at least 150 | | -37.0 / -37.5 | | | open, three attempts |
+| model_trip_match | at most 2 % | | | | | open, no model yet |
+| trip_sigma, code 3 (stretch, %) | at most 1.5 | 1.44 | 1.59 | 1.26 | 1.25 | missed at slow_cold |
+| thd (stretch) | at most 1 % | | | | | no model yet |
+| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | met |
+| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | met |
+| core_function, extracted core (%) | at most 6 | 2.71 | | | 4.70 (worst) | met, extracted |
 
-The last three rows were added after that run. Their figures come from `signoff sim signoff/vinpowertrip.toml BENCH --corner CORNER --at code=N --samples 0`, one bench at one corner at a time.
+The trip_delay, bandwidth, trip_point and trip_sigma rows ask for extracted figures. One whole run with the drawn core extracted gave trip delays of 123 ns to 183 ns and bandwidths of 8.4 MHz to 10.5 MHz (doc/layout.rst), but the block's configuration stays on the schematic because the loop and margin benches do not read the extracted netlist yet. The current_source_margin figures come from `signoff sim signoff/vinpowertrip.toml margin --corner slow_cold --at code=N`, run after the margin bench's fix of Design failures, F29.
 
-Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the review table and the notes on design failures are in `doc/`.
+Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the drawn core, the corners and crossings, the review table and the notes on design failures are in `doc/`.
 
 ## Benches of our own
 
