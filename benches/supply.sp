@@ -6,7 +6,7 @@
 .param fs = {(1 + code) * 10u}
 
 * one sweep of a step counter from zero input, 0.05 % steps from 30 % to 70 %,
-* with five lead-in steps at its start, as in the trip bench
+* with five settling steps at its start, as in the trip bench
 vstep step 0 0
 bforward 0 fwd i = {fs} * pwl(v(step), 5, 0, 65, 0.3, 865, 0.7)
 vforward fwd ix 0

@@ -12,7 +12,7 @@
 * to Ix: 0.5 % steps away from the crossings and 0.05 % steps near them.
 * Every new sweep starts from a fresh operating point, which at slow_cold
 * sometimes comes back from ngspice's transient fallback with the comparator
-* unsettled, so each sweep holds its first input for five lead-in steps,
+* unsettled, so each sweep holds its first input for five settling steps,
 * which the measurement skips.
 vstep step 0 0
 venf enf 0 1

@@ -154,7 +154,7 @@ The layout scripts load their cell by name, and Magic read the cell left in the 
 
 F27. A fresh operating point at a sweep segment
 -----------------------------------------------
-The trip bench swept Ix in five segments, and every ngspice ``dc`` starts from a fresh operating point. At slow_cold one or two samples in 30 could not find it at the start of the fine segment (30 % of full scale), fell back to the transient operating point and came back with the flag high, which the measurement rightly read as a fold-back. More Newton iterations for the first point (itl1=500) cleared one of the two. Each direction is now one sweep of a step counter that a bench source maps to Ix, coarse away from the crossings and fine near them, so a sweep starts fresh only at zero input or at full scale. Even there, one sample in 30 at slow_cold came back from the fallback with the flag high at zero input, to fall at the next step, so each sweep now holds its first input for five lead-in steps, which the measurement skips. A flag that is still wrong after the lead-in fails the measurement as before. The supply bench starts from zero input the same way.
+The trip bench swept Ix in five segments, and every ngspice ``dc`` starts from a fresh operating point. At slow_cold one or two samples in 30 could not find it at the start of the fine segment (30 % of full scale), fell back to the transient operating point and came back with the flag high, which the measurement rightly read as a fold-back. More Newton iterations for the first point (itl1=500) cleared one of the two. Each direction is now one sweep of a step counter that a bench source maps to Ix, coarse away from the crossings and fine near them, so a sweep starts fresh only at zero input or at full scale. Even there, one sample in 30 at slow_cold came back from the fallback with the flag high at zero input, to fall at the next step, so each sweep now holds its first input for five settling steps, which the measurement skips. A flag that is still wrong after them fails the measurement as before. The supply bench starts from zero input the same way.
 
 F28. Singular matrices at the resistors' inner nodes
 ----------------------------------------------------

@@ -162,12 +162,12 @@ test trip-known {rising at 50 %, falling near 44.4 %} -body {
     lindex [post trip 3] 1
 } -match regexp -result {trip_pct = 49.7\d*\nhysteresis_pct = 5\.\d+}
 
-test trip-lead-in {a flag high in the lead-in steps alone is skipped} -body {
+test trip-settling {a flag high in the settling steps alone is skipped} -body {
     trip_case 0.5 0.444 3.3
     lindex [post trip 3] 1
 } -match regexp -result {trip_pct = 49.7\d*\nhysteresis_pct = 5\.\d+}
 
-test trip-stuck {a flag still high after the lead-in must fail} -body {
+test trip-stuck {a flag still high after the settling steps must fail} -body {
     trip_case 0.5 0.444 3.3 3
     lindex [post trip 3] 0
 } -result 1

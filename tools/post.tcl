@@ -18,18 +18,18 @@ proc data {name ncols} {
     read_table [file join [run_dir] $name] $ncols
 }
 
-# Rows of a step-counter sweep (step first) after its lead-in steps, which
+# Rows of a step-counter sweep (step first) after its settling steps, which
 # hold the first input while ngspice's first solution settles.
-set lead_in 5
+set settling 5
 proc swept {name} {
     set rows {}
     foreach row [data $name 4] {
-        if {[lindex $row 0] >= $::lead_in} {
+        if {[lindex $row 0] >= $::settling} {
             lappend rows $row
         }
     }
     if {[llength $rows] == 0} {
-        error "$name has no row after its $::lead_in lead-in steps"
+        error "$name has no row after its $::settling settling steps"
     }
     return $rows
 }
