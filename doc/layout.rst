@@ -36,7 +36,7 @@ Results
      - match
      - match
    * - area
-     - 170,440 um2
+     - 196,890 um2
      - 78,287 um2
    * - LU.b and wide-metal spacing (``tools/kit_rules.py``)
      - no violation

@@ -47,7 +47,7 @@ The figures come from the schematic with estimated wire loads (2 fF per local ne
 | powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | met |
 | core_function, extracted core (%) | at most 6 | 2.71 | | | 4.70 (worst) | met, extracted |
 
-The trip_delay, bandwidth, trip_point and trip_sigma rows ask for extracted figures. One whole run with the drawn core extracted gave trip delays of 123 ns to 183 ns and bandwidths of 8.4 MHz to 10.5 MHz (doc/layout.rst), but the block's configuration stays on the schematic because the loop and margin benches do not read the extracted netlist yet. The current_source_margin figures come from `signoff sim signoff/vinpowertrip.toml margin --corner slow_cold --at code=N`, run after the margin bench's fix of Design failures, F29.
+The trip_delay, bandwidth, trip_point and trip_sigma rows ask for extracted figures. One whole run with the drawn core extracted gave trip delays of 123 ns to 183 ns and bandwidths of 8.4 MHz to 10.5 MHz (doc/layout.rst), but the block's configuration stays on the schematic because the loop and margin benches do not read the extracted netlist yet.
 
 Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the drawn core, the corners and crossings, the review table and the notes on design failures are in `doc/`.
 
