@@ -76,6 +76,15 @@ proc rows::drop {x y padw padh yt} {
     rect [expr {$x - 40}] [expr {$yt - 40}] [expr {$x + 40}] [expr {$yt + 40}] via3
 }
 
+# Guard ring tap at x, y on the ring's metal2 side, down to the bottom track of net
+proc rows::ring_tap {x y net} {
+    variable track
+    set yt $track(bottom,$net)
+    rect [expr {$x - 29}] [expr {$y - 60}] [expr {$x + 40}] [expr {$y + 60}] metal2 via2 via3
+    rect [expr {$x - 20}] $y [expr {$x + 20}] $yt metal4
+    rect [expr {$x - 40}] [expr {$yt - 40}] [expr {$x + 40}] [expr {$yt + 40}] via3
+}
+
 # Wires one unit's drain, source and gate to their tracks, and its guard ring to
 # its source, or to a track of its own where the bulk is another net.
 proc rows::hookup {name d g s b} {
@@ -102,9 +111,7 @@ proc rows::hookup {name d g s b} {
     if {$b eq $s} {
         rect [expr {$sx + 20}] [expr {$by - 50}] $bx [expr {$by + 50}] metal2
     } else {
-        rect [expr {$bx - 29}] [expr {$by - 60}] [expr {$bx + 40}] [expr {$by + 60}] metal2 via2 via3
-        rect [expr {$bx - 20}] $by [expr {$bx + 20}] $track(bottom,$b) metal4
-        rect [expr {$bx - 40}] [expr {$track(bottom,$b) - 40}] [expr {$bx + 40}] [expr {$track(bottom,$b) + 40}] via3
+        ring_tap $bx $by $b
     }
 }
 
@@ -207,10 +214,7 @@ proc rows::hookup_res {name top bottom body} {
     drop $x $y 80 80 $track(top,$top)
     lassign $pos($name,R2) x y
     drop $x $y 80 80 $track(bottom,$bottom)
-    set bx [expr {$x + 162}]
-    rect [expr {$bx - 29}] [expr {$y - 60}] [expr {$bx + 40}] [expr {$y + 60}] metal2 via2 via3
-    rect [expr {$bx - 20}] $y [expr {$bx + 20}] $track(bottom,$body) metal4
-    rect [expr {$bx - 40}] [expr {$track(bottom,$body) - 40}] [expr {$bx + 40}] [expr {$track(bottom,$body) + 40}] via3
+    ring_tap [expr {$x + 162}] $y $body
 }
 
 # Wires the caps' plates: TopMetal1 up to a Metal5 landing above the cap, Metal5 out to the
