@@ -143,7 +143,9 @@ proc rows::interleave {pattern} {
     set order {}
     set count [dict create]
     foreach device $pattern {
-        if {[llength $device] > 1} {
+        if {[lindex $device 0] eq "columns"} {
+            lappend order $device
+        } elseif {[llength $device] > 1} {
             dict incr count dummy
             lappend order [list dummy[dict get $count dummy] $device]
         } else {
@@ -154,19 +156,35 @@ proc rows::interleave {pattern} {
     return $order
 }
 
-# Starts a cell and places its units: order is a list of {instance device}, where device
-# is a name in devices (name -> {model w l d g s b}) or a dummy {model w l rail}.
-# Returns the next free x.
-proc rows::start {cell devices order gap} {
+# Starts an empty cell.
+proc rows::begin {cell} {
+    variable columns {}
     variable nets {}
     variable caps {}
     variable resistors {}
     variable cellname $cell
     load $cell -force
     units internal
+}
+
+# Places units from x: order is a list of {instance device}, where device is a
+# name in devices (name -> {model w l d g s b}) or a dummy {model w l rail}, or
+# {columns N}, which leaves room for N straps. Returns the next free x.
+proc rows::row {devices order gap x} {
+    variable nets
+    variable columns
     set units {}
-    foreach item $order {
+    foreach item [concat $order [list {columns 0}]] {
         lassign $item name device
+        if {$name eq "columns"} {
+            set x [place $units $x $gap]
+            set units {}
+            for {set i 0} {$i < $device} {incr i} {
+                lappend columns [expr {$x + 400 + 200 * $i}]
+            }
+            set x [expr {$x + 200 * $device + 600}]
+            continue
+        }
         if {[dict exists $devices $device]} {
             lassign [dict get $devices $device] model w l d g s b
         } else {
@@ -176,7 +194,7 @@ proc rows::start {cell devices order gap} {
         lappend units [list $name $model $w $l]
         lappend nets [list $name $d $g $s $b]
     }
-    place $units 0 $gap
+    return $x
 }
 
 # MIM capacitor w x l um with its lower left corner at x, y = 0: the top plate (first
@@ -240,6 +258,7 @@ proc rows::hookup_cap {name top bottom} {
 
 # Tracks, wiring, straps and ports; then saves the cell and writes its GDS.
 proc rows::finish {ports} {
+    variable columns
     variable pos
     variable track
     variable nets
@@ -252,7 +271,6 @@ proc rows::finish {ports} {
 
     # extent of every net on each side
     set ytop 0
-    set xend 0
     foreach item $nets {
         lassign $item name d g s b
         set sx [lindex $pos($name,S) 0]
@@ -264,7 +282,6 @@ proc rows::finish {ports} {
             dict lappend span $side,$net $x
         }
         set ytop [expr {max($ytop, [lindex $pos($name,G) 1])}]
-        set xend [expr {max($xend, $sx + 400)}]
     }
     foreach item $resistors {
         lassign $item name top bottom body
@@ -274,7 +291,6 @@ proc rows::finish {ports} {
         dict lappend span bottom,$bottom $x2
         dict lappend span bottom,$body [expr {$x2 + 162}]
         set ytop [expr {max($ytop, $y1)}]
-        set xend [expr {max($xend, $x2 + 400)}]
     }
     foreach item $caps {
         lassign $item name top bottom
@@ -283,29 +299,59 @@ proc rows::finish {ports} {
         dict lappend span top,$top $cx
         dict lappend span bottom,$bottom [expr {$bx + 600}]
         set ytop [expr {max($ytop, $cy + 2 * ($bx - $cx) + 1200)}]
-        set xend [expr {max($xend, $bx + 1200)}]
     }
 
-    # tracks, with room on the right for the straps
+    # Each track runs only over its own pins, because a track along the whole
+    # cell put 0.7 pF on every net and cost the s2 loops 50 degrees. A net with
+    # both a top and a bottom track is strapped in the free column that adds
+    # the least track, or else in a column left of the cell.
     set keys [lsort [dict keys $span]]
+    set left 0
+    set straps [dict create]
+    foreach key $keys {
+        lassign [split $key ,] side net
+        if {$side ne "top" || ![dict exists $span bottom,$net]} {
+            continue
+        }
+        set xs [concat [dict get $span top,$net] [dict get $span bottom,$net]]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        set best -1
+        set cost [expr {$x1 + 400 + 200 * ($left + 1)}]
+        foreach column $columns {
+            set extra [expr {max($x1, $column) - min($x0, $column) - ($x1 - $x0)}]
+            if {$extra < $cost} {
+                set best $column
+                set cost $extra
+            }
+        }
+        if {$best < 0} {
+            incr left
+            dict set straps $net [expr {-400 - 200 * $left}]
+        } else {
+            dict set straps $net $best
+            set columns [lsearch -all -inline -not -exact $columns $best]
+        }
+    }
     set bottom 0
     set top 0
     foreach key $keys {
         lassign [split $key ,] side net
         set xs [dict get $span $key]
+        if {[dict exists $straps $net]} {
+            lappend xs [dict get $straps $net]
+        }
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $span top,$net] && [dict exists $span bottom,$net]} {
-            set x1 [expr {$xend + 200 * [lsearch $keys top,$net]}]
-        }
         if {$side eq "bottom"} {
-            set y [expr {-600 - 160 * $bottom}]
+            set y [expr {-600 - 320 * $bottom}]
             incr bottom
         } else {
-            set y [expr {$ytop + 600 + 160 * $top}]
+            set y [expr {$ytop + 600 + 320 * $top}]
             incr top
         }
-        track $side $net $y [expr {min($x0, 0)}] $x1
+        track $side $net $y $x0 $x1
+        set start($side,$net) $x0
     }
 
     # wire
@@ -318,18 +364,15 @@ proc rows::finish {ports} {
     foreach item $resistors {
         hookup_res {*}$item
     }
-    foreach key $keys {
-        lassign [split $key ,] side net
-        if {$side eq "top" && [dict exists $span bottom,$net]} {
-            strap $net [expr {$xend + 200 * [lsearch $keys top,$net]}]
-        }
+    dict for {net x} $straps {
+        strap $net $x
     }
 
     # ports at the left end of their tracks
     set number 1
     foreach net $ports {
         set side [expr {[info exists track(bottom,$net)] ? "bottom" : "top"}]
-        pin $net $side -30 $number
+        pin $net $side $start($side,$net) $number
         incr number
     }
     save $cellname

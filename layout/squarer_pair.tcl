@@ -31,33 +31,40 @@ set devices {
 
 
 # F1 and its replica interleaved; each feed mirror with its diode in the middle;
-# loop devices and sinks common-centroid about M1, dummies at the ends
+# loop devices and sinks common-centroid about M1, dummies at the ends. The s2
+# loops' nets (f2, s2, g1, g2) run short, with strap columns beside their groups.
 set ploop {sg13_hv_pmos 6.875 2 vdd}
 set nsink {sg13_hv_nmos 7.8125 10 vss}
 set order [rows::interleave [list \
-    XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XLI XLN \
-    XF2s XF2s XBs XF2s XF2s XAs XF2d XF2d XBd XF2d XF2d XAd \
-    $ploop XM2s XM2d XM3s XM3d XM4s XM4d XM1 XM1 XM4d XM4s XM3d XM3s XM2d XM2s $ploop \
-    $nsink XN2s XN2d XN1 XN1 XN2d XN2s $nsink \
+    XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XLI XLN {columns 4} \
     XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s \
-    XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d]]
+    XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d {columns 4} \
+    XF2s XF2s XBs XF2s XF2s XAs XF2d XF2d XBd XF2d XF2d XAd {columns 4} \
+    $ploop XM2s XM2d XM3s XM3d XM4s XM4d XM1 XM1 XM4d XM4s XM3d XM3s XM2d XM2s $ploop \
+    $nsink XN2s XN2d XN1 XN1 XN2d XN2s $nsink {columns 8}]]
 
-# a failure must reach make, so leave Magic with a non-zero exit
 # a failure must reach make, so leave Magic with a non-zero exit
 if {[catch {
-    set x [rows::start squarer_pair $devices $order 3]
+    rows::begin squarer_pair
+
+    # The s1 feed's shift resistor and capacitor sit beside F1 at the left end,
+    # so that s1, h1 and k1 stay short. Every other piece is turned round, so
+    # that each inner node joins two pieces on the same side.
+    set x 0
+    foreach {piece top bottom} {1 h1 rl1 2 rl2 rl1 3 rl2 rl3 4 rl4 rl3 5 rl4 rl5 6 rl6 rl5 7 rl6 rl7 8 rl8 rl7 9 rl8 k1} {
+        set x [rows::res XRL_$piece 0.5 48 $top $bottom vss $x]
+        set x [expr {$x + 600}]
+    }
+    set x [rows::cap XCL 20 20 s1 h1 $x]
+    set x [rows::row $devices $order 3 [expr {$x + 1000}]]
 
     # resistors straight, so the drawn length is the simulated one
-    foreach {piece top bottom} {1 h1 rl1 2 rl1 rl2 3 rl2 rl3 4 rl3 rl4 5 rl4 rl5 6 rl5 rl6 7 rl6 rl7 8 rl7 rl8 9 rl8 k1} {
-        set x [rows::res XRL_$piece 0.5 48 $top $bottom vss [expr {$x + 600}]]
-    }
     set x [rows::res XRs 0.5 78 s2s c2 vss [expr {$x + 600}]]
     set x [rows::res XRd 0.5 78 s2d c2 vss [expr {$x + 600}]]
 
     # The generator stops at 30 um, so the big capacitors are units in
     # parallel of the same total area: 95 um square as ten 30 x 30.085,
     # 50 um square as four 25 um units.
-    set x [rows::cap XCL 20 20 s1 h1 [expr {$x + 1000}]]
     foreach unit {1 2 3 4} {
         set x [rows::cap XCC_$unit 25 25 c2 vdd [expr {$x + 1000}]]
     }

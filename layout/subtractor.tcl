@@ -39,11 +39,12 @@ set order [rows::interleave [list \
     XYP1 XYP1 XYQP XYP1 XYP1 XYP1 XYP1C \
     XYND XYNO XYND XYNO XYND XYNO XYND XYNO XYND XYNO \
     XYN1 XYN1 XYQN XYN1 XYN1 XYN1 XYN1C \
-    XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPC]]
+    XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPC {columns 16}]]
 
 # a failure must reach make, so leave Magic with a non-zero exit
 if {[catch {
-    rows::start subtractor $devices $order 3
+    rows::begin subtractor
+    rows::row $devices $order 3 0
     rows::finish {vdd vss d3s d3d gpy gny vbp vcn vcp ed ncmp pmon sp sn}
 }]} {
     puts stderr $::errorInfo

@@ -439,6 +439,18 @@ test break-gate-missing {a device that is not there must fail} -body {
     break_gate $netlist squarer_pair s2s nosuchnet vdd
 } -returnCodes error -match glob -result {no device in squarer_pair*}
 
+test break-gate-extracted {units named source first, as extraction may, move too} -body {
+    set extracted ".subckt squarer_pair vdd vss s2s f2s c2\nX0 vdd f2s s2s vdd sg13_hv_pmos w=20u l=1u\nX1 s2s f2s vdd vdd sg13_hv_pmos w=20u l=1u\nX2 vdd f2s f2s vdd sg13_hv_pmos w=10u l=1u\n.ends\n"
+    set out [break_gate $extracted squarer_pair s2s f2s vdd]
+    list [regexp {X0 vdd brk s2s vdd} $out] [regexp {X1 s2s brk vdd vdd} $out] \
+        [regexp {X2 vdd f2s f2s vdd} $out] [regexp {eX0_s shadow_X0_s 0 s2s 0 1} $out]
+} -result {1 1 1 1}
+
+test break-gate-wildcard-order {with a wildcard the named source must stay the source} -body {
+    set cell ".subckt comparator vdd vss in a\nXN in a out vss sg13_hv_nmos w=1u l=1u\n.ends\n"
+    break_gate $cell comparator * a in
+} -returnCodes error -match glob -result {no device in comparator*}
+
 test device-by-nets {finds the instance by its drain, gate and source} -body {
     device_by_nets $netlist squarer_pair f2s f2s vdd
 } -result xb

@@ -43,7 +43,9 @@ proc subckt_span {lines cell} {
 
 # Instances of cell whose drain, gate and source match the given patterns
 # ("*" matches any net); returns the joined lines, the index of the cell's
-# .ends and the indices of the matching lines.
+# .ends and the indices of the matching lines. An extracted netlist names
+# drain and source in either order, so where both are named nets a device
+# matches either way round.
 proc find_devices {text cell drain gate source} {
     set lines [split [string map [list "\n+" " "] $text] "\n"]
     lassign [subckt_span $lines $cell] start stop
@@ -55,7 +57,11 @@ proc find_devices {text cell drain gate source} {
             continue
         }
         lassign $words name d g s
-        if {[string match $drain $d] && [string match $gate $g] && [string match $source $s]} {
+        if {![string match $gate $g]} {
+            continue
+        }
+        if {([string match $drain $d] && [string match $source $s])
+                || ("*" ni [list $drain $source] && [string match $drain $s] && [string match $source $d])} {
             lappend hits $i
         }
     }
