@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout core pictures typ corners corner_runs test tcltest signoff budget attribution clean
+.PHONY: all netlist layout core pictures typ corners corner_runs model model_runs test tcltest signoff budget attribution clean
 
 all: netlist layout
 
@@ -82,6 +82,31 @@ build/corners/%.txt:
 	  $(SIGNOFF_SIM) $$1 --corner $$2 --at code=$$3 --samples $$([ $$1 = trip ] && echo 30 || echo 0) \
 	  -j 1 --out build/corners/$* > $@ 2>&1 || true
 
+# Model fit at every lock corner, code 3, one run folder a corner with one
+# thread, then the parameter table, each corner's model card for chip
+# simulations and the compiled model. A run takes about 40 s of CPU, so the
+# whole target takes under a minute on 8 cores and under 2 min on 2. A
+# missed row exits 1 and is still a result; a run that wrote no parameters
+# fails the table.
+MODEL_CORNERS := typ slow_cold fast_hot fast_hot_low
+
+model: netlist
+	rm -rf build/model
+	$(MAKE) --no-print-directory -j $(JOBS) model_runs
+	tclsh tools/model_table.tcl build/model $(MODEL_CORNERS) > build/model/parameters.md
+	for corner in $(MODEL_CORNERS); do \
+	  cp build/model/$$corner/spec/model/$${corner}_code_3.0/model_card.spice build/model/vinpowertrip_$$corner.spice || exit 1; \
+	done
+	openvaf model/vinpowertrip.va -o build/model/vinpowertrip.osdi
+	cat build/model/parameters.md
+
+model_runs: $(MODEL_CORNERS:%=build/model/%.txt)
+
+build/model/%.txt:
+	@mkdir -p build/model
+	status=0; $(SIGNOFF_SIM) model --corner $* --at code=3 --samples 0 -j 1 --out build/model/$* > $@ 2>&1 || status=$$?; \
+	  test $$status -le 1 || { cat $@; exit $$status; }
+
 tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
@@ -90,6 +115,8 @@ tcltest:
 	tclsh tests/margin.test
 	tclsh tests/corners.test
 	tclsh tests/kit_rules.test
+	tclsh tests/model.test
+	tclsh tests/model_table.test
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
 budget: netlist

@@ -40,9 +40,9 @@ The figures come from the schematic with estimated wire loads (2 fF per local ne
 | function_corners, worst code (%) | at most 6 | 1.61 | 2.74 | 3.37 | 3.47 | met |
 | loop_stability (deg) | at least 45 | 58.4 | 58.6 | 58.3 | 58.1 | met |
 | current_source_margin (mV), codes 0 and 3 | at least 150 | | -37.0 / -37.5 | | | open, three attempts |
-| model_trip_match | at most 2 % | | | | | open, no model yet |
+| model_trip_match (%) | at most 2 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met (signoff sim, see Model) |
 | trip_sigma, code 3 (stretch, %) | at most 1.5 | 1.44 | 1.59 | 1.26 | 1.25 | missed at slow_cold |
-| thd (stretch) | at most 1 % | | | | | no model yet |
+| thd, model (stretch, %) | at most 1 | 0.34 | 0.22 | 0.73 | 0.70 | met (signoff sim, see Model) |
 | overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | met |
 | powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | met |
 | core_function, extracted core (%) | at most 6 | 2.71 | | | 4.70 (worst) | met, extracted |
@@ -64,6 +64,72 @@ The margin bench reads the netlists and finds the current sources by one rule. A
 
 The kit's operating point gives VDS and Vdsat as positive numbers for either device type, measured in the direction of conduction, and sets sdint to -1 for a device that conducts backwards. The bench takes VDS with that sign, so a reversed source reads far below zero.
 
+## Model
+
+model/vinpowertrip.va is an event-free Verilog-A model of the whole block, with the block's pins, for chip simulations and for records too long to run on transistors. The product is a bicubic polynomial P(Ix, Iy) of the two pin currents behind one pole, and the decision is a bistable state s that runs from -1 (flag low) to +1 (flag high):
+
+```
+dIp/dt = (P(Ix, Iy) - Ip) / tau_p
+ds/dt  = (tanh(k (Ip - Ilim + Ihys (1 + s)/2)) - s) / tau_s
+flag   = vdd (1 + s)/2
+```
+
+The hysteresis term only acts in the high state, as the comparator's switched leg does, so the rising crossing stays at the limit. Written as Ihys s it would centre the window on the limit, and at typ the model's rising crossing then moves from 50.2 % to 55.8 %. The model uses no cross, timer, transition, idtmod or absdelay, because OpenVAF compiles them and gets them wrong.
+
+| Pin | In the model |
+|---|---|
+| ix, iy | a resistance rin to a voltage vin; the current that flows in, (V - vin)/rin, is the input |
+| iref | 10 kohm to vin_ref, a load only; the model does not follow the reference current |
+| code1, code0 | read smoothly (tanh over 50 mV about half the supply), m = 2 code1 + code0 divides both inputs by 1 + m; 1 Gohm to vss |
+| flag | vdd (1 + s)/2 through 2 kohm |
+| pmon | sinks Ip/5, as the block does, with 1 Gohm to half the supply |
+| vdd | the quiescent current as a conductance, idd/vdd of the corner |
+
+The code is read from the pins, so a code change during a run works, but the polynomial is fitted at code 3 alone. At the other codes the model scales its inputs by 1/(1 + m) and uses the same polynomial, so its product error there is that of code 3.
+
+### Fit
+
+The bench `model` (tools/model.tcl, with the fits in tools/fit.tcl) runs the block on transistors at one corner and code 3 through the bench fixture, fits the model, compiles it with OpenVAF into its run folder and runs it through the same fixture. Every parameter comes from that corner's runs:
+
+| Parameter | From |
+|---|---|
+| P | least squares over the four-quadrant grid (9 x 9 points of pmon times 5), in Ix and Iy of the pins over full scale |
+| rin, vin | a straight line through each pin's voltage against its current over the same grid |
+| Ilim, Ihys, k | the product at the block's rising and falling crossings, from DC sweeps with 0.05 % steps near each crossing |
+| tau_p | the -3 dB bandwidth with Ix at zero and Iy at full scale, first from the input node's pole, then over three model runs |
+| tau_s | the 30 % to 70 % trip delay, over the same three model runs |
+| idd | the supply current at zero input |
+
+We hold k Ihys at 40 at every corner, so the decision is bistable with plenty of margin. The tanh folds over slightly before Ip reaches the limit, and the limit and hysteresis are corrected for it in closed form, so the model's DC crossings land on the block's. The bench fails if the model's bandwidth or delay is still more than 2 % from the block's after the three runs.
+
+It prints trip_match_pct, the difference between the model's and the block's rising crossings in % of full scale, and thd_pct, from the model's pmon with a full-scale 100 kHz sine on Ix and Iy at full scale (harmonics 2 to 10 over the last two whole periods, after 10 us). It also prints the fitted parameters and the block's and the model's figures side by side, and writes them to parameters.txt in its run folder. One run takes about 40 s of CPU, nearly all of it on transistors.
+
+`make model` runs the bench at the four lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice) and the compiled model (build/model/vinpowertrip.osdi). The last run gave:
+
+| Figure | typ | slow_cold | fast_hot | fast_hot_low |
+|---|---|---|---|---|
+| trip, block and model (%) | 50.22 | 49.57 | 49.17 | 48.72 |
+| trip_match (%) | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| hysteresis, block and model (%) | 4.90 | 4.80 | 5.05 | 4.95 |
+| bandwidth, block and model (MHz) | 13.79 | 14.57 | 11.61 | 11.37 |
+| trip delay, block and model (ns) | 128.8 | 101.9 | 152.5 | 124.6 |
+| pmon, model against block, worst grid point (% of IB) | 0.07 | 0.07 | 0.26 | 0.24 |
+| THD, model (%) | 0.34 | 0.22 | 0.73 | 0.70 |
+| Ilim (uA) | 5.214 | 5.195 | 5.222 | 5.206 |
+| Ihys (uA) | 0.568 | 0.554 | 0.587 | 0.579 |
+| k (1/uA) | 70.4 | 72.2 | 68.2 | 69.1 |
+| tau_p (ns) | 8.58 | 8.26 | 10.24 | 10.48 |
+| tau_s (ns) | 160.1 | 123.1 | 191.2 | 152.2 |
+| rin (kohm) | 6.20 | 5.70 | 7.30 | 7.42 |
+| vin (V) | 1.686 | 1.388 | 1.843 | 1.391 |
+| idd (uA) | 253.7 | 249.2 | 257.0 | 252.5 |
+
+The trip match is close to zero by construction, because Ilim is placed on the block's crossing. The row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above.
+
+### In a chip simulation
+
+Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix and iy from Norton sources (the benches use 20 Mohm and 1 pF), never from ideal voltage sources, because the pins are resistances of about 6 kohm to about 1.7 V and the model reads the current that flows in. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and prints `trip_pct = 50.73` at typ, where the DC trip is 50.22 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
+
 ## Sign-off
 
 The project needs `signoff`, the group's sign-off tool, which must be on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` the verdict is `SIGNOFF OPEN`.
@@ -77,7 +143,7 @@ make typ          # the whole block at typical: sweep at every code, then the tr
 bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl tests and the whole sign-off
 ```
 
-`make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, `make layout` draws the core (squarer pair and subtractor) with Magic into build/layout, `make core` checks it (our own LU.b and wide-metal spacing script, then the core configuration's DRC, LVS, extraction and core bench, about 20 s on 8 cores), and `make pictures` redraws the two layout pictures in doc/. `make budget` prints the error budget from the budget_op bench, and `make attribution` reruns the trip at typ with mismatch on one cell at a time (about 18 min on 2 cores).
+`make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, `make layout` draws the core (squarer pair and subtractor) with Magic into build/layout, `make core` checks it (our own LU.b and wide-metal spacing script, then the core configuration's DRC, LVS, extraction and core bench, about 20 s on 8 cores), and `make pictures` redraws the two layout pictures in doc/. `make model` fits the Verilog-A model at the four lock corners (under a minute on 8 cores, see Model). `make budget` prints the error budget from the budget_op bench, and `make attribution` reruns the trip at typ with mismatch on one cell at a time (about 18 min on 2 cores).
 
 `make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload and powerup benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread, and writes build/corners/table.md. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`).
 
@@ -91,7 +157,8 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 | cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
 | layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
 | benches/ | ngspice benches and their fixtures |
-| tools/ | Tcl measurement code, the loop and margin benches, the error budget, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
+| model/ | the Verilog-A model and an example deck |
+| tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write |
 | signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
 | doc/ | error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
