@@ -399,7 +399,7 @@ proc parameter_figures {parameters} {
 }
 
 proc main {} {
-    global header netlist rundir root here ib fit_passes forward_map reverse_map sweep_start
+    global header netlist rundir root here ib fit_passes forward_map reverse_map
     set header [need_env SIGNOFF_HEADER]
     set netlist [need_env SIGNOFF_NETLIST]
     set rundir [need_env SIGNOFF_DIR]
