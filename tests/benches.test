@@ -341,7 +341,7 @@ test powerup-short {a transient that stops early must fail} -body {
 } -match glob -result {1 *powerup_tran_pp.txt ends at 10 us, before 30 us*}
 
 # code change at 3.3 V: code1 falls at 1 us, the product goes from 10 % to
-# 40 % of full scale through the given bumps {start end peak}, and the flag
+# 40 % of full scale (pmon at a fifth of it) through the given bumps {start end peak}, and the flag
 # is high on the samples from rise to fall, both in us, so each pulse
 # reads 5 ns longer than fall - rise
 proc code_change_case {bumps spans {code0 3.3} {stop 3.0}} {
@@ -362,7 +362,7 @@ proc code_change_case {bumps spans {code0 3.3} {stop 3.0}} {
             }
         }
         append text [format "%.6e %.4f %.6e %.4f %.4f\n" [expr {$t * 1e-6}] $flag \
-            [expr {$product / 400.0 * 10e-6}] $code1 $code0]
+            [expr {$product / 500.0 * 10e-6}] $code1 $code0]
     }
     write_case code_change.txt $text
 }

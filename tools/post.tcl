@@ -289,9 +289,9 @@ proc do_powerup {} {
     figure mismatched_states $count
 }
 
-# code_change.txt: time, flag, i(vpmon), code1 and code0. The change is
-# taken where code1 falls through vdd/2, and the settled product is the
-# mean of the last 0.5 us.
+# code_change.txt: time, flag, i(vpmon), code1 and code0. pmon carries a
+# fifth of the product, as in the sweep. The change is taken where code1
+# falls through vdd/2, and the settled product is the mean of the last 0.5 us.
 proc do_code_change {} {
     set vdd [vdd_of]
     set table [data code_change.txt 5]
@@ -299,7 +299,7 @@ proc do_code_change {} {
     set flags [column $table 1]
     set products {}
     foreach value [column $table 2] {
-        lappend products [expr {400.0 * $value / $::ib}]
+        lappend products [expr {500.0 * $value / $::ib}]
     }
     set level [expr {$vdd / 2.0}]
 
