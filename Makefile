@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout core pictures typ corners corner_runs test tcltest signoff budget attribution clean
+.PHONY: all netlist layout core pictures typ corners corner_runs test tcltest signoff budget attribution plotter datasheet clean
 
 all: netlist layout
 
@@ -90,6 +90,7 @@ tcltest:
 	tclsh tests/margin.test
 	tclsh tests/corners.test
 	tclsh tests/kit_rules.test
+	tclsh tests/datasheet.test
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
 budget: netlist
@@ -133,6 +134,24 @@ test: netlist layout tcltest
 signoff: netlist layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+
+# gnuplot from Debian's packages, for the datasheet's plots
+plotter:
+	command -v gnuplot > /dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox > /dev/null; } \
+	  || { echo "could not install gnuplot-nox"; exit 1; }
+	gnuplot -e 'set terminal pngcairo' || { echo "gnuplot has no pngcairo terminal"; exit 1; }
+
+# doc/datasheet.rst and its plots from the last sign-off (make signoff first).
+# The code_change bench has no row, so the sign-off skips it and we run it
+# here on the same netlists, which the generator checks.
+datasheet: plotter
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	$(SIGNOFF_SIM) code_change --corner typ,slow_cold,fast_hot,fast_hot_low --at code=3 --samples 0 -j 2 \
+	  --out build/datasheet/code_change > build/datasheet/code_change.txt \
+	  || { cat build/datasheet/code_change.txt; exit 1; }
+	tclsh tools/plots.tcl build/signoff/vinpowertrip/spec build/datasheet/plots doc
+	tclsh tools/datasheet.tcl build/signoff/vinpowertrip build/signoff/vinpowertrip_core \
+	  build/datasheet/code_change doc doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -83,6 +83,10 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 
 The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss cold at 3.6 V, the MIM capacitors at the opposite corner to the transistors, sf and fs) are in signoff/crossings.toml, which CI never reads. They are run by hand, for example `signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0`.
 
+## Datasheet
+
+`make datasheet` writes doc/datasheet.rst and its plots (doc/datasheet_product.png, doc/datasheet_trip.png and doc/datasheet_bandwidth.png) from the last sign-off, so run `make signoff` first. It reads build/signoff/vinpowertrip and build/signoff/vinpowertrip_core (report.json, spec/values.csv, spec/table.md and the run folders of the plots), signoff/pending and the committed budget operating points, and it tags every figure as model, schematic or extracted with the run that made it. The code_change bench has no row, so the sign-off skips it, and the target runs it at the four lock corners on the same netlists (about 25 s). The generator stops with a message when a report, a section of it or a figure it needs is missing or cannot be parsed, and when build/netlist is no longer what the sign-off simulated. The plots need gnuplot, which the target installs from Debian's gnuplot-nox when it is missing. The datasheet and its plots are committed, and each is made again whenever the sign-off changes.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -91,7 +95,7 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 | cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
 | layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
 | benches/ | ngspice benches and their fixtures |
-| tools/ | Tcl measurement code, the loop and margin benches, the error budget, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
+| tools/ | Tcl measurement code, the loop and margin benches, the error budget, the datasheet and its plots, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write |
 | signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
-| doc/ | error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
+| doc/ | the datasheet (generated), error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
