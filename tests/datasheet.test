@@ -126,6 +126,10 @@ test limit-forms {the three forms of a limit} -body {
         [::vptdatasheet::parse_limit "at least 5"] [::vptdatasheet::parse_limit "at most -2.5"]
 } -result {{min 3 max 8} {min 5} {max -2.5}}
 
+test limit-none {a row without a bar has an empty limit} -body {
+    ::vptdatasheet::parse_limit "no limit"
+} -result {}
+
 test limit-garbled {a limit of another form must fail} -body {
     ::vptdatasheet::parse_limit "below 8"
 } -returnCodes error -match glob -result {cannot parse the limit*}
@@ -259,7 +263,7 @@ test worst-min-down {over a min the smallest is worst, falling order} -body {
 
 test worst-two-sided {a two-sided limit has no single worst} -body {
     ::vptdatasheet::worst {{45 3} {55 3}} {min 40 max 60}
-} -returnCodes error -match glob -result {*two-sided*}
+} -returnCodes error -match glob -result {*only a one-sided limit*}
 
 test cell-code {a cell over several codes names the worst code, in both orders} -body {
     set values {}
@@ -273,6 +277,10 @@ test cell-range {a two-sided row gives its range, in both orders} -body {
     set values [list [dict create value 54.6325 code 3] [dict create value 45.9708 code 3]]
     list [::vptdatasheet::corner_cell $values {min 40 max 60}] [::vptdatasheet::corner_cell [lreverse $values] {min 40 max 60}]
 } -result {{45.97 to 54.63} {45.97 to 54.63}}
+
+test cell-no-limit {a row without a bar gives its range} -body {
+    ::vptdatasheet::corner_cell [list [dict create value 0.12 code 3] [dict create value 0.1 code 3]] {}
+} -result {0.1 to 0.12}
 
 test format-zero {a count of zero prints as 0} -body {
     list [::vptdatasheet::fmt 0.0] [::vptdatasheet::fmt -37.0] [::vptdatasheet::fmt 253.677]
@@ -299,6 +307,17 @@ test rows-model {a model row without figures says so and is unmet} -setup fresh 
     list [dict get $row cells] [dict get $row tag] [dict get $row met] [dict get $row reason]
 } -result {{{model not in this run} {model not in this run}} model 0 {not measured: there is no [[bench]] named model yet}}
 
+test rows-model-known {a model figure is tagged model although its netlist is the schematic} -setup fresh -body {
+    set run [mini_run]
+    set extra [list [dict create row thd corner typ code 3 statistic {} value 0.42 unit % netlist schematic]]
+    set run [dict replace $run values [concat [dict get $run values] $extra]]
+    set row [row_of [::vptdatasheet::rows_of $run] thd]
+    set text [::vptdatasheet::model_section $run]
+    list [dict get $row cells] [dict get $row tag] \
+        [string match "*   * - model.thd_pct\n     - 0.42\n     - model not in this run\n*" $text] \
+        [string match "*   * - model.ilim_ua\n     - model not in this run\n     - model not in this run\n*" $text]
+} -result {{0.42 {model not in this run}} model 1 1}
+
 test rows-pending {a passing row on the pending list stands as unmet with the pending reason} -setup fresh -body {
     set row [row_of [::vptdatasheet::rows_of [mini_run {{mini:spec:trip_delay {not extracted yet}}}]] trip_delay]
     list [dict get $row met] [dict get $row reason]
@@ -316,6 +335,18 @@ test run-no-row {a row of the configuration missing from the report must fail} -
         [::vptdatasheet::slurp [file join $::cases run report.json] report]]
     ::vptdatasheet::rows_of [dict replace $run report [::vptdatasheet::read_report [file join $::cases run report.json]]]
 } -returnCodes error -match glob -result {*neither an item nor a stretch note for row bandwidth}
+
+test run-stray-row {a figure of a row that the configuration lacks must fail} -setup fresh -body {
+    set run [mini_run]
+    set extra [list [dict create row gain corner typ code 3 statistic {} value 1 unit dB netlist schematic]]
+    ::vptdatasheet::rows_of [dict replace $run values [concat [dict get $run values] $extra]]
+} -returnCodes error -match glob -result {*row gain, which the configuration does not list}
+
+test run-stray-corner {a figure at a corner that the configuration lacks must fail} -setup fresh -body {
+    set run [mini_run]
+    set extra [list [dict create row bandwidth corner fast_hot code 3 statistic {} value 9 unit MHz netlist layout]]
+    ::vptdatasheet::rows_of [dict replace $run values [concat [dict get $run values] $extra]]
+} -returnCodes error -match glob -result {*at fast_hot, which the configuration does not list}
 
 test run-other-design {a report of another design must fail} -setup fresh -body {
     mini_run

@@ -109,8 +109,12 @@ proc ::vptdatasheet::read_table {path} {
     return $table
 }
 
-# "at least 3, at most 8" -> {min 3 max 8}
+# "at least 3, at most 8" -> {min 3 max 8}; a row without a bar reads
+# "no limit"
 proc ::vptdatasheet::parse_limit {text} {
+    if {$text eq "no limit"} {
+        return {}
+    }
     if {[regexp {^at least (-?[0-9.eE+-]+), at most (-?[0-9.eE+-]+)$} $text -> low high]} {
         set limit [dict create min $low max $high]
     } elseif {[regexp {^at least (-?[0-9.eE+-]+)$} $text -> low]} {
@@ -244,8 +248,8 @@ proc ::vptdatasheet::worst {pairs limit} {
     if {[llength $pairs] == 0} {
         error "worst: no values"
     }
-    if {[dict exists $limit max] && [dict exists $limit min]} {
-        error "worst: a two-sided limit has no single worst"
+    if {[dict size $limit] != 1} {
+        error "worst: only a one-sided limit has a single worst"
     }
     set sign [expr {[dict exists $limit max] ? 1 : -1}]
     set best [lindex $pairs 0]
@@ -263,7 +267,7 @@ proc ::vptdatasheet::corner_cell {values limit} {
     set numbers [lmap pair $pairs {lindex $pair 0}]
     set low [tcl::mathfunc::min {*}$numbers]
     set high [tcl::mathfunc::max {*}$numbers]
-    if {[dict exists $limit max] && [dict exists $limit min]} {
+    if {[dict size $limit] != 1} {
         if {$low == $high} {
             return [fmt $low]
         }
@@ -274,6 +278,13 @@ proc ::vptdatasheet::corner_cell {values limit} {
         return [fmt $value]
     }
     return "[fmt $value] (code $code)"
+}
+
+proc ::vptdatasheet::values_of {run row} {
+    lmap value [dict get $run values] {
+        if {[dict get $value row] ne $row} continue
+        set value
+    }
 }
 
 # Rows of one run in the configuration's order, each with its cells per
@@ -289,6 +300,15 @@ proc ::vptdatasheet::rows_of {run} {
     set notes [dict get $report checks spec notes]
     set table [dict get $run table]
     set corners [dict get $config corners]
+    set names [lmap row [dict get $config rows] {dict get $row name}]
+    foreach value [dict get $run values] {
+        if {[dict get $value row] ni $names} {
+            error "values.csv has figures of row [dict get $value row], which the configuration does not list"
+        }
+        if {[dict get $value corner] ni $corners} {
+            error "values.csv has figures at [dict get $value corner], which the configuration does not list"
+        }
+    }
 
     set out {}
     foreach row [dict get $config rows] {
@@ -299,10 +319,7 @@ proc ::vptdatasheet::rows_of {run} {
             error "the last sign-off's table has no row \"$about\" ($name); run make signoff again"
         }
         set limit [parse_limit [dict get $table $about limit]]
-        set values [lmap value [dict get $run values] {
-            if {[dict get $value row] ne $name} continue
-            set value
-        }]
+        set values [values_of $run $name]
 
         # status from the report, then the pending list
         if {[dict exists $items $name]} {
@@ -468,13 +485,6 @@ proc ::vptdatasheet::run_line {run} {
         [dict get $run config_path] [dict get $report version] [dict get $report verdict] $count $digest
 }
 
-proc ::vptdatasheet::values_of {run row} {
-    lmap value [dict get $run values] {
-        if {[dict get $value row] ne $row} continue
-        set value
-    }
-}
-
 proc ::vptdatasheet::row_named {rows name} {
     foreach row $rows {
         if {[dict get $row name] eq $name} {
@@ -612,10 +622,16 @@ Every figure below names its run and says whether it comes from the model, from 
     }
 
     foreach run $runs {
-        set notes [lmap note [dict get $run report checks spec notes] {
-            if {[string match "stretch row *" $note]} continue
-            set note "- $note"
+        set names [lmap row [dict get $run config rows] {dict get $row name}]
+        set notes [lmap item [dict get $run report checks spec items] {
+            if {[dict get $item name] in $names} continue
+            set item "- item [dict get $item name], [dict get $item status]: [dict get $item text]"
         }]
+        foreach note [dict get $run report checks spec notes] {
+            if {![string match "stretch row *" $note]} {
+                lappend notes "- $note"
+            }
+        }
         if {[llength $notes] > 0} {
             append text "\nThe [dict get $run key] run notes:\n\n" [join $notes \n] \n
         }
