@@ -225,6 +225,11 @@ test pending-garbled {a pending line without a reason must fail} -setup fresh -b
     ::vptdatasheet::read_pending [write_case pending "mini:spec:bandwidth\n"]
 } -returnCodes error -match glob -result {*line 1: cannot parse*}
 
+test description-reference {the missing reference-good leg is stated only while it is open} -body {
+    list [string match "*reference-good leg is not built*" [::vptdatasheet::description {{reference_good_leg {not built}}}]] \
+        [string match "*reference-good leg*" [::vptdatasheet::description {{model {not built}}}]]
+} -result {1 0}
+
 # tags
 
 test tag-model {a figure of the model bench is model, whatever its netlist} -body {
