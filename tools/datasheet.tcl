@@ -534,10 +534,10 @@ Operating conditions
 --------------------
 
 }
-    append text [list_table {Condition Min Typ Max Unit} {
-        {"supply, vdd to vss" 2.7 3.3 3.6 V}
-        {temperature -40 27 125 C}
-        {"reference current into iref (IB)" "" 10 "" uA}
+    append text [list_table {Condition Range Typical} {
+        {"supply, vdd to vss" "2.7 V to 3.6 V" "3.3 V"}
+        {temperature "-40 C to 125 C" "27 C"}
+        {"reference current into iref (IB)" "10 uA" "10 uA"}
     }]
     append text "\nEvery bias of the block, the limit and the hysteresis leg included, is a copy of the reference current, so the limit, the full scale and the hysteresis all scale with IB."
     foreach entry $pending {
