@@ -145,6 +145,9 @@ plotter:
 # The code_change bench has no row, so the sign-off skips it and we run it
 # here on the same netlists, which the generator checks.
 datasheet: plotter
+	for design in vinpowertrip vinpowertrip_core; do \
+	  test -f build/signoff/$$design/report.json || { echo "no report in build/signoff/$$design: run make signoff first"; exit 1; }; \
+	done
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	$(SIGNOFF_SIM) code_change --corner typ,slow_cold,fast_hot,fast_hot_low --at code=3 --samples 0 -j 2 \
 	  --out build/datasheet/code_change > build/datasheet/code_change.txt \
