@@ -50,7 +50,7 @@ pictures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png; done
 
 # whole block at typical: the sweep at every code, then the trip
-typ: netlist
+typ: netlist layout
 	@mkdir -p build/typ
 	for code in 0 1 2 3; do \
 	  $(SIGNOFF_SIM) sweep --corner typ --at code=$$code | tee build/typ/sweep_code$$code.txt || exit 1; \
@@ -66,7 +66,7 @@ CORNER_RUNS := $(foreach corner,$(CORNERS),\
   $(foreach bench,delay supply bandwidth loop powerup,$(bench)-$(corner)-3) \
   $(foreach bench,margin overload,$(bench)-$(corner)-0 $(bench)-$(corner)-3))
 
-corners: netlist
+corners: netlist layout
 	rm -rf build/corners
 	$(MAKE) --no-print-directory -j $(JOBS) corner_runs
 	status=0; tclsh tools/corners_table.tcl build/corners > build/corners/table.md || status=$$?; \
@@ -90,7 +90,7 @@ build/corners/%.txt:
 # fails the table.
 MODEL_CORNERS := typ slow_cold fast_hot fast_hot_low
 
-model: netlist
+model: netlist layout
 	rm -rf build/model
 	$(MAKE) --no-print-directory -j $(JOBS) model_runs
 	tclsh tools/model_table.tcl build/model $(MODEL_CORNERS) > build/model/parameters.md
@@ -122,7 +122,7 @@ tcltest:
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
 budget: netlist
 	for corner in typ slow_cold; do \
-	  $(SIGNOFF_SIM) budget_op --corner $$corner --at code=3 --samples 0 --out build/budget/$$corner > /dev/null || exit 1; \
+	  $(SIGNOFF_SIM) budget_op --corner $$corner --at code=3 --samples 0 --schematic --out build/budget/$$corner > /dev/null || exit 1; \
 	  tclsh tools/budget.tcl extract build/budget/$$corner/spec/budget_op/$${corner}_code_3.0/run.log \
 	    doc/budget_op_$$corner.txt "budget_op at $$corner, code 3, trip point; made by make budget" || exit 1; \
 	  echo "$$corner:"; \
@@ -135,7 +135,7 @@ budget: netlist
 # so only a higher code stops the loop; the report fails on a missing run.
 attribution: netlist
 	@mkdir -p build/attribution
-	$(SIGNOFF_SIM) budget_op --corner typ --at code=3 --samples 0 --out build/attribution/op > /dev/null
+	$(SIGNOFF_SIM) budget_op --corner typ --at code=3 --samples 0 --schematic --out build/attribution/op > /dev/null
 	tclsh tools/budget.tcl extract build/attribution/op/spec/budget_op/typ_code_3.0/run.log \
 	  build/attribution/op_typ.txt "budget_op at typ, code 3, trip point"
 	for cell in all $(CELLS); do \

@@ -9,17 +9,19 @@
 .param fs = {(1 + code) * 10u}
 
 * Each direction is one sweep of a step counter, which a bench source maps
-* to Ix: 0.5 % steps away from the crossings and 0.05 % steps near them.
+* to Ix: 0.5 % steps away from the crossings and 0.1 % steps near them.
+* Steps of 0.05 % doubled the CPU time of the mismatch runs with the core
+* extracted, for a quantisation far below the trip sigma.
 * Every new sweep starts from a fresh operating point, which at slow_cold
 * sometimes comes back from ngspice's transient fallback with the comparator
 * unsettled, so each sweep holds its first input for five settling steps,
 * which the measurement skips.
 vstep step 0 0
 venf enf 0 1
-bforward 0 fwd i = {fs} * v(enf) * pwl(v(step), 5, 0, 65, 0.3, 865, 0.7, 1125, 2.0)
+bforward 0 fwd i = {fs} * v(enf) * pwl(v(step), 5, 0, 65, 0.3, 465, 0.7, 725, 2.0)
 vforward fwd ix 0
 venr enr 0 0
-breverse 0 rev i = {fs} * v(enr) * pwl(v(step), 5, 1.0, 85, 0.6, 885, 0.2)
+breverse 0 rev i = {fs} * v(enr) * pwl(v(step), 5, 1.0, 85, 0.6, 485, 0.2)
 vreverse rev ix 0
 
 .control
@@ -29,13 +31,13 @@ set fsv = "$&fsv"
 alter iiy dc = $fsv
 
 * forward: coarse, fine near the rising crossing, coarse on to 2 FS for fold-back
-dc vstep 0 1125 1
+dc vstep 0 725 1
 wrdata trip_forward.txt i(vforward) v(flag)
 
 * reverse: starts above the rising crossing, so the flag starts high
 alter venf dc = 0
 alter venr dc = 1
-dc vstep 0 885 1
+dc vstep 0 485 1
 wrdata trip_reverse.txt i(vreverse) v(flag)
 .endc
 .end

@@ -35,7 +35,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - R5
      - A transient trip ramp reads late and costs hours of CI.
      - costs margin and CI time
-     - Trip and hysteresis come from DC sweeps with 0.05 % steps near the crossings.
+     - Trip and hysteresis come from DC sweeps with 0.1 % steps near the crossings (0.05 % in the model bench, which runs once a corner).
      - trip bench at typ against two transient ramps (Review runs)
    * - R6
      - The error budget left out common terms and used one device's sigma for a mirror.

@@ -163,3 +163,9 @@ Even with the step-counter sweeps, one trip run in 30 at slow_cold lost a point 
 F29. The margin bench's trip point inside the hysteresis window
 ---------------------------------------------------------------
 The margin bench took its operating points in a fixed order and jumped to the trip point (FS/2, FS) from (+FS, +FS). That point lies inside the hysteresis window, where the comparator has two states, and at slow_cold, code 3 the jump needed ngspice's transient fallback, which came back half switched and read -403.6 mV on the y buffer's legs. The points now run one step of one input at a time out of zero input, and the trip point is reached from below in eighths of full scale, with the flag low. The same run then needs no fallback and reads -37.5 mV.
+
+F38. Tracks along the whole core took the phase margin
+------------------------------------------------------
+With the core extracted, the loop bench read 4.3 degrees at typ, code 3, where the schematic reads 58.4 (sum loop at (+FS, +FS), ``signoff sim signoff/vinpowertrip.toml loop --corner typ --at code=3 --samples 0``). Every metal3 track ran from the left end of its cell, where the ports were labelled, to its rightmost pin, and every net with both a top and a bottom track ran on to a strap column beyond the last capacitor, so most tracks were 1.5 mm long at a 0.8 um pitch. Each net carried 0.7 pF to 1 pF, about 330 fF of it to its neighbour. Run by hand with the coupling capacitors moved to ground the margin was 16 degrees, and with no wiring capacitance 62, so the total load was the cause and not only the coupling. Removing the wiring of one net at a time showed which nets count: s2 (7 degrees), g1 and g2 (10) and f2 (4), while d3, s1 and the error nodes hardly mattered.
+
+Each track now runs only over its own pins, its port label sits at its left end, and a net with a top and a bottom track is strapped in the free column that adds the least track, with strap columns left between the groups of the row. The s1 feed's resistor chain and capacitor moved next to F1, every second piece of RL is turned round so that its inner nodes join on one side, and the track pitch is 1.6 um. The s2 loop nets now carry 60 fF to 150 fF, and the extracted loop margin is 48.9 degrees at typ, 47.9 at slow_cold, 51.9 at fast_hot and 51.7 at fast_hot_low.

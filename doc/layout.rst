@@ -6,7 +6,9 @@ The squarer pair and the subtractor are drawn by one Magic script each (``layout
 How the cells are drawn
 -----------------------
 
-Every device is placed as single-finger units from the kit's generator, one unit per finger of the schematic device, each in a guard ring of its own. A PMOS unit therefore sits in its own n-well, which the loop devices need because their bulk is tied to their source. All units stand on one row. Drains, sources and ring taps drop on metal4 to metal3 tracks below the row, one track per net, and gates rise the same way to tracks above it. A net that has both a lower and an upper track is joined by a metal4 strap at the right end. Ports are labelled on their tracks.
+Every device is placed as single-finger units from the kit's generator, one unit per finger of the schematic device, each in a guard ring of its own. A PMOS unit therefore sits in its own n-well, which the loop devices need because their bulk is tied to their source. All units stand on one row. Drains, sources and ring taps drop on metal4 to metal3 tracks below the row, one track per net, and gates rise the same way to tracks above it. Each track runs only over its own pins, at a 1.6 um pitch. A net that has both a lower and an upper track is joined by a metal4 strap in a free column, either one of the columns left between groups of the row or one left of the cell, whichever adds the least track. Ports are labelled at the left end of their tracks.
+
+We first ran every track from the left end of the cell and strapped every two-sided net beyond the last capacitor. Each net then carried 0.7 pF to 1 pF, and the extracted s2 loops kept 4 degrees of phase margin (Design failures, F38). The groups are now ordered so that the s2 loops' nets stay short: the s1 feed's resistor chain and capacitor sit beside F1 at the left end, then F1, the I3 diodes and copies, the two s2 feeds, the loop devices and their sinks, each group followed by its strap columns.
 
 Matching comes from the order of the units along the row:
 
@@ -16,7 +18,7 @@ Matching comes from the order of the units along the row:
 
 Capacitors larger than the generator's 30 um limit are drawn as units of the same total area in parallel (ten 30 x 30.085 um units for each 95 um error-node capacitor, four 25 um units for the 50 um c2 capacitor). Resistors are straight. The gate-shift resistor RL is nine 48 um pieces in series in both the schematic and the layout (Design failures, F25). Magic leaves the EXTBlock layer out of the GDS it writes, so ``tools/extblock.py`` adds it over every p+ poly resistor before the checks.
 
-The row is long (about 1.6 mm for the squarer pair, mostly capacitors, and 0.5 mm for the subtractor), because the scripts use no router and every net gets a track of its own.
+The row is long (about 1.55 mm for the squarer pair, half of it capacitors, and 0.77 mm for the subtractor), because the scripts use no router and every net gets a track of its own.
 
 Results
 -------

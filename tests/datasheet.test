@@ -323,6 +323,27 @@ test rows-model-known {a model figure is tagged model although its netlist is th
         [string match "*   * - model.ilim_ua\n     - model not in this run\n     - model not in this run\n*" $text]
 } -result {{0.42 {model not in this run}} model 1 1}
 
+test model-parameters {fitted parameters come from the model run folder of each corner} -setup fresh -body {
+    set run [mini_run]
+    write_case run/spec/model/typ_code_3.0/parameters.txt "ilim_ua = 5.214\ntau_s_ns = 160.1\n"
+    set text [::vptdatasheet::model_section $run]
+    list [string match "*   * - model.ilim_ua\n     - 5.214\n     - model not in this run\n*" $text] \
+        [string match "*   * - model.tau_s_ns\n     - 160.1\n*" $text] \
+        [string match "*   * - model.ihys_ua\n     - model not in this run\n*" $text]
+} -result {1 1 1}
+
+test model-parameters-garbled {a garbled parameter file must fail} -setup fresh -body {
+    set run [mini_run]
+    write_case run/spec/model/typ_code_3.0/parameters.txt "ilim_ua = five\n"
+    ::vptdatasheet::model_section $run
+} -returnCodes error -match glob -result {unparsed line in *parameters.txt: ilim_ua = five}
+
+test model-parameters-missing {a model run without its parameter file must fail} -setup fresh -body {
+    set run [mini_run]
+    file mkdir [file join $::cases run spec model typ_code_3.0]
+    ::vptdatasheet::model_section $run
+} -returnCodes error -match glob -result {*parameters.txt*}
+
 test rows-pending {a passing row on the pending list stands as unmet with the pending reason} -setup fresh -body {
     set row [row_of [::vptdatasheet::rows_of [mini_run {{mini:spec:trip_delay {not extracted yet}}}]] trip_delay]
     list [dict get $row met] [dict get $row reason]

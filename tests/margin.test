@@ -187,6 +187,33 @@ test no-ends {a subcircuit left open must fail} -body {
     read_netlist [string map {.ends ""} $cell_text]
 } -returnCodes error -result {subcircuit cella has no .ends}
 
+test orient-extracted {extracted units take the schematic's drain and source, dummies are dropped} -body {
+    set extracted [string map {"XS1 out m vdd vdd" "X7 vdd m out vdd" "XW1 out en t" "X8 out en t"} $cell_text]
+    set extracted [string map {".ends" "X9 vss vss vss vss sg13_hv_nmos w=1u l=1u\n.ends"} $extracted]
+    set cells [orient_like [read_netlist $extracted] [read_netlist $cell_text]]
+    lmap device [lindex [dict get $cells cella] 1] {lrange $device 0 0}
+} -result {xd1 x7 xb1 xt1 x8 xn9}
+
+test orient-swapped {a unit named source first is turned round} -body {
+    set extracted [string map {"XS1 out m vdd vdd" "X7 vdd m out vdd"} $cell_text]
+    set cells [orient_like [read_netlist $extracted] [read_netlist $cell_text]]
+    lindex [dict get $cells cella] 1 1
+} -result {x7 sg13_hv_pmos p out m vdd reversed}
+
+test orient-sign {a reversed unit reads its sdint with the other sign} -body {
+    set extracted [string map {"XS1 out m vdd vdd" "X7 vdd m out vdd"} $cell_text]
+    set cells [orient_like [read_netlist "$extracted\n$top_text"] [read_netlist $cell_text]]
+    set devices [flatten $cells vinpowertrip xdut {vdd 0 iref out en}]
+    set lines [control_lines $devices [classify $devices {iref xdut.iref vbn xdut.vbn}] 40e-6]
+    list [llength [lsearch -all $lines "let m2 = -1 * @n.xdut.xa.x7.*sdint*"]] \
+        [llength [lsearch -all $lines "let m2 = 1 * @n.xdut.xa.xb1.*sdint*"]]
+} -result {10 10}
+
+test orient-unknown {a unit on nets that no schematic device has must fail} -body {
+    set extracted [string map {"XS1 out m vdd vdd" "X7 vdd m en vdd"} $cell_text]
+    orient_like [read_netlist $extracted] [read_netlist $cell_text]
+} -returnCodes error -match glob -result {x7 in cella*no device of the schematic*}
+
 # whole bench with a fake ngspice that prints a canned output
 set fakebin [file join $cases bin]
 file mkdir $fakebin
@@ -204,7 +231,7 @@ proc run_bench {log {status 0}} {
     array set ::env $settings
     set top [write_case top.spice $::top_text]
     set fixture [write_case fixture.inc $::fixture_text]
-    set code [catch {main $top $fixture $fixture} result]
+    set code [catch {main $top $fixture $fixture [list [write_case schematic.spice $::cell_text]]} result]
     foreach {name value} $settings {
         if {[dict exists $saved $name]} {
             set ::env($name) [dict get $saved $name]
@@ -219,7 +246,7 @@ test bench-known {the whole bench prints the least margin and its device} -body 
     lassign [run_bench [fake_log $clean {-1_1 xdut.xa.xs1 {0.2 0.26 1}}]] code result
     list $code $result
 } -output {*min_margin_mv = -60.0
-set by xdut.xa.xs1 at (-FS, +FS), code 3
+set by xdut.xa.xs1 at (-FS, +FS), code 3 (drain out, gate xdut.xa.m, source vdd)
 } -match glob -result {0 {}}
 
 test bench-error {an ngspice error in the log fails the bench} -body {

@@ -9,7 +9,7 @@ namespace eval ::vptdatasheet {
     variable here [file dirname [file normalize [info script]]]
     variable ib 10e-6
     variable verdicts {PASS OPEN FAIL PARTIAL}
-    variable model_figures {ilim_ua ihys_ua tau_p_ns tau_s_ns k_per_ua trip_match_pct thd_pct}
+    variable model_figures {ilim_ua ihys_ua k_per_ua tau_p_ns tau_s_ns rin_x_kohm vin_x_v trip_match_pct thd_pct}
     variable code_change_figures {product_before_pct product_after_pct peak_product_pct
         overshoot_pct flag_pulses flag_pulse_ns}
 }
@@ -697,6 +697,30 @@ The error budget predicts the sigma of the untrimmed trip point at code 3 from t
     return $text
 }
 
+# Fitted parameters that the model bench wrote at one corner of a run,
+# or none where the run has no model bench there
+proc ::vptdatasheet::model_parameters {folder corner} {
+    set runs [glob -nocomplain -type d [file join $folder spec model ${corner}_code_3*]]
+    if {[llength $runs] == 0} {
+        return {}
+    }
+    if {[llength $runs] > 1} {
+        error "more than one model run at $corner in $folder"
+    }
+    set path [file join [lindex $runs 0] parameters.txt]
+    set parameters [dict create]
+    foreach line [split [slurp $path "model parameters"] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed line in $path: $line"
+        }
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
 proc ::vptdatasheet::model_section {block} {
     variable model_figures
     set corners [dict get $block config corners]
@@ -724,6 +748,11 @@ The Verilog-A model takes its parameters from the block runs at each corner (the
                     if {[dict get $value corner] eq $corner} {
                         lappend found [fmt [dict get $value value]]
                     }
+                }
+            } else {
+                set fitted [model_parameters [dict get $block folder] $corner]
+                if {[dict exists $fitted $figure]} {
+                    lappend found [fmt [dict get $fitted $figure]]
                 }
             }
             if {[llength $found] == 0} {

@@ -114,6 +114,42 @@ proc read_netlist {text} {
     return $cells
 }
 
+# An extracted cell names drain and source in either order and adds dummies.
+# Each device of cells takes the order of the device of the same type on the
+# same gate and pair of nets in the schematic cells, and one turned round is
+# marked reversed. A device whose drain and source are one net carries no
+# current and is dropped.
+proc orient_like {cells schematic} {
+    set result [dict create]
+    dict for {cell entry} $cells {
+        lassign $entry ports devices instances
+        if {![dict exists $schematic $cell]} {
+            dict set result $cell $entry
+            continue
+        }
+        set known [dict create]
+        foreach device [lindex [dict get $schematic $cell] 1] {
+            lassign $device name model type drain gate source
+            dict set known $type,$gate,$drain,$source 1
+        }
+        set kept {}
+        foreach device $devices {
+            lassign $device name model type drain gate source
+            if {$drain eq $source} {
+                continue
+            }
+            if {[dict exists $known $type,$gate,$source,$drain] && ![dict exists $known $type,$gate,$drain,$source]} {
+                set device [list $name $model $type $source $gate $drain reversed]
+            } elseif {![dict exists $known $type,$gate,$drain,$source]} {
+                error "$name in $cell (gate $gate, $drain and $source) has no device of the schematic on its nets"
+            }
+            lappend kept $device
+        }
+        dict set result $cell [list $ports $kept $instances]
+    }
+    return $result
+}
+
 # Every MOS below instance path with its nets named from the top: ports take
 # the net of the level above, inner nets get the instance path.
 proc flatten {cells cell path netmap} {
@@ -141,7 +177,7 @@ proc flatten {cells cell path netmap} {
                 lappend full $path.$net
             }
         }
-        lappend out [list $path.$name $model $type {*}$full]
+        lappend out [list $path.$name $model $type {*}$full {*}[lrange $device 6 end]]
     }
     foreach instance $instances {
         lassign $instance name child nets
@@ -275,9 +311,12 @@ proc control_lines {devices roles fs} {
             if {$kind eq "out"} {
                 continue
             }
+            # the kit's sdint is signed against the instance line, so a unit
+            # that the netlist names source first counts the other way
             set device [dict get $byname $name]
+            set sign [expr {[lindex $device 6] eq "reversed" ? "-1" : "1"}]
             lappend lines "let m0 = [probe $device vds]" "let m1 = [probe $device vdss]" \
-                "let m2 = [probe $device sdint]" "echo \"margin $tag $name \$&m0 \$&m1 \$&m2\""
+                "let m2 = $sign * [probe $device sdint]" "echo \"margin $tag $name \$&m0 \$&m1 \$&m2\""
             foreach other $fed {
                 set stage [dict get $byname $other]
                 set out [lindex $stage 3]
@@ -408,7 +447,7 @@ proc need_env {name} {
     return $::env($name)
 }
 
-proc main {top fixture sources} {
+proc main {top fixture sources schematics} {
     global bias_nets
     set header [need_env SIGNOFF_HEADER]
     set netlist [need_env SIGNOFF_NETLIST]
@@ -421,8 +460,12 @@ proc main {top fixture sources} {
     set code [expr {int(round($code))}]
     set fs [expr {(1 + $code) * 10e-6}]
 
-    # block as the fixture instantiates it
-    set cells [read_netlist "[slurp $netlist]\n[slurp $top]"]
+    # block as the fixture instantiates it, devices in the schematic's order
+    set schematic ""
+    foreach path $schematics {
+        append schematic [slurp $path] "\n"
+    }
+    set cells [orient_like [read_netlist "[slurp $netlist]\n[slurp $top]"] [read_netlist $schematic]]
     set dut ""
     foreach line [split [slurp $fixture] "\n"] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -485,7 +528,12 @@ proc main {top fixture sources} {
     }
     lassign $all tag name margin
     puts [format "min_margin_mv = %.1f" $margin]
-    puts "set by $name at [label_of $tag], code $code"
+    foreach device $devices {
+        if {[lindex $device 0] eq $name} {
+            lassign $device - model type drain gate source
+        }
+    }
+    puts "set by $name at [label_of $tag], code $code (drain $drain, gate $gate, source $source)"
 }
 
 if {[file tail $argv0] eq "margin.tcl"} {
@@ -493,7 +541,12 @@ if {[file tail $argv0] eq "margin.tcl"} {
     set top [file join $root cells vinpowertrip.spice]
     set fixture [file join $root benches fixture.inc]
     set sources [file join $root benches dc_sources.inc]
-    if {[catch {main $top $fixture $sources} message]} {
+    set schematics [glob -nocomplain [file join $root build netlist *.spice]]
+    if {[llength $schematics] == 0} {
+        puts stderr "margin.tcl: no schematic netlists in build/netlist"
+        exit 1
+    }
+    if {[catch {main $top $fixture $sources $schematics} message]} {
         puts stderr "margin.tcl: $message"
         exit 1
     }
