@@ -63,7 +63,7 @@ CORNERS := typ slow_cold fast_hot fast_hot_low
 JOBS ?= $(shell nproc)
 CORNER_RUNS := $(foreach corner,$(CORNERS),\
   $(foreach code,0 1 2 3,sweep-$(corner)-$(code)) trip-$(corner)-3 trip-$(corner)-0 \
-  $(foreach bench,delay supply bandwidth loop powerup,$(bench)-$(corner)-3) \
+  $(foreach bench,delay supply bandwidth loop powerup reference,$(bench)-$(corner)-3) \
   $(foreach bench,margin overload,$(bench)-$(corner)-0 $(bench)-$(corner)-3))
 
 corners: netlist
@@ -87,6 +87,7 @@ tcltest:
 	tclsh tests/budget.test
 	tclsh tests/attribution.test
 	tclsh tests/benches.test
+	tclsh tests/reference.test
 	tclsh tests/margin.test
 	tclsh tests/corners.test
 	tclsh tests/kit_rules.test

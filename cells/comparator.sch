@@ -142,6 +142,43 @@ C {lab_pin.sym} 1220 500 0 1 {name=l55 lab=vss}
 N 1220 450 1280 450 {lab=vss}
 C {lab_pin.sym} 1280 450 0 1 {name=l56 lab=vss}
 T {W/L = 1/18 of unit, IB/18 sink} 1130 512 0 0 0.2 0.2 {}
+T {reference-good leg} 1420 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=RP l=33u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l71 lab=vss}
+N 1520 -30 1520 -50 {lab=vdd}
+C {lab_pin.sym} 1520 -50 0 1 {name=l72 lab=vdd}
+N 1520 30 1520 50 {lab=lowref}
+C {lab_pin.sym} 1520 50 0 1 {name=l73 lab=lowref}
+N 1520 0 1580 0 {lab=vdd}
+C {lab_pin.sym} 1580 0 0 1 {name=l74 lab=vdd}
+T {own current, 33u long for a threshold near 1.5 uA at typ} 1430 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=RN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 150 0 0 {name=l75 lab=vdd}
+N 1520 120 1520 100 {lab=lowref}
+C {lab_pin.sym} 1520 100 0 1 {name=l76 lab=lowref}
+N 1520 180 1520 200 {lab=copy}
+C {lab_pin.sym} 1520 200 0 1 {name=l77 lab=copy}
+N 1520 150 1580 150 {lab=vss}
+C {lab_pin.sym} 1580 150 0 1 {name=l78 lab=vss}
+T {cascode at vdd, keeps RC saturated near the threshold} 1430 212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=RC l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 300 0 0 {name=l79 lab=vbn}
+N 1520 270 1520 250 {lab=copy}
+C {lab_pin.sym} 1520 250 0 1 {name=l80 lab=copy}
+N 1520 330 1520 350 {lab=vss}
+C {lab_pin.sym} 1520 350 0 1 {name=l81 lab=vss}
+N 1520 300 1580 300 {lab=vss}
+C {lab_pin.sym} 1580 300 0 1 {name=l82 lab=vss}
+T {W/L = 1, unit copy of iref} 1430 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=RF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 300 0 0 {name=l83 lab=lowref}
+N 1820 270 1820 250 {lab=b}
+C {lab_pin.sym} 1820 250 0 1 {name=l84 lab=b}
+N 1820 330 1820 350 {lab=vss}
+C {lab_pin.sym} 1820 350 0 1 {name=l85 lab=vss}
+N 1820 300 1880 300 {lab=vss}
+C {lab_pin.sym} 1880 300 0 1 {name=l86 lab=vss}
+T {pulls b low and flag high while iref is low} 1730 362 0 0 0.2 0.2 {}
 T {wire load estimates} -80 630 0 0 0.3 0.3 {}
 C {capa.sym} 0 750 0 0 {name=CW1 value=2f}
 N 0 720 0 700 {lab=gt}
@@ -178,3 +215,13 @@ N 840 720 840 700 {lab=hd}
 C {lab_pin.sym} 840 700 0 1 {name=l69 lab=hd}
 N 840 780 840 800 {lab=vss}
 C {lab_pin.sym} 840 800 0 1 {name=l70 lab=vss}
+C {capa.sym} 980 750 0 0 {name=CW8 value=2f}
+N 980 720 980 700 {lab=lowref}
+C {lab_pin.sym} 980 700 0 1 {name=l87 lab=lowref}
+N 980 780 980 800 {lab=vss}
+C {lab_pin.sym} 980 800 0 1 {name=l88 lab=vss}
+C {capa.sym} 1120 750 0 0 {name=CW9 value=2f}
+N 1120 720 1120 700 {lab=copy}
+C {lab_pin.sym} 1120 700 0 1 {name=l89 lab=copy}
+N 1120 780 1120 800 {lab=vss}
+C {lab_pin.sym} 1120 800 0 1 {name=l90 lab=vss}

@@ -64,3 +64,5 @@ At zero input every supply current of the block is a copy of IB (10 uA) or of th
      - 253.7
 
 F1 carries 7 % more than its estimate, because the gate-shift replica LP draws a quarter of IB from s1 as well, and the s2 feeds carry the current of the s2 resistors at the small offset of s2 from c2.
+
+The reference-good leg came after this table. Its own current through RP is its only draw with a good iref, and the quiescent bench reads 255.1 uA with it at typ, 1.4 uA above the 253.7 uA of the same bench without it.

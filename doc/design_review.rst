@@ -50,13 +50,13 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - R8
      - With iref open the flag is undefined under overload.
      - missed trip in the field
-     - Not built yet. The reference-good leg comes after the drawn core, with the model and the datasheet.
-     - listed in signoff/pending
+     - A reference-good leg in the comparator compares a unit copy of iref (RC) with the current of a long PMOS (RP) and pulls the second stage low, so the flag high, while iref is below its threshold. Without it, the flag with the pin open and both inputs at full scale sat between 2.0 V and 2.5 V and was still moving 30 us after the supply ramp, in all three conditions at typ and at fast_hot.
+     - reference bench (own row reference, 0 wrong states at the four lock corners)
    * - S1
      - A reference-good leg with its own small current, set to trip at 5 uA at typ, reads a good 10 uA iref as missing at ff, -40 C, 3.6 V, because its own current rises with mobility and supply. The flag would then stay high on a healthy chip.
      - blocks the reference-good leg
-     - Not built yet, it comes with the reference-good leg after the drawn core. The leg's nominal threshold must sit near 1.5 uA, and its bench must show the flag low with good iref and zero inputs at ff, -40 C, 3.6 V, and high with iref open at ss, 125 C, 2.7 V.
-     - listed in signoff/pending
+     - RP is 0.5u x 33u with its gate at vss, which puts the threshold at 1.52 uA at typ, 2.19 uA at ff, -40 C, 3.6 V and 0.77 uA at ss, 125 C, 2.7 V (DC sweep of the pin).
+     - reference bench, which runs -40 C, 3.6 V and 125 C, 2.7 V inside the deck at every lock corner, so at ff on fast_hot and ss on slow_cold
    * - S2
      - The class-AB bias stack has no spare voltage at 2.7 V, -40 C, ss, and body effect on its NMOS diode and follower (sources near 1.35 V) adds about 0.2 V, leaving the current sources short of 150 mV margin.
      - margin row not measured

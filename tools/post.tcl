@@ -365,6 +365,150 @@ proc do_code_change {} {
     figure flag_pulse_ns [expr {$width * 1e9}]
 }
 
+# Reference-good leg. reference_CONDITION_RUN.txt holds time, vdd, flag and
+# the leg's output lowref for the runs good (10 uA iref, zero inputs), open
+# (open pin, zero inputs) and open_full (open pin, both inputs at full
+# scale), each a supply ramp and 30 us long. reference_CONDITION_sweep.txt
+# holds the DC sweep of the take-back from zero to 10 uA with zero inputs:
+# take-back, vdd, flag and lowref.
+set reference_conditions {corner cold_high hot_low}
+
+# Supply and temperature of each condition: the corner's own, then the two
+# that the deck sets itself
+proc reference_settings {vdd temp} {
+    dict create corner [list $vdd $temp] cold_high {3.6 -40} hot_low {2.7 125}
+}
+
+# 1 where the flag in the window from..to is not at the wanted level, 0
+# where it is. High is above 90 % and low below 10 % of vdd everywhere in
+# the window.
+proc state_wrong {rows from to want vdd} {
+    set flags {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $from && [lindex $row 0] <= $to} {
+            lappend flags [lindex $row 2]
+        }
+    }
+    if {[llength $flags] < 2} {
+        error [format "under two points from %.3g us to %.3g us" [expr {$from * 1e6}] [expr {$to * 1e6}]]
+    }
+    switch -- $want {
+        high {return [expr {[worst_min $flags] < 0.9 * $vdd}]}
+        low {return [expr {[worst_max $flags] > 0.1 * $vdd}]}
+    }
+    error "wanted level must be high or low, not $want"
+}
+
+# Pin current in uA where the given column of the sweep rises through
+# vdd/2 as the pin current falls. It must rise exactly once and never fall.
+proc sweep_crossing {rows index vdd} {
+    set pins [lmap row $rows {expr {10e-6 - [lindex $row 0]}}]
+    set edges [crossings $pins [column $rows $index] [expr {$vdd / 2.0}]]
+    if {[llength $edges] != 1 || [lindex $edges 0 1] ne "rise"} {
+        set found [lmap edge $edges {format "%s at %.3f uA" [lindex $edge 1] [expr {[lindex $edge 0] * 1e6}]}]
+        error "expected one rise on the way down, found [llength $edges] edges: [join $found {, }]"
+    }
+    expr {[lindex $edges 0 0] * 1e6}
+}
+
+# Temperature of the first analysis after each "reference case" line of the
+# ngspice log
+proc case_temperatures {log} {
+    set temperatures [dict create]
+    set case ""
+    foreach line [split $log "\n"] {
+        if {[regexp {^reference case (\S+)\s*$} $line -> name]} {
+            if {$case ne ""} {
+                error "case $case ran no analysis"
+            }
+            if {[dict exists $temperatures $name]} {
+                error "case $name ran twice"
+            }
+            set case $name
+        } elseif {[regexp {^Doing analysis at TEMP = (\S+)} $line -> temp] && $case ne ""} {
+            if {![string is double -strict $temp]} {
+                error "case $case has a garbled temperature: $temp"
+            }
+            dict set temperatures $case $temp
+            set case ""
+        }
+    }
+    if {$case ne ""} {
+        error "case $case ran no analysis"
+    }
+    return $temperatures
+}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc temp_of {} {
+    if {![info exists ::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP is not set"
+    }
+    return $::env(SIGNOFF_TEMP)
+}
+
+proc do_reference {} {
+    set settings [reference_settings [vdd_of] [temp_of]]
+    set temperatures [case_temperatures [slurp [file join [run_dir] run.log]]]
+
+    # every run at its own supply and temperature
+    set runs [dict create]
+    foreach condition $::reference_conditions {
+        lassign [dict get $settings $condition] vdd temp
+        foreach {run stop} {good 30e-6 open 30e-6 open_full 30e-6 sweep 10e-6} {
+            set case ${condition}_$run
+            if {![dict exists $temperatures $case]} {
+                error "case $case is not in the log"
+            }
+            if {abs([dict get $temperatures $case] - $temp) > 0.01} {
+                error "case $case ran at [dict get $temperatures $case] C, not $temp C"
+            }
+            set rows [data reference_$case.txt 4]
+            set last [lindex $rows end]
+            if {abs([lindex $last 0] - $stop) > 0.01 * $stop} {
+                error [format "reference_%s.txt ends at %.3g, not at %.3g" $case [lindex $last 0] $stop]
+            }
+            if {abs([lindex $last 1] - $vdd) > 1e-3} {
+                error "case $case ends with vdd at [lindex $last 1] V, not $vdd V"
+            }
+            dict set runs $case $rows
+        }
+    }
+
+    set count 0
+    foreach condition $::reference_conditions {
+        set vdd [lindex [dict get $settings $condition] 0]
+        foreach {run label want} {
+                good "good iref, zero inputs" low
+                open "open iref, zero inputs" high
+                open_full "open iref, full-scale inputs" high} {
+            set wrong [state_wrong [dict get $runs ${condition}_$run] 25e-6 30e-6 $want $vdd]
+            incr count $wrong
+            puts [format "%s at %s V: %s, flag %s expected%s" $condition $vdd $label $want \
+                [expr {$wrong ? ", wrong" : ""}]]
+        }
+    }
+    figure wrong_states $count
+
+    # the leg's output and the flag against the pin current
+    foreach condition $::reference_conditions {
+        set vdd [lindex [dict get $settings $condition] 0]
+        set sweep [dict get $runs ${condition}_sweep]
+        set suffix [expr {$condition eq "corner" ? "" : "_$condition"}]
+        figure threshold${suffix}_ua [sweep_crossing $sweep 3 $vdd]
+        figure flag_rise${suffix}_ua [sweep_crossing $sweep 2 $vdd]
+    }
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"

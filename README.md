@@ -10,7 +10,7 @@ vinpowertrip is an over-power trip for IHP SG13G2 3.3 V power-management chips. 
  code1, code0 --> both buffers (m = 2 code1 + code0, input divided by 1 + m)
 ```
 
-Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well) in which M1 and M2 are diodes on sinks of IBl = k^2 IB, so VSG1 + VSG2 = VSG3 + VSG4 and sqrt(I3) + sqrt(I4) = 2 sqrt(IBl). A servo drives s2 so that I4 - I3 = 2k x, which gives Isq = IBl + (k x)^2 / (4 IBl) = IBl + x^2 / (4 IB). With k = 1.25 the loops keep a margin over the input range, so the weak device of a loop still carries IB/16 at the corners of the input plane. Both loops share M1 and its source node s1, whose feed is a wide PMOS with its gate shifted below s1, and each s2 has a fixed 40 kohm conductance to a node that sits at s2's zero-input level. The subtractor forms I3s - I3d + 2k x_y - IB/2 = Ix Iy / (IB (1 + m)^2) - IB/2 at the comparator node, and a fifth-scale copy without the limit goes to `pmon`. The comparator is a push-pull current comparator whose hysteresis leg (IB/18) is switched in while `flag` is high.
+Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well) in which M1 and M2 are diodes on sinks of IBl = k^2 IB, so VSG1 + VSG2 = VSG3 + VSG4 and sqrt(I3) + sqrt(I4) = 2 sqrt(IBl). A servo drives s2 so that I4 - I3 = 2k x, which gives Isq = IBl + (k x)^2 / (4 IBl) = IBl + x^2 / (4 IB). With k = 1.25 the loops keep a margin over the input range, so the weak device of a loop still carries IB/16 at the corners of the input plane. Both loops share M1 and its source node s1, whose feed is a wide PMOS with its gate shifted below s1, and each s2 has a fixed 40 kohm conductance to a node that sits at s2's zero-input level. The subtractor forms I3s - I3d + 2k x_y - IB/2 = Ix Iy / (IB (1 + m)^2) - IB/2 at the comparator node, and a fifth-scale copy without the limit goes to `pmon`. The comparator is a push-pull current comparator whose hysteresis leg (IB/18) is switched in while `flag` is high. Every bias is a copy of iref, so a reference-good leg in the comparator cell compares a unit copy of iref with the current of a long PMOS (RP, 0.5u x 33u, gate at vss) and pulls the comparator's second stage low, and with it the flag high, while iref is below about 1.5 uA at typ. Without it an open iref left the flag held by leakage under overload.
 
 ## Ports
 
@@ -45,7 +45,21 @@ The figures come from the schematic with estimated wire loads (2 fF per local ne
 | thd (stretch) | at most 1 % | | | | | no model yet |
 | overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | met |
 | powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | met |
+| reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | met, `signoff sim` at each lock corner |
 | core_function, extracted core (%) | at most 6 | 2.71 | | | 4.70 (worst) | met, extracted |
+
+The reference-good leg was added after the last whole run. The rows it can move were rerun at typ with `signoff sim` (quiescent_current 255.1 uA, trip_delay 129.2 ns against 128.8 ns, trip_point 46.0 % to 54.6 % with 30 samples and sigma 1.44 %, hysteresis 4.90 %, loop_stability 58.35 degrees, all but the first two as before) and current_source_margin at slow_cold (-37.5 mV, as before). The other corners of those rows were not rerun.
+
+The reference bench also gives two figures for the datasheet, which are not rows. The leg's threshold is the pin current at which its output (lowref) crosses vdd/2, and the flag rise is the pin current at which the flag rises with zero inputs. Both come from a DC sweep of the pin from 10 uA down to zero.
+
+| Figure (uA) | typ | slow_cold | fast_hot | fast_hot_low |
+|---|---|---|---|---|
+| leg threshold at the corner | 1.52 | 1.06 | 1.56 | 0.91 |
+| leg threshold at -40 C, 3.6 V | 2.05 | 1.91 | 2.19 | 2.19 |
+| leg threshold at 125 C, 2.7 V | 0.84 | 0.77 | 0.91 | 0.91 |
+| flag rise at the corner, zero inputs | 2.81 | 1.11 | 5.99 | 1.87 |
+
+With zero inputs the comparator raises the flag by itself before the leg takes over. At fast_hot its gain stage output (a) rises from 1.13 V to 1.43 V as iref falls from 10 uA to 6 uA, and the second stage's QN then sinks more than QT supplies. That errs on the safe side, but there a reference 40 % low raises the flag at zero input.
 
 The trip_delay, bandwidth, trip_point and trip_sigma rows ask for extracted figures. One whole run with the drawn core extracted gave trip delays of 123 ns to 183 ns and bandwidths of 8.4 MHz to 10.5 MHz (doc/layout.rst), but the block's configuration stays on the schematic because the loop and margin benches do not read the extracted netlist yet.
 
@@ -58,9 +72,10 @@ Everything not met, and every part of the specification not built yet, is listed
 | margin | current_source_margin | least VDS - Vdsat of every current source, at the nine plane points (each input at -FS, 0 and +FS) and the trip point (FS/2, FS) |
 | overload | overload | flag high from 60 % of full scale (the top of the trip window) out to 2 FS on either input, with both inputs positive and both negative, and low over both quadrants of negative product within full scale |
 | powerup | powerup | state after a 10 us supply ramp against a fresh DC operating point, inputs at zero and at the four plane corners, with the flag at the level the product asks for |
+| reference | reference | flag after a supply ramp with a good iref (10 uA) and zero inputs (low), and with the pin open at zero and at full-scale inputs (high), at the corner and at -40 C, 3.6 V and 125 C, 2.7 V in the corner's process; the leg's threshold and the iref at which the flag rises, from a DC sweep of the pin down to zero |
 | code_change | none | flag pulse width and product overshoot at pmon when code1 falls (code 3 to code 1) at Ix = 8 uA, Iy = 20 uA |
 
-The margin bench reads the netlists and finds the current sources by one rule. A current source is a MOS whose gate is a mirror line or a bias line, and whose drain is not its gate. A mirror line is a net on which a diode-connected device of the same type sits anywhere in the block, and the bias lines are iref, vbn, vbp, vcn and vcp under whatever name each cell gives them. Cascodes are current sources by this rule. Code switches, inverters and the comparator's gain stages are not, and the bench lists every device it left out with the reason. A source that feeds nothing but the source of a device outside the rule (the comparator's starving sources and its hysteresis sink) only carries current while that stage conducts, so it is judged only at points where that device is on and its drain sits more than a fifth of vdd from either rail (the comparator's decided high state sits about 0.4 V below vdd at 2.7 V).
+The margin bench reads the netlists and finds the current sources by one rule. A current source is a MOS whose gate is a mirror line or a bias line, and whose drain is not its gate. A mirror line is a net on which a diode-connected device of the same type sits anywhere in the block, and the bias lines are iref, vbn, vbp, vcn and vcp under whatever name each cell gives them. Cascodes are current sources by this rule. Code switches, inverters and the comparator's gain stages are not, and the bench lists every device it left out with the reason. A source that feeds nothing but the source of a device outside the rule (the comparator's starving sources, its hysteresis sink and the reference-good leg's iref copy RC, which feeds the source of its cascode RN) only carries current while that stage conducts, so it is judged only at points where that device is on and its drain sits more than a fifth of vdd from either rail (the comparator's decided high state sits about 0.4 V below vdd at 2.7 V).
 
 The kit's operating point gives VDS and Vdsat as positive numbers for either device type, measured in the direction of conduction, and sets sdint to -1 for a device that conducts backwards. The bench takes VDS with that sign, so a reversed source reads far below zero.
 
@@ -79,7 +94,7 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 
 `make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, `make layout` draws the core (squarer pair and subtractor) with Magic into build/layout, `make core` checks it (our own LU.b and wide-metal spacing script, then the core configuration's DRC, LVS, extraction and core bench, about 20 s on 8 cores), and `make pictures` redraws the two layout pictures in doc/. `make budget` prints the error budget from the budget_op bench, and `make attribution` reruns the trip at typ with mismatch on one cell at a time (about 18 min on 2 cores).
 
-`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload and powerup benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread, and writes build/corners/table.md. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`).
+`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload, powerup and reference benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread, and writes build/corners/table.md. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`).
 
 The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss cold at 3.6 V, the MIM capacitors at the opposite corner to the transistors, sf and fs) are in signoff/crossings.toml, which CI never reads. They are run by hand, for example `signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0`.
 
