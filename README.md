@@ -48,7 +48,7 @@ The figures come from the schematic with estimated wire loads (2 fF per local ne
 | reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | met, `signoff sim` at each lock corner |
 | core_function, extracted core (%) | at most 6 | 2.71 | | | 4.70 (worst) | met, extracted |
 
-The reference-good leg was added after the last whole run. The rows it can move were rerun at typ with `signoff sim` (quiescent_current 255.1 uA, trip_delay 129.2 ns against 128.8 ns, trip_point 46.0 % to 54.6 % with 30 samples and sigma 1.44 %, hysteresis 4.90 %, loop_stability 58.35 degrees, all but the first two as before) and current_source_margin at slow_cold (-37.5 mV, as before). The other corners of those rows were not rerun.
+The reference-good leg was added after the last whole run. The rows it can move were rerun with `signoff sim` at code 3. At typ quiescent_current reads 255.1 uA and trip_delay 129.2 ns (128.8 ns before), while trip_point (46.0 % to 54.6 % with 30 samples, sigma 1.44 %), hysteresis (4.90 %) and loop_stability (58.35 degrees) are as before. Hysteresis at the other three corners and current_source_margin at slow_cold (-37.5 mV) are as before, trip_delay at fast_hot reads 153.1 ns (152.5 ns before), and powerup has no mismatched case at typ, slow_cold and fast_hot_low. The other rows and corners were not rerun.
 
 The reference bench also gives two figures for the datasheet, which are not rows. The leg's threshold is the pin current at which its output (lowref) crosses vdd/2, and the flag rise is the pin current at which the flag rises with zero inputs. Both come from a DC sweep of the pin from 10 uA down to zero.
 
