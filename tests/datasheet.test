@@ -244,6 +244,10 @@ test tag-extracted {layout and configured netlists are extracted} -body {
     list [::vptdatasheet::tag core layout] [::vptdatasheet::tag trip configured]
 } -result {extracted extracted}
 
+test tag-drawn {a schematic run with drawn cells names them as extracted} -body {
+    list [::vptdatasheet::tag trip schematic {squarer_pair subtractor}] [::vptdatasheet::tag model schematic {squarer_pair}]
+} -result {{schematic, squarer_pair and subtractor extracted} model}
+
 test tag-unknown {an unknown netlist must fail} -body {
     ::vptdatasheet::tag trip drawn
 } -returnCodes error -match glob -result {unknown netlist*}

@@ -136,7 +136,7 @@ proc ::vptdatasheet::parse_limit {text} {
 # Only the keys the datasheet needs are read; a [[spec]] without a name or
 # figure fails.
 proc ::vptdatasheet::read_config {path} {
-    set config [dict create rows {} benches {} corners {}]
+    set config [dict create rows {} benches {} corners {} drawn {}]
     read_config_into config $path
     return $config
 }
@@ -163,6 +163,8 @@ proc ::vptdatasheet::read_config_into {configvar path} {
                 error "$path: $key is not a plain string: $value"
             }
             dict set entry $key $text
+        } elseif {$key eq "layout" && $section eq "cell"} {
+            dict set entry layout 1
         } elseif {$key eq "stretch"} {
             dict set entry stretch [expr {$value eq "true"}]
         } elseif {$key eq "corners"} {
@@ -185,6 +187,11 @@ proc ::vptdatasheet::close_entry {configvar section entry path} {
         }
         corner {
             dict lappend config corners [dict get $entry name]
+        }
+        cell {
+            if {[dict exists $entry layout]} {
+                dict lappend config drawn [dict get $entry name]
+            }
         }
     }
 }
@@ -216,13 +223,20 @@ proc ::vptdatasheet::pending_reason {pending design row} {
     return ""
 }
 
-# model, schematic or extracted, from the bench and the values.csv netlist
-proc ::vptdatasheet::tag {bench netlist} {
+# model, schematic or extracted, from the bench and the values.csv netlist.
+# signoff calls a run schematic while any cell is, so a run with some cells
+# drawn names those as extracted.
+proc ::vptdatasheet::tag {bench netlist {drawn {}}} {
     if {$bench eq "model"} {
         return model
     }
     switch -- $netlist {
-        schematic {return schematic}
+        schematic {
+            if {[llength $drawn] > 0} {
+                return "schematic, [join $drawn { and }] extracted"
+            }
+            return schematic
+        }
         layout - configured {return extracted}
     }
     error "unknown netlist \"$netlist\""
@@ -356,7 +370,8 @@ proc ::vptdatasheet::rows_of {run} {
                 lappend cells "not measured"
             }
         }
-        set tags [lsort -unique [lmap value $values {tag $bench [dict get $value netlist]}]]
+        set drawn [dict get $config drawn]
+        set tags [lsort -unique [lmap value $values {tag $bench [dict get $value netlist] $drawn}]]
         if {[llength $tags] == 0} {
             set tags [expr {$bench eq "model" ? "model" : "none"}]
         }
