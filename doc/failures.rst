@@ -169,3 +169,15 @@ F38. Tracks along the whole core took the phase margin
 With the core extracted, the loop bench read 4.3 degrees at typ, code 3, where the schematic reads 58.4 (sum loop at (+FS, +FS), ``signoff sim signoff/vinpowertrip.toml loop --corner typ --at code=3 --samples 0``). Every metal3 track ran from the left end of its cell, where the ports were labelled, to its rightmost pin, and every net with both a top and a bottom track ran on to a strap column beyond the last capacitor, so most tracks were 1.5 mm long at a 0.8 um pitch. Each net carried 0.7 pF to 1 pF, about 330 fF of it to its neighbour. Run by hand with the coupling capacitors moved to ground the margin was 16 degrees, and with no wiring capacitance 62, so the total load was the cause and not only the coupling. Removing the wiring of one net at a time showed which nets count: s2 (7 degrees), g1 and g2 (10) and f2 (4), while d3, s1 and the error nodes hardly mattered.
 
 Each track now runs only over its own pins, its port label sits at its left end, and a net with a top and a bottom track is strapped in the free column that adds the least track, with strap columns left between the groups of the row. The s1 feed's resistor chain and capacitor moved next to F1, every second piece of RL is turned round so that its inner nodes join on one side, and the track pitch is 1.6 um. The s2 loop nets now carry 60 fF to 150 fF, and the extracted loop margin is 48.9 degrees at typ, 47.9 at slow_cold, 51.9 at fast_hot and 51.7 at fast_hot_low.
+
+F39. A ramp read the reference-good threshold low
+-------------------------------------------------
+The first reference bench read the leg's threshold from a 60 us transient ramp of iref. With RP at 0.5u x 31u it gave 1.525 uA, 2.118 uA and 0.754 uA at typ, at -40 C and 3.6 V and at 125 C and 2.7 V, against 1.605 uA, 2.175 uA and 0.89 uA from a DC sweep of the pin, up to 15 % low when hot. A ramp four times slower was still 1 % to 5 % low. The leg has one state, so the threshold now comes from a DC sweep of the pin from 10 uA down to zero.
+
+F40. A transient through the comparator's own flip
+--------------------------------------------------
+With RP at 33u, the reference bench stopped with "timestep too small" at node iref at typ, -40 C, 3.6 V, 54.8 us into an iref ramp, where the comparator flips by itself with about 4.2 uA left on the pin. The flag states now come from transients that hold iref and the inputs after the supply ramp, so no transient ramps through that flip.
+
+F41. The code-change bench read pmon at a quarter of the product
+----------------------------------------------------------------
+The code_change bench still scaled pmon by 4, as the first circuit's quarter-size copies did, after pmon became a fifth-scale copy with the range margin of the second revision. Its product figures therefore read 0.8 of the true value (the settled product 33 % where it is 40 %). It now scales by 5, as the sweep bench does.

@@ -2,28 +2,9 @@
 # Loop bench: phase margin of the block's feedback loops over the input plane.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here files.tcl]
 source [file join $here measure.tcl]
 namespace import ::vptmeasure::*
-
-proc need_env {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # Lines of one subcircuit, continuation lines joined.
 proc subckt_span {lines cell} {

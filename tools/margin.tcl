@@ -2,6 +2,7 @@
 # Margin bench. A current source is a MOS whose gate is a mirror line (a net with a diode-connected device of the same type anywhere in the block) or a bias line (iref, vbn, vbp, vcn, vcp, by whatever name each cell gives it), and whose drain is not its gate.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here files.tcl]
 
 set bias_nets {iref vbn vbp vcn vcp}
 set passives {cap_cmim rhigh rppd rsil}
@@ -13,22 +14,6 @@ set passives {cap_cmim rhigh rppd rsil}
 # high state sits about 0.4 V below vdd at 2.7 V (its PMOS side runs out
 # first), so the share is a fifth of vdd rather than a tenth.
 set rail_share 0.2
-
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # Subcircuits of a netlist: cell -> {ports devices instances}, where a
 # device is {name model type drain gate source} and an instance {name cell nets}.
@@ -438,13 +423,6 @@ proc check_log {log} {
             error "ngspice reported: [string trim $line]"
         }
     }
-}
-
-proc need_env {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
 }
 
 proc main {top fixture sources schematics} {

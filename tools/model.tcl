@@ -2,6 +2,7 @@
 # Model bench: fits the Verilog-A model to the block at one corner and compares them.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here files.tcl]
 source [file join $here measure.tcl]
 source [file join $here fit.tcl]
 namespace import ::vptmeasure::* ::vptfit::*
@@ -16,26 +17,6 @@ set fit_passes 3
 # trip sweeps: step counter to Ix in full scales, fine near each crossing
 set forward_map {5 0.0 81 0.38 561 0.62 637 1.0}
 set reverse_map {5 1.0 93 0.56 573 0.32 597 0.2}
-
-proc need_env {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # SPICE number with an optional scale suffix (20meg, 1p, 10u)
 proc spice_number {text} {

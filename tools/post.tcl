@@ -2,6 +2,7 @@
 # Figures from the bench data that a deck wrote into its run folder.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here files.tcl]
 source [file join $here measure.tcl]
 namespace import ::vptmeasure::*
 
@@ -437,16 +438,6 @@ proc case_temperatures {log} {
         error "case $case ran no analysis"
     }
     return $temperatures
-}
-
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc temp_of {} {

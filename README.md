@@ -79,6 +79,8 @@ The margin bench reads the netlists and finds the current sources by one rule. A
 
 The kit's operating point gives VDS and Vdsat as positive numbers for either device type, measured in the direction of conduction, and sets sdint to -1 for a device that conducts backwards. The bench takes VDS with that sign, so a reversed source reads far below zero.
 
+The drawn cells are simulated extracted, where Magic names every finger as a device of its own (X0, X1, ...), in either order of drain and source, and adds dummies. The bench therefore gives each extracted device the drain and source of the schematic device of the same type on the same gate and pair of nets (build/netlist), drops a device whose drain and source are one net, and fails on a device that no schematic device matches. It prints the nets of the device that sets the figure, because its name no longer says which it is. The loop bench breaks the s2 feeds of the extracted squarer pair the same way, by gate and pair of nets.
+
 ## Model
 
 model/vinpowertrip.va is an event-free Verilog-A model of the whole block, with the block's pins, for chip simulations and for records too long to run on transistors. The product is a bicubic polynomial P(Ix, Iy) of the two pin currents behind one pole, and the decision is a bistable state s that runs from -1 (flag low) to +1 (flag high):
