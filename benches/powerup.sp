@@ -11,17 +11,31 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iix 0 ix dc {sx * fs} pwl(0 0 10u {sx * fs})
 iiy 0 iy dc {sy * fs} pwl(0 0 10u {sy * fs})
 .options method=gear reltol=1e-4
-.save v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+.save v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed) v(ncode)
 
 .control
 set wr_singlescale
 
-* each case: a fresh op first, then the ramp, which starts from zero supply
+* Each case takes its DC state from zero input in quarter steps of one
+* input at a time, because a cold operating point at a plane corner needed
+* ngspice's transient fallback at slow_cold and came back unsettled. The
+* ramp then starts from zero supply.
 
 alterparam sx = 0
 alterparam sy = 0
 reset
+alter iix dc = 0
+alter iiy dc = 0
 op
+let quarter = (1 + v(ncode)) * 10u / 4
+let step1 = 1 * quarter
+set step1 = "$&step1"
+let step2 = 2 * quarter
+set step2 = "$&step2"
+let step3 = 3 * quarter
+set step3 = "$&step3"
+let step4 = 4 * quarter
+set step4 = "$&step4"
 wrdata powerup_dc_zero.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
 tran 100n 30u
 wrdata powerup_tran_zero.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
@@ -29,6 +43,24 @@ wrdata powerup_tran_zero.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s
 alterparam sx = 1
 alterparam sy = 1
 reset
+alter iix dc = 0
+alter iiy dc = 0
+op
+alter iix dc = $step1
+op
+alter iix dc = $step2
+op
+alter iix dc = $step3
+op
+alter iix dc = $step4
+op
+alter iiy dc = $step1
+op
+alter iiy dc = $step2
+op
+alter iiy dc = $step3
+op
+alter iiy dc = $step4
 op
 wrdata powerup_dc_pp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
 tran 100n 30u
@@ -37,6 +69,24 @@ wrdata powerup_tran_pp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d
 alterparam sx = 1
 alterparam sy = -1
 reset
+alter iix dc = 0
+alter iiy dc = 0
+op
+alter iix dc = $step1
+op
+alter iix dc = $step2
+op
+alter iix dc = $step3
+op
+alter iix dc = $step4
+op
+alter iiy dc = -$step1
+op
+alter iiy dc = -$step2
+op
+alter iiy dc = -$step3
+op
+alter iiy dc = -$step4
 op
 wrdata powerup_dc_pm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
 tran 100n 30u
@@ -45,6 +95,24 @@ wrdata powerup_tran_pm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d
 alterparam sx = -1
 alterparam sy = 1
 reset
+alter iix dc = 0
+alter iiy dc = 0
+op
+alter iix dc = -$step1
+op
+alter iix dc = -$step2
+op
+alter iix dc = -$step3
+op
+alter iix dc = -$step4
+op
+alter iiy dc = $step1
+op
+alter iiy dc = $step2
+op
+alter iiy dc = $step3
+op
+alter iiy dc = $step4
 op
 wrdata powerup_dc_mp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
 tran 100n 30u
@@ -53,9 +121,28 @@ wrdata powerup_tran_mp.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d
 alterparam sx = -1
 alterparam sy = -1
 reset
+alter iix dc = 0
+alter iiy dc = 0
+op
+alter iix dc = -$step1
+op
+alter iix dc = -$step2
+op
+alter iix dc = -$step3
+op
+alter iix dc = -$step4
+op
+alter iiy dc = -$step1
+op
+alter iiy dc = -$step2
+op
+alter iiy dc = -$step3
+op
+alter iiy dc = -$step4
 op
 wrdata powerup_dc_mm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
 tran 100n 30u
 wrdata powerup_tran_mm.txt v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed)
+
 .endc
 .end

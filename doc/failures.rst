@@ -181,3 +181,7 @@ With RP at 33u, the reference bench stopped with "timestep too small" at node ir
 F41. The code-change bench read pmon at a quarter of the product
 ----------------------------------------------------------------
 The code_change bench still scaled pmon by 4, as the first circuit's quarter-size copies did, after pmon became a fifth-scale copy with the range margin of the second revision. Its product figures therefore read 0.8 of the true value (the settled product 33 % where it is 40 %). It now scales by 5, as the sweep bench does.
+
+F42. A cold operating point at a plane corner after the reference-good leg
+--------------------------------------------------------------------------
+With the reference-good leg in the comparator and the core extracted, ``make corners`` read one mismatched power-up case at slow_cold, code 3: at (-FS, +FS) the ramp settled with the flag low as it should, but the bench's fresh operating point failed every stepping, came back from ngspice's transient fallback with s2d 2.3 V away and the flag at 0.23 V. The bench now takes each DC state from zero input in quarter steps of one input at a time, as the margin and loop benches do, and all five cases agree within 0.03 mV at slow_cold and typ with no fallback.
