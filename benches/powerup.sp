@@ -10,7 +10,7 @@
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iix 0 ix dc {sx * fs} pwl(0 0 10u {sx * fs})
 iiy 0 iy dc {sy * fs} pwl(0 0 10u {sy * fs})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500 itl2=200
 .save v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed) v(ncode)
 
 .control
