@@ -120,5 +120,5 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - V5
      - The new benches and the drawn core add CPU time.
      - costs CI time
-     - The loop bench runs the nine points of each break in one deck, and power-up has its own short bench. The trip's mismatch sweeps still run to twice full scale, and the whole sign-off takes about 21 minutes on 8 cores with the core extracted.
+     - The loop bench runs the nine points of each break in one deck, and power-up has its own short bench. With the core extracted a trip run cost 34 s of CPU, so the trip sweeps now end just past their crossings (the overload bench covers the product up to twice full scale), take 0.1 % steps near the crossings and solve with KLU, which brings a run to about 15 s.
      - CI wall time in the closing note
