@@ -134,6 +134,25 @@ Run `make model` once. Include the card of the corner you want, which defines a 
 
 The project needs `signoff`, the group's sign-off tool, which must be on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
+### Planted faults
+
+The faults check of each configuration plants a deliberate bug in a copy of the project, rebuilds what the bug touches and reruns one row or check at every corner, and the bug must turn an item that passes into one that fails. Each bug is a patch under tests/faults/ that changes one line. The circuit faults go in cells that have no layout (bias, buffer and comparator), because a drawn cell is simulated from its extraction once its layout is listed in the block's configuration, and a patch on its schematic would then never reach a bench.
+
+| Fault | Slip | Caught by | With the fault | Without |
+|---|---|---|---|---|
+| hysteresis_sink_width | the comparator's hysteresis sink XHS drawn 2 um wide, the width of its switch XHW, in place of 1 um | hysteresis, trip bench at the four lock corners | 10.35 % to 10.55 % | 4.80 % to 5.05 % (3 % to 8 %) |
+| iref_master_finger | the bias cell's iref master diode XMN0 drawn as one 5 um finger in place of two, so every copy of iref doubles | quiescent_current, typ | 501.8 uA | 253.7 uA (at most 280 uA) |
+| loop_well_net | the well of the difference loop's M3 (XM3d) tapped to s2s in layout/squarer_pair.tcl in place of its own source s2d | LVS of the core configuration | s2s and s2d unmatched | clean |
+
+The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, or alone:
+
+```
+signoff run signoff/vinpowertrip.toml --only faults -j 2
+signoff run signoff/vinpowertrip_core.toml --only faults -j 2
+```
+
+The planted runs are short: the hysteresis fault took 63 s and the quiescent fault 8 s on one core, and the layout fault 16 s. Note that `--only faults` on the block's configuration first reruns the whole specification without the faults on one core, to know which items pass, and that run takes far longer than the faults themselves. A patch is applied by context, so it must be made again when the lines around its own change.
+
 ## Use
 
 On a fresh machine with the chip image (ngspice, xschem, signoff and the IHP PDK under `$PDK_ROOT`):
@@ -163,6 +182,6 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 | benches/ | ngspice benches and their fixtures |
 | model/ | the Verilog-A model and an example deck |
 | tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, the datasheet and its plots, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
-| tests/ | tcltest suites; tests/cases holds the inputs they write |
+| tests/ | tcltest suites; tests/cases holds the inputs they write, and tests/faults the planted faults |
 | signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
 | doc/ | the datasheet (generated), error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
