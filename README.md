@@ -144,14 +144,16 @@ The faults check of each configuration plants a deliberate bug in a copy of the 
 | iref_master_finger | the bias cell's iref master diode XMN0 drawn as one 5 um finger in place of two, so every copy of iref doubles | quiescent_current, typ | 501.8 uA | 253.7 uA (at most 280 uA) |
 | loop_well_net | the well of the difference loop's M3 (XM3d) tapped to s2s in layout/squarer_pair.tcl in place of its own source s2d | LVS of the core configuration | s2s and s2d unmatched | clean |
 
-The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, or alone:
+The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, which is how CI runs them. The planted runs are short: 63 s on one core for the hysteresis fault at four corners, 8 s for the quiescent fault, and 17 s for the core's whole faults check with its own LVS run without the fault.
+
+In a whole sign-off the faults check takes the items without a fault from the spec check's own results. Run with `--only faults`, the block's configuration must first run its whole specification without a fault on its share of the cores (one of two with `-j 2`), and that run stopped at the tool's 60 min time-out. So the block's faults are run together with the spec check when they are run alone:
 
 ```
-signoff run signoff/vinpowertrip.toml --only faults -j 2
+signoff run signoff/vinpowertrip.toml --only spec,faults -j 2
 signoff run signoff/vinpowertrip_core.toml --only faults -j 2
 ```
 
-The planted runs are short: the hysteresis fault took 63 s and the quiescent fault 8 s on one core, and the layout fault 16 s. Note that `--only faults` on the block's configuration first reruns the whole specification without the faults on one core, to know which items pass, and that run takes far longer than the faults themselves. A patch is applied by context, so it must be made again when the lines around its own change.
+A patch is applied by context, so it must be made again when the lines around its own change.
 
 ## Use
 
