@@ -146,7 +146,7 @@ The faults check of each configuration plants a deliberate bug in a copy of the 
 
 The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, which is how CI runs them. The planted runs are short: 63 s on one core for the hysteresis fault at four corners, 8 s for the quiescent fault, and 17 s for the core's whole faults check with its own LVS run without the fault.
 
-In a whole sign-off the faults check takes the items without a fault from the spec check's own results. Run with `--only faults`, the block's configuration must first run its whole specification without a fault on its share of the cores (one of two with `-j 2`), and that run stopped at the tool's 60 min time-out. So the block's faults are run together with the spec check when they are run alone:
+In a whole sign-off the faults check takes the items without a fault from the spec check's own results. Run with `--only faults`, the block's configuration must first run its whole specification without a fault on its share of the cores (one of two with `-j 2`), and that run stopped at the tool's 60 min time-out. So the block's faults are run together with the spec check when they are run alone, which took 48 min on 2 cores (5590 s of CPU), 64 s of it for the faults check:
 
 ```
 signoff run signoff/vinpowertrip.toml --only spec,faults -j 2
