@@ -38,18 +38,18 @@ Results
      - match
      - match
    * - area
-     - 196,890 um2
-     - 78,287 um2
+     - 236,620 um2
+     - 93,026 um2
    * - LU.b and wide-metal spacing (``tools/kit_rules.py``)
      - no violation
      - no violation
 
-The core bench feeds the two extracted cells through Norton sources and bench mirrors that stand in for the buffers, with their bias from the bias cell, and reads the product at pmon over the nine-by-nine grid at full scale. Its worst product error (row core_function, at most 6 %) is 2.7 % at typ and 4.7 % at fast_hot_low, extracted.
+The core bench feeds the two extracted cells through Norton sources and bench mirrors that stand in for the buffers, with their bias from the bias cell, and reads the product at pmon over the nine-by-nine grid at full scale. Its worst product error (row core_function, at most 6 %) is 2.71 % at typ, 3.22 % at slow_cold, 4.32 % at fast_hot and 4.70 % at fast_hot_low, extracted.
 
 Extracted against schematic
 ---------------------------
 
-One whole run of the block's configuration was made with the two drawn cells extracted (``signoff run signoff/vinpowertrip.toml`` with their layout keys) and the other three cells on the schematic. It gave these figures at code 3, beside the schematic ones (``signoff sim ... --samples 0``, same commit):
+The block's configuration lists the two drawn cells with their layouts, so ``signoff run signoff/vinpowertrip.toml`` simulates them extracted and the bias, buffer and comparator cells on the schematic. The loop and margin benches read the extracted cells by gate and pair of nets, because Magic names every finger as a device of its own and lists drain and source in either order (README, Benches of our own). The table sets the last whole run on the schematic alone (commit f8ab79d, before the reference-good leg) beside the run with the core extracted (``make signoff`` on this revision), at code 3:
 
 .. list-table::
    :header-rows: 1
@@ -59,25 +59,55 @@ One whole run of the block's configuration was made with the two drawn cells ext
      - slow_cold
      - fast_hot
      - fast_hot_low
+   * - trip point, mean ± 3 sigma, schematic (%)
+     - 46.0 to 54.6
+     - 44.9 to 54.4
+     - 45.5 to 53.0
+     - 45.0 to 52.5
+   * - trip point, mean ± 3 sigma, core extracted (%)
+     - 45.82 to 54.61
+     - 44.71 to 54.44
+     - 45.48 to 52.83
+     - 45.09 to 52.35
+   * - trip sigma, schematic (%)
+     - 1.44
+     - 1.59
+     - 1.26
+     - 1.25
+   * - trip sigma, core extracted (%)
+     - 1.466
+     - 1.621
+     - 1.225
+     - 1.208
    * - trip delay, schematic (ns)
-     - 129.8
-     - 102.5
-     - 157.1
-     - 133.4
-   * - trip delay, extracted core (ns)
-     - 154.6
-     - 123.3
-     - 183.1
-     - 150.3
+     - 128.8
+     - 101.9
+     - 152.5
+     - 124.6
+   * - trip delay, core extracted (ns)
+     - 139.3
+     - 108.9
+     - 164.7
+     - 131.9
    * - bandwidth, schematic (MHz)
      - 13.8
      - 14.6
+     - 11.6
      - 11.4
-     - 11.1
-   * - bandwidth, extracted core (MHz)
-     - 9.69
-     - 10.48
-     - 8.38
-     - 8.37
+   * - bandwidth, core extracted (MHz)
+     - 12.97
+     - 13.84
+     - 10.95
+     - 10.78
+   * - loop margin, schematic (deg)
+     - 58.4
+     - 58.6
+     - 58.3
+     - 58.1
+   * - loop margin, core extracted (deg)
+     - 48.93
+     - 47.94
+     - 51.91
+     - 51.66
 
-The long row adds wiring capacitance on every net of the core, which costs about a quarter of the bandwidth and 20 ns of delay. Both rows keep their limits. The same run could not give the trip point, the loop margins or the saturation margins extracted: the trip sweeps of 5 of 120 samples rose at 30 % of full scale at the start of a sweep segment (fixed since in the benches, Design failures, F22), and the loop and margin benches find devices by the schematic's names and net order, which the extracted netlist does not keep. The block's configuration therefore stays on the schematic, and the extracted rows of the block are listed in signoff/pending.
+The first drawing, with every track along the whole cell, cost a quarter of the bandwidth and 20 ns to 30 ns of delay, and left the s2 loops 4 degrees of margin (Design failures, F38). With the tracks over their own pins the wiring moves the trip point and its sigma by less than the sampling spread of 30 samples, and the loop margin is what the core costs most, about 10 degrees at the cold corners. Every row keeps its limit.

@@ -348,6 +348,22 @@ test model-parameters-missing {a model run without its parameter file must fail}
     ::vptdatasheet::model_section $run
 } -returnCodes error -match glob -result {*parameters.txt*}
 
+test reference-figures {the reference bench's thresholds are read at every corner} -setup fresh -body {
+    set figures "wrong_states = 0\nthreshold_ua = 1.517\nflag_rise_ua = 2.81\nthreshold_cold_high_ua = 2.054\nflag_rise_cold_high_ua = 4.25\nthreshold_hot_low_ua = 0.8417\nflag_rise_hot_low_ua = 1.29\n"
+    write_case run/spec/reference/typ_code_3/post.log "case line, not a figure\n$figures"
+    set read [::vptdatasheet::reference_figures [file join $::cases run] typ]
+    list [dict get $read typ threshold_ua] [dict get $read typ flag_rise_hot_low_ua]
+} -result {1.517 1.29}
+
+test reference-figures-missing {a reference run without a threshold must fail} -setup fresh -body {
+    write_case run/spec/reference/typ_code_3/post.log "wrong_states = 0\nthreshold_ua = 1.517\n"
+    ::vptdatasheet::reference_figures [file join $::cases run] typ
+} -returnCodes error -match glob -result {*has no threshold_cold_high_ua}
+
+test reference-figures-no-run {a corner without a reference run must fail} -setup fresh -body {
+    ::vptdatasheet::reference_figures [file join $::cases run] typ
+} -returnCodes error -match glob -result {expected one reference run at typ*}
+
 test rows-pending {a passing row on the pending list stands as unmet with the pending reason} -setup fresh -body {
     set row [row_of [::vptdatasheet::rows_of [mini_run {{mini:spec:trip_delay {not extracted yet}}}]] trip_delay]
     list [dict get $row met] [dict get $row reason]

@@ -578,7 +578,7 @@ proc ::vptdatasheet::results_section {runs code_change_line} {
 Results
 -------
 
-Every figure below names its run and says whether it comes from the model, from the schematic (with estimated wire loads) or from an extracted layout. Mismatch rows give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed samples. Where a row is judged at several codes, a corner's cell gives the worst code, and n/a marks a corner at which the configuration does not judge the row. A row that the specification asks for extracted but that was run on the schematic is marked as met on the schematic only.
+Every figure below names its run and says whether it comes from the model, from the schematic (with estimated wire loads) or from an extracted layout. Mismatch rows give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed samples. Where a row is judged at several codes, a corner's cell gives the worst code, and n/a marks a corner at which the configuration does not judge the row. A row that the specification asks for extracted but that was run on the schematic is marked as met on the schematic only. Only the squarer pair and the subtractor are drawn, so the block run simulates those two extracted and the bias, buffer and comparator cells as schematics with wire estimates, which signoff itself calls a schematic run.
 
 }
     set table {}
@@ -617,8 +617,10 @@ Every figure below names its run and says whether it comes from the model, from 
                 }
             }
             set status [expr {[dict get $row met] ? "met" : "unmet"}]
-            if {[dict get $row met] && [dict get $row extracted_asked] && [dict get $row tag] ne "extracted"} {
-                set status "met on the [dict get $row tag], extracted asked"
+            if {[dict get $row met] && [dict get $row extracted_asked] && [dict get $row tag] eq "schematic"} {
+                set status "met on the schematic, extracted asked"
+            } elseif {[dict get $row met] && [dict get $row extracted_asked] && [string match "schematic, *" [dict get $row tag]]} {
+                set status "met, every drawn cell extracted"
             }
             lappend rows [list $label [dict get $row limit] {*}$cells "[dict get $row tag], [dict get $row run]" $status]
             if {![dict get $row met]} {
@@ -708,7 +710,7 @@ The error budget predicts the sigma of the untrimmed trip point at code 3 from t
         if {$corner in {typ slow_cold}} continue
         set corner "[fmt [dict get $measured $corner]] % at $corner"
     }]
-    append text "\nThe block run also measures a sigma of [join $others { and }] (schematic). The operating points are headed \"[dict get $budget typ header]\" and \"[dict get $budget slow_cold header]\".\n"
+    append text "\nThe block run also measures a sigma of [join $others { and }] ([block_tag $block]). The operating points are headed \"[dict get $budget typ header]\" and \"[dict get $budget slow_cold header]\".\n"
     return $text
 }
 
@@ -788,7 +790,12 @@ The Verilog-A model takes its parameters from the block runs at each corner (the
     return $text
 }
 
-proc ::vptdatasheet::code_change_section {code_change corners} {
+# tag of the block run's transistor figures
+proc ::vptdatasheet::block_tag {block} {
+    tag trip schematic [dict get $block config drawn]
+}
+
+proc ::vptdatasheet::code_change_section {code_change corners {from schematic}} {
     set rows {}
     foreach corner $corners {
         set figures [dict get $code_change $corner]
@@ -804,10 +811,67 @@ proc ::vptdatasheet::code_change_section {code_change corners} {
 Code change
 -----------
 
-The code pins are static straps, decoded by inverters inside the buffers, and are meant to be tied when the block is placed. A change while the block runs upsets the product on the way. The code change bench starts at code 3 with Ix = 8 uA and Iy = 20 uA and lets code1 fall at 1 us with a 10 ns edge, so the product moves from 10 % to 40 % of full scale and should never trip. On the way it overshoots to [fmt [tcl::mathfunc::min {*}$peaks]] % to [fmt [tcl::mathfunc::max {*}$peaks]] %, and the flag is asserted for [fmt [tcl::mathfunc::min {*}$widths]] ns to [fmt [tcl::mathfunc::max {*}$widths]] ns before it falls again. A system that changes the code while running must ignore the flag for longer than that. Figures from the code change run (schematic):
+The code pins are static straps, decoded by inverters inside the buffers, and are meant to be tied when the block is placed. A change while the block runs upsets the product on the way. The code change bench starts at code 3 with Ix = 8 uA and Iy = 20 uA and lets code1 fall at 1 us with a 10 ns edge, so the product moves from 10 % to 40 % of full scale and should never trip. On the way it overshoots to [fmt [tcl::mathfunc::min {*}$peaks]] % to [fmt [tcl::mathfunc::max {*}$peaks]] %, and the flag is asserted for [fmt [tcl::mathfunc::min {*}$widths]] ns to [fmt [tcl::mathfunc::max {*}$widths]] ns before it falls again. A system that changes the code while running must ignore the flag for longer than that. Figures from the code change run ($from):
 
 "
     append text [list_table {Corner "Product before (%)" "Settled product (%)" "Peak product (%)" "Overshoot (%)" "Flag pulses" "Flag high (ns)"} $rows]
+    return $text
+}
+
+# Threshold figures that the reference bench printed at each corner
+proc ::vptdatasheet::reference_figures {folder corners} {
+    set names {threshold_ua threshold_cold_high_ua threshold_hot_low_ua flag_rise_ua flag_rise_cold_high_ua flag_rise_hot_low_ua}
+    set result [dict create]
+    foreach corner $corners {
+        set runs [glob -nocomplain -type d [file join $folder spec reference ${corner}_code_3*]]
+        if {[llength $runs] != 1} {
+            error "expected one reference run at $corner in $folder, found [llength $runs]"
+        }
+        set path [file join [lindex $runs 0] post.log]
+        set figures [dict create]
+        foreach line [split [slurp $path "reference figures"] \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                if {![string is double -strict $value]} {
+                    error "unparsed figure in $path: $line"
+                }
+                dict set figures $name $value
+            }
+        }
+        foreach name $names {
+            if {![dict exists $figures $name]} {
+                error "$path has no $name"
+            }
+        }
+        dict set result $corner $figures
+    }
+    return $result
+}
+
+proc ::vptdatasheet::reference_section {block corners} {
+    set figures [reference_figures [dict get $block folder] $corners]
+    set text "
+Reference
+---------
+
+Every bias is a copy of the reference current, so a leg in the comparator compares a unit copy of iref with the current of a long PMOS of its own and pulls the flag high while iref is below its threshold. With iref open the flag is therefore asserted, at zero input and under overload, and the reference row checks that at every corner ([block_tag $block] run). The leg's own current rises with mobility and supply, so its threshold sits near 1.5 uA at typ and well below IB at every condition. Before the leg takes over, a falling reference already raises the flag at zero input, because the comparator's own bias runs short, which errs on the safe side. Both come from a DC sweep of the pin from 10 uA down to zero with zero inputs, at the corner's own supply and temperature and at the two extremes in the corner's process:
+
+"
+    set rows {}
+    foreach {label name} {
+        "leg threshold, at the corner (uA)" threshold_ua
+        "leg threshold, -40 C and 3.6 V (uA)" threshold_cold_high_ua
+        "leg threshold, 125 C and 2.7 V (uA)" threshold_hot_low_ua
+        "flag rises, zero inputs, at the corner (uA)" flag_rise_ua
+        "flag rises, -40 C and 3.6 V (uA)" flag_rise_cold_high_ua
+        "flag rises, 125 C and 2.7 V (uA)" flag_rise_hot_low_ua
+    } {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [fmt [dict get $figures $corner $name]]
+        }
+        lappend rows $row
+    }
+    append text [list_table [list "iref at which" {*}$corners] $rows]
     return $text
 }
 
@@ -844,7 +908,7 @@ proc ::vptdatasheet::plots_section {block core plots} {
 Plots
 -----
 
-Each plot is drawn by ``tools/plots.tcl`` from the run folders of the block run (schematic) under build/signoff/vinpowertrip/spec.
+Each plot is drawn by ``tools/plots.tcl`` from the run folders of the block run ([block_tag $block]) under build/signoff/vinpowertrip/spec.
 
 .. image:: [dict get $plots product]
 
@@ -920,8 +984,9 @@ proc ::vptdatasheet::write {block_folder core_folder code_change_folder docdir o
     append text [description $pending]
     append text [results_section [list $block $core] $line]
     append text [budget_section $block $budget]
-    append text [code_change_section $code_change $corners]
+    append text [code_change_section $code_change $corners [block_tag $block]]
     append text [overload_section $block [rows_of $block]]
+    append text [reference_section $block $corners]
     append text [model_section $block]
     append text [plots_section $block $core $plots]
 

@@ -25,32 +25,34 @@ Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well
 
 ## Results
 
-The figures come from the schematic with estimated wire loads (2 fF per local net, 20 fF per net between cells), made by `signoff run signoff/vinpowertrip.toml` on the circuit of this commit, unless the row says otherwise. Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma. The drawn core (squarer pair and subtractor) has its own configuration, whose one row is extracted, and its DRC, LVS and extracted figures are in doc/layout.rst.
+The figures come from `signoff run signoff/vinpowertrip.toml` on the circuit of this commit (`make signoff`, 15 min of wall time and 106 min of CPU for both configurations on this 8-core machine). The squarer pair and the subtractor are simulated from their extracted layouts (capacitance only), and the bias, buffer and comparator cells, which are not drawn, from their schematics with estimated wire loads (2 fF per local net, 20 fF per net between cells). signoff calls such a run schematic, because three of its cells are. The model rows come from the model bench of the same run. Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma. The [datasheet](doc/datasheet.rst) prints every figure of the same run with its tag, and the drawn core's DRC, LVS and its own row are in doc/layout.rst.
 
-| Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Status |
-|---|---|---|---|---|---|---|
-| trip_point, code 3 | 40 % to 60 % | 46.0 to 54.6 | 44.9 to 54.4 | 45.5 to 53.0 | 45.0 to 52.5 | met on the schematic |
-| trip_point_code0 | 40 % to 60 % | 46.2 to 56.2 | 44.9 to 55.9 | 44.8 to 53.9 | 44.4 to 53.3 | met on the schematic |
-| trip_delay (ns) | at most 300 | 128.8 | 101.9 | 152.5 | 124.6 | met on the schematic |
-| hysteresis (%) | 3 to 8 | 4.90 | 4.80 | 5.05 | 4.95 | met |
-| supply_shift (%) | at most 2 | 0.65 | 0.70 | 0.45 | 0.45 | met |
-| bandwidth (MHz) | at least 5 | 13.8 | 14.6 | 11.6 | 11.4 | met on the schematic |
-| quiescent_current (uA) | at most 280 | 253.7 | | | | met |
-| function_typical, worst code (%) | at most 4 | 1.61 (code 0) | | | | met |
-| function_corners, worst code (%) | at most 6 | 1.61 | 2.74 | 3.37 | 3.47 | met |
-| loop_stability (deg) | at least 45 | 58.4 | 58.6 | 58.3 | 58.1 | met |
-| current_source_margin (mV), codes 0 and 3 | at least 150 | | -37.0 / -37.5 | | | open, three attempts |
-| model_trip_match (%) | at most 2 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met (signoff sim, see Model) |
-| trip_sigma, code 3 (stretch, %) | at most 1.5 | 1.44 | 1.59 | 1.26 | 1.25 | missed at slow_cold |
-| thd, model (stretch, %) | at most 1 | 0.34 | 0.22 | 0.73 | 0.70 | met (signoff sim, see Model) |
-| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | met |
-| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | met |
-| reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | met, `signoff sim` at each lock corner |
-| core_function, extracted core (%) | at most 6 | 2.71 | | | 4.70 (worst) | met, extracted |
+| Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | From | Status |
+|---|---|---|---|---|---|---|---|
+| trip_point, code 3 (%) | 40 to 60 | 45.82 to 54.61 | 44.71 to 54.44 | 45.48 to 52.83 | 45.09 to 52.35 | core extracted | met |
+| trip_point_code0 (%) | 40 to 60 | 45.15 to 56.97 | 43.92 to 56.58 | 44.16 to 54.34 | 43.79 to 53.65 | core extracted | met |
+| trip_delay (ns) | at most 300 | 139.3 | 108.9 | 164.7 | 131.9 | core extracted | met |
+| hysteresis (%) | 3 to 8 | 4.9 | 4.8 | 5.1 | 4.9 | core extracted | met |
+| supply_shift (%) | at most 2 | 0.65 | 0.70 | 0.45 | 0.45 | core extracted | met |
+| bandwidth (MHz) | at least 5 | 12.97 | 13.84 | 10.95 | 10.78 | core extracted | met |
+| quiescent_current (uA) | at most 280 | 254.9 | | | | core extracted | met |
+| function_typical, worst code (%) | at most 4 | 1.656 (code 0) | | | | core extracted | met |
+| function_corners, worst code (%) | at most 6 | 1.656 | 2.656 | 3.44 | 3.537 | core extracted | met |
+| loop_stability (deg) | at least 45 | 48.93 | 47.94 | 51.91 | 51.66 | core extracted | met |
+| current_source_margin (mV), codes 0 and 3 | at least 150 | | -36.8 / -37.3 | | | core extracted | open, three attempts |
+| model_trip_match (%) | at most 2 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model | met |
+| trip_sigma, code 3 (stretch, %) | at most 1.5 | 1.466 | 1.621 | 1.225 | 1.208 | core extracted | missed at slow_cold |
+| thd (stretch, %) | at most 1 | 0.345 | 0.229 | 0.740 | 0.713 | model | met |
+| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | core extracted | met |
+| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | core extracted | met |
+| reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | core extracted | met |
+| core_function, core configuration (%) | at most 6 | 2.712 | 3.222 | 4.317 | 4.700 | extracted | met |
 
-The reference-good leg was added after the last whole run. The rows it can move were rerun with `signoff sim` at code 3. At typ quiescent_current reads 255.1 uA and trip_delay 129.2 ns (128.8 ns before), while trip_point (46.0 % to 54.6 % with 30 samples, sigma 1.44 %), hysteresis (4.90 %) and loop_stability (58.35 degrees) are as before. Hysteresis at the other three corners and current_source_margin at slow_cold (-37.5 mV) are as before, trip_delay at fast_hot reads 153.1 ns (152.5 ns before), and powerup has no mismatched case at typ, slow_cold and fast_hot_low. The other rows and corners were not rerun.
+The block's verdict is SIGNOFF OPEN, with current_source_margin the one row that fails, and the core's is SIGNOFF PASS. The faults check of each configuration catches its planted faults (Planted faults, below).
 
-The reference bench also gives two figures for the datasheet, which are not rows. The leg's threshold is the pin current at which its output (lowref) crosses vdd/2, and the flag rise is the pin current at which the flag rises with zero inputs. Both come from a DC sweep of the pin from 10 uA down to zero.
+Against the last whole run on the schematic alone (commit f8ab79d, before the reference-good leg), drawing the core cost the s2 loops 6 to 11 degrees of phase margin and the multiplier 0.6 MHz to 0.8 MHz of bandwidth, and it added 7 ns to 12 ns of trip delay. doc/layout.rst gives both side by side.
+
+The reference bench also gives figures for the datasheet, which are not rows. The leg's threshold is the pin current at which its output (lowref) crosses vdd/2, and the flag rise is the pin current at which the flag rises with zero inputs. Both come from a DC sweep of the pin from 10 uA down to zero, in the same run:
 
 | Figure (uA) | typ | slow_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|
@@ -61,9 +63,7 @@ The reference bench also gives two figures for the datasheet, which are not rows
 
 With zero inputs the comparator raises the flag by itself before the leg takes over. At fast_hot its gain stage output (a) rises from 1.13 V to 1.43 V as iref falls from 10 uA to 6 uA, and the second stage's QN then sinks more than QT supplies. That errs on the safe side, but there a reference 40 % low raises the flag at zero input.
 
-The trip_delay, bandwidth, trip_point and trip_sigma rows ask for extracted figures. One whole run with the drawn core extracted gave trip delays of 123 ns to 183 ns and bandwidths of 8.4 MHz to 10.5 MHz (doc/layout.rst), but the block's configuration stays on the schematic because the loop and margin benches do not read the extracted netlist yet.
-
-Everything not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the drawn core, the corners and crossings, the review table and the notes on design failures are in `doc/`.
+Everything not met is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the drawn core, the corners and crossings, the review table and the notes on design failures are in `doc/`.
 
 ## Benches of our own
 
@@ -161,13 +161,13 @@ The faults check of each configuration plants a deliberate bug in a copy of the 
 | iref_master_finger | the bias cell's iref master diode XMN0 drawn as one 5 um finger in place of two, so every copy of iref doubles | quiescent_current, typ | 501.8 uA | 253.7 uA (at most 280 uA) |
 | loop_well_net | the well of the difference loop's M3 (XM3d) tapped to s2s in layout/squarer_pair.tcl in place of its own source s2d | LVS of the core configuration | s2s and s2d unmatched | clean |
 
-The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, which is how CI runs them. The planted runs are short: 63 s on one core for the hysteresis fault at four corners, 8 s for the quiescent fault, and 17 s for the core's whole faults check with its own LVS run without the fault.
+The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, which is how CI runs them. In the whole run of this revision the block's faults check took 30 s and the core's 9 s of wall time.
 
-In a whole sign-off the faults check takes the items without a fault from the spec check's own results. Run with `--only faults`, the block's configuration must first run its whole specification without a fault on its share of the cores (one of two with `-j 2`), and that run stopped at the tool's 60 min time-out. So the block's faults are run together with the spec check when they are run alone, which took 48 min on 2 cores (5590 s of CPU), 64 s of it for the faults check:
+In a whole sign-off the faults check takes the items without a fault from the spec check's own results. Run with `--only faults`, the block's configuration must first run its whole specification without a fault on its share of the cores, and on 2 cores (`-j 2`, schematic cells, before the trip sweeps were shortened) that stopped at the tool's 60 min time-out. So the block's faults are run together with the spec check when they are run alone:
 
 ```
-signoff run signoff/vinpowertrip.toml --only spec,faults -j 2
-signoff run signoff/vinpowertrip_core.toml --only faults -j 2
+signoff run signoff/vinpowertrip.toml --only spec,faults
+signoff run signoff/vinpowertrip_core.toml --only faults
 ```
 
 A patch is applied by context, so it must be made again when the lines around its own change.
@@ -181,9 +181,23 @@ make typ          # the whole block at typical: sweep at every code, then the tr
 bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl tests and the whole sign-off
 ```
 
-`make test` is the test command that CI calls. `make netlist` builds the leaf netlists from the xschem schematics, `make layout` draws the core (squarer pair and subtractor) with Magic into build/layout, `make core` checks it (our own LU.b and wide-metal spacing script, then the core configuration's DRC, LVS, extraction and core bench, about 20 s on 8 cores), and `make pictures` redraws the two layout pictures in doc/. `make model` fits the Verilog-A model at the four lock corners (under a minute on 8 cores, see Model). `make budget` prints the error budget from the budget_op bench, and `make attribution` reruns the trip at typ with mismatch on one cell at a time (about 18 min on 2 cores).
+`make test` is the test command that CI calls: it builds the netlists and the layout, runs the Tcl tests and our own kit-rule check, prints signoff/pending and runs the whole sign-off of both configurations. The other targets, with what they write and their wall time on this 8-core machine:
 
-`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload, powerup and reference benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread, and writes build/corners/table.md. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`).
+| Target | Writes | Time |
+|---|---|---|
+| `make netlist` | build/netlist, the leaf netlists from the xschem schematics | seconds |
+| `make layout` | build/layout, the drawn core (squarer pair and subtractor) from the Magic scripts | 6 s |
+| `make typ` | build/typ, the sweep at every code and the trip with 30 mismatch samples, at typ | 4.6 min |
+| `make corners` | build/corners/table.md, every bench of the block at the four lock corners, one run folder each | 43.5 min with `JOBS=4` |
+| `make core` | our own LU.b and wide-metal spacing check, then the core configuration's DRC, LVS, extraction, core bench and faults | 31 s |
+| `make signoff` | build/signoff, the whole sign-off of both configurations | 15 min |
+| `make model` | build/model, the model fitted at the four lock corners, its parameter table, cards and compiled model (see Model) | 72 s |
+| `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 52 s |
+| `make pictures` | the two layout pictures in doc/ | seconds |
+| `make budget` | the error budget from the budget_op bench, on the schematic | under a minute |
+| `make attribution` | the trip at typ with mismatch on one cell at a time, on the schematic | about 18 min on 2 cores |
+
+`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload, powerup and reference benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`). Its last whole run is in doc/corners.rst.
 
 The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss cold at 3.6 V, the MIM capacitors at the opposite corner to the transistors, sf and fs) are in signoff/crossings.toml, which CI never reads. They are run by hand, for example `signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0`.
 
