@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan added two cases (S1, S2). The first circuit was then reviewed on its netlists and runs (C1 to C7), and the revised plan once more (V1 to V5). This table keeps each finding with the run that covers it. Runs are on the schematic with estimated wire loads unless noted, and the second revision's figures come from the benches named in the last column at the four lock corners.
+The plan was reviewed before design work, and a second reading of the plan added two cases (S1, S2). The first circuit was then reviewed on its netlists and runs (C1 to C7), and the revised plan once more (V1 to V5). This table keeps each finding with the run that covers it. The second revision's figures come from the benches named in the last column at the four lock corners, in the whole sign-off with the squarer pair and subtractor extracted unless noted as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - R7
      - The model centred its hysteresis on the limit.
      - blocks model_trip_match
-     - Not built yet. The model must add Ihys (1 + s)/2, only in the high state.
-     - model bench, listed in signoff/pending
+     - The model adds Ihys (1 + s)/2, only in the high state, and takes Ilim and Ihys from the block's rising and falling crossings at each corner. Written as Ihys s, its rising crossing moved from 50.2 % to 55.8 % at typ.
+     - model bench, row model_trip_match: 0.0001 % at the four lock corners in the whole sign-off; the Ihys s form was run once by hand at typ
    * - R8
      - With iref open the flag is undefined under overload.
      - missed trip in the field
@@ -66,12 +66,12 @@ The plan was reviewed before design work, and a second reading of the plan added
      - The s2 servo lost its phase margin at the plane corners (29 degrees at typ, 20.5 at ff, 125 C, 2.7 V), because s2 had no conductance but gm3, which vanishes where x reaches 2 IB.
      - blocked loop_stability
      - Fixed. Range margin k = 1.25, a 40 kohm rppd from each s2 to a node c2 held by a MIM capacitor (no current at zero input), 95 um error-node capacitors sized at the plane corner (Design failures, F13 to F19).
-     - loop bench over the nine plane points and the comparator in both flag states: 58.2 to 59.6 degrees at the four lock corners
+     - loop bench over the nine plane points and the comparator in both flag states: 58.1 to 58.6 degrees on the schematic, 47.9 to 51.9 with the core extracted (F38), at the four lock corners
    * - C2
      - Product error at the range end, 7.0 % at fast_hot, code 0, where one loop device carried no current.
      - blocked function_corners
      - Fixed by the range margin (the weak device carries IB/16 at the plane corner) and by buffer NMOS fingers short enough for the lower error nodes (F23).
-     - sweep bench, every code at every lock corner: 1.5 % to 3.5 %
+     - sweep bench, every code at every lock corner, core extracted: 1.53 % to 3.54 %
    * - C3
      - Fold-back in the third quadrant: at fast_hot with Iy = -FS the flag fell again from Ix = -1.39 FS.
      - missed trip under overload
@@ -96,7 +96,7 @@ The plan was reviewed before design work, and a second reading of the plan added
      - A live code change from 3 to 1 pulses the flag for about 180 ns.
      - minor, the code pins are static straps
      - No change to the circuit. The behaviour is recorded for the datasheet.
-     - code_change bench (no row): 122 ns to 281 ns of flag, product peak 105 % to 107 %
+     - code_change bench (no row), run by make datasheet with the core extracted: 152 ns to 417 ns of flag, product peak 103.5 % to 110 % at the four lock corners (datasheet, Code change)
    * - V1
      - A ceiling of 0.5 V on the s1 feed drop leaves the s2 feed no room at (-FS, -FS).
      - would block margin, function and overload
@@ -105,7 +105,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - V2
      - An error-node capacitor alone cannot hold the margin over the plane, because the ratio of crossover to the s2 pole spreads about 18 times.
      - would block loop_stability or bandwidth
-     - Followed. The fixed conductance on s2 takes the spread down, and the capacitor is sized at the plane corner. Bandwidth stays at 11 MHz or more on the schematic.
+     - Followed. The fixed conductance on s2 takes the spread down, and the capacitor is sized at the plane corner. Bandwidth stays at 10.78 MHz or more with the core extracted.
      - loop and bandwidth benches
    * - V3
      - Tight sigma targets cost more bandwidth than the budget allows.
@@ -115,7 +115,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - V4
      - The range margin costs current: about 288 uA at k = 1.25 with the bleeds.
      - would block quiescent_current
-     - Followed. k = 1.25 with the bleeds removed: 253.5 uA at typ.
+     - Followed. k = 1.25 with the bleeds removed: 254.9 uA at typ, the reference-good leg included.
      - quiescent bench
    * - V5
      - The new benches and the drawn core add CPU time.
