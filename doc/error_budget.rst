@@ -11,20 +11,20 @@ The untrimmed trip point spreads with the mismatch of every copy on its way to t
      - Current at typ
    * - I3s, sunk
      - XS1, five fingers of D3s
-     - 3.0 uA
+     - 3.1 uA
    * - I3d, sourced
      - XP1, from XI1 (2.2 I3d) through the PMOS mirror XPI
-     - 22.7 uA
+     - 22.8 uA
    * - 2k x_y, sunk
      - XO2N of the y buffer
-     - 24.9 uA
+     - 24.8 uA
    * - IB/2 limit, sourced
      - XLIM
      - 5.2 uA
 
 So a 1 % error in the I3d or the y term moves the trip by about 2.3 to 2.5 points, while the same error in I3s moves it by 0.3.
 
-The figures of this page (the operating-point table, the sigma lines, the one-cell runs, the trip runs and the bandwidth) were made on the buffer, subtractor and bias as they stand, with the squarer pair of the first circuit scaled to k = 1.25 (bleeds in, diode s1 feed), before the squarer pair of the second revision was merged. On the merged circuit the whole sign-off gives a trip sigma of 1.44 % at typ, 1.59 % at slow_cold, 1.26 % at fast_hot and 1.25 % at fast_hot_low (README, Results); the budget and ``make attribution`` have not been rerun on it.
+The operating points, the sigma lines, the one-cell runs and the trip runs of this page come from the present circuit (the squarer pair of the second revision, the reference-good leg in the comparator). The sections on sizing against the poles and on the systematic lines were made before the squarer pair of the second revision was merged, on the buffer, subtractor and bias as they stand with the first squarer pair scaled to k = 1.25, and have not been rerun.
 
 How the budget is computed
 --------------------------
@@ -70,27 +70,27 @@ Printed by ``tclsh tools/budget.tcl build/netlist doc/budget_op_typ.txt`` and th
      - 0.38
      - 0.42
    * - buffer
-     - 0.50
-     - 0.55
+     - 0.73
+     - 0.80
    * - squarer_pair
      - 1.11
-     - 1.20
+     - 1.21
    * - subtractor
-     - 0.96
-     - 1.03
+     - 1.00
+     - 1.08
    * - comparator
      - 0
      - 0
    * - total (root sum of squares)
-     - 1.59
-     - 1.73
+     - 1.71
+     - 1.86
 
-The largest device lines at typ are XI1 (0.74), the squarer's C3d (0.65), the y buffer's XO2N (0.44), D3d (0.43), M3d, M2d and M4d (0.33 to 0.35 each), the master XMN0 (0.33), XS1 (0.29) and XP1 (0.29). The I3d copies (XI1, D3d, C3d) are one mirror family across two cells and give 1.07 together. The comparator's input offset reaches the node through cascoded summing nodes and is left out.
+The largest device lines at typ are XI1 (0.74), the squarer's C3d (0.65), the y buffer's XO2N (0.64), D3d (0.43), the subtractor's XYN1 (0.38), M3d, M2d and M4d (0.33 to 0.35 each), the master XMN0 (0.32), XS1 (0.30) and XP1 (0.29). The I3d copies (XI1, D3d, C3d) are one mirror family across two cells and give 1.07 together. The comparator's input offset reaches the node through cascoded summing nodes and is left out.
 
 One cell at a time
 ------------------
 
-``make attribution`` reruns the trip bench at typ, code 3, 30 samples, once with mismatch on every cell and once for each cell alone (the kit's mm_ok instance parameter at 0 on every MOS outside that cell, in netlists and a configuration generated under ``build/attribution``). It took about 18 min on two cores and printed:
+``make attribution`` reruns the trip bench at typ, code 3, 30 samples, once with mismatch on every cell and once for each cell alone (the kit's mm_ok instance parameter at 0 on every MOS outside that cell, in netlists and a configuration generated under ``build/attribution``), all on the schematic. It took 14.6 min on two cores and printed:
 
 .. list-table::
    :header-rows: 1
@@ -100,64 +100,58 @@ One cell at a time
      - Budget line (%)
      - Ratio
    * - bias
-     - 0.334
-     - 0.379
+     - 0.332
+     - 0.377
      - 0.88
    * - buffer
-     - 0.504
-     - 0.496
-     - 1.02
+     - 0.731
+     - 0.725
+     - 1.01
    * - squarer_pair
-     - 1.146
-     - 1.109
-     - 1.03
+     - 1.105
+     - 1.111
+     - 0.99
    * - subtractor
-     - 1.009
-     - 0.958
-     - 1.05
+     - 1.013
+     - 1.002
+     - 1.01
    * - comparator
-     - 0.004
+     - 0
      - 0
      - below 0.3 %, not judged
    * - all cells
-     - 1.638
-     - 1.593
+     - 1.451
+     - 1.705
      -
 
-Every cell above 0.3 % lies within 12 % of its line, and the target fails the make if one is more than 25 % off. Note that a 30-sample sigma has a scatter of about 13 %, and that the one-cell runs draw other samples than the whole, since a device with mm_ok at 0 draws no random number.
+Every cell above 0.3 % lies within 12 % of its line, and the target fails the make if one is more than 25 % off. With mismatch on the comparator alone every sample tripped at the same 0.1 % step of the bench, so signoff gives no sigma for that run and the report reads the samples' own trip points, which are all equal. The whole reads 15 % below the root sum of the lines. Note that a 30-sample sigma has a scatter of about 13 %, and that the one-cell runs draw other samples than the whole, since a device with mm_ok at 0 draws no random number.
 
 Trip runs
 ---------
 
-``signoff sim signoff/vinpowertrip.toml trip --corner C --at code=N --samples 30`` (the all-cells run of ``make attribution`` for typ, code 3):
+The whole sign-off with the core extracted (``make signoff``, README, Results), 30 samples:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, code
-     - Mean (%)
      - Sigma (%)
      - Mean +- 3 sigma (%)
    * - typ, 3
-     - 49.89
-     - 1.64
-     - 44.98 to 54.81
+     - 1.466
+     - 45.82 to 54.61
    * - slow_cold, 3
-     - 49.35
-     - 1.81
-     - 43.90 to 54.79
+     - 1.621
+     - 44.71 to 54.44
    * - fast_hot, 3
-     - 50.29
-     - 1.39
-     - 46.12 to 54.47
+     - 1.225
+     - 45.48 to 52.83
    * - fast_hot_low, 3
-     - 49.69
-     - 1.38
-     - 45.56 to 53.83
+     - 1.208
+     - 45.09 to 52.35
    * - typ, 0
-     - 50.82
-     - 1.66
-     - 45.84 to 55.80
+     - 1.97
+     - 45.15 to 56.97
 
 Sizing against the poles
 ------------------------

@@ -4,8 +4,8 @@ namespace import ::tcltest::*
 tcltest::configure -verbose e
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tools attribution.tcl]
 set cases [file join $here cases]
+source [file join $here .. tools attribution.tcl]
 file mkdir $cases
 set written {}
 
@@ -91,6 +91,36 @@ test sigma-none {a run without the trip_sigma row must fail} -body {
     ::vptattrib::run_sigma $path
 } -returnCodes error -match glob -result {run_sigma: 0 trip_sigma rows*}
 
+proc flat_case {values} {
+    set dir [file join $::cases flat]
+    file delete -force $dir
+    set index 0
+    foreach value $values {
+        incr index
+        file mkdir [file join $dir trip typ_code_3.0_sample_$index]
+        set handle [open [file join $dir trip typ_code_3.0_sample_$index post.log] w]
+        puts $handle "trip_pct = $value\nhysteresis_pct = 4.9"
+        close $handle
+    }
+    set path [file join $dir values.csv]
+    set handle [open $path w]
+    puts $handle "row,where,value,unit,netlist\nhysteresis,typ code=3.0,4.9,%,schematic"
+    close $handle
+    return $path
+}
+
+test run-sigma-flat {samples that all trip at one step give a sigma of 0} -body {
+    ::vptattrib::run_sigma [flat_case [lrepeat 30 50.25]]
+} -result {30 0.0}
+
+test run-sigma-flat-differ {samples that differ but have no sigma row must fail} -body {
+    ::vptattrib::run_sigma [flat_case [concat [lrepeat 29 50.25] 50.35]]
+} -returnCodes error -match glob -result {*though its samples differ}
+
+test run-sigma-flat-garbled {a sample without its trip figure must fail} -body {
+    ::vptattrib::run_sigma [flat_case [concat [lrepeat 29 50.25] fifty]]
+} -returnCodes error -match glob -result {run_sigma: no trip_pct in*}
+
 test sigma-two {two trip_sigma rows must fail} -body {
     set path [write_case attribution_two.csv [values_csv [list $sigma_row $sigma_row]]]
     ::vptattrib::run_sigma $path
@@ -139,7 +169,7 @@ cleanupTests
 foreach path $written {
     file delete $path
 }
-foreach dir {attribution_nets attribution_out attribution_all attribution_x} {
+foreach dir {attribution_nets attribution_out attribution_all attribution_x flat} {
     file delete -force [file join $cases $dir]
 }
 if {$failed > 0} {

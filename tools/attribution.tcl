@@ -97,10 +97,37 @@ proc ::vptattrib::run_sigma {path} {
         }
         lappend found [list $count $value]
     }
+    if {[llength $found] == 0} {
+        return [flat_sigma $path]
+    }
     if {[llength $found] != 1} {
         error "run_sigma: [llength $found] trip_sigma rows in $path"
     }
     return [lindex $found 0]
+}
+
+# signoff gives no sigma where every sample tripped at the same step of the
+# bench (the comparator alone, 0.1 % steps), so the samples' own figures are
+# read: all equal is a sigma of 0 at that resolution, anything else an error.
+proc ::vptattrib::flat_sigma {path} {
+    set samples [glob -nocomplain [file join [file dirname $path] trip *_sample_* post.log]]
+    if {[llength $samples] == 0} {
+        error "run_sigma: 0 trip_sigma rows in $path"
+    }
+    set values {}
+    foreach sample $samples {
+        set handle [open $sample]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^trip_pct = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+            error "run_sigma: no trip_pct in $sample"
+        }
+        lappend values $value
+    }
+    if {[llength [lsort -unique -real $values]] != 1} {
+        error "run_sigma: 0 trip_sigma rows in $path, though its samples differ"
+    }
+    return [list [llength $values] 0.0]
 }
 
 # Rows {cell measured budget ratio judged}; judged is 1 where either figure
