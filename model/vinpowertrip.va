@@ -1,8 +1,4 @@
-// vinpowertrip behavioural model, event-free for OpenVAF
-// The product is a bicubic polynomial of the two pin currents behind one
-// pole. The decision is a state s from -1 (flag low) to +1 (flag high) that
-// adds the hysteresis current only in the high state, as the block's
-// switched leg does. Every parameter is fitted per corner by tools/model.tcl.
+// vinpowertrip behavioural model, event-free for OpenVAF, fitted per corner by tools/model.tcl
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -77,7 +73,8 @@ module vinpowertrip(vdd, vss, iref, ix, iy, code1, code0, flag, pmon);
         I(product) <+ ddt(tau_p * V(product));
         ip = ib * V(product);
 
-        // bistable decision; V(state) holds s
+        // The decision is bistable, and the hysteresis acts only in the
+        // high state, as the comparator's switched leg does. V(state) holds s.
         s = V(state);
         I(state) <+ V(state) - tanh(k * (ip - ilim + ihys * (1 + s) / 2));
         I(state) <+ ddt(tau_s * V(state));
