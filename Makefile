@@ -84,10 +84,10 @@ build/corners/%.txt:
 
 # Model fit at every lock corner, code 3, one run folder a corner with one
 # thread, then the parameter table, each corner's model card for chip
-# simulations and the compiled model. A run takes about 40 s of CPU, so the
-# whole target takes under a minute on 8 cores and under 2 min on 2. A
-# missed row exits 1 and is still a result; a run that wrote no parameters
-# fails the table.
+# simulations and the compiled model. A run takes about 70 s of CPU with the
+# core extracted, so the whole target takes about 70 s on 8 cores and under
+# 3 min on 2. A missed row exits 1 and is still a result; a run that wrote
+# no parameters fails the table.
 MODEL_CORNERS := typ slow_cold fast_hot fast_hot_low
 
 model: netlist layout

@@ -119,33 +119,33 @@ The bench `model` (tools/model.tcl, with the fits in tools/fit.tcl) runs the blo
 
 We hold k Ihys at 40 at every corner, so the decision is bistable with plenty of margin. The tanh folds over slightly before Ip reaches the limit, and the limit and hysteresis are corrected for it in closed form, so the model's DC crossings land on the block's. The bench fails if the model's bandwidth or delay is still more than 2 % from the block's after the three runs.
 
-It prints trip_match_pct, the difference between the model's and the block's rising crossings in % of full scale, and thd_pct, from the model's pmon with a full-scale 100 kHz sine on Ix and Iy at full scale (harmonics 2 to 10 over the last two whole periods, after 10 us). It also prints the fitted parameters and the block's and the model's figures side by side, and writes them to parameters.txt in its run folder. One run takes about 40 s of CPU, nearly all of it on transistors.
+It prints trip_match_pct, the difference between the model's and the block's rising crossings in % of full scale, and thd_pct, from the model's pmon with a full-scale 100 kHz sine on Ix and Iy at full scale (harmonics 2 to 10 over the last two whole periods, after 10 us). It also prints the fitted parameters and the block's and the model's figures side by side, and writes them to parameters.txt in its run folder. One run takes about 70 s of CPU with the core extracted, nearly all of it on transistors.
 
-`make model` runs the bench at the four lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice) and the compiled model (build/model/vinpowertrip.osdi). The last run gave:
+`make model` runs the bench at the four lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice) and the compiled model (build/model/vinpowertrip.osdi). Its run on this revision, with the core extracted, gave:
 
 | Figure | typ | slow_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|
-| trip, block and model (%) | 50.22 | 49.57 | 49.17 | 48.72 |
+| trip, block and model (%) | 50.17 | 49.52 | 49.12 | 48.67 |
 | trip_match (%) | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
 | hysteresis, block and model (%) | 4.90 | 4.80 | 5.05 | 4.95 |
-| bandwidth, block and model (MHz) | 13.79 | 14.57 | 11.61 | 11.37 |
-| trip delay, block and model (ns) | 128.8 | 101.9 | 152.5 | 124.6 |
-| pmon, model against block, worst grid point (% of IB) | 0.07 | 0.07 | 0.26 | 0.24 |
-| THD, model (%) | 0.34 | 0.22 | 0.73 | 0.70 |
+| bandwidth, block and model (MHz) | 12.97 | 13.84 | 10.95 | 10.78 |
+| trip delay, block and model (ns) | 139.3 | 108.9 | 164.7 | 131.9 |
+| pmon, model against block, worst grid point (% of IB) | 0.07 | 0.07 | 0.26 | 0.25 |
+| THD, model (%) | 0.35 | 0.23 | 0.74 | 0.71 |
 | Ilim (uA) | 5.214 | 5.195 | 5.222 | 5.206 |
-| Ihys (uA) | 0.568 | 0.554 | 0.587 | 0.579 |
-| k (1/uA) | 70.4 | 72.2 | 68.2 | 69.1 |
-| tau_p (ns) | 8.58 | 8.26 | 10.24 | 10.48 |
-| tau_s (ns) | 160.1 | 123.1 | 191.2 | 152.2 |
+| Ihys (uA) | 0.569 | 0.555 | 0.587 | 0.580 |
+| k (1/uA) | 70.3 | 72.1 | 68.2 | 69.0 |
+| tau_p (ns) | 9.44 | 8.95 | 11.23 | 11.40 |
+| tau_s (ns) | 173.4 | 131.2 | 208.2 | 160.7 |
 | rin (kohm) | 6.20 | 5.70 | 7.30 | 7.42 |
 | vin (V) | 1.686 | 1.388 | 1.843 | 1.391 |
-| idd (uA) | 253.7 | 249.2 | 257.0 | 252.5 |
+| idd (uA) | 254.9 | 250.1 | 258.2 | 253.1 |
 
 The trip match is close to zero by construction, because Ilim is placed on the block's crossing. The row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above.
 
 ### In a chip simulation
 
-Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix and iy from Norton sources (the benches use 20 Mohm and 1 pF), never from ideal voltage sources, because the pins are resistances of about 6 kohm to about 1.7 V and the model reads the current that flows in. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and prints `trip_pct = 50.73` at typ, where the DC trip is 50.22 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
+Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix and iy from Norton sources (the benches use 20 Mohm and 1 pF), never from ideal voltage sources, because the pins are resistances of about 6 kohm to about 1.7 V and the model reads the current that flows in. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and prints `trip_pct = 50.71` at typ with the card of this revision, where the DC trip is 50.17 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
 
 ## Sign-off
 
