@@ -440,15 +440,8 @@ proc case_temperatures {log} {
     return $temperatures
 }
 
-proc temp_of {} {
-    if {![info exists ::env(SIGNOFF_TEMP)]} {
-        error "SIGNOFF_TEMP is not set"
-    }
-    return $::env(SIGNOFF_TEMP)
-}
-
 proc do_reference {} {
-    set settings [reference_settings [vdd_of] [temp_of]]
+    set settings [reference_settings [vdd_of] [need_env SIGNOFF_TEMP]]
     set temperatures [case_temperatures [slurp [file join [run_dir] run.log]]]
 
     # every run at its own supply and temperature
