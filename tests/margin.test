@@ -51,6 +51,11 @@ proc case_roles {} {
     classify [case_devices] {iref xdut.iref vbn xdut.vbn}
 }
 
+# drain current of a fake device, unequal between devices
+proc current_of {device} {
+    dict get {xdut.xa.xs1 2.5e-06 xdut.xa.xb1 1e-05 xdut.xa.xt1 4e-05} $device
+}
+
 # fake ngspice output: margins as {device {vds vdss sdint}}, the same at every
 # point unless point_values holds {tag device {vds vdss sdint}}
 proc fake_log {values {point_values {}} {stage {0.4 1.2}} {drop ""}} {
@@ -64,7 +69,7 @@ proc fake_log {values {point_values {}} {stage {0.4 1.2}} {drop ""}} {
                 }
             }
             if {"$tag $device" ne $drop} {
-                append log "margin $tag $device $triple\n"
+                append log "margin $tag $device $triple\n" "current $tag $device [current_of $device]\n"
             }
         }
         append log "stage $tag xdut.xa.xt1 xdut.xa.xw1 $stage\n"
@@ -162,6 +167,30 @@ test garbled-value {an unset ngspice vector must fail} -body {
     read_results $log [case_roles] 3.3
 } -returnCodes error -match glob -result {xdut.xa.xs1 at 0_0 is not a number*}
 
+test setting-device {current, VDS and Vdsat of the device that sets the figure} -body {
+    set log [fake_log $clean {1_-1 xdut.xa.xs1 {0.45 0.2 1}}]
+    lassign [read_results $log [case_roles] 3.3] rows skips details
+    lassign [least $rows] worst all
+    setting_line {*}[dict get $details [lindex $all 0],[lindex $all 1]]
+} -result {  at 2.500 uA, VDS 450.0 mV, Vdsat 200.0 mV}
+
+test setting-reversed {a device conducting backwards reads its VDS negative} -body {
+    set log [fake_log $clean {0_0 xdut.xa.xb1 {0.3 0.25 -1}}]
+    lassign [read_results $log [case_roles] 3.3] rows skips details
+    lassign [least $rows] worst all
+    list [lindex $all 1] [setting_line {*}[dict get $details [lindex $all 0],[lindex $all 1]]]
+} -result {xdut.xa.xb1 {  at 10.000 uA, VDS -300.0 mV, Vdsat 250.0 mV}}
+
+test current-missing {a judged source without its current must fail} -body {
+    set log [string map {"current 0_0 xdut.xa.xb1 1e-05\n" ""} [fake_log $clean]]
+    read_results $log [case_roles] 3.3
+} -returnCodes error -match glob -result {no current for xdut.xa.xb1 at*}
+
+test current-garbled {a current that is not a number must fail} -body {
+    set log [string map {"current 0_0 xdut.xa.xb1 1e-05" "current 0_0 xdut.xa.xb1 \$&m3"} [fake_log $clean]]
+    read_results $log [case_roles] 3.3
+} -returnCodes error -match glob -result {current of xdut.xa.xb1 at 0_0 is not a number*}
+
 test short-line {a margin line with a value missing must fail} -body {
     read_results "margin 0_0 xdut.xa.xs1 0.5 0.2\n" [case_roles] 3.3
 } -returnCodes error -match glob -result {garbled margin line*}
@@ -247,6 +276,7 @@ test bench-known {the whole bench prints the least margin and its device} -body 
     list $code $result
 } -output {*min_margin_mv = -60.0
 set by xdut.xa.xs1 at (-FS, +FS), code 3 (drain out, gate xdut.xa.m, source vdd)
+  at 2.500 uA, VDS 200.0 mV, Vdsat 260.0 mV
 } -match glob -result {0 {}}
 
 test bench-error {an ngspice error in the log fails the bench} -body {

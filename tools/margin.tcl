@@ -301,7 +301,8 @@ proc control_lines {devices roles fs} {
             set device [dict get $byname $name]
             set sign [expr {[lindex $device 6] eq "reversed" ? "-1" : "1"}]
             lappend lines "let m0 = [probe $device vds]" "let m1 = [probe $device vdss]" \
-                "let m2 = $sign * [probe $device sdint]" "echo \"margin $tag $name \$&m0 \$&m1 \$&m2\""
+                "let m2 = $sign * [probe $device sdint]" "echo \"margin $tag $name \$&m0 \$&m1 \$&m2\"" \
+                "let m3 = abs([probe $device ids])" "echo \"current $tag $name \$&m3\""
             foreach other $fed {
                 set stage [dict get $byname $other]
                 set out [lindex $stage 3]
@@ -321,10 +322,12 @@ proc number {text what} {
 }
 
 # Margin of every judged source at every point from the ngspice output:
-# {point device margin_mv} rows plus the {point device why} skips.
+# {point device margin_mv} rows, the {point device why} skips, and a dict
+# point,device -> {current vds vdsat} in A and V.
 proc read_results {log roles vdd} {
     global rail_share
     set values [dict create]
+    set currents [dict create]
     set stages [dict create]
     foreach line [split $log "\n"] {
         set words [regexp -all -inline {\S+} $line]
@@ -338,6 +341,14 @@ proc read_results {log roles vdd} {
                     number $value "$name at $tag"
                 }
                 dict set values $tag,$name [list $vds $vdss $sdint]
+            }
+            current {
+                if {[llength $words] != 4} {
+                    error "garbled current line: $line"
+                }
+                lassign $words - tag name ids
+                number $ids "current of $name at $tag"
+                dict set currents $tag,$name $ids
             }
             stage {
                 if {[llength $words] != 6} {
@@ -353,6 +364,7 @@ proc read_results {log roles vdd} {
 
     set rows {}
     set skips {}
+    set details [dict create]
     foreach point [points] {
         set tag [point_tag $point]
         foreach role $roles {
@@ -383,10 +395,14 @@ proc read_results {log roles vdd} {
             # the kit reports vds with drain and source swapped when the
             # device conducts backwards, and says so in sdint
             lassign [dict get $values $tag,$name] vds vdss sdint
+            if {![dict exists $currents $tag,$name]} {
+                error "no current for $name at [point_label $point]"
+            }
             lappend rows [list $tag $name [expr {1000.0 * ($sdint * $vds - $vdss)}]]
+            dict set details $tag,$name [list [dict get $currents $tag,$name] [expr {$sdint * $vds}] $vdss]
         }
     }
-    return [list $rows $skips]
+    return [list $rows $skips $details]
 }
 
 # Least margin of each device, and the least of all, in the order of rows
@@ -408,6 +424,11 @@ proc least {rows} {
         }
     }
     return [list $worst $all]
+}
+
+# Operating point of the device that sets the figure
+proc setting_line {current vds vdsat} {
+    format "  at %.3f uA, VDS %.1f mV, Vdsat %.1f mV" [expr {1e6 * $current}] [expr {1000.0 * $vds}] [expr {1000.0 * $vdsat}]
 }
 
 proc label_of {tag} {
@@ -484,7 +505,7 @@ proc main {top fixture sources schematics} {
     }
     set log [slurp $logfile]
     check_log "$log\n[slurp $errfile]"
-    lassign [read_results $log $roles $vdd] rows skips
+    lassign [read_results $log $roles $vdd] rows skips details
 
     set table ""
     foreach row $rows {
@@ -512,6 +533,7 @@ proc main {top fixture sources schematics} {
         }
     }
     puts "set by $name at [label_of $tag], code $code (drain $drain, gate $gate, source $source)"
+    puts [setting_line {*}[dict get $details $tag,$name]]
 }
 
 if {[file tail $argv0] eq "margin.tcl"} {
