@@ -190,12 +190,12 @@ C {lab_pin.sym} 520 900 0 1 {name=l69 lab=es}
 N 520 850 580 850 {lab=s1}
 C {lab_pin.sym} 580 850 0 1 {name=l70 lab=s1}
 T {same size as M1 and M2} 430 912 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 850 0 0 {name=Cs model=cap_cmim w=95u l=95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 850 0 0 {name=Cs model=cap_cmim w=120.2u l=120.2u m=1 spiceprefix=X}
 N 750 820 750 800 {lab=es}
 C {lab_pin.sym} 750 800 0 1 {name=l71 lab=es}
 N 750 880 750 900 {lab=vss}
 C {lab_pin.sym} 750 900 0 1 {name=l72 lab=vss}
-T {dominant pole, 56 deg or more over the input plane} 680 912 0 0 0.2 0.2 {}
+T {dominant pole, 1.6 times the first size for 50 deg with the MIM at bcs and the drawn wiring} 680 912 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=N2s l=10u w=15.625u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l73 lab=vbn}
 N 20 970 20 950 {lab=g2s}
@@ -284,12 +284,12 @@ C {lab_pin.sym} 520 1500 0 1 {name=l109 lab=ed}
 N 520 1450 580 1450 {lab=s1}
 C {lab_pin.sym} 580 1450 0 1 {name=l110 lab=s1}
 T {same size as M1 and M2} 430 1512 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1450 0 0 {name=Cd model=cap_cmim w=95u l=95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1450 0 0 {name=Cd model=cap_cmim w=120.2u l=120.2u m=1 spiceprefix=X}
 N 750 1420 750 1400 {lab=ed}
 C {lab_pin.sym} 750 1400 0 1 {name=l111 lab=ed}
 N 750 1480 750 1500 {lab=vss}
 C {lab_pin.sym} 750 1500 0 1 {name=l112 lab=vss}
-T {dominant pole, 56 deg or more over the input plane} 680 1512 0 0 0.2 0.2 {}
+T {dominant pole, 1.6 times the first size for 50 deg with the MIM at bcs and the drawn wiring} 680 1512 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=N2d l=10u w=15.625u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l113 lab=vbn}
 N 20 1570 20 1550 {lab=g2d}

@@ -185,3 +185,15 @@ The code_change bench still scaled pmon by 4, as the first circuit's quarter-siz
 F42. A cold operating point at a plane corner after the reference-good leg
 --------------------------------------------------------------------------
 With the reference-good leg in the comparator and the core extracted, ``make corners`` read one mismatched power-up case at slow_cold, code 3: at (-FS, +FS) the ramp settled with the flag low as it should, but the bench's fresh operating point failed every stepping, came back from ngspice's transient fallback with s2d 2.3 V away and the flag at 0.23 V. The bench now takes each DC state from zero input in quarter steps of one input at a time, as the margin and loop benches do, with 500 Newton iterations for a first point and 200 for the next, as the other DC benches allow. All five cases then agree within 0.03 mV at slow_cold, typ and fast_hot_low. One step at slow_cold still needed source stepping, and none the transient fallback.
+
+F57. Shorter s2 resistors took the s2 feed's headroom
+-----------------------------------------------------
+At slow_cold_fast_cap (ss, 2.7 V, -40 C, MIM at bcs) the sum loop kept 43.45 degrees at (+FS, +FS) with the core extracted. Removing the extracted wiring of one group of nets at a time in a copy of the loop bench's deck showed where the degrees went: s2s 6.2, g1 and g2s 6.6, f2s 3.4, and all four together 17. The s2 resistors at 25 kohm (48 um instead of 78 um) raised the margin to 49.5 degrees (``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold_fast_cap --at code=3 --samples 0``), but the margin bench at slow_cold, code 3 then read -918.9 mV on F2d at (-FS, +FS): the resistor draws (s2d - c2)/R from the feed, which ran into triode (VDS 15.8 mV) and the difference loop lost its servo. At 40 kohm the same device keeps 244.3 mV. The resistors stay at 40 kohm.
+
+F58. s2 resistors beside the loop devices
+-----------------------------------------
+The s2 resistors sat at the far end of the squarer pair's row, so we drew them between the s2 feeds and the loop devices. The extracted wiring of s2s grew from 121.7 fF to 142.3 fF (``signoff extract signoff/vinpowertrip_core.toml squarer_pair``), because the M2 of each loop sits at both ends of the common-centroid group and the s2 track spans the group whatever the resistor's place. Of the 122 fF, 49 fF couple to vdd and 26 fF to vss, mostly along the feed's own drain and the loop devices' wells, which a change of order does not reach. We kept the old order. Shorter s2 nets need the loop devices in more than one row.
+
+F59. The bandwidth bench linearised an unstable state
+-----------------------------------------------------
+At ff, -40 C, 3.6 V the bandwidth bench read 7.18 MHz with the core extracted and a 4.6 % droop from 100 kHz to 1 MHz, which looked like a pole-zero doublet near 0.3 MHz. Its operating point at (0, +FS) had failed gmin and source stepping and come back from ngspice's transient fallback with pmon at 5.18 uA, 2.6 times the full-scale product at zero Ix, es at 0.58 V and d3s at 0.29 V: the sum loop's M3 nearly off. A transient that starts in that state leaves it within 100 ns and settles with pmon at 22 nA, and a 10 us supply ramp settles there too, so the state is an unstable equilibrium of the sum loop, and the ac run had linearised it. The droop was its right-half-plane pole and zero. Stepping Iy, Ix or the temperature towards that point found it again at random (Newton converged into it directly from a neighbouring point at 34 uA), so an operating point cannot be trusted there. The bench now takes the response from a transient: a 5 us supply ramp, then a step of Ix from zero to 5 % of full scale at 12 us, with the gain at each frequency computed from the step response. It fails when pmon is not near zero before the step or when the settled step is not the product's. At fast_hot_low, on the same circuit, the step reads 8.52 MHz and an ac run at the settled operating point 8.63 MHz. At ff, -40 C, 3.6 V it reads 12.56 MHz with no droop.

@@ -63,14 +63,14 @@ if {[catch {
     set x [rows::res XRd 0.5 78 s2d c2 vss [expr {$x + 600}]]
 
     # The generator stops at 30 um, so the big capacitors are units in
-    # parallel of the same total area: 95 um square as ten 30 x 30.085,
+    # parallel of the same total area: 120.2 um square as sixteen 30 x 30.1,
     # 50 um square as four 25 um units.
     foreach unit {1 2 3 4} {
         set x [rows::cap XCC_$unit 25 25 c2 vdd [expr {$x + 1000}]]
     }
     foreach {cap net} {XCs es XCd ed} {
-        foreach unit {1 2 3 4 5 6 7 8 9 10} {
-            set x [rows::cap ${cap}_$unit 30 30.085 $net vss [expr {$x + 1000}]]
+        for {set unit 1} {$unit <= 16} {incr unit} {
+            set x [rows::cap ${cap}_$unit 30 30.1 $net vss [expr {$x + 1000}]]
         }
     }
     rows::finish {vdd vss vbn vbp es ed d3s d3d}

@@ -417,6 +417,77 @@ test code-change-missing {a missing waveform must fail} -body {
     lindex [post code_change 3.0] 0
 } -result 1
 
+# bandwidth: a first-order step of pmon at 12.0005 us on top of a settled
+# zero, at the corner and at -40 C, 3.6 V; fp in MHz for each condition
+proc bandwidth_case {code fp_corner fp_cold {offset 0.0} {scale 1.0} {temp_cold -40}} {
+    set fs [expr {(1 + $code) * 10e-6}]
+    set step [expr {$scale * 0.05 * $fs / (5.0 * (1 + $code))}]
+    foreach {condition fp vdd} [list corner $fp_corner 3.3 cold_high $fp_cold 3.6] {
+        set tau [expr {1.0 / (2.0 * acos(-1.0) * $fp * 1e6)}]
+        set text ""
+        for {set i 0} {$i <= 8000} {incr i} {
+            set t [expr {10e-6 + $i * 1e-9}]
+            set u [expr {$t - 12.0005e-6}]
+            set v [expr {$u > 0 ? $step * (1.0 - exp(-$u / $tau)) : 0.0}]
+            append text [format "%.9e %.6f %.9e\n" $t $vdd [expr {$offset + $v}]]
+        }
+        write_case bandwidth_$condition.txt $text
+    }
+    write_case run.log "bandwidth case corner\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nbandwidth case cold_high\nDoing analysis at TEMP = $temp_cold.000000 and TNOM = 27.000000\n"
+}
+
+proc post_bandwidth {code} {
+    set env [list SIGNOFF_DIR=$::cases SIGNOFF_CODE=$code SIGNOFF_VDD=3.3 SIGNOFF_TEMP=27]
+    set status [catch {exec env {*}$env tclsh [file join $::root tools post.tcl] bandwidth 2>@1} output]
+    list $status $output
+}
+
+proc figure_of {output name} {
+    regexp -line "^$name = (\\S+)$" $output -> value
+    return $value
+}
+
+test bandwidth-known {each condition's -3 dB point, the least of both as the row's figure} -body {
+    bandwidth_case 3 12.0 9.0
+    lassign [post_bandwidth 3] status output
+    list $status [expr {abs([figure_of $output bw_corner_mhz] / 12.0 - 1) < 0.02}] \
+        [expr {abs([figure_of $output bw_cold_high_mhz] / 9.0 - 1) < 0.02}] \
+        [expr {abs([figure_of $output bw_mhz] / 9.0 - 1) < 0.02}] \
+        [expr {abs([figure_of $output worst_droop_pct] - 100.0 * (1.0 - 1.0 / hypot(1.0, 1.0 / 9.0))) < 0.05}]
+} -result {0 1 1 1 1}
+
+test bandwidth-order {the least of both whichever condition holds it} -body {
+    bandwidth_case 3 9.0 12.0
+    lassign [post_bandwidth 3] status output
+    list $status [expr {abs([figure_of $output bw_mhz] / 9.0 - 1) < 0.02}]
+} -result {0 1}
+
+test bandwidth-dead-state {pmon far from zero before the step must fail} -body {
+    bandwidth_case 3 12.0 9.0 5e-6
+    lindex [post_bandwidth 3] 0
+} -result 1
+
+test bandwidth-gain {a step ten times the product's must fail} -body {
+    bandwidth_case 3 12.0 9.0 0.0 10.0
+    post_bandwidth 3
+} -match glob -result {1 *the step moved pmon*}
+
+test bandwidth-half-gain {a step of half the product's must fail} -body {
+    bandwidth_case 3 12.0 9.0 0.0 0.5
+    post_bandwidth 3
+} -match glob -result {1 *the step moved pmon*}
+
+test bandwidth-temperature {a condition at the wrong temperature must fail} -body {
+    bandwidth_case 3 12.0 9.0 0.0 1.0 27
+    post_bandwidth 3
+} -match glob -result {1 *cold_high ran at 27*}
+
+test bandwidth-missing {a missing condition file must fail} -body {
+    bandwidth_case 3 12.0 9.0
+    file delete [file join $cases bandwidth_cold_high.txt]
+    lindex [post_bandwidth 3] 0
+} -result 1
+
 # loop.tcl netlist edits
 set argv0 tests
 source [file join $root tools loop.tcl]
@@ -544,6 +615,14 @@ test loop-table-garbled {a garbled number must fail} -body {
     write_case loop_garbled.txt [regsub {^(\S+) \S+} $text {\1 nan}]
     gain_table $cases garbled
 } -returnCodes error -match glob -result {*not a number*}
+
+test condition-header {the corner's header at -40 C, 3.6 V, the rest kept} -body {
+    condition_header ".lib x mos_ff\n.temp 125\n.param vdd=2.7\n.param code=3\n" 3.6 -40
+} -result ".lib x mos_ff\n.temp -40\n.param vdd=3.6\n.param code=3\n"
+
+test condition-header-missing {a header without its temperature must fail} -body {
+    condition_header ".lib x mos_ff\n.param vdd=2.7\n" 3.6 -40
+} -returnCodes error -match glob -result {the header holds no single line*}
 
 test least-margin-order {the least margin and its point, in both orders} -body {
     list [least_margin {sum_a 61.5 difference_b 48.25}] [least_margin {difference_b 48.25 sum_a 61.5}]

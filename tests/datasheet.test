@@ -466,12 +466,26 @@ test plot-trip {the trip rows skip the settling steps and scale Ix to full scale
     lmap row [::vptplots::trip_rows [write_case trip_forward.txt $text] 3] {format "%.3f %.1f" {*}$row}
 } -result {{50.000 0.0} {50.050 3.3}}
 
-test plot-response {the response is in dB against the first point} -setup fresh -body {
-    lmap row [::vptplots::response_rows [write_case bandwidth.txt "1e4 2e-7\n1e7 1e-7\n"]] {format "%g %.3f" {*}$row}
-} -result {{10000 0.000} {1e+07 -6.021}}
+# a first-order step of pmon at 12.0005 us, pole at 10 MHz
+proc response_case {} {
+    set tau [expr {1.0 / (2.0 * acos(-1.0) * 10e6)}]
+    set text ""
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {10e-6 + $i * 1e-9}]
+        set u [expr {$t - 12.0005e-6}]
+        append text [format "%.9e 3.3 %.9e\n" $t [expr {$u > 0 ? 1e-7 * (1.0 - exp(-$u / $tau)) : 0.0}]]
+    }
+    write_case bandwidth_corner.txt $text
+}
+
+test plot-response {the response in dB against the lowest frequency, -3 dB at the pole} -setup fresh -body {
+    set rows [::vptplots::response_rows [response_case]]
+    set at [lindex $rows 120]
+    list [format %.3f [lindex $rows 0 1]] [format %.0f [lindex $at 0]] [expr {abs([lindex $at 1] + 3.01) < 0.1}]
+} -result {0.000 10000000 1}
 
 test plot-response-garbled {a garbled response file must fail} -setup fresh -body {
-    ::vptplots::response_rows [write_case bandwidth.txt "1e4 2e-7\n1e7 x\n"]
+    ::vptplots::response_rows [write_case bandwidth_corner.txt "1e-5 3.3 0\n1.3e-5 x 1e-7\n"]
 } -returnCodes error -match glob -result {*line 2*}
 
 set failed $::tcltest::numTests(Failed)

@@ -850,6 +850,106 @@ foreach path $caseFiles {
     file delete $path
 }
 set failed $::tcltest::numTests(Failed)
+# ---------------------------------------------------------------------------
+# step_gain, droop_pct
+# ---------------------------------------------------------------------------
+
+# Step response of (1 + s tz)/((1 + s tp)(1 + s tf)) sampled every dt from
+# 0 to stop, the step at t0, offset and scale as a pmon current would have.
+proc stepWave {t0 stop dt tp tz tf scale offset} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop + 0.5 * $dt} {set t [expr {$t + $dt}]} {
+        set u [expr {$t - $t0}]
+        if {$u <= 0.0} {
+            set s 0.0
+        } elseif {$tp == 0.0} {
+            set s [expr {1.0 - exp(-$u / $tf)}]
+        } else {
+            # partial fractions of the doublet behind the fast pole
+            set a [expr {($tp - $tz) / ($tp - $tf)}]
+            set b [expr {($tz - $tf) / ($tp - $tf)}]
+            set s [expr {1.0 - $a * exp(-$u / $tp) - $b * exp(-$u / $tf)}]
+        }
+        lappend times $t
+        lappend values [expr {$offset + $scale * $s}]
+    }
+    list $times $values
+}
+
+test step_gain-1.1 {first-order step response: the -3 dB point at 1/(2 pi tau)} -body {
+    set tau [expr {1.0 / (2.0 * acos(-1.0) * 12e6)}]
+    lassign [stepWave 2e-6 8e-6 0.5e-9 0.0 0.0 $tau -1e-7 3e-8] times values
+    set freqs [logGrid 4 8 40]
+    expr {[bw_hz $freqs [step_gain $times $values 2e-6 $freqs]] / 12e6}
+} -match within -result {1.0 0.01}
+
+test step_gain-1.2 {a falling step reads the same magnitudes} -body {
+    set tau [expr {1.0 / (2.0 * acos(-1.0) * 12e6)}]
+    lassign [stepWave 2e-6 8e-6 0.5e-9 0.0 0.0 $tau 1e-7 3e-8] times values
+    set freqs [logGrid 4 8 40]
+    expr {[bw_hz $freqs [step_gain $times $values 2e-6 $freqs]] / 12e6}
+} -match within -result {1.0 0.01}
+
+test step_gain-1.3 {a doublet at 0.3 MHz with a 5 % lower zero, up to 3 MHz: 5 % and the fast pole's 1 %} -body {
+    set tp [expr {1.0 / (2.0 * acos(-1.0) * 0.3e6)}]
+    set tz [expr {0.95 * $tp}]
+    set tf [expr {1.0 / (2.0 * acos(-1.0) * 20e6)}]
+    lassign [stepWave 1e-6 12e-6 1e-9 $tp $tz $tf 2e-7 0.0] times values
+    set freqs [logGrid 4 8 40]
+    droop_pct $freqs [step_gain $times $values 1e-6 $freqs] 3e6
+} -match within -result {5.98 0.1}
+
+test step_gain-1.4 {the doublet's droop up to 1 MHz, against the exact response} -body {
+    set tp [expr {1.0 / (2.0 * acos(-1.0) * 0.3e6)}]
+    set tz [expr {0.95 * $tp}]
+    set tf [expr {1.0 / (2.0 * acos(-1.0) * 20e6)}]
+    lassign [stepWave 1e-6 12e-6 1e-9 $tp $tz $tf 2e-7 0.0] times values
+    set freqs [logGrid 4 8 40]
+    set w [expr {2.0 * acos(-1.0) * 1e6}]
+    set exact [expr {100.0 * (1.0 - hypot(1.0, $w * $tz) / hypot(1.0, $w * $tp) / hypot(1.0, $w * $tf))}]
+    expr {[droop_pct $freqs [step_gain $times $values 1e-6 $freqs] 1e6] - $exact}
+} -match within -result {0.0 0.1}
+
+test step_gain-2.1 {a record that has not settled must fail} -body {
+    set tau 2e-6
+    lassign [stepWave 2e-6 8e-6 1e-9 0.0 0.0 $tau 1e-7 0.0] times values
+    step_gain $times $values 2e-6 {1e5 1e6}
+} -returnCodes error -match glob -result {step_gain: not settled*}
+
+test step_gain-2.2 {a flat record must fail} -body {
+    step_gain {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6 11e-6 12e-6} \
+        {1 1 1 1 1 1 1 1 1 1 1 1 1} 2e-6 {1e6}
+} -returnCodes error -match glob -result {step_gain: the response does not move}
+
+test step_gain-2.3 {the step outside the record must fail} -body {
+    step_gain {0 1e-6 2e-6} {0 1 1} 3e-6 {1e6}
+} -returnCodes error -match glob -result {step_gain: t0 = * lies outside the record}
+
+test step_gain-2.4 {a garbled value must fail} -body {
+    step_gain {0 1e-6 2e-6} {0 x 1} 0.5e-6 {1e6}
+} -returnCodes error -match glob -result {step_gain: values element 1 is not a number*}
+
+test step_gain-2.5 {times out of order must fail} -body {
+    step_gain {0 2e-6 1e-6} {0 1 1} 0.5e-6 {1e6}
+} -returnCodes error -match glob -result {step_gain: times is not strictly monotonic*}
+
+test droop_pct-1.1 {least magnitude up to fmax, not past it} -body {
+    droop_pct {1e4 1e5 1e6 1e7} {2.0 1.9 1.96 1.0} 1e6
+} -match within -result {5.0 1e-9}
+
+test droop_pct-1.2 {the same dip later in the list} -body {
+    droop_pct {1e4 1e5 1e6 1e7} {2.0 1.96 1.9 1.0} 1e6
+} -match within -result {5.0 1e-9}
+
+test droop_pct-1.3 {peaking is no droop} -body {
+    droop_pct {1e4 1e5 1e6} {1.0 1.05 1.1} 1e6
+} -match within -result {0.0 1e-9}
+
+test droop_pct-2.1 {no frequency up to fmax must fail} -body {
+    droop_pct {2e6 3e6} {1.0 0.9} 1e6
+} -returnCodes error -match glob -result {droop_pct: no frequency at or below*}
+
 cleanupTests
 if {$failed > 0} {
     exit 1

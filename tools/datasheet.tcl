@@ -920,7 +920,7 @@ The flag against Ix at code 3 and typ with Iy at full scale, from the forward an
 
 .. image:: [dict get $plots bandwidth]
 
-The small-signal product at pmon against frequency at code 3, Iy at full scale and Ix at zero, relative to its value at the lowest frequency, at every corner (bandwidth/CORNER_code_3/bandwidth.txt).
+The small-signal product at pmon against frequency at code 3, Iy at full scale and Ix at zero, relative to its value at the lowest frequency, at every corner, from the response to a step of Ix after a supply ramp (bandwidth/CORNER_code_3/bandwidth_corner.txt).
 
 Layout
 ------

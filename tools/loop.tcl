@@ -208,6 +208,60 @@ proc comparator_figures {table state} {
     list $lines [list comparator_$state $pm]
 }
 
+# The header of the corner with another supply and temperature
+proc condition_header {text vdd temp} {
+    foreach {pattern line} [list {^\.temp \S+$} ".temp $temp" {^\.param vdd=\S+$} ".param vdd=$vdd"] {
+        if {[regsub -line -all $pattern $text $line text] != 1} {
+            error "the header holds no single line matching $pattern"
+        }
+    }
+    return $text
+}
+
+# Phase margins {name degrees} of the s2 servo of each squarer over the input
+# plane and of the comparator's input loop, with the header in force; names
+# and files carry tag in front.
+proc loop_figures {source fs tag} {
+    global rundir header
+    set figures {}
+
+    # s2 servo of each squarer, broken at the s2 feed gate
+    foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
+        set cells [file join $rundir cells_$loop.spice]
+        spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
+        set points {}
+        foreach point [plane_points $loop $fs] {
+            lappend points [lreplace $point 0 0 $tag[lindex $point 0]]
+        }
+        run_plane $tag$loop $cells xdut.xsq $f2 $points
+        foreach point $points {
+            set name [lindex $point 0]
+            set pm [margin_of [gain_table $rundir $name]]
+            puts [format "pm_%s_deg = %.2f" $name $pm]
+            lappend figures $name $pm
+        }
+    }
+
+    # comparator input loop, Iy at FS and the product 15 % of FS either side
+    # of the trip point, so the flag is low in one and high in the other
+    set cells [file join $rundir cells_comparator.spice]
+    spit $cells [break_gate $source comparator * a in]
+    set points [list [list ${tag}comparator_low [expr {0.35 * $fs}] $fs] \
+        [list ${tag}comparator_high [expr {0.65 * $fs}] $fs]]
+    set levels [run_plane ${tag}comparator $cells xdut.xcmp a $points]
+    set vdd [vdd_of $header]
+    foreach {state want} {low 0 high 1} {
+        set level [dict get $levels ${tag}comparator_$state]
+        if {($level > $vdd / 2) != $want} {
+            error "flag at $level V where the comparator should be $state"
+        }
+        lassign [comparator_figures [gain_table $rundir ${tag}comparator_$state] $tag$state] lines pair
+        puts [join $lines "\n"]
+        lappend figures {*}$pair
+    }
+    return $figures
+}
+
 proc main {} {
     global header netlist rundir code root here
     set header [need_env SIGNOFF_HEADER]
@@ -222,38 +276,19 @@ proc main {} {
     }
     set source [slurp $netlist]
     set fs [expr {(1 + $code) * 10e-6}]
-    set figures {}
 
-    # s2 servo of each squarer, broken at the s2 feed gate
-    foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
-        set cells [file join $rundir cells_$loop.spice]
-        spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
-        set points [plane_points $loop $fs]
-        run_plane $loop $cells xdut.xsq $f2 $points
-        foreach point $points {
-            set name [lindex $point 0]
-            set pm [margin_of [gain_table $rundir $name]]
-            puts [format "pm_%s_deg = %.2f" $name $pm]
-            lappend figures $name $pm
-        }
-    }
-
-    # comparator input loop, Iy at FS and the product 15 % of FS either side
-    # of the trip point, so the flag is low in one and high in the other
-    set cells [file join $rundir cells_comparator.spice]
-    spit $cells [break_gate $source comparator * a in]
-    set points [list [list comparator_low [expr {0.35 * $fs}] $fs] \
-        [list comparator_high [expr {0.65 * $fs}] $fs]]
-    set levels [run_plane comparator $cells xdut.xcmp a $points]
-    set vdd [vdd_of $header]
-    foreach {state want} {low 0 high 1} {
-        set level [dict get $levels comparator_$state]
-        if {($level > $vdd / 2) != $want} {
-            error "flag at $level V where the comparator should be $state"
-        }
-        lassign [comparator_figures [gain_table $rundir comparator_$state] $state] lines pair
-        puts [join $lines "\n"]
-        lappend figures {*}$pair
+    # The fast process runs its loops at -40 C, 3.6 V as well, where the
+    # drawn core kept the least margin of the fast crossings.
+    set corner_header $header
+    set figures [loop_figures $source $fs ""]
+    puts [format "phase_margin_corner_deg = %.2f" [lindex [least_margin $figures] 0]]
+    if {[need_env SIGNOFF_PROCESS] eq "ff"} {
+        set header [file join $rundir header_cold_high.spice]
+        spit $header [condition_header [slurp $corner_header] 3.6 -40]
+        set cold [loop_figures $source $fs cold_high_]
+        puts [format "phase_margin_cold_high_deg = %.2f" [lindex [least_margin $cold] 0]]
+        lappend figures {*}$cold
+        set header $corner_header
     }
 
     lassign [least_margin $figures] least where

@@ -6,7 +6,7 @@ package provide vptmeasure 1.0
 namespace eval ::vptmeasure {
     namespace export read_table column product_error_pct crossings \
         trip_pct hysteresis_pct bw_hz phase_margin_deg delay_ns \
-        worst_min worst_max
+        worst_min worst_max step_gain droop_pct
 }
 
 # input checks (internal)
@@ -456,4 +456,118 @@ proc ::vptmeasure::worst_min {values} {
 proc ::vptmeasure::worst_max {values} {
     set values [Numbers "worst_max: values" $values 1]
     return [tcl::mathfunc::max {*}$values]
+}
+
+# step_gain times values t0 freqs
+#   Frequency response |H(f)| at each of freqs from the response values(t)
+#   to a step applied at t0, normalised to the settled step, so that
+#   |H| -> 1 at low frequency:
+#       s(t) = (v(t) - v(t0)) / (v_end - v(t0))
+#       H(f) = 1 + j 2 pi f * integral from t0 of (s(t) - 1) exp(-j 2 pi f (t - t0)) dt
+#   v(t0) is interpolated, v_end is the mean of the last tenth of the record
+#   after t0, and the integral is trapezoidal over the samples. The record
+#   must have settled: the means of the last two tenths must agree within
+#   1 % of the step.
+proc ::vptmeasure::step_gain {times values t0 freqs} {
+    lassign [Sweep step_gain times $times values $values increasing] times values
+    set t0 [Number "step_gain: t0" $t0]
+    set freqs [Numbers "step_gain: freqs" $freqs 1]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$t0 <= $first || $t0 >= $last} {
+        return -code error "step_gain: t0 = $t0 lies outside the record"
+    }
+
+    # value at t0, then the samples after it with t0 first
+    set after [list [list $t0 0.0]]
+    set prev_t ""
+    foreach t $times v $values {
+        if {$t <= $t0} {
+            set prev_t $t
+            set prev_v $v
+            continue
+        }
+        if {[llength $after] == 1} {
+            lset after 0 1 [expr {$prev_v + ($v - $prev_v) * ($t0 - $prev_t) / ($t - $prev_t)}]
+        }
+        lappend after [list $t $v]
+    }
+    set base [lindex $after 0 1]
+    set span [expr {$last - $t0}]
+
+    set tails {0.0 0.0}
+    set counts {0 0}
+    foreach sample $after {
+        lassign $sample t v
+        if {$t >= $t0 + 0.9 * $span} {
+            lset tails 1 [expr {[lindex $tails 1] + $v}]
+            lset counts 1 [expr {[lindex $counts 1] + 1}]
+        } elseif {$t >= $t0 + 0.8 * $span} {
+            lset tails 0 [expr {[lindex $tails 0] + $v}]
+            lset counts 0 [expr {[lindex $counts 0] + 1}]
+        }
+    }
+    if {[lindex $counts 0] == 0 || [lindex $counts 1] == 0} {
+        return -code error "step_gain: too few samples at the end of the record"
+    }
+    set end [expr {[lindex $tails 1] / [lindex $counts 1]}]
+    set before [expr {[lindex $tails 0] / [lindex $counts 0]}]
+    set step [expr {$end - $base}]
+    if {$step == 0.0} {
+        return -code error "step_gain: the response does not move"
+    }
+    if {abs($end - $before) > 0.01 * abs($step)} {
+        return -code error [format "step_gain: not settled, the last two tenths\
+            differ by %.3g %% of the step" [expr {100.0 * abs($end - $before) / abs($step)}]]
+    }
+
+    set pi [expr {acos(-1.0)}]
+    set mags {}
+    foreach f $freqs {
+        if {$f <= 0.0} {
+            return -code error "step_gain: frequency $f is not positive"
+        }
+        set w [expr {2.0 * $pi * $f}]
+        set re 0.0
+        set im 0.0
+        set pt ""
+        foreach sample $after {
+            lassign $sample t v
+            set e [expr {($v - $base) / $step - 1.0}]
+            set c [expr {$e * cos($w * ($t - $t0))}]
+            set d [expr {-$e * sin($w * ($t - $t0))}]
+            if {$pt ne ""} {
+                set re [expr {$re + 0.5 * ($c + $pc) * ($t - $pt)}]
+                set im [expr {$im + 0.5 * ($d + $pd) * ($t - $pt)}]
+            }
+            set pt $t
+            set pc $c
+            set pd $d
+        }
+        # H = 1 + j w (re + j im)
+        lappend mags [expr {hypot(1.0 - $w * $im, $w * $re)}]
+    }
+    return $mags
+}
+
+# droop_pct freqs mags fmax
+#   How far the magnitude falls below its value at the lowest frequency, in
+#   per cent, up to fmax: 100 (1 - min(mags up to fmax) / mags(first)).
+proc ::vptmeasure::droop_pct {freqs mags fmax} {
+    lassign [Sweep droop_pct freqs $freqs mags $mags increasing] freqs mags
+    set fmax [Number "droop_pct: fmax" $fmax]
+    set first [lindex $mags 0]
+    if {$first <= 0.0} {
+        return -code error "droop_pct: magnitude $first is not positive"
+    }
+    if {[lindex $freqs 0] > $fmax} {
+        return -code error "droop_pct: no frequency at or below $fmax"
+    }
+    set least $first
+    foreach f $freqs m $mags {
+        if {$f <= $fmax} {
+            set least [expr {min($least, $m)}]
+        }
+    }
+    return [expr {100.0 * (1.0 - $least / $first)}]
 }

@@ -61,16 +61,19 @@ proc ::vptplots::trip_rows {path code} {
     return $rows
 }
 
-# bandwidth.txt: frequency and |i(vpmon)|; rows of {hz db} relative to the
-# first point
+# bandwidth_corner.txt: time, vdd and i(vpmon) around a step of Ix at
+# 12.0005 us; rows of {hz db} relative to the lowest frequency, from the step
+# response as the bench reads it
 proc ::vptplots::response_rows {path} {
-    set table [::vptmeasure::read_table $path 2]
-    set reference [lindex $table 0 1]
-    if {$reference <= 0} {
-        error "$path starts at zero magnitude"
+    set table [::vptmeasure::read_table $path 3]
+    set freqs {}
+    for {set i 0} {$i <= 160} {incr i} {
+        lappend freqs [expr {10.0 ** (4.0 + $i / 40.0)}]
     }
-    lmap row $table {
-        lassign $row hz magnitude
+    set mags [::vptmeasure::step_gain [::vptmeasure::column $table 0] \
+        [::vptmeasure::column $table 2] 12.0005e-6 $freqs]
+    set reference [lindex $mags 0]
+    lmap hz $freqs magnitude $mags {
         if {$magnitude <= 0} {
             error "$path has a zero magnitude at $hz Hz"
         }
@@ -128,7 +131,7 @@ plot '[file join $workdir trip.dat]' index 0 using 1:2 with lines lw 2 lc 1 titl
     # frequency response
     set blocks {}
     foreach corner $corners {
-        lappend blocks [response_rows [file join $spec bandwidth ${corner}_code_3 bandwidth.txt]]
+        lappend blocks [response_rows [file join $spec bandwidth ${corner}_code_3 bandwidth_corner.txt]]
     }
     write_file [file join $workdir response.dat] [blocks_text $blocks]
     append script "

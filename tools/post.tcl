@@ -119,10 +119,73 @@ proc do_supply {} {
     figure trip_shift_pct [expr {abs($thigh - $tlow)}]
 }
 
-# bandwidth.txt: frequency |i(vpmon)|
+# bandwidth_CONDITION.txt: time vdd i(vpmon), a step of Ix from zero to 5 %
+# of full scale at 12 us with Iy at full scale, at the corner and at -40 C,
+# 3.6 V. The settled step must be the product's (within a quarter), and
+# pmon before it near zero, or the run did not settle into the block's own
+# state.
+set bandwidth_step_at 12.0005e-6
+set bandwidth_stop 18e-6
+
+proc step_response {rows code vdd} {
+    set last [lindex $rows end]
+    if {abs([lindex $last 0] - $::bandwidth_stop) > 1e-9} {
+        error [format "the record ends at %.4g s, not at %.4g s" [lindex $last 0] $::bandwidth_stop]
+    }
+    if {abs([lindex $last 1] - $vdd) > 1e-3} {
+        error "the record ends with vdd at [lindex $last 1] V, not $vdd V"
+    }
+    set fs [expr {(1 + $code) * $::ib}]
+    set before ""
+    foreach row $rows {
+        if {[lindex $row 0] < $::bandwidth_step_at} {
+            set before [lindex $row 2]
+        }
+    }
+    if {$before eq ""} {
+        error "no sample before the step"
+    }
+    if {abs($before) > 0.02 * $::ib} {
+        error [format "pmon reads %.3g A at zero Ix, not the block's settled state" $before]
+    }
+    set want [expr {0.05 * $fs / (5.0 * (1 + $code))}]
+    set got [expr {abs([lindex $last 2] - $before)}]
+    if {abs($got / $want - 1.0) > 0.25} {
+        error [format "the step moved pmon by %.3g A, where the product asks %.3g A" $got $want]
+    }
+    set freqs {}
+    for {set i 0} {$i <= 160} {incr i} {
+        lappend freqs [expr {10.0 ** (4.0 + $i / 40.0)}]
+    }
+    set mags [step_gain [column $rows 0] [column $rows 2] $::bandwidth_step_at $freqs]
+    list [expr {[bw_hz $freqs $mags] / 1e6}] [droop_pct $freqs $mags 1e6]
+}
+
 proc do_bandwidth {} {
-    set table [data bandwidth.txt 2]
-    figure bw_mhz [expr {[bw_hz [column $table 0] [column $table 1]] / 1e6}]
+    set code [code_of]
+    set temperatures [case_temperatures [slurp [file join [run_dir] run.log]] bandwidth]
+    set least ""
+    set droop 0.0
+    foreach {condition vdd temp} [list corner [vdd_of] [need_env SIGNOFF_TEMP] cold_high 3.6 -40] {
+        if {![dict exists $temperatures $condition]} {
+            error "case $condition is not in the log"
+        }
+        if {abs([dict get $temperatures $condition] - $temp) > 0.01} {
+            error "case $condition ran at [dict get $temperatures $condition] C, not $temp C"
+        }
+        if {[catch {step_response [data bandwidth_$condition.txt 3] $code $vdd} result]} {
+            error "bandwidth_$condition.txt: $result"
+        }
+        lassign $result mhz pct
+        figure bw_${condition}_mhz $mhz
+        figure droop_${condition}_pct $pct
+        if {$least eq "" || $mhz < $least} {
+            set least $mhz
+        }
+        set droop [expr {max($droop, $pct)}]
+    }
+    figure bw_mhz $least
+    figure worst_droop_pct $droop
 }
 
 # Flag of one point {ix iy flag}, inputs in full scales: 1 where it is
@@ -412,13 +475,13 @@ proc sweep_crossing {rows index vdd} {
     expr {[lindex $edges 0 0] * 1e6}
 }
 
-# Temperature of the first analysis after each "reference case" line of the
+# Temperature of the first analysis after each "BENCH case" line of the
 # ngspice log
-proc case_temperatures {log} {
+proc case_temperatures {log {bench reference}} {
     set temperatures [dict create]
     set case ""
     foreach line [split $log "\n"] {
-        if {[regexp {^reference case (\S+)\s*$} $line -> name]} {
+        if {[regexp "^$bench case (\\S+)\\s*\$" $line -> name]} {
             if {$case ne ""} {
                 error "case $case ran no analysis"
             }
