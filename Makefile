@@ -59,7 +59,7 @@ typ: netlist layout
 
 # Every bench at the lock corners, each run in build/corners/BENCH-CORNER-CODE
 # with one thread. Narrow it with CORNERS=slow_cold and JOBS=2.
-CORNERS := typ slow_cold fast_hot fast_hot_low
+CORNERS := typ slow_cold fast_hot fast_hot_low slow_cold_fast_cap
 JOBS ?= $(shell nproc)
 CORNER_RUNS := $(foreach corner,$(CORNERS),\
   $(foreach code,0 1 2 3,sweep-$(corner)-$(code)) trip-$(corner)-3 trip-$(corner)-0 \

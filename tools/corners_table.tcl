@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Table of the corner runs from each run's spec/values.csv
 
-set corner_order {typ slow_cold fast_hot fast_hot_low}
+set corner_order {typ slow_cold fast_hot fast_hot_low slow_cold_fast_cap}
 
 # One CSV line into fields; quoted fields may hold commas and doubled quotes
 proc csv_fields {line} {
