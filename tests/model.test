@@ -254,7 +254,7 @@ proc sweep_file {name {skip -1} {shift 0.0}} {
         }
         set ix [expr {($u + $shift) * $::fs}]
         set iy [expr {$v * $::fs}]
-        lappend lines [join [list [expr {$step + $::sweep_start}] $ix 0 $iy 0 1.7 0 1.7 0 [expr {$p * 2e-6}]] " "]
+        lappend lines [join [list [expr {$step + $::sweep_start}] $ix 0 $iy 0 1.7 0 1.7 0 [expr {$p * 2e-6}] 0 -2.549e-4 0 1.0488] " "]
         incr step
     }
     write_case $name [join [lreverse $lines] "\n"]\n
@@ -278,6 +278,195 @@ test sweep-file-off {a grid read at the wrong code must fail} -body {
 test sweep-file-missing {a missing sweep must fail} -body {
     read_sweep [file join $cases no_such_grid.txt] $fs
 } -returnCodes error -match glob -result {*no such file*}
+
+test sweep-start {supply current and reference pin voltage at step 0} -body {
+    write_case start.txt "0 0 0 0 0 1.7 0 1.7 0 1e-10 0 -2.549e-4 0 1.0488\n1 0 1 0 1 1.7 1 1.7 1 1e-10 1 -2.55e-4 1 1.0488\n"
+    read_start [file join $cases start.txt]
+} -result {0.0002549 1.0488}
+
+test sweep-start-late {a sweep that does not start at step 0 must fail} -body {
+    write_case start.txt "1 0 1 0 1 1.7 1 1.7 1 1e-10 1 -2.55e-4 1 1.0488\n"
+    read_start [file join $cases start.txt]
+} -returnCodes error -match glob -result {*does not start at step 0}
+
+# Grid with Norton losses at the pins: the fit must work on the pin
+# currents, saturated, with pmon at a fifth of the product
+set rn_x 20e6
+set rn_y 20e6
+set pmon_scale 5.0
+proc lossy_grid {coefficients full_scale ib} {
+    set points {}
+    for {set j -4} {$j <= 4} {incr j} {
+        for {set i -4} {$i <= 4} {incr i} {
+            set vx [expr {1.686 + 0.01 * $i}]
+            set vy [expr {1.686 - 0.01 * $j}]
+            set ix [expr {$i / 4.0 * $full_scale + $vx / 20e6}]
+            set iy [expr {$j / 4.0 * $full_scale + $vy / 20e6}]
+            set p [poly_eval $coefficients [limited [expr {$i / 4.0}]] [limited [expr {$j / 4.0}]]]
+            lappend points [list $ix $iy $vx $vy [expr {$p * $ib / 5.0}]]
+        }
+    }
+    return $points
+}
+
+test grid-known {a bicubic comes back from a grid with Norton losses} -body {
+    lassign [grid_fit [lossy_grid $known 39.9e-6 9.99e-6] 39.9e-6 9.99e-6] coefficients residual
+    set worst 0.0
+    foreach a $coefficients b $known {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    list [expr {$worst < 1e-6}] [expr {$residual < 1e-6}]
+} -result {1 1}
+
+test grid-scale {a product read at the wrong IB is off by the ratio} -body {
+    lassign [grid_fit [lossy_grid $known 39.9e-6 9.99e-6] 39.9e-6 4.995e-6] coefficients
+    near [expr {2 * 1.03}] [lindex $coefficients 5] 1e-6
+} -result 1
+
+test limited-known {identity within 0.05 % at full scale, towards 2 beyond} -body {
+    list [near 0.99951 [limited 1.0] 1e-5] [near 0.5 [limited 0.5] 1e-6] \
+        [near 1.99903 [limited 4.0] 1e-5] [near -1.99903 [limited -4.0] 1e-5] [expr {[limited 50.0] < 2.0}]
+} -result {1 1 1 1 1}
+
+test limited-garbled {a value that is not a number must fail} -body {
+    limited 1,5
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test floored-known {the pin current above a tenth of ib, the floor below} -body {
+    list [near 10e-6 [floored 10e-6 10e-6] 1e-9] [near 1e-6 [floored 0.0 10e-6] 0.02e-6] \
+        [near 1e-6 [floored -5e-6 10e-6] 0.01e-6] [expr {[floored -5e-6 10e-6] >= 1e-6}]
+} -result {1 1 1 1}
+
+proc gain_points {alpha} {
+    set points {}
+    for {set ratio 1.0} {$ratio > 0.29} {set ratio [expr {$ratio - 0.025}]} {
+        lappend points [list $ratio [expr {$ratio ** -$alpha}]]
+    }
+    return $points
+}
+
+test gain-known {a gain rising as (IB/ib)^-0.1 reads 0.1} -body {
+    near 0.1 [gain_fit [gain_points 0.1]] 1e-9
+} -result 1
+
+test gain-factor {twice the exponent reads twice as much} -body {
+    near 0.2 [gain_fit [gain_points 0.2]] 1e-9
+} -result 1
+
+test gain-sign {a gain that falls with IB reads negative} -body {
+    near -0.05 [gain_fit [gain_points -0.05]] 1e-9
+} -result 1
+
+test gain-garbled {a negative gain must fail} -body {
+    gain_fit {{1.0 1.0} {0.5 -1.07}}
+} -returnCodes error -match glob -result {*must be positive*}
+
+test gain-narrow {points that barely span IB must fail} -body {
+    gain_fit {{1.0 1.0} {0.99 1.001}}
+} -returnCodes error -match glob -result {*too little*}
+
+# Rises of a comparator whose limit 0.52 IB falls as 1 - exp((2.8 uA - IB) / 0.25 uA)
+proc rise_at {product} {
+    set lambda 0.52
+    set at_rise 0.516
+    expr {2.8e-6 - 0.25e-6 * log(($at_rise - $product) / $lambda)}
+}
+
+test rise-known {limit falling from 2.8 uA with a 0.25 uA width} -body {
+    lassign [rise_fit [rise_at 0.001] 0.001 [rise_at 0.26] 0.26 0.52 0.516] irise w
+    list [near 2.8e-6 $irise 1e-12] [near 0.25e-6 $w 1e-12] [expr {[rise_at 0.26] > [rise_at 0.001]}]
+} -result {1 1 1}
+
+test rise-swapped {rises in the wrong order must fail} -body {
+    rise_fit [rise_at 0.26] 0.001 [rise_at 0.001] 0.26 0.52 0.516
+} -returnCodes error -match glob -result {*not above*}
+
+test rise-above {a product above the full limit must fail} -body {
+    rise_fit 2.8e-6 0.001 3.0e-6 0.6 0.52 0.516
+} -returnCodes error -match glob -result {*do not lie below*}
+
+# check sweeps: Ix and flag
+test check-rise {a rise between 26 % and 26.2 % of 12 uA} -body {
+    set xs {}
+    set flags {}
+    for {set n 0} {$n <= 375} {incr n} {
+        lappend xs [expr {12e-6 * 0.002 * $n}]
+        lappend flags [expr {$n > 130 ? 3.3 : 0.0}]
+    }
+    near 26.1 [expr {100 * [check_trip [list $xs $flags] 1.65] / 12e-6}] 1e-6
+} -result 1
+
+test check-high {a flag high from zero input reads the first Ix} -body {
+    check_trip {{0.0 1e-7 2e-7} {3.3 3.3 3.3}} 1.65
+} -result 0.0
+
+test check-high-fall {a flag that starts high and falls must fail} -body {
+    check_trip {{0.0 1e-7 2e-7} {3.3 0.0 0.0}} 1.65
+} -returnCodes error -match glob -result {*starts high*}
+
+test check-never {a flag that never rises must fail} -body {
+    check_trip {{0.0 1e-7 2e-7} {0.0 0.0 0.0}} 1.65
+} -returnCodes error -match glob -result {*expected one rise*}
+
+# pin sweeps: take-back, then flag, v(iref), i(vpmon), Ix, v(ix), Iy, v(iy), lowref
+set iref_set 10e-6
+set rn_ref 100e6
+proc pin_file {name rise leg {reverse 0}} {
+    set lines {}
+    for {set n 0} {$n <= 380} {incr n} {
+        set take [expr {25e-9 * $n}]
+        set pin [expr {10e-6 - $take - 0.9 / 100e6}]
+        set flag [expr {$pin < $rise ? 3.3 : 0.0}]
+        set lowref [expr {1.65 * (1 + tanh(($leg - $pin) / 0.2e-6))}]
+        set row {}
+        foreach value [list $flag 0.9 2e-7 0.0 1.6 0.0 1.6 $lowref] {
+            lappend row $take $value
+        }
+        lappend lines [join $row " "]
+    }
+    if {$reverse} {
+        set lines [lreverse $lines]
+    }
+    write_case $name [join $lines "\n"]\n
+}
+
+test pin-known {flag rise at 2.8 uA, leg at 1.5 uA 0.2 uA wide} -body {
+    pin_file pin.txt 2.8e-6 1.5e-6
+    set rows [read_pin [file join $cases pin.txt] 8]
+    lassign [leg_fit $rows 8 3.3 10e-6] leg width
+    list [near 2.8e-6 [pin_rise $rows 1 1.65] 0.025e-6] [near 1.5e-6 $leg 0.01e-6] [near 0.2e-6 $width 0.01e-6] \
+        [near 9.991e-6 [lindex $rows 0 0] 1e-12]
+} -result {1 1 1 1}
+
+test pin-rising {a pin current that rises along the sweep must fail} -body {
+    pin_file pin.txt 2.8e-6 1.5e-6 1
+    read_pin [file join $cases pin.txt] 8
+} -returnCodes error -match glob -result {*does not fall*}
+
+test pin-columns {a sweep read with the wrong columns must fail} -body {
+    pin_file pin.txt 2.8e-6 1.5e-6
+    read_pin [file join $cases pin.txt] 7
+} -returnCodes error -match glob -result {*expected 14 columns*}
+
+test pin-missing {a missing pin sweep must fail} -body {
+    read_pin [file join $cases no_such_pin.txt] 8
+} -returnCodes error -match glob -result {*no such file*}
+
+test pin-no-rise {a flag that never rises must fail} -body {
+    pin_file pin.txt 0.0 1.5e-6
+    pin_rise [read_pin [file join $cases pin.txt] 8] 1 1.65
+} -returnCodes error -match glob -result {*found 0 edges*}
+
+test pin-gains {gains from pmon rising as (IB/ib)^-0.1 give back 0.1} -body {
+    set rows {}
+    set products {}
+    foreach pin {9.99e-6 8e-6 6e-6 4e-6 3e-6} {
+        set scale [floored $pin 9.99e-6]
+        lappend rows [list $pin 0 0.9 [expr {0.5 * $scale * ($scale / 9.99e-6) ** -0.1 / 5.0}]]
+        lappend products 0.5
+    }
+    near 0.1 [gain_fit [pin_gains $rows $products 9.99e-6]] 1e-4
+} -result 1
 
 test compare-first {the largest difference wins when it comes first} -body {
     largest_difference {1.0 2.0 3.0} {1.5 2.1 3.2}

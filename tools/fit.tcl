@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval ::vptfit {
     namespace export solve_linear least_squares poly_terms poly_fit poly_eval \
         line_fit interpolate decision_fit fold_offsets second_pole tau_from_bw \
-        thd_pct
+        thd_pct limited floored gain_fit rise_fit
 }
 
 proc ::vptfit::Finite {what value} {
@@ -126,6 +126,21 @@ proc ::vptfit::poly_eval {coefficients u v} {
         set sum [expr {$sum + $c * $t}]
     }
     return $sum
+}
+
+# The model's input saturation: identity up to full scale, towards 2 beyond
+# twice full scale
+proc ::vptfit::limited {x} {
+    set x [Finite "limited: x" $x]
+    set q [expr {$x * $x / 4.0}]
+    expr {$x / (1.0 + $q ** 4) ** 0.125}
+}
+
+# The model's IB: the pin current with a smooth floor at a tenth of ib
+proc ::vptfit::floored {current ib} {
+    set current [Finite "floored: current" $current]
+    set least [expr {$ib / 10.0}]
+    expr {0.5 * ($current + $least + sqrt(($current - $least) ** 2 + $ib * $ib / 1e4))}
 }
 
 # Bicubic fit of points {u v p}; returns the 16 coefficients and the
@@ -302,4 +317,53 @@ proc ::vptfit::thd_pct {times values frequency settle {top 10}} {
         set sum [expr {$sum + $amplitude ** 2}]
     }
     expr {100.0 * sqrt($sum) / $fundamental}
+}
+
+# Exponent alpha of the product's gain (IB/ib)^-alpha, from points
+# {ratio gain} with ratio = IB/ib and the gain relative to that at ib.
+# Least squares on logarithms, through ratio 1.
+proc ::vptfit::gain_fit {points} {
+    set top 0.0
+    set bottom 0.0
+    foreach point $points {
+        if {[llength $point] != 2} {
+            return -code error "gain_fit: a point must be {ratio gain}, got \"$point\""
+        }
+        lassign $point ratio gain
+        set ratio [Finite "gain_fit: ratio" $ratio]
+        set gain [Finite "gain_fit: gain" $gain]
+        if {$ratio <= 0.0 || $gain <= 0.0} {
+            return -code error "gain_fit: ratio and gain must be positive, got $ratio and $gain"
+        }
+        set top [expr {$top + log($ratio) * log($gain)}]
+        set bottom [expr {$bottom + log($ratio) ** 2}]
+    }
+    if {$bottom < 0.01} {
+        return -code error "gain_fit: the points span too little of IB"
+    }
+    expr {-$top / $bottom}
+}
+
+# Where the comparator's limit falls away as IB falls: limit = lambda
+# (1 - exp((irise - IB) / w)). The flag rises at IB = first with the
+# normalised product p_first, and at IB = second with p_second > p_first;
+# at_rise is the product at which the flag rises at full IB (the limit plus
+# the fold). Returns {irise w}.
+proc ::vptfit::rise_fit {first p_first second p_second lambda at_rise} {
+    foreach name {first p_first second p_second lambda at_rise} {
+        set $name [Finite "rise_fit: $name" [set $name]]
+    }
+    if {$lambda <= 0.0} {
+        return -code error "rise_fit: the limit must be positive"
+    }
+    if {$second <= $first} {
+        return -code error "rise_fit: the flag rises at $second with the larger product, not above $first"
+    }
+    set e_first [expr {($at_rise - $p_first) / $lambda}]
+    set e_second [expr {($at_rise - $p_second) / $lambda}]
+    if {$e_second <= 0.0 || $e_second >= $e_first} {
+        return -code error "rise_fit: products $p_first and $p_second do not lie below the rise at $at_rise in order"
+    }
+    set w [expr {($second - $first) / log($e_first / $e_second)}]
+    list [expr {$first + $w * log($e_first)}] $w
 }
