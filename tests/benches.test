@@ -581,6 +581,71 @@ test vdd-of {the supply comes from the corner header} -body {
         [catch {vdd_of [file join $cases flags.log]}]
 } -result {2.7 1}
 
+# ngspice's fourier report of a 100 kHz record, as the thd bench's log holds it
+proc fourier_log {thd {frequency 100000} {magnitude 2.011383499e-06}} {
+    return "No. of Data Rows : 8487
+Fourier analysis for i(vpmon):
+  No. Harmonics: 10, THD: $thd %, Gridsize: 200, Interpolation Degree: 1
+
+Harmonic Frequency       Magnitude       Phase           Norm. Mag       Norm. Phase
+-------- ---------       ---------       -----           ---------       -----------
+ 0       0               1.971114335e-08 0               0               0
+ 1       $frequency          $magnitude -2.13120282     1               0
+ 2       200000          2.937035472e-09 146.3207302     0.001460206606  148.451933
+ 3       300000          8.749073666e-09 -43.3213591     0.004349778981  -41.1901563
+
+Note: Simulation executed from .control section
+"
+}
+
+set post_script [file join [file dirname [file dirname [file normalize [info script]]]] tools post.tcl]
+proc thd_post {log {freq 100000}} {
+    write_case run.log $log
+    set settings [list SIGNOFF_DIR=$::cases SIGNOFF_CODE=3 SIGNOFF_VDD=3.3 SIGNOFF_FREQ=$freq]
+    set status [catch {exec env {*}$settings tclsh $::post_script thd 2>@1} output]
+    list $status $output
+}
+
+test thd-known {0.477804 % and a fundamental of 2.011 uA} -body {
+    thd_post [fourier_log 0.477804]
+} -result {0 {thd_pct = 0.4778
+fundamental_ua = 2.011}}
+
+test thd-factor {a THD twice as large reads twice as large} -body {
+    lindex [split [lindex [thd_post [fourier_log 0.955608]] 1] "\n"] 0
+} -result {thd_pct = 0.9556}
+
+test thd-missing {a log without a fourier report must fail} -body {
+    thd_post "No. of Data Rows : 8487\nNote: Simulation executed from .control section\n"
+} -match glob -result {1 *expected one fourier report*found 0*}
+
+test thd-garbled {a THD that is not a number must fail} -body {
+    thd_post [fourier_log nan]
+} -match glob -result {1 *no THD in the fourier report*}
+
+test thd-negative {a negative THD must fail} -body {
+    thd_post [fourier_log -0.5]
+} -match glob -result {1 *no THD in the fourier report*}
+
+test thd-twice {two reports must fail} -body {
+    thd_post "[fourier_log 0.4]\n[fourier_log 0.5]"
+} -match glob -result {1 *found 2*}
+
+test thd-frequency {a fundamental at another frequency must fail} -body {
+    thd_post [fourier_log 0.477804] 1e6
+} -match glob -result {1 *not 1e6 Hz*}
+
+test thd-dead {a fundamental far from IB/5 at pmon must fail} -body {
+    thd_post [fourier_log 0.477804 100000 1.0e-06]
+} -match glob -result {1 *more than 20 % from*}
+
+test thd-no-frequency {a run without SIGNOFF_FREQ must fail} -body {
+    write_case run.log [fourier_log 0.477804]
+    set settings [list SIGNOFF_DIR=$::cases SIGNOFF_CODE=3 SIGNOFF_VDD=3.3]
+    catch {exec env -u SIGNOFF_FREQ {*}$settings tclsh $::post_script thd 2>@1} output
+    set output
+} -match glob -result {*SIGNOFF_FREQ is not set*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $cases

@@ -493,6 +493,51 @@ proc do_reference {} {
     }
 }
 
+# THD and fundamental of i(vpmon) from ngspice's fourier report in the log.
+# The fundamental must be at freq and near the fifth-scale full-scale
+# product (IB/5), so that a run whose pmon is dead or at the wrong scale
+# fails instead of reading a THD.
+proc thd_from_log {text freq} {
+    set lines [split $text "\n"]
+    set heads [lsearch -all -regexp $lines {^Fourier analysis for i\(vpmon\):}]
+    if {[llength $heads] != 1} {
+        error "expected one fourier report of i(vpmon) in the log, found [llength $heads]"
+    }
+    set rest [lrange $lines [expr {[lindex $heads 0] + 1}] end]
+    if {![regexp {^\s*No\. Harmonics: (\d+), THD: (\S+) %} [lindex $rest 0] -> count thd]
+            || ![string is double -strict $thd] || [catch {expr {$thd >= 0 && $thd < Inf}} finite] || !$finite} {
+        error "no THD in the fourier report: [string trim [lindex $rest 0]]"
+    }
+    set fundamental ""
+    foreach line $rest {
+        if {[regexp {^\s*1\s+(\S+)\s+(\S+)\s} $line -> frequency magnitude]} {
+            set fundamental $magnitude
+            break
+        }
+    }
+    if {$fundamental eq "" || ![string is double -strict $frequency] || ![string is double -strict $fundamental]} {
+        error "no fundamental in the fourier report"
+    }
+    if {abs($frequency / $freq - 1) > 1e-3} {
+        error "the fourier report's fundamental is at $frequency Hz, not $freq Hz"
+    }
+    set expected [expr {$::ib / 5.0}]
+    if {abs($fundamental / $expected - 1) > 0.2} {
+        error [format "the fundamental at pmon is %.4g A, more than 20 %% from %.4g A" $fundamental $expected]
+    }
+    list $thd $fundamental
+}
+
+proc do_thd {} {
+    set freq [need_env SIGNOFF_FREQ]
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "SIGNOFF_FREQ is not a frequency: $freq"
+    }
+    lassign [thd_from_log [slurp [file join [run_dir] run.log]] $freq] thd fundamental
+    figure thd_pct $thd
+    figure fundamental_ua [expr {$fundamental * 1e6}]
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"
