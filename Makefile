@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout core pictures typ corners corner_runs model model_runs test tcltest signoff budget attribution plotter datasheet clean
+.PHONY: all netlist layout core pictures typ corners corner_runs model model_runs thd_curve thd_curve_runs test tcltest signoff budget attribution plotter datasheet clean
 
 all: netlist layout
 
@@ -84,13 +84,14 @@ build/corners/%.txt:
 
 # Model fit at every lock corner, code 3, one run folder a corner with one
 # thread, then the parameter table, each corner's model card for chip
-# simulations and the compiled model. A run takes about 70 s of CPU with the
-# core extracted, so the whole target takes about 70 s on 8 cores and under
-# 3 min on 2. A missed row exits 1 and is still a result; a run that wrote
+# simulations, the compiled model, and the table and plot of the model's
+# trip against iref in doc/. A run takes about 90 s of CPU with the core
+# extracted, so the whole target takes about 2 min on 8 cores and about
+# 4 min on 2. A missed row exits 1 and is still a result; a run that wrote
 # no parameters fails the table.
-MODEL_CORNERS := typ slow_cold fast_hot fast_hot_low
+MODEL_CORNERS := typ slow_cold fast_hot fast_hot_low slow_cold_fast_cap
 
-model: netlist layout
+model: netlist layout plotter
 	rm -rf build/model
 	$(MAKE) --no-print-directory -j $(JOBS) model_runs
 	tclsh tools/model_table.tcl build/model $(MODEL_CORNERS) > build/model/parameters.md
@@ -98,6 +99,7 @@ model: netlist layout
 	  cp build/model/$$corner/spec/model/$${corner}_code_3.0/model_card.spice build/model/vinpowertrip_$$corner.spice || exit 1; \
 	done
 	openvaf model/vinpowertrip.va -o build/model/vinpowertrip.osdi
+	tclsh tools/curves.tcl iref build/model doc $(MODEL_CORNERS)
 	cat build/model/parameters.md
 
 model_runs: $(MODEL_CORNERS:%=build/model/%.txt)
@@ -105,6 +107,26 @@ model_runs: $(MODEL_CORNERS:%=build/model/%.txt)
 build/model/%.txt:
 	@mkdir -p build/model
 	status=0; $(SIGNOFF_SIM) model --corner $* --at code=3 --samples 0 -j 1 --out build/model/$* > $@ 2>&1 || status=$$?; \
+	  test $$status -le 1 || { cat $@; exit $$status; }
+
+# THD of pmon on transistors against the frequency of a full-scale Ix at
+# typ, one run folder a frequency with one thread, two at a time, then its
+# table and plot in doc/. Each run is four periods at 2000 steps a period,
+# about 30 s of CPU with the core extracted. Only 100 kHz has a row, so the
+# other frequencies may exit 1.
+THD_FREQUENCIES := 10e3 30e3 100e3 300e3 1e6 2e6
+
+thd_curve: netlist layout plotter
+	rm -rf build/thd_curve
+	$(MAKE) --no-print-directory -j 2 thd_curve_runs
+	tclsh tools/curves.tcl thd build/thd_curve doc $(THD_FREQUENCIES)
+	cat doc/thd_curve.rst
+
+thd_curve_runs: $(THD_FREQUENCIES:%=build/thd_curve/%.txt)
+
+build/thd_curve/%.txt:
+	@mkdir -p build/thd_curve
+	status=0; $(SIGNOFF_SIM) thd --corner typ --at code=3 --at freq=$* --samples 0 -j 1 --out build/thd_curve/$* > $@ 2>&1 || status=$$?; \
 	  test $$status -le 1 || { cat $@; exit $$status; }
 
 tcltest:
@@ -118,6 +140,7 @@ tcltest:
 	tclsh tests/kit_rules.test
 	tclsh tests/model.test
 	tclsh tests/model_table.test
+	tclsh tests/curves.test
 	tclsh tests/datasheet.test
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
