@@ -185,3 +185,19 @@ The code_change bench still scaled pmon by 4, as the first circuit's quarter-siz
 F42. A cold operating point at a plane corner after the reference-good leg
 --------------------------------------------------------------------------
 With the reference-good leg in the comparator and the core extracted, ``make corners`` read one mismatched power-up case at slow_cold, code 3: at (-FS, +FS) the ramp settled with the flag low as it should, but the bench's fresh operating point failed every stepping, came back from ngspice's transient fallback with s2d 2.3 V away and the flag at 0.23 V. The bench now takes each DC state from zero input in quarter steps of one input at a time, as the margin and loop benches do, with 500 Newton iterations for a first point and 200 for the next, as the other DC benches allow. All five cases then agree within 0.03 mV at slow_cold, typ and fast_hot_low. One step at slow_cold still needed source stepping, and none the transient fallback.
+
+F53. The product's gain against IB read at a quarter of full scale
+------------------------------------------------------------------
+The first model bench fitted alpha from pmon in the pin sweep with Ix at a quarter and Iy at all of the reference's full scale. There pmon rose by 13.8 % from 10 uA to 3 uA at slow_cold, but at the trip point (Ix near half of full scale) only by 8.7 %, because part of the rise does not grow with Ix. The model then tripped low at low references: 43.6 % against the block's 45.6 % at 3 uA (a match of 2.0 %, on the row's limit) and 46.1 % against 47.4 % at 5 uA at slow_cold, and 47.1 % against 48.1 % at 5 uA at typ (``signoff sim signoff/vinpowertrip.toml model --corner slow_cold --at code=3 --samples 0 -j 1``, that first bench). alpha now comes from a third, coarse pin sweep with Ix at half and Iy at all of full scale, where pmon is read whatever the flag does, and the same runs match within 0.20 % at slow_cold and 0.006 % at typ.
+
+F54. Check sweeps in 0.25 % steps needed the transient operating point
+-----------------------------------------------------------------------
+To save CPU time the trips at 3 uA and 5 uA were swept in 0.25 % steps. At typ with 3 uA into iref, where the comparator's limit has fallen to half, three points near the fold needed ngspice's transient operating point after every stepping had failed, and the bench took 131 s of CPU against 95 s in 0.2 % steps (model bench at typ, code 3). The crossing was still right (26.1 %), but a rescued point can come back in the wrong state (F22). The sweeps now use 0.2 % steps up to 75 % of full scale, and no point needs a rescue at any lock corner.
+
+F55. Trips at other references with Iy at 40 uA
+------------------------------------------------
+Our first check of the model at other references held Iy at the 40 uA of a 10 uA reference, as a sensed current would stay in a chip. Run by hand on the block (DC sweeps of Ix through the fixture, core extracted), the flag rose at 7.25 % of 40 uA with 5 uA into iref at typ and at 6.25 % at slow_cold, and with 3 uA it was high from zero Ix at typ, slow_cold and fast_hot. Iy is then 2 and 3.3 times the full scale of that reference, beyond the squarer loops' range, and at 3 uA pmon already reads 4.8 uA of product at zero Ix, three times the 1.56 uA limit. No fit to full scale can follow that, so the bench checks the trip with Iy at the reference's own full scale, and only asks that the model's flag is high at 3 uA with Ix and Iy at 40 uA, where its inputs saturate, as the block's flag is.
+
+F56. Codes 1 and 2 interpolated linearly in m
+---------------------------------------------
+The model first weighted the code-3 fit by m/3 at codes 1 and 2. Against a grid sweep of the block at codes 1 and 2 at typ (the model bench's grid deck at those codes, on the netlists and card of the typ model run), pmon was off by up to 0.39 % and 0.22 % of IB. The nearer fit alone gave 0.64 % and 0.10 %. Weighting by 4m/(3(1 + m)), linear in the buffers' division 1/(1 + m), gives 0.13 % and 0.09 %, against 0.07 % for a fit made at each code, and the model now does that.

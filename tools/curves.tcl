@@ -136,6 +136,7 @@ proc ::vptcurves::draw_thd {rows workdir png} {
     plot "$terminal
 set output '$png'
 set logscale x
+set autoscale xfix
 set format x '%.0s%c'
 set xlabel 'frequency of Ix (Hz)'
 set ylabel 'THD of pmon (%)'
@@ -143,7 +144,7 @@ set grid
 set key inside left top
 set yrange \[0:*\]
 plot '$data' using 1:2 with linespoints lw 2 pt 7 title 'transistors, typ, code 3', \\
-     1 with lines dt 2 lc 'black' title 'thd_transistors limit at 100 kHz'
+     1 with lines dt 2 lc 'black' title 'limit of thd_transistors, 100 kHz only'
 "
 }
 
@@ -155,7 +156,12 @@ proc ::vptcurves::draw_iref {trips workdir png} {
     foreach corner [dict keys $trips] {
         foreach iref $irefs {
             lassign [dict get $trips $corner $iref] model block
-            append text "$iref [expr {max($model, 0.0)}] [expr {$block eq "" ? "NaN" : max($block, 0.0)}]\n"
+            if {$block ne ""} {
+                set block [expr {max($block, 0.0)}]
+            } else {
+                set block NaN
+            }
+            append text "$iref [expr {max($model, 0.0)}] $block\n"
         }
         append text "\n\n"
     }
@@ -164,14 +170,14 @@ proc ::vptcurves::draw_iref {trips workdir png} {
     plot "$terminal
 set output '$png'
 set xlabel 'current into iref (uA)'
-set ylabel 'trip point (% of that reference full scale)'
+set ylabel 'trip point (% of full scale at that iref)'
 set grid
 set key inside right bottom
 set xrange \[0:13\]
 set yrange \[-2:60\]
 names = '[dict keys $trips]'
 plot for \[k=0:[expr {$count - 1}]\] '$data' index k using 1:2 with linespoints lw 2 pt 7 ps 0.6 lc k+1 title word(names, k+1).' model', \\
-     for \[k=0:[expr {$count - 1}]\] '$data' index k using 1:3 with points pt 6 ps 1.4 lc k+1 notitle
+     for \[k=0:[expr {$count - 1}]\] '$data' index k using 1:3 with points pt 6 ps 1.4 lc k+1 title (k == 0 ? 'transistors (circles)' : '')
 "
 }
 

@@ -46,7 +46,11 @@ The figures come from `signoff run signoff/vinpowertrip.toml` on the circuit of 
 | overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | core extracted | met |
 | powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | core extracted | met |
 | reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | core extracted | met |
+| thd_transistors (own row, %) | at most 1 | 0.478 | 0.368 | 0.756 | 0.789 | core extracted, thd bench | met |
+| model_trip_match_code0_iref (own row, %) | at most 2 | 0.050 | 0.200 | 0.050 | 0.200 | model | met |
 | core_function, core configuration (%) | at most 6 | 2.712 | 3.222 | 4.317 | 4.700 | extracted | met |
+
+The rows thd_transistors and model_trip_match_code0_iref are newer than that run. Their figures come from single-bench runs on this revision (the thd bench at each corner, and `make model`), which also meet at the fifth lock corner slow_cold_fast_cap (0.394 % and 0.200 %). The whole sign-off has not been run again since.
 
 The block's verdict is SIGNOFF OPEN, with current_source_margin the one row that fails, and the core's is SIGNOFF PASS. The faults check of each configuration catches its planted faults (Planted faults, below).
 
@@ -74,6 +78,7 @@ Everything not met is listed with its reason in `signoff/pending`, which CI prin
 | powerup | powerup | state after a 10 us supply ramp against a fresh DC operating point, inputs at zero and at the four plane corners, with the flag at the level the product asks for |
 | reference | reference | flag after a supply ramp with a good iref (10 uA) and zero inputs (low), and with the pin open at zero and at full-scale inputs (high), at the corner and at -40 C, 3.6 V and 125 C, 2.7 V in the corner's process; the leg's threshold and the iref at which the flag rises, from a DC sweep of the pin down to zero |
 | code_change | none | flag pulse width and product overshoot at pmon when code1 falls (code 3 to code 1) at Ix = 8 uA, Iy = 20 uA |
+| thd | thd_transistors | THD of pmon with a full-scale sine on Ix (100 kHz for the row, the parameter freq) and Iy at full scale, over four periods at 2000 steps a period, from ngspice's fourier over the last period; the post script fails without a report, on a THD that is not a number, or on a fundamental away from the run's frequency or more than 20 % from IB/5 |
 
 The margin bench reads the netlists and finds the current sources by one rule. A current source is a MOS whose gate is a mirror line or a bias line, and whose drain is not its gate. A mirror line is a net on which a diode-connected device of the same type sits anywhere in the block, and the bias lines are iref, vbn, vbp, vcn and vcp under whatever name each cell gives them. Cascodes are current sources by this rule. Code switches, inverters and the comparator's gain stages are not, and the bench lists every device it left out with the reason. A source that feeds nothing but the source of a device outside the rule (the comparator's starving sources, its hysteresis sink and the reference-good leg's iref copy RC, which feeds the source of its cascode RN) only carries current while that stage conducts, so it is judged only at points where that device is on and its drain sits more than a fifth of vdd from either rail (the comparator's decided high state sits about 0.4 V below vdd at 2.7 V).
 
@@ -83,69 +88,109 @@ The drawn cells are simulated extracted, where Magic names every finger as a dev
 
 ## Model
 
-model/vinpowertrip.va is an event-free Verilog-A model of the whole block, with the block's pins, for chip simulations and for records too long to run on transistors. The product is a bicubic polynomial P(Ix, Iy) of the two pin currents behind one pole, and the decision is a bistable state s that runs from -1 (flag low) to +1 (flag high):
+model/vinpowertrip.va is an event-free Verilog-A model of the whole block, with the block's pins, for chip simulations and for records too long to run on transistors. Its scale IB is the current into iref. The product is a bicubic polynomial P(u, v) of the normalised pin currents behind one pole, and the decision is a bistable state s that runs from -1 (flag low) to +1 (flag high):
 
 ```
-dIp/dt = (P(Ix, Iy) - Ip) / tau_p
-ds/dt  = (tanh(k (Ip - Ilim + Ihys (1 + s)/2)) - s) / tau_s
-flag   = vdd (1 + s)/2
+IB     = smooth maximum of Iref and ib/10
+u, v   = sat(Ix / ((1 + m) IB)), sat(Iy / ((1 + m) IB))
+dp/dt  = ((IB/ib)^-alpha P(u, v) - p) / tau_p                      p = Ip / IB
+lim    = (Ilim/ib) (1 - exp((Irise - IB) / wrise))
+ds/dt  = (tanh(k ib (p - lim + (Ihys/ib) (1 + s)/2)) - s) / tau_s
+good   = (1 + tanh((Iref - Igood) / wgood)) / 2
+flag   = vdd (1 - good (1 - s)/2)
 ```
+
+Here ib is the pin current at which the model was fitted (9.99 uA from the fixture's 10 uA source), and sat(x) = x / (1 + (x/2)^8)^(1/8) is the identity within 0.05 % up to full scale and tends to 2 beyond twice full scale, because the polynomial is fitted only out to full scale. The floor keeps an open pin from dividing by zero. The limit and the hysteresis scale with IB, as every bias of the block does.
+
+The product's gain rises slowly as IB falls (alpha is 0.04 to 0.07), so the trip falls by 1 % to 2.2 % of full scale from 10 uA to 5 uA. Below that the comparator raises the flag by itself, which the limit's exponential carries. At typ, with zero inputs, the flag rises at 2.78 uA, and at 3 uA the trip has fallen to 26 %. At fast_hot the flag rises at 5.98 uA, so a reference 40 % low already raises it. At slow_cold the comparator keeps its limit until the reference-good leg takes over at 1.05 uA, and Irise is then zero. The reference-good term acts on the flag alone, so below Igood the flag is high whatever the product.
 
 The hysteresis term only acts in the high state, as the comparator's switched leg does, so the rising crossing stays at the limit. Written as Ihys s it would centre the window on the limit, and at typ the model's rising crossing then moves from 50.2 % to 55.8 %. The model uses no cross, timer, transition, idtmod or absdelay, because OpenVAF compiles them and gets them wrong.
 
 | Pin | In the model |
 |---|---|
 | ix, iy | a resistance rin to a voltage vin; the current that flows in, (V - vin)/rin, is the input |
-| iref | 10 kohm to vin_ref, a load only; the model does not follow the reference current |
+| iref | a resistance rin_ref to a voltage vin_ref; the current that flows in is Iref |
 | code1, code0 | read smoothly (tanh over 50 mV about half the supply), m = 2 code1 + code0 divides both inputs by 1 + m; 1 Gohm to vss |
-| flag | vdd (1 + s)/2 through 2 kohm |
-| pmon | sinks Ip/5, as the block does, with 1 Gohm to half the supply |
-| vdd | the quiescent current as a conductance, idd/vdd of the corner |
+| flag | vdd (1 - good (1 - s)/2) through 2 kohm |
+| pmon | sinks IB p/5, as the block does, with 1 Gohm to half the supply |
+| vdd | the quiescent current as a conductance, idd/vdd of the corner at IB = ib, scaled by IB/ib |
 
-The code is read from the pins, so a code change during a run works, but the polynomial is fitted at code 3 alone. At the other codes the model scales its inputs by 1/(1 + m) and uses the same polynomial, so its product error there is that of code 3.
+The polynomial is fitted at code 3 (c3_ij) and at code 0 (c0_ij). Codes 1 and 2 interpolate between the two fits linearly in 1/(1 + m), with weight 4m/(3(1 + m)) on the code-3 fit, which is 2/3 at code 1 and 8/9 at code 2. The code is read from the pins, so a code change during a run works. In a grid sweep of the block at codes 1 and 2 at typ, the interpolated model was within 0.13 % and 0.09 % of IB of pmon at every grid point, against 0.39 % and 0.22 % for an interpolation linear in m (Design failures, F56).
 
 ### Fit
 
-The bench `model` (tools/model.tcl, with the fits in tools/fit.tcl) runs the block on transistors at one corner and code 3 through the bench fixture, fits the model, compiles it with OpenVAF into its run folder and runs it through the same fixture. Every parameter comes from that corner's runs:
+The bench `model` (tools/model.tcl, with the fits in tools/fit.tcl) runs the block on transistors at one corner through the bench fixture, fits the model, compiles it with OpenVAF into its run folder and runs it through the same fixture. It fits codes 3 and 0 itself, so it must be run at code 3. Every parameter comes from that corner's runs:
 
 | Parameter | From |
 |---|---|
-| P | least squares over the four-quadrant grid (9 x 9 points of pmon times 5), in Ix and Iy of the pins over full scale |
-| rin, vin | a straight line through each pin's voltage against its current over the same grid |
+| c3_ij, c0_ij | least squares over the four-quadrant grid at codes 3 and 0 (9 x 9 points of pmon times 5), in the pin currents over (1 + m) ib, saturated as the model saturates them |
+| rin, vin | a straight line through each input pin's voltage against its current over the code-3 grid |
 | Ilim, Ihys, k | the product at the block's rising and falling crossings, from DC sweeps with 0.05 % steps near each crossing |
 | tau_p | the -3 dB bandwidth with Ix at zero and Iy at full scale, first from the input node's pole, then over three model runs |
 | tau_s | the 30 % to 70 % trip delay, over the same three model runs |
+| ib, rin_ref, vin_ref | the pin current at the fit, and a straight line through the pin's voltage against its current from 10 uA down to 3 uA in the pin sweep with zero inputs |
+| alpha | pmon against IB with Ix at half and Iy at all of the reference's full scale (the trip's operating point), from 10 uA down to 3 uA, relative to 10 uA, by least squares on logarithms |
+| Irise, wrise | the pin current at which the flag rises in two DC sweeps of the pin from 10 uA down to 0.5 uA, one with zero inputs and one with Ix at a quarter and Iy at all of the reference's full scale, solved in closed form; where both rises lie within two steps (25 nA each) the leg sets them, and Irise is zero |
+| Igood, wgood | the pin current at which the leg's output (lowref) crosses half the supply in the sweep with zero inputs, and its span from a quarter to three quarters of the supply |
 | idd | the supply current at zero input |
 
-We hold k Ihys at 40 at every corner, so the decision is bistable with plenty of margin. The tanh folds over slightly before Ip reaches the limit, and the limit and hysteresis are corrected for it in closed form, so the model's DC crossings land on the block's. The bench fails if the model's bandwidth or delay is still more than 2 % from the block's after the three runs.
+We hold k Ihys at 40 at every corner, so the decision is bistable with plenty of margin. The tanh folds over slightly before Ip reaches the limit, and the limit and hysteresis are corrected for it in closed form, so the model's DC crossings land on the block's. The bench fails if the model's bandwidth or delay is still more than 2 % from the block's after the three runs, and if the model's flag is not high with the pin open (at zero and at full-scale inputs) or with 3 uA on the pin and Ix and Iy at 40 uA, 3.3 times that reference's full scale, where the block's flag is high too.
 
-It prints trip_match_pct, the difference between the model's and the block's rising crossings in % of full scale, and thd_pct, from the model's pmon with a full-scale 100 kHz sine on Ix and Iy at full scale (harmonics 2 to 10 over the last two whole periods, after 10 us). It also prints the fitted parameters and the block's and the model's figures side by side, and writes them to parameters.txt in its run folder. One run takes about 70 s of CPU with the core extracted, nearly all of it on transistors.
+The bench then compares the model with the block at conditions it fits only in part:
 
-`make model` runs the bench at the four lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice) and the compiled model (build/model/vinpowertrip.osdi). Its run on this revision, with the core extracted, gave:
+| Figure | Condition, code 3 unless stated |
+|---|---|
+| trip_match_pct | the rising crossing, 10 uA into iref, in % of full scale (the locked row model_trip_match) |
+| trip_match_code0_pct | the rising crossing at code 0, in % of its full scale |
+| trip_match_iref5_pct, trip_match_iref3_pct | the rising crossing with 5 uA and 3 uA into iref, Iy at that reference's full scale (4 Iref) and Ix swept in 0.2 % steps, in % of that full scale; a flag already high at zero input reads 0 % |
+| trip_match_worst_pct | the worst of the three above (our row model_trip_match_code0_iref, at most 2 %) |
+| block_flag_rise_ua, model_flag_rise_ua | the pin current at which the flag rises with zero inputs |
+| thd_pct | THD of the model's pmon with a full-scale 100 kHz sine on Ix and Iy at full scale (harmonics 2 to 10 over the last two whole periods, after 10 us; the stretch row thd) |
 
-| Figure | typ | slow_cold | fast_hot | fast_hot_low |
-|---|---|---|---|---|
-| trip, block and model (%) | 50.17 | 49.52 | 49.12 | 48.67 |
-| trip_match (%) | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| hysteresis, block and model (%) | 4.90 | 4.80 | 5.05 | 4.95 |
-| bandwidth, block and model (MHz) | 12.97 | 13.84 | 10.95 | 10.78 |
-| trip delay, block and model (ns) | 139.3 | 108.9 | 164.7 | 131.9 |
-| pmon, model against block, worst grid point (% of IB) | 0.07 | 0.07 | 0.26 | 0.25 |
-| THD, model (%) | 0.35 | 0.23 | 0.74 | 0.71 |
-| Ilim (uA) | 5.214 | 5.195 | 5.222 | 5.206 |
-| Ihys (uA) | 0.569 | 0.555 | 0.587 | 0.580 |
-| k (1/uA) | 70.3 | 72.1 | 68.2 | 69.0 |
-| tau_p (ns) | 9.44 | 8.95 | 11.23 | 11.40 |
-| tau_s (ns) | 173.4 | 131.2 | 208.2 | 160.7 |
-| rin (kohm) | 6.20 | 5.70 | 7.30 | 7.42 |
-| vin (V) | 1.686 | 1.388 | 1.843 | 1.391 |
-| idd (uA) | 254.9 | 250.1 | 258.2 | 253.1 |
+The trips at other references are checks at the reference's own full scale, because with Iy held at 40 uA the inputs of a 3 uA reference are 3.3 times its full scale, beyond the squarer loops, and the block's flag is then high from zero Ix at every corner (Design failures, F55). The model also prints its own trip at 2, 3, 5, 7, 10 and 12 uA (model_iref2_trip_pct to model_iref12_trip_pct), from which `make model` writes doc/model_trip_iref.rst and doc/model_trip_iref.png.
 
-The trip match is close to zero by construction, because Ilim is placed on the block's crossing. The row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above.
+The bench writes every figure and the fitted parameters to parameters.txt in its run folder. One run takes 80 s to 105 s of CPU with the core extracted, nearly all of it on transistors: the grids and trip sweeps at codes 3 and 0, the bandwidth, the two trips at other references, the three pin sweeps and the delay.
+
+`make model` runs the bench at the five lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice), the compiled model (build/model/vinpowertrip.osdi) and the table and plot of the trip against iref. Its run on this revision, with the core extracted, gave the figures below. The transistors' THD comes from the thd bench of the same revision, one run a corner (`signoff sim signoff/vinpowertrip.toml thd --corner CORNER --samples 0 -j 1`).
+
+| Figure | typ | slow_cold | fast_hot | fast_hot_low | slow_cold_fast_cap |
+|---|---|---|---|---|---|
+| trip, block and model (%) | 50.17 | 49.52 | 49.12 | 48.67 | 49.52 |
+| trip_match (%) | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| trip at code 0, block / model (%) | 51.02 / 50.97 | 50.17 / 50.17 | 49.17 / 49.12 | 48.67 / 48.62 | 50.17 / 50.17 |
+| trip at 5 uA, block / model (%), high: flag high from zero input | 48.10 / 48.10 | 47.30 / 47.30 | high / high | 47.70 / 47.50 | 47.30 / 47.30 |
+| trip at 3 uA, block / model (%) | 26.09 / 26.10 | 45.50 / 45.70 | high / high | 46.30 / 46.50 | 45.50 / 45.70 |
+| trip_match at code 0 (%) | 0.05 | 0.0002 | 0.05 | 0.05 | 0.0002 |
+| trip_match at 5 uA (%) | 0.0004 | 0.0003 | 0.0000 | 0.20 | 0.0003 |
+| trip_match at 3 uA (%) | 0.006 | 0.20 | 0.0000 | 0.20 | 0.20 |
+| flag rise at zero input, block / model (uA) | 2.78 / 2.78 | 1.10 / 1.05 | 5.98 / 5.98 | 1.86 / 1.86 | 1.10 / 1.05 |
+| hysteresis, block and model (%) | 4.90 | 4.80 | 5.05 | 4.95 | 4.80 |
+| bandwidth, block and model (MHz) | 12.97 | 13.84 | 10.95 | 10.78 | 15.03 |
+| trip delay, block and model (ns) | 139.3 | 108.9 | 164.7 | 131.9 | 104.3 |
+| pmon, model against block, worst grid point, code 3 / code 0 (% of IB) | 0.07 / 0.06 | 0.07 / 0.05 | 0.25 / 0.22 | 0.24 / 0.20 | 0.07 / 0.05 |
+| THD at 100 kHz, model (%) | 0.34 | 0.23 | 0.74 | 0.71 | 0.23 |
+| THD at 100 kHz, transistors (%) | 0.48 | 0.37 | 0.76 | 0.79 | 0.39 |
+| Ilim (uA) | 5.213 | 5.194 | 5.222 | 5.206 | 5.194 |
+| Ihys (uA) | 0.569 | 0.555 | 0.587 | 0.580 | 0.555 |
+| k (1/uA) | 70.3 | 72.1 | 68.1 | 69.0 | 72.1 |
+| tau_p (ns) | 9.44 | 8.95 | 11.23 | 11.40 | 7.86 |
+| tau_s (ns) | 173.4 | 131.2 | 208.2 | 160.7 | 127.1 |
+| rin (kohm) | 6.20 | 5.70 | 7.30 | 7.42 | 5.70 |
+| vin (V) | 1.686 | 1.388 | 1.843 | 1.391 | 1.388 |
+| rin_ref (kohm) | 30.5 | 27.9 | 35.9 | 35.9 | 27.9 |
+| vin_ref (V) | 0.755 | 0.848 | 0.631 | 0.631 | 0.848 |
+| alpha | 0.068 | 0.070 | 0.037 | 0.042 | 0.070 |
+| Irise / wrise (uA) | 2.779 / 0.256 | 0 | 5.976 / 0.425 | 1.857 / 0.187 | 0 |
+| Igood / wgood (uA) | 1.509 / 0.477 | 1.049 / 0.269 | 1.556 / 0.541 | 0.903 / 0.272 | 1.049 / 0.269 |
+| idd (uA) | 254.9 | 250.1 | 258.2 | 253.1 | 250.1 |
+
+The trip match at 10 uA is close to zero by construction, because Ilim is placed on the block's crossing. That row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above. The matches at code 0 and at other references are set by the step of their sweeps (0.05 % and 0.2 %), so alpha, the code-0 fit and the limit's exponential hold there. slow_cold and slow_cold_fast_cap differ only in their capacitors, so every DC figure is the same at both. At slow_cold the model's flag rises with zero input at the leg's own threshold (1.05 uA), 0.05 uA before the block's, which the leg pulls before its output reaches half the supply.
+
+The model reads 0.34 % THD at typ where the transistors read 0.48 %, because the polynomial carries only the block's DC curve. At fast_hot both read about 0.75 %. The thd_transistors row judges the transistors at 1 % at every corner. `make thd_curve` runs the thd bench at typ from 10 kHz to 2 MHz (doc/thd_curve.rst and doc/thd_curve.png): 0.34 % at 10 kHz, 0.48 % at 100 kHz, 0.95 % at 300 kHz, 3.2 % at 1 MHz and 5.1 % at 2 MHz, while the fundamental at pmon rises by 3 % at 2 MHz.
 
 ### In a chip simulation
 
-Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix and iy from Norton sources (the benches use 20 Mohm and 1 pF), never from ideal voltage sources, because the pins are resistances of about 6 kohm to about 1.7 V and the model reads the current that flows in. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and prints `trip_pct = 50.71` at typ with the card of this revision, where the DC trip is 50.17 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
+Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix, iy and iref from Norton sources (the benches use 20 Mohm and 1 pF on the inputs, 100 Mohm and 1 pF on iref), never from ideal voltage sources, because the pins are resistances (about 6 kohm to about 1.7 V on the inputs, about 30 kohm to about 0.75 V on iref) and the model reads the current that flows in. A reference that falls or ramps moves the trip and, below the corner's flag rise, holds the flag high, as on transistors. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and prints `trip_pct = 50.71` at typ with the card of this revision, where the DC trip is 50.17 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
 
 ## Sign-off
 
@@ -191,7 +236,8 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 | `make corners` | build/corners/table.md, every bench of the block at the four lock corners, one run folder each | 43.5 min with `JOBS=4` |
 | `make core` | our own LU.b and wide-metal spacing check, then the core configuration's DRC, LVS, extraction, core bench and faults | 31 s |
 | `make signoff` | build/signoff, the whole sign-off of both configurations | 15 min |
-| `make model` | build/model, the model fitted at the four lock corners, its parameter table, cards and compiled model (see Model) | 72 s |
+| `make model` | build/model, the model fitted at the five lock corners, its parameter table, cards and compiled model, and doc/model_trip_iref.rst and .png (see Model) | 5.2 min with `JOBS=2` |
+| `make thd_curve` | build/thd_curve, the thd bench at typ from 10 kHz to 2 MHz, and doc/thd_curve.rst and .png | 1.7 min, two runs at a time |
 | `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 52 s |
 | `make pictures` | the two layout pictures in doc/ | seconds |
 | `make budget` | the error budget from the budget_op bench, on the schematic | under a minute |
@@ -205,6 +251,8 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 
 `make datasheet` writes doc/datasheet.rst and its plots (doc/datasheet_product.png, doc/datasheet_trip.png and doc/datasheet_bandwidth.png) from the last sign-off, so run `make signoff` first. It reads build/signoff/vinpowertrip and build/signoff/vinpowertrip_core (report.json, spec/values.csv, spec/table.md and the run folders of the plots), signoff/pending and the committed budget operating points, and it tags every figure as model, schematic or extracted with the run that made it. The code_change bench has no row, so the sign-off skips it, and the target runs it at the four lock corners on the same netlists (about 25 s). The generator stops with a message when a report, a section of it or a figure it needs is missing or cannot be parsed, and when build/netlist is no longer what the sign-off simulated. The plots need gnuplot, which the target installs from Debian's gnuplot-nox when it is missing. The datasheet and its plots are committed, and each is made again whenever the sign-off changes.
 
+Two more tables with their plots are made by tools/curves.tcl for the datasheet to include: doc/thd_curve.rst and doc/thd_curve.png from `make thd_curve`, and doc/model_trip_iref.rst and doc/model_trip_iref.png from `make model`. They are committed as well, and each says which target wrote it.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -214,7 +262,7 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 | layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
 | benches/ | ngspice benches and their fixtures |
 | model/ | the Verilog-A model and an example deck |
-| tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, the datasheet and its plots, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
+| tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, the datasheet and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write, and tests/faults the planted faults |
 | signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
 | doc/ | the datasheet (generated), error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
