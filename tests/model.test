@@ -468,6 +468,38 @@ test pin-gains {gains from pmon rising as (IB/ib)^-0.1 give back 0.1} -body {
     near 0.1 [gain_fit [pin_gains $rows $products 9.99e-6]] 1e-4
 } -result 1
 
+test product-at {the polynomial at the pin currents, the Norton loss taken off} -body {
+    set ix [expr {0.5 * 40e-6 + 1.7 / 20e6}]
+    set iy [expr {40e-6 + 1.7 / 20e6}]
+    near [expr {[limited 0.5] * [limited 1.0]}] [product_at {0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0} $ix 1.7 $iy 1.7 40e-6] 1e-9
+} -result 1
+
+test pin-products {IB from each row's pin current, floored, so 5 uA reads 5.0006 uA} -body {
+    set rows [list [list 10e-6 0 0.9 0 [expr {10e-6 + 1.6 / 20e6}] 1.6 [expr {40e-6 + 1.6 / 20e6}] 1.6] \
+        [list 5e-6 0 0.9 0 [expr {5e-6 + 1.6 / 20e6}] 1.6 [expr {20e-6 + 1.6 / 20e6}] 1.6]]
+    lmap p [pin_products $rows {0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0} 3 10e-6] {format %.4f $p}
+} -result {0.2499 0.2498}
+
+test check-lines {a check sets the reference and the scale, and puts both back} -body {
+    set iref_set 10e-6
+    set lines [check_lines run 3e-6]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 5] [lindex $lines end-1] [lindex $lines end]
+} -result {{alter iiref dc = 3e-6} {alter vscale dc = 0.3} {wrdata run_check_3.txt i(vcheck) v(flag) v(ix) v(iy)} {alter vscale dc = 1} {alter iiref dc = 10e-6}}
+
+test pin-lines {the gain sweep stops at 3 uA in coarse steps, the others run to 0.5 uA} -body {
+    list [lindex [pin_lines run gain ""] 2] [lindex [pin_lines run fraction ""] 0 4] [lindex [pin_lines run zero ""] 2]
+} -result {{dc vtake 0 7e-6 250e-9} 0.25 {dc vtake 0 9.5e-6 25e-9}}
+
+test card-names {the card carries both fits and the reference parameters} -body {
+    set parameters [dict create coefficients $known coefficients0 $known]
+    foreach name {ib alpha rin_x vin_x rin_y vin_y rin_ref vin_ref ilim ihys k tau_p tau_s irise wrise igood wgood gdd} {
+        dict set parameters $name 1.5
+    }
+    set card [model_card $parameters]
+    list [regexp {\+ c3_11 = 1.03\n} $card] [regexp {\+ c0_33 = -0.003\n} $card] [regexp {\+ irise = 1.5\n} $card] \
+        [regexp {\+ c11 } $card]
+} -result {1 1 1 0}
+
 test compare-first {the largest difference wins when it comes first} -body {
     largest_difference {1.0 2.0 3.0} {1.5 2.1 3.2}
 } -result 0.5

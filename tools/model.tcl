@@ -7,7 +7,6 @@ source [file join $here measure.tcl]
 source [file join $here fit.tcl]
 namespace import ::vptmeasure::* ::vptfit::*
 
-set ib 10e-6
 # pmon carries a fifth of the product
 set pmon_scale 5.0
 # k Ihys of the model's decision, the same at every corner
