@@ -149,7 +149,7 @@ The bench then compares the model with the block at conditions it fits only in p
 
 The trips at other references are checks at the reference's own full scale, because with Iy held at 40 uA the inputs of a 3 uA reference are 3.3 times its full scale, beyond the squarer loops, and the block's flag is then high from zero Ix at every corner (Design failures, F55). The model also prints its own trip at 2, 3, 5, 7, 10 and 12 uA (model_iref2_trip_pct to model_iref12_trip_pct), from which `make model` writes doc/model_trip_iref.rst and doc/model_trip_iref.png.
 
-The bench writes every figure and the fitted parameters to parameters.txt in its run folder. One run takes 80 s to 105 s of CPU with the core extracted, nearly all of it on transistors: the grids and trip sweeps at codes 3 and 0, the bandwidth, the two trips at other references, the three pin sweeps and the delay.
+The bench writes every figure and the fitted parameters to parameters.txt in its run folder. One run took 78 s to 95 s of CPU at the lock corners with the core extracted (up to 125 s while the machine was shared), nearly all of it on transistors: the grids and trip sweeps at codes 3 and 0, the bandwidth, the two trips at other references, the three pin sweeps and the delay.
 
 `make model` runs the bench at the five lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice), the compiled model (build/model/vinpowertrip.osdi) and the table and plot of the trip against iref. Its run on this revision, with the core extracted, gave the figures below. The transistors' THD comes from the thd bench of the same revision, one run a corner (`signoff sim signoff/vinpowertrip.toml thd --corner CORNER --samples 0 -j 1`).
 
