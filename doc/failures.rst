@@ -186,18 +186,6 @@ F42. A cold operating point at a plane corner after the reference-good leg
 --------------------------------------------------------------------------
 With the reference-good leg in the comparator and the core extracted, ``make corners`` read one mismatched power-up case at slow_cold, code 3: at (-FS, +FS) the ramp settled with the flag low as it should, but the bench's fresh operating point failed every stepping, came back from ngspice's transient fallback with s2d 2.3 V away and the flag at 0.23 V. The bench now takes each DC state from zero input in quarter steps of one input at a time, as the margin and loop benches do, with 500 Newton iterations for a first point and 200 for the next, as the other DC benches allow. All five cases then agree within 0.03 mV at slow_cold, typ and fast_hot_low. One step at slow_cold still needed source stepping, and none the transient fallback.
 
-F57. Shorter s2 resistors took the s2 feed's headroom
------------------------------------------------------
-At slow_cold_fast_cap (ss, 2.7 V, -40 C, MIM at bcs) the sum loop kept 43.45 degrees at (+FS, +FS) with the core extracted. Removing the extracted wiring of one group of nets at a time in a copy of the loop bench's deck showed where the degrees went: s2s 6.2, g1 and g2s 6.6, f2s 3.4, and all four together 17. The s2 resistors at 25 kohm (48 um instead of 78 um) raised the margin to 49.5 degrees (``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold_fast_cap --at code=3 --samples 0``), but the margin bench at slow_cold, code 3 then read -918.9 mV on F2d at (-FS, +FS): the resistor draws (s2d - c2)/R from the feed, which ran into triode (VDS 15.8 mV) and the difference loop lost its servo. At 40 kohm the same device keeps 244.3 mV. The resistors stay at 40 kohm.
-
-F58. s2 resistors beside the loop devices
------------------------------------------
-The s2 resistors sat at the far end of the squarer pair's row, so we drew them between the s2 feeds and the loop devices. The extracted wiring of s2s grew from 121.7 fF to 142.3 fF (``signoff extract signoff/vinpowertrip_core.toml squarer_pair``), because the M2 of each loop sits at both ends of the common-centroid group and the s2 track spans the group whatever the resistor's place. Of the 122 fF, 49 fF couple to vdd and 26 fF to vss, mostly along the feed's own drain and the loop devices' wells, which a change of order does not reach. We kept the old order. Shorter s2 nets need the loop devices in more than one row.
-
-F59. The bandwidth bench linearised an unstable state
------------------------------------------------------
-At ff, -40 C, 3.6 V the bandwidth bench read 7.18 MHz with the core extracted and a 4.6 % droop from 100 kHz to 1 MHz, which looked like a pole-zero doublet near 0.3 MHz. Its operating point at (0, +FS) had failed gmin and source stepping and come back from ngspice's transient fallback with pmon at 5.18 uA, 2.6 times the full-scale product at zero Ix, es at 0.58 V and d3s at 0.29 V: the sum loop's M3 nearly off. A transient that starts in that state leaves it within 100 ns and settles with pmon at 22 nA, and a 10 us supply ramp settles there too, so the state is an unstable equilibrium of the sum loop, and the ac run had linearised it. The droop was its right-half-plane pole and zero. Stepping Iy, Ix or the temperature towards that point found it again at random (Newton converged into it directly from a neighbouring point at 34 uA), so an operating point cannot be trusted there. The bench now takes the response from a transient: a 5 us supply ramp, then a step of Ix from zero to 5 % of full scale at 12 us, with the gain at each frequency computed from the step response. It fails when pmon is not near zero before the step or when the settled step is not the product's. At fast_hot_low, on the same circuit, the step reads 8.52 MHz and an ac run at the settled operating point 8.63 MHz. At ff, -40 C, 3.6 V it reads 12.56 MHz with no droop.
-
 F53. The product's gain against IB read at a quarter of full scale
 ------------------------------------------------------------------
 The first model bench fitted alpha from pmon in the pin sweep with Ix at a quarter and Iy at all of the reference's full scale. There pmon rose by 13.8 % from 10 uA to 3 uA at slow_cold, but at the trip point (Ix near half of full scale) only by 8.7 %, because part of the rise does not grow with Ix. The model then tripped low at low references: 43.6 % against the block's 45.6 % at 3 uA (a match of 2.0 %, on the row's limit) and 46.1 % against 47.4 % at 5 uA at slow_cold, and 47.1 % against 48.1 % at 5 uA at typ (``signoff sim signoff/vinpowertrip.toml model --corner slow_cold --at code=3 --samples 0 -j 1``, that first bench). alpha now comes from a third, coarse pin sweep with Ix at half and Iy at all of full scale, where pmon is read whatever the flag does, and the same runs match within 0.20 % at slow_cold and 0.006 % at typ.
@@ -213,3 +201,15 @@ Our first check of the model at other references held Iy at the 40 uA of a 10 uA
 F56. Codes 1 and 2 interpolated linearly in m
 ---------------------------------------------
 The model first weighted the code-3 fit by m/3 at codes 1 and 2. Against a grid sweep of the block at codes 1 and 2 at typ (the model bench's grid deck at those codes, on the netlists and card of the typ model run), pmon was off by up to 0.39 % and 0.22 % of IB. The nearer fit alone gave 0.64 % and 0.10 %. Weighting by 4m/(3(1 + m)), linear in the buffers' division 1/(1 + m), gives 0.13 % and 0.09 %, against 0.07 % for a fit made at each code, and the model now does that.
+
+F57. Shorter s2 resistors took the s2 feed's headroom
+-----------------------------------------------------
+At slow_cold_fast_cap (ss, 2.7 V, -40 C, MIM at bcs) the sum loop kept 43.45 degrees at (+FS, +FS) with the core extracted. Removing the extracted wiring of one group of nets at a time in a copy of the loop bench's deck showed where the degrees went: s2s 6.2, g1 and g2s 6.6, f2s 3.4, and all four together 17. The s2 resistors at 25 kohm (48 um instead of 78 um) raised the margin to 49.5 degrees (``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold_fast_cap --at code=3 --samples 0``), but the margin bench at slow_cold, code 3 then read -918.9 mV on F2d at (-FS, +FS): the resistor draws (s2d - c2)/R from the feed, which ran into triode (VDS 15.8 mV) and the difference loop lost its servo. At 40 kohm the same device keeps 244.3 mV. The resistors stay at 40 kohm.
+
+F58. s2 resistors beside the loop devices
+-----------------------------------------
+The s2 resistors sat at the far end of the squarer pair's row, so we drew them between the s2 feeds and the loop devices. The extracted wiring of s2s grew from 121.7 fF to 142.3 fF (``signoff extract signoff/vinpowertrip_core.toml squarer_pair``), because the M2 of each loop sits at both ends of the common-centroid group and the s2 track spans the group whatever the resistor's place. Of the 122 fF, 49 fF couple to vdd and 26 fF to vss, mostly along the feed's own drain and the loop devices' wells, which a change of order does not reach. We kept the old order. Shorter s2 nets need the loop devices in more than one row.
+
+F59. The bandwidth bench linearised an unstable state
+-----------------------------------------------------
+At ff, -40 C, 3.6 V the bandwidth bench read 7.18 MHz with the core extracted and a 4.6 % droop from 100 kHz to 1 MHz, which looked like a pole-zero doublet near 0.3 MHz. Its operating point at (0, +FS) had failed gmin and source stepping and come back from ngspice's transient fallback with pmon at 5.18 uA, 2.6 times the full-scale product at zero Ix, es at 0.58 V and d3s at 0.29 V: the sum loop's M3 nearly off. A transient that starts in that state leaves it within 100 ns and settles with pmon at 22 nA, and a 10 us supply ramp settles there too, so the state is an unstable equilibrium of the sum loop, and the ac run had linearised it. The droop was its right-half-plane pole and zero. Stepping Iy, Ix or the temperature towards that point found it again at random (Newton converged into it directly from a neighbouring point at 34 uA), so an operating point cannot be trusted there. The bench now takes the response from a transient: a 5 us supply ramp, then a step of Ix from zero to 5 % of full scale at 12 us, with the gain at each frequency computed from the step response. It fails when pmon is not near zero before the step or when the settled step is not the product's. At fast_hot_low, on the same circuit, the step reads 8.52 MHz and an ac run at the settled operating point 8.63 MHz. At ff, -40 C, 3.6 V it reads 12.56 MHz with no droop.
