@@ -163,13 +163,13 @@ attribution: netlist
 	tclsh tools/budget.tcl extract build/attribution/op/spec/budget_op/typ_code_3.0/run.log \
 	  build/attribution/op_typ.txt "budget_op at typ, code 3, trip point"
 	for cell in all $(CELLS); do \
-	  tclsh tools/attribution.tcl prepare $$cell build/netlist build/attribution/$$cell || exit 1; \
+	  tclsh benches/attribution.tcl prepare $$cell build/netlist build/attribution/$$cell || exit 1; \
 	  status=0; \
 	  signoff sim build/attribution/$$cell/vinpowertrip.toml trip --corner typ --at code=3 --samples 30 \
 	    --out build/attribution/$$cell/run -j 2 > build/attribution/$$cell/sim.txt || status=$$?; \
 	  test $$status -le 1 || { cat build/attribution/$$cell/sim.txt; exit $$status; }; \
 	done
-	tclsh tools/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
+	tclsh benches/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
 	  | tee build/attribution/report.txt
 
 # the open items first, then the whole sign-off; only SIGNOFF PASS is signed off

@@ -1,4 +1,4 @@
-// vinpowertrip behavioural model, event-free for OpenVAF, fitted per corner by tools/model.tcl
+// vinpowertrip behavioural model, event-free for OpenVAF, fitted per corner by benches/model.tcl
 
 `include "disciplines.vams"
 `include "constants.vams"

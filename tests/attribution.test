@@ -1,11 +1,11 @@
-# tcltest suite for tools/attribution.tcl
+# tcltest suite for benches/attribution.tcl
 package require tcltest
 namespace import ::tcltest::*
 tcltest::configure -verbose e
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-source [file join $here .. tools attribution.tcl]
+source [file join $here .. benches attribution.tcl]
 file mkdir $cases
 set written {}
 

@@ -1,4 +1,4 @@
-# tcltest suite for the bench scripts: tools/post.tcl and tools/loop.tcl
+# tcltest suite for the bench scripts: tools/post.tcl and benches/loop.tcl
 package require tcltest
 namespace import ::tcltest::*
 tcltest::configure -verbose e
@@ -490,7 +490,7 @@ test bandwidth-missing {a missing condition file must fail} -body {
 
 # loop.tcl netlist edits
 set argv0 tests
-source [file join $root tools loop.tcl]
+source [file join $root benches loop.tcl]
 set netlist ".subckt other a b\nXF2s b a vdd vdd sg13_hv_pmos w=1u l=1u\n.ends\n.subckt squarer_pair vdd vss s2s f2s c2\nXF2s s2s f2s vdd vdd sg13_hv_pmos w=40u l=1u ng=1 m=1\nXB f2s f2s vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1\nXRs s2s c2 vss rppd w=0.5u l=78u m=1 b=0\n.ends\n"
 
 test break-gate {only the feed of the named cell moves onto brk} -body {

@@ -1,4 +1,4 @@
-# tcltest suite for tools/margin.tcl
+# tcltest suite for benches/margin.tcl
 package require tcltest
 namespace import ::tcltest::*
 tcltest::configure -verbose e
@@ -9,7 +9,7 @@ set cases [file join $here cases margin]
 file mkdir $cases
 
 set argv0 tests
-source [file join $root tools margin.tcl]
+source [file join $root benches margin.tcl]
 
 proc write_case {name text} {
     set path [file join $::cases $name]

@@ -1,4 +1,4 @@
-# tcltest suite for tools/fit.tcl and the readers of tools/model.tcl
+# tcltest suite for tools/fit.tcl and the readers of benches/model.tcl
 package require tcltest
 namespace import ::tcltest::*
 tcltest::configure -verbose e
@@ -9,7 +9,7 @@ set cases [file join $here cases model]
 file mkdir $cases
 
 set argv0 tests
-source [file join $root tools model.tcl]
+source [file join $root benches model.tcl]
 
 proc write_case {name text} {
     set path [file join $::cases $name]

@@ -2,7 +2,7 @@
 # Margin bench. A current source is a MOS whose gate is a mirror line (a net with a diode-connected device of the same type anywhere in the block) or a bias line (iref, vbn, vbp, vcn, vcp, by whatever name each cell gives it), and whose drain is not its gate.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here files.tcl]
+source [file join $here .. tools files.tcl]
 
 set bias_nets {iref vbn vbp vcn vcp}
 set passives {cap_cmim rhigh rppd rsil}

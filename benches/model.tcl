@@ -2,9 +2,9 @@
 # Model bench: fits the Verilog-A model to the block at one corner and compares them.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here files.tcl]
-source [file join $here measure.tcl]
-source [file join $here fit.tcl]
+source [file join $here .. tools files.tcl]
+source [file join $here .. tools measure.tcl]
+source [file join $here .. tools fit.tcl]
 namespace import ::vptmeasure::* ::vptfit::*
 
 # pmon carries a fifth of the product
@@ -604,7 +604,7 @@ proc model_card {parameters} {
             irise wrise igood wgood gdd} {
         lappend values $name [dict get $parameters $name]
     }
-    set lines [list "* model card of this corner, written by tools/model.tcl" \
+    set lines [list "* model card of this corner, written by benches/model.tcl" \
         ".subckt vinpowertrip vdd vss iref ix iy code1 code0 flag pmon" \
         "ndut vdd vss iref ix iy code1 code0 flag pmon vinpowertrip_fit" ".ends" \
         ".model vinpowertrip_fit vinpowertrip"]

@@ -2,8 +2,8 @@
 # Loop bench: phase margin of the block's feedback loops over the input plane.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here files.tcl]
-source [file join $here measure.tcl]
+source [file join $here .. tools files.tcl]
+source [file join $here .. tools measure.tcl]
 namespace import ::vptmeasure::*
 
 # Lines of one subcircuit, continuation lines joined.

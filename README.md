@@ -119,7 +119,7 @@ The polynomial is fitted at code 3 (c3_ij) and at code 0 (c0_ij). Codes 1 and 2 
 
 ### Fit
 
-The bench `model` (tools/model.tcl, with the fits in tools/fit.tcl) runs the block on transistors at one corner through the bench fixture, fits the model, compiles it with OpenVAF into its run folder and runs it through the same fixture. It fits codes 3 and 0 itself, so it must be run at code 3. Every parameter comes from that corner's runs:
+The bench `model` (benches/model.tcl, with the fits in tools/fit.tcl) runs the block on transistors at one corner through the bench fixture, fits the model, compiles it with OpenVAF into its run folder and runs it through the same fixture. It fits codes 3 and 0 itself, so it must be run at code 3. Every parameter comes from that corner's runs:
 
 | Parameter | From |
 |---|---|
@@ -260,9 +260,9 @@ Two more tables with their plots are made by tools/curves.tcl for the datasheet 
 | cells/*.sch | the five leaf cells (xschem), each device with the reason for its size beside it |
 | cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
 | layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
-| benches/ | ngspice benches and their fixtures |
+| benches/ | ngspice benches and their fixtures, and the command benches (loop, margin, model) and the attribution runs in Tcl |
 | model/ | the Verilog-A model and an example deck |
-| tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, the datasheet and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
+| tools/ | Tcl measurement code, the model fit, the error budget, the datasheet and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write, and tests/faults the planted faults |
 | signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
 | doc/ | the datasheet (generated), error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
