@@ -155,8 +155,10 @@ budget: netlist
 
 # trip sigma at typ, code 3, 30 samples, with mismatch on one cell at a time
 # (and on all), beside the budget's line for each cell; about 15 min on two
-# cores. signoff sim exits 1 for a missed row (the stretch trip_sigma row),
+# cores, ATTRIBUTION_JOBS at once. signoff sim exits 1 for a missed row (the stretch trip_sigma row),
 # so only a higher code stops the loop; the report fails on a missing run.
+ATTRIBUTION_JOBS ?= 2
+
 attribution: netlist
 	@mkdir -p build/attribution
 	$(SIGNOFF_SIM) budget_op --corner typ --at code=3 --samples 0 --schematic --out build/attribution/op > /dev/null
@@ -166,7 +168,7 @@ attribution: netlist
 	  tclsh benches/attribution.tcl prepare $$cell build/netlist build/attribution/$$cell || exit 1; \
 	  status=0; \
 	  signoff sim build/attribution/$$cell/vinpowertrip.toml trip --corner typ --at code=3 --samples 30 \
-	    --out build/attribution/$$cell/run -j 2 > build/attribution/$$cell/sim.txt || status=$$?; \
+	    --out build/attribution/$$cell/run -j $(ATTRIBUTION_JOBS) > build/attribution/$$cell/sim.txt || status=$$?; \
 	  test $$status -le 1 || { cat build/attribution/$$cell/sim.txt; exit $$status; }; \
 	done
 	tclsh benches/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
