@@ -238,18 +238,30 @@ proc classify {devices bias} {
 
 # Input plane and trip point as fractions of full scale
 # Each operating point starts from the one before, so the points run one
-# step of one input at a time out of zero input. The trip point lies inside
-# the hysteresis window, where the comparator has two states, so it is
-# reached from below in eighths of full scale, with the flag low.
+# step of one input at a time out of zero input, in quarters of full scale:
+# a jump from (0, 0) to (0, +FS) at slow_cold once fell back to ngspice's
+# transient operating point and came back with the sum loop in an unstable
+# state. The trip point lies inside the hysteresis window, where the
+# comparator has two states, so it is reached from below in eighths of full
+# scale, with the flag low.
 proc points {} {
     list {0 0} {0 1} {0.5 1} {1 1} {1 0} {1 -1} {0 -1} {-1 -1} {-1 0} {-1 1}
 }
 
-proc approach {point} {
+# Steps on the way from the point before to this one
+proc approach {from point} {
     if {$point eq {0.5 1}} {
         return {{0.125 1} {0.25 1} {0.375 1}}
     }
-    return {}
+    set steps {}
+    lassign $from x0 y0
+    lassign $point x1 y1
+    set count [expr {int(round(4 * max(abs($x1 - $x0), abs($y1 - $y0))))}]
+    for {set i 1} {$i < $count} {incr i} {
+        lappend steps [list [expr {$x0 + ($x1 - $x0) * $i / double($count)}] \
+            [expr {$y0 + ($y1 - $y0) * $i / double($count)}]]
+    }
+    return $steps
 }
 
 proc point_tag {point} {
@@ -283,12 +295,14 @@ proc control_lines {devices roles fs} {
         dict set byname [lindex $device 0] $device
     }
     set lines {}
+    set from {0 0}
     foreach point [points] {
-        foreach step [approach $point] {
+        foreach step [approach $from $point] {
             lassign $step ix iy
             lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op"
         }
         lassign $point ix iy
+        set from $point
         set tag [point_tag $point]
         lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op"
         foreach role $roles {

@@ -100,11 +100,27 @@ test probe-name {operating-point probe of the kit's inner device} -body {
     probe [lsearch -index 0 -inline [case_devices] xdut.xa.xs1] vdss
 } -result {@n.xdut.xa.xs1.nsg13_hv_pmos[vdss]}
 
-test deck-lines {one op per point and three on the way to the trip point, three values per source} -body {
+test deck-lines {one op per point, quarter steps between points and eighths to the trip point, three values per source} -body {
     set lines [control_lines [case_devices] [case_roles] 40e-6]
     list [llength [lsearch -all $lines op]] [llength [lsearch -all -glob $lines {echo "margin *}]] \
         [llength [lsearch -all -glob $lines {echo "stage *}]] [lindex $lines 0] [lindex $lines 1]
-} -result {13 30 10 {alter iix dc = 0.0} {alter iiy dc = 0.0}}
+} -result {35 30 10 {alter iix dc = 0.0} {alter iiy dc = 0.0}}
+
+test approach-up {quarter steps of the input that changes, rising} -body {
+    approach {0 0} {0 1}
+} -result {{0.0 0.25} {0.0 0.5} {0.0 0.75}}
+
+test approach-down {quarter steps of the input that changes, falling} -body {
+    approach {1 1} {1 0}
+} -result {{1.0 0.75} {1.0 0.5} {1.0 0.25}}
+
+test approach-trip {the trip point in eighths from below, whatever the point before} -body {
+    approach {1 -1} {0.5 1}
+} -result {{0.125 1} {0.25 1} {0.375 1}}
+
+test approach-half {a half step of full scale takes one step between} -body {
+    approach {0.5 1} {1 1}
+} -result {{0.75 1.0}}
 
 test known-margin {VDS - Vdsat in mV, least at its point} -body {
     set log [fake_log $clean {1_-1 xdut.xa.xs1 {0.45 0.2 1}}]
