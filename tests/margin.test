@@ -87,6 +87,30 @@ test roles-reason {an NMOS on a PMOS diode is not on a mirror line} -body {
     lindex [lsearch -index 0 -inline [case_roles] xdut.xa.xn9] 2
 } -result {gate on xdut.xa.m, not a bias or mirror line}
 
+# low-voltage diode: unit U with its drain d joined to its gate g by the
+# follower F (drain g, source d) on a shifted local net v fed by B; a copy C
+# on g. A cascoded diode whose cascode sits on a bias line (K over W) is not
+# one, so W's gate w stays no mirror line.
+set lv_devices {
+    {u sg13_hv_nmos n d g vss} {f sg13_hv_nmos n g v d} {b sg13_hv_pmos p v vbp vdd}
+    {c sg13_hv_nmos n o g vss} {k sg13_hv_pmos p w vbp e} {w sg13_hv_pmos p e w vdd}
+    {x sg13_hv_pmos p y w vdd}}
+
+test lv-diode {the unit, its copy and its follower are judged, the gate is a mirror line} -body {
+    set out {}
+    foreach role [classify $lv_devices {vbp}] {
+        lassign $role name kind reason
+        lappend out $name $kind
+    }
+    set out
+} -result {u source f source b source c source k source w out x out}
+
+test lv-diode-reasons {the follower says whose diode it is; a cascode on a bias line makes no low-voltage diode} -body {
+    set roles [classify $lv_devices {vbp}]
+    list [lindex [lsearch -index 0 -inline $roles f] 2] [lindex [lsearch -index 0 -inline $roles u] 2] \
+        [lindex [lsearch -index 0 -inline $roles x] 2]
+} -result {{follower of the low-voltage diode on g} {gate on mirror line g} {gate on w, not a bias or mirror line}}
+
 test flatten-nets {ports take the nets above, inner nets the instance path} -body {
     lsearch -index 0 -inline [case_devices] xdut.xa.xb1
 } -result {xdut.xa.xb1 sg13_hv_nmos n xdut.xa.m iref 0}

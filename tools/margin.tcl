@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Margin bench. A current source is a MOS whose gate is a mirror line (a net with a diode-connected device of the same type anywhere in the block) or a bias line (iref, vbn, vbp, vcn, vcp, by whatever name each cell gives it), and whose drain is not its gate.
+# Margin bench. A current source is a MOS whose gate is a mirror line (a net with a diode-connected device of the same type anywhere in the block, or the gate of a low-voltage diode) or a bias line (iref, vbn, vbp, vcn, vcp, by whatever name each cell gives it), and whose drain is not its gate.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here files.tcl]
@@ -190,11 +190,40 @@ proc classify {devices bias} {
         }
     }
 
+    # A low-voltage diode joins a unit's drain to its gate through the
+    # channel of a follower of the same type (drain on the unit's gate,
+    # source on the unit's drain) whose gate is a level-shifted local net,
+    # neither a bias nor a mirror line. Its gate net is a mirror line, and
+    # the follower is judged as a source too, since it must stay saturated
+    # for the loop to hold the unit's drain.
+    set followers [dict create]
+    foreach device $devices {
+        lassign $device fname fmodel ftype fdrain fgate fsource
+        if {$fdrain eq $fgate || $fgate in $bias || [dict exists $mirror $ftype,$fgate]} {
+            continue
+        }
+        foreach unit $devices {
+            lassign $unit uname umodel utype udrain ugate
+            if {$uname ne $fname && $utype eq $ftype && $ugate eq $fdrain && $udrain eq $fsource} {
+                dict set followers $fname $fdrain
+            }
+        }
+    }
+    dict for {fname line} $followers {
+        foreach device $devices {
+            if {[lindex $device 0] eq $fname} {
+                dict set mirror [lindex $device 2],$line 1
+            }
+        }
+    }
+
     set roles [dict create]
     foreach device $devices {
         lassign $device name model type drain gate
         if {$drain eq $gate} {
             dict set roles $name [list out "drain is its gate"]
+        } elseif {[dict exists $followers $name]} {
+            dict set roles $name [list source "follower of the low-voltage diode on $drain"]
         } elseif {[dict exists $mirror $type,$gate]} {
             dict set roles $name [list source "gate on mirror line $gate"]
         } elseif {$gate in $bias} {
