@@ -451,6 +451,37 @@ test break-gate-wildcard-order {with a wildcard the named source must stay the s
     break_gate $cell comparator * a in
 } -returnCodes error -match glob -result {no device in comparator*}
 
+set buffer_text ".subckt buffer vdd vss in gp gn\nXD11 dn gn vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXL0N dn lg0n vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXL1Na dn lg1n vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXL1Nb dn lg1n vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXO1N o1 gn vss vss sg13_hv_nmos w=10u l=8u ng=5 m=1\nXNC gn nv dn vss sg13_hv_nmos w=10u l=1u ng=1 m=1\nXD10 dp gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2 m=1\n.ends\n"
+
+test unit-gates {the units that each code switches in} -body {
+    list [unit_gates n 0] [unit_gates n 1] [unit_gates p 2] [unit_gates p 3]
+} -result {gn {gn lg0n} {gp lg1p} {gp lg0p lg1p}}
+
+test break-units {the code's units on dn move onto brk in a copy, the copy leg and the original stay} -body {
+    set out [break_units $buffer_text n 3]
+    list [regexp {\.subckt buffer_lb vdd vss in gp gn} $out] [regexp {\.subckt buffer vdd vss in gp gn} $out] \
+        [llength [regexp -all -inline {\nXL\S+ dn brk vss} $out]] [regexp {\nXD11 dn brk vss} $out] \
+        [regexp {\nXO1N o1 gn vss} $out] [regexp {lbrk gn brk 1e9} $out] \
+        [llength [regexp -all -inline {XD11 dn gn vss} $out]]
+} -result {1 1 3 1 1 1 1}
+
+test break-units-code0 {code 0 opens the loop at the one unit, the legs stay off} -body {
+    set out [break_units $buffer_text n 0]
+    list [llength [regexp -all -inline { brk vss} $out]] [regexp {\nXL0N dn lg0n vss} [string range $out [string first buffer_lb $out] end]]
+} -result {1 1}
+
+test break-units-short {a buffer without its units must fail} -body {
+    break_units [string map {"XL1Nb dn" "XL1Nb dx"} $buffer_text] n 2
+} -returnCodes error -match glob -result {buffer: 2 core units on dn*}
+
+test retarget-top {only the instance under test moves onto the broken copy} -body {
+    retarget_top "xbx vdd vss ix gpx gnx buffer\nxby vdd vss iy gpy gny buffer" xby
+} -result "xbx vdd vss ix gpx gnx buffer\nxby vdd vss iy gpy gny buffer_lb"
+
+test retarget-top-missing {an instance that is not there must fail} -body {
+    retarget_top "xbx vdd vss ix gpx gnx buffer" xby
+} -returnCodes error -match glob -result {top level has 0 instances xby*}
+
 test device-by-nets {finds the instance by its drain, gate and source} -body {
     device_by_nets $netlist squarer_pair f2s f2s vdd
 } -result xb

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Loop bench: phase margin of the block's feedback loops over the input plane.
+# Loop bench: phase margin of the block's feedback loops over the input plane:
+# the s2 servos, the buffers' low-voltage diodes and the comparator.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here files.tcl]
@@ -59,7 +60,13 @@ proc find_devices {text cell drain gate source} {
 # its gate load (Miller part included) and no current is added anywhere.
 proc break_gate {text cell drain gate source} {
     lassign [find_devices $text $cell $drain $gate $source] lines stop hits
-    set extra [list "lbrk $gate brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
+    move_gates $lines $stop $hits $gate
+}
+
+# Moves the gates of the devices on lines hits onto brk, which the loop
+# closes for DC to net line through an inductor, and adds the test source.
+proc move_gates {lines stop hits line} {
+    set extra [list "lbrk $line brk 1e9" "cbrk brk brkac 1" "vbrk brkac 0 dc 0 ac 1"]
     foreach i $hits {
         set words [regexp -all -inline {\S+} [lindex $lines $i]]
         lassign $words name d g s b
@@ -75,15 +82,82 @@ proc break_gate {text cell drain gate source} {
     join [linsert $lines $stop {*}$extra] "\n"
 }
 
+# Gate nets of the core units of one side (n or p) of a buffer that the code
+# switches in: the unit on g<side> always, the x1 leg on code0 and the two x2
+# legs on code1. Their gates reach g<side> through the code switches.
+proc unit_gates {side code} {
+    set gates [list g$side]
+    if {$code & 1} {
+        lappend gates lg0$side
+    }
+    if {$code & 2} {
+        lappend gates lg1$side
+    }
+    return $gates
+}
+
+# Low-voltage diode loop of one side of the buffer: the units on drain net
+# d<side> whose gate the code switches in move onto brk, closed for DC to
+# g<side>. The loop runs from the units' gate through their drain and the
+# level-shift follower back to the gate line; the output legs and every
+# copy stay on the line as its load. The broken cell is a copy named
+# buffer_lb, so that only the instance under test is opened.
+proc break_units {text side code} {
+    set rail [dict get {n vss p vdd} $side]
+    set lines [split [string map [list "\n+" " "] $text] "\n"]
+    lassign [subckt_span $lines buffer] start stop
+    set copy [lrange $lines $start $stop]
+    lset copy 0 [regsub -nocase {^(\s*\.subckt\s+)buffer\M} [lindex $copy 0] {\1buffer_lb}]
+    set gates [unit_gates $side $code]
+    set hits {}
+    for {set i 1} {$i < [llength $copy] - 1} {incr i} {
+        set words [regexp -all -inline {\S+} [lindex $copy $i]]
+        if {[llength $words] < 6 || ![string match -nocase x* [lindex $words 0]]
+                || ![string match -nocase *mos [lindex $words 5]]} {
+            continue
+        }
+        lassign $words name d g s
+        if {$d eq "d$side" && $s eq $rail && $g in $gates} {
+            lappend hits $i
+        }
+    }
+    set want [expr {1 + ($code & 1) + ($code & 2 ? 2 : 0)}]
+    if {[llength $hits] != $want} {
+        error "buffer: [llength $hits] core units on d$side for gates $gates"
+    }
+    return "$text\n[move_gates $copy [expr {[llength $copy] - 1}] $hits g$side]\n"
+}
+
+# Top level with one buffer instance moved onto the broken copy.
+proc retarget_top {text instance} {
+    set out {}
+    set found 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq $instance && [string tolower [lindex $words end]] eq "buffer"} {
+            set line "[join [lrange $words 0 end-1] " "] buffer_lb"
+            incr found
+        }
+        lappend out $line
+    }
+    if {$found != 1} {
+        error "top level has $found instances $instance of buffer"
+    }
+    join $out "\n"
+}
+
 proc device_by_nets {text cell drain gate source} {
     lassign [find_devices $text $cell $drain $gate $source] lines stop hits
     string tolower [lindex [regexp -all -inline {\S+} [lindex $lines [lindex $hits 0]]] 0]
 }
 
-proc deck_head {title cells} {
+proc deck_head {title cells {top ""}} {
     global header root
+    if {$top eq ""} {
+        set top $root/cells/vinpowertrip.spice
+    }
     list "* vinpowertrip $title" ".include $header" ".include $cells" \
-        ".include $root/cells/vinpowertrip.spice" ".include $root/benches/dc_sources.inc" \
+        ".include $top" ".include $root/benches/dc_sources.inc" \
         ".include $root/benches/fixture.inc"
 }
 
@@ -99,15 +173,18 @@ proc run_ngspice {path log} {
 # point {name ix iy}, inputs in amperes. Each ac result is written to
 # dir/loop_NAME.txt, and the plots are destroyed after each point, so that a
 # point whose ac fails writes nothing rather than the last one's data.
-proc plane_deck {title cells instance gatenet points dir} {
-    set lines [deck_head $title $cells]
+proc plane_deck {title cells instance gatenet points dir {top ""} {linenode ""}} {
+    if {$linenode eq ""} {
+        set linenode $instance.$gatenet
+    }
+    set lines [deck_head $title $cells $top]
     lappend lines ".control"
     foreach point $points {
         lassign $point name ix iy
         lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op" \
             "let flag_level = v(flag)" "echo \"flag_$name = \$&flag_level\"" "destroy all" \
             "ac dec 40 1k 1g" \
-            "let loopgain = -v($instance.$gatenet) / v($instance.brk)" \
+            "let loopgain = -v($linenode) / v($instance.brk)" \
             "wrdata [file join $dir loop_$name.txt] real(loopgain) imag(loopgain)" \
             "destroy all"
     }
@@ -140,7 +217,7 @@ proc flag_levels {log names} {
     return $levels
 }
 
-proc run_plane {loop cells instance gatenet points} {
+proc run_plane {loop cells instance gatenet points {top ""} {linenode ""}} {
     global rundir
     set names {}
     foreach point $points {
@@ -149,7 +226,7 @@ proc run_plane {loop cells instance gatenet points} {
         file delete [file join $rundir loop_$name.txt]
     }
     set path [file join $rundir loop_$loop.sp]
-    spit $path [plane_deck "loop gain, $loop" $cells $instance $gatenet $points $rundir]
+    spit $path [plane_deck "loop gain, $loop" $cells $instance $gatenet $points $rundir $top $linenode]
     set log [file join $rundir loop_$loop.log]
     run_ngspice $path $log
     flag_levels $log $names
@@ -235,6 +312,28 @@ proc main {} {
             set pm [margin_of [gain_table $rundir $name]]
             puts [format "pm_%s_deg = %.2f" $name $pm]
             lappend figures $name $pm
+        }
+    }
+
+    # low-voltage diode of each side of each buffer, broken at the gates of
+    # the core units in use; the loop gain is read on the unit gate line,
+    # a port of the buffer, by its top-level net
+    set code_int [expr {int(round($code))}]
+    foreach {inst tag} {xbx x xby y} {
+        foreach side {n p} {
+            set loop buffer_${tag}_$side
+            set cells [file join $rundir cells_$loop.spice]
+            set top [file join $rundir top_$loop.spice]
+            spit $cells [break_units $source $side $code_int]
+            spit $top [retarget_top [slurp [file join $root cells vinpowertrip.spice]] $inst]
+            set points [plane_points $loop $fs]
+            run_plane $loop $cells xdut.$inst g$side $points $top xdut.g$side$tag
+            foreach point $points {
+                set name [lindex $point 0]
+                set pm [margin_of [gain_table $rundir $name]]
+                puts [format "pm_%s_deg = %.2f" $name $pm]
+                lappend figures $name $pm
+            }
         }
     }
 
