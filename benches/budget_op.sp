@@ -30,13 +30,13 @@ echo "gm_xbias_xmp0 = $&gm"
 
 * both buffers: diode units and 2k x legs
 foreach inst xbx xby
-  foreach dev xd11 xl0n xl1na xl1nb xo1n xo2n
+  foreach dev xd11 xl0n xl1na xl1nb xo1n xo2n xpb
     let ids = abs(@n.xdut.{$inst}.{$dev}.nsg13_hv_nmos[ids])
     let gm = @n.xdut.{$inst}.{$dev}.nsg13_hv_nmos[gm]
     echo "ids_{$inst}_{$dev} = $&ids"
     echo "gm_{$inst}_{$dev} = $&gm"
   end
-  foreach dev xd10 xl0p xl1pa xl1pb xo1p xo2p
+  foreach dev xd10 xl0p xl1pa xl1pb xo1p xo2p xnb
     let ids = abs(@n.xdut.{$inst}.{$dev}.nsg13_hv_pmos[ids])
     let gm = @n.xdut.{$inst}.{$dev}.nsg13_hv_pmos[gm]
     echo "ids_{$inst}_{$dev} = $&ids"

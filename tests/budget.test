@@ -24,7 +24,7 @@ proc write_netlists {dir} {
     set table {
         bias {n xmn0 n xmn1 p xmp0}
         buffer {n xd11 n xl0n n xl1na n xl1nb n xo1n n xo2n
-                p xd10 p xl0p p xl1pa p xl1pb p xo1p p xo2p}
+                p xd10 p xl0p p xl1pa p xl1pb p xo1p p xo2p p xnb n xpb}
         squarer_pair {n xn1 n xn2s n xn2d n xd3s n xc3s n xd3d n xc3d
                       p xm1 p xm2s p xm3s p xm4s p xm2d p xm3d p xm4d}
         subtractor {n xs1 n xi1 n xyn1 n xynd n xyno
@@ -223,6 +223,20 @@ test terms-code {code 0 puts the whole group weight on the one diode unit} -body
         [::vptbudget::read_op [write_case budget_op_code3.txt [op_table {} $heavy]]]]
     format %.3f [expr {[term_of $terms xby.xd11] / [term_of $three xby.xd11]}]
 } -result 4.000
+
+# Ib of y's NMOS low-voltage diode, 1 uA into four units of 10 uA: its
+# relative error moves the copies by a tenth of what a unit's does per
+# relative error of the group, so its term is a tenth of one unit's times
+# the PMOS over NMOS sigma at the same size and gm/I
+test terms-ib {the follower current of a low-voltage diode enters through the units} -body {
+    set heavy {ids_xby_xo2n 2e-05}
+    set text "[op_table {} $heavy]ids_xby_xnb 1e-06\ngm_xby_xnb 5e-06\n"
+    set op [::vptbudget::read_op [write_case budget_op_ib.txt $text]]
+    set terms [::vptbudget::terms [::vptbudget::load $netdir] $op]
+    set want [expr {0.1 * [::vptbudget::sigma_v p 10 10 5] / [::vptbudget::sigma_v n 10 10 5]}]
+    set ratio [expr {[term_of $terms xby.xnb] / [term_of $terms xby.xd11]}]
+    list [expr {abs($ratio - $want) < 5e-4}] [catch {term_of $terms xbx.xpb}]
+} -result {1 1}
 
 test terms-missing {an operating point without a device must fail} -body {
     set op [::vptbudget::read_op [write_case budget_op_short.txt [op_table gm_xsub_xi1]]]

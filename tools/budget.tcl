@@ -130,6 +130,10 @@ proc ::vptbudget::sigma_v {type w l gmi} {
     expr {hypot($vt, $beta / $gmi)}
 }
 
+proc ::vptbudget::op_has {op name} {
+    dict exists $op $name
+}
+
 proc ::vptbudget::op_value {op name} {
     if {![dict exists $op $name]} {
         error "operating point has no $name"
@@ -232,6 +236,20 @@ proc ::vptbudget::weights {op} {
         }
         foreach unit $punits {
             set w($b.$unit) [expr {-$sump / [llength $punits]}]
+        }
+
+        # the low-voltage diodes' follower currents (XNB into the NMOS
+        # units, XPB out of the PMOS units) pass through the units, so a
+        # relative error of Ib scales every copy by Ib over the units' sum
+        foreach {src units sum} [list xnb $nunits $sumn xpb $punits $sump] {
+            if {![op_has $op ids_${b}_$src]} {
+                continue
+            }
+            set total 0.0
+            foreach unit $units {
+                set total [expr {$total + [{*}$i $b.$unit]}]
+            }
+            set w($b.$src) [expr {$sum * [{*}$i $b.$src] / $total}]
         }
     }
 
