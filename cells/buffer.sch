@@ -449,7 +449,7 @@ C {lab_pin.sym} 420 1650 0 1 {name=l183 lab=o2q}
 N 420 1730 420 1750 {lab=vss}
 C {lab_pin.sym} 420 1750 0 1 {name=l184 lab=vss}
 T {low-voltage diode of the NMOS units: dn = gn - (VGS of XNC - Ib RN), Ib = IB/10} 2900 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=NB l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=NB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 0 0 0 {name=l301 lab=vbp}
 N 3020 -30 3020 -50 {lab=vdd}
 C {lab_pin.sym} 3020 -50 0 1 {name=l302 lab=vdd}
@@ -564,7 +564,7 @@ N 5500 30 5500 50 {lab=gn}
 C {lab_pin.sym} 5500 50 0 1 {name=l340 lab=gn}
 T {shift Ib RN, one part of RN} 5430 62 0 0 0.2 0.2 {}
 T {low-voltage diode of the PMOS units: dp = gp + (VSG of XPC - Ib RP)} 2900 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 650 0 0 {name=PB l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 650 0 0 {name=PB l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2980 650 0 0 {name=l341 lab=vbn}
 N 3020 620 3020 600 {lab=pv}
 C {lab_pin.sym} 3020 600 0 1 {name=l342 lab=pv}
