@@ -185,3 +185,11 @@ The code_change bench still scaled pmon by 4, as the first circuit's quarter-siz
 F42. A cold operating point at a plane corner after the reference-good leg
 --------------------------------------------------------------------------
 With the reference-good leg in the comparator and the core extracted, ``make corners`` read one mismatched power-up case at slow_cold, code 3: at (-FS, +FS) the ramp settled with the flag low as it should, but the bench's fresh operating point failed every stepping, came back from ngspice's transient fallback with s2d 2.3 V away and the flag at 0.23 V. The bench now takes each DC state from zero input in quarter steps of one input at a time, as the margin and loop benches do, with 500 Newton iterations for a first point and 200 for the next, as the other DC benches allow. All five cases then agree within 0.03 mV at slow_cold, typ and fast_hot_low. One step at slow_cold still needed source stepping, and none the transient fallback.
+
+F43. The low-voltage diodes' follower currents did not cancel at code 0
+----------------------------------------------------------------------
+The first low-voltage diode connection of the buffer's core units (D1, attempt 1 of this round) met the headroom: at slow_cold every buffer device kept at least 178.7 mV at codes 0 and 3 (``signoff sim signoff/vinpowertrip.toml margin --corner slow_cold --at code=0 --samples 0 -j 1``), where the followers had read -22.0 mV (XFP, code 0) and 109.0 mV (XFN). But each follower's current Ib passes through the units it serves and from there into every copy, and the two were not equal: XNB (2u x 5u on vbp) gave 1.05 uA and XPB (2u x 20u on the iref line) 0.93 uA at slow_cold, both against 1 uA drawn, because narrow devices copy their diode poorly (F2). At code 0 the whole difference reaches the legs, 2.5 x 0.12 uA, and the worst product error of the sweep bench rose from 1.656 % to 2.894 % at typ, code 0, and from 3.537 % to 5.522 % at fast_hot_low, code 0 (``signoff sim signoff/vinpowertrip.toml sweep --corner typ --at code=0 --samples 0 -j 1``). XNB is now 4u x 10u and XPB 4u x 40u, as wide as the class-AB stack's own copies, and both give 0.99 uA to 0.98 uA.
+
+F44. Low-voltage diodes: the follower current still costs accuracy and headroom in the copies
+------------------------------------------------------------------------------------------
+With the follower currents equal (attempt 2), the buffer keeps its headroom at slow_cold, but three figures still moved the wrong way against the circuit before D1, so this attempt misses its brief in part. The sweep bench reads 2.126 % at typ, code 0 (1.656 % before) and 4.391 % at fast_hot_low, code 0 (3.537 %). Both rows still pass, but the corner margin shrank. The buffer line of the error budget (``make budget``) rose from 0.725 % to 0.746 % at typ and from 0.803 % to 0.828 % at slow_cold, about 0.02 % of it from the followers' own currents (XNB and XPB, new terms), the rest from the copies' changed gm/I. The subtractor's XYPO, which copies the y buffer's NMOS units into ed, reads 88.8 mV at code 0 and 149.6 mV at code 3 at slow_cold, against 129.1 mV and 159.2 mV before, because its branch carries 2.5 Ib more at full scale. The trip delay grew from 139.3 ns to 186.9 ns at typ and from 164.7 ns to 224.5 ns at fast_hot: the units' gate line now charges through the follower, whose current stops at Ib when the unit current rises. The rest of the product error at code 0 is not yet traced. Candidates are the units' VDS, now 0.4 V to 0.9 V against the legs' 0.72 V to 0.82 V, and the units' share of Ib at low current.
