@@ -39,7 +39,7 @@ Each buffer has three stacks. The core units (XD11 NMOS, XD10 PMOS, and the code
    * - leg outputs (O1P over O1CP into es, O2P over O2CP into ed or ncmp, O1N and O2N from es, ed or ysn)
      - PMOS leg and its vcp cascode over the error node or ncmp; NMOS leg under it
      - each Vdsat + 0.15 V
-     - least XO2N 207.6 mV (code 0) and 249.4 mV (code 3), XO2CP 243.7 mV (code 3, y buffer at (-FS, +FS)), XO1N 240.7 mV
+     - least XO2N 208.3 mV (code 0) and 249.6 mV (code 3), XO2CP 244.8 mV (code 3, y buffer at (-FS, +FS)), XO1N 241.9 mV
 
 The least margin of every buffer device at slow_cold is 178.7 mV (XBB, the bias stack, which did not change). Before the change the followers read -22.0 mV (XFP, code 0), 83.7 mV (XFP, code 3) and 109.0 mV (XFN, code 0), and the y buffer's XO2CP 130.1 mV (code 3). XO2CP gains because O2P now always carries 2.5 Ib over the units, so the cascode's VSG and with it o2q rise. The bias stack's XBB, at 179 mV, leaves 29 mV for any move of vmid downwards.
 
