@@ -15,6 +15,10 @@ set passives {cap_cmim rhigh rppd rsil}
 # first), so the share is a fifth of vdd rather than a tenth.
 set rail_share 0.2
 
+# transient after each point's operating point, long enough for the slowest
+# servo (the class-AB gate lines) to leave an unstable equilibrium
+set settle_time 4u
+
 # Subcircuits of a netlist: cell -> {ports devices instances}, where a
 # device is {name model type drain gate source} and an instance {name cell nets}.
 proc read_netlist {text} {
@@ -333,7 +337,12 @@ proc control_lines {devices roles fs} {
         lassign $point ix iy
         set from $point
         set tag [point_tag $point]
-        lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op"
+
+        # Newton can land on an unstable equilibrium of a servo loop, which
+        # a transient leaves within a microsecond, so every point settles
+        # for settle_time from its operating point and is read at the end.
+        lappend lines "alter iix dc = [expr {$ix * $fs}]" "alter iiy dc = [expr {$iy * $fs}]" "op" \
+            "destroy all" "tran 20n $::settle_time" "let last = length(time) - 1"
         foreach role $roles {
             lassign $role name kind reason fed
             if {$kind eq "out"} {
@@ -349,7 +358,7 @@ proc control_lines {devices roles fs} {
             foreach other $fed {
                 set stage [dict get $byname $other]
                 set out [lindex $stage 3]
-                lappend lines "let m0 = [probe $stage vgt]" "let m1 = v($out)" \
+                lappend lines "let m0 = [probe $stage vgt]" "let m1 = v($out)\[last\]" \
                     "echo \"stage $tag $name $other \$&m0 \$&m1\""
             }
         }

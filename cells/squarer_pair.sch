@@ -163,6 +163,15 @@ C {lab_pin.sym} 770 750 0 1 {name=l57 lab=vss}
 N 770 700 830 700 {lab=vss}
 C {lab_pin.sym} 830 700 0 1 {name=l58 lab=vss}
 T {error amp, W/L 12 for DC gain, keeps the error node level flat} 680 762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 700 0 0 {name=Ls l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 700 0 0 {name=lbs1 lab=vbn}
+N 970 670 970 650 {lab=f2s}
+C {lab_pin.sym} 970 650 0 1 {name=lbs2 lab=f2s}
+N 970 730 970 750 {lab=vss}
+C {lab_pin.sym} 970 750 0 1 {name=lbs3 lab=vss}
+N 970 700 1030 700 {lab=vss}
+C {lab_pin.sym} 1030 700 0 1 {name=lbs4 lab=vss}
+T {floor of IB/20 under the error amp, so the loop has no state with its feed off} 880 762 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 850 0 0 {name=M2s l=2u w=13.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 850 0 0 {name=l59 lab=g2s}
 N 20 820 20 800 {lab=s2s}
@@ -257,6 +266,15 @@ C {lab_pin.sym} 770 1350 0 1 {name=l97 lab=vss}
 N 770 1300 830 1300 {lab=vss}
 C {lab_pin.sym} 830 1300 0 1 {name=l98 lab=vss}
 T {error amp, W/L 12 for DC gain, keeps the error node level flat} 680 1362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 1300 0 0 {name=Ld l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 1300 0 0 {name=lbd1 lab=vbn}
+N 970 1270 970 1250 {lab=f2d}
+C {lab_pin.sym} 970 1250 0 1 {name=lbd2 lab=f2d}
+N 970 1330 970 1350 {lab=vss}
+C {lab_pin.sym} 970 1350 0 1 {name=lbd3 lab=vss}
+N 970 1300 1030 1300 {lab=vss}
+C {lab_pin.sym} 1030 1300 0 1 {name=lbd4 lab=vss}
+T {floor of IB/20 under the error amp, so the loop has no state with its feed off} 880 1362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1450 0 0 {name=M2d l=2u w=13.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1450 0 0 {name=l99 lab=g2d}
 N 20 1420 20 1400 {lab=s2d}

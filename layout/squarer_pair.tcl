@@ -12,6 +12,7 @@ set devices {
     XBs  {sg13_hv_pmos 20 0.5 f2s f2s vdd vdd}
     XF2s {sg13_hv_pmos 20 0.5 s2s f2s vdd vdd}
     XAs  {sg13_hv_nmos 12 1 f2s es vss vss}
+    XLs  {sg13_hv_nmos 1 20 f2s vbn vss vss}
     XM2s {sg13_hv_pmos 6.875 2 g2s g2s s2s s2s}
     XM3s {sg13_hv_pmos 6.875 2 d3s g1 s2s s2s}
     XM4s {sg13_hv_pmos 6.875 2 es g2s s1 s1}
@@ -21,6 +22,7 @@ set devices {
     XBd  {sg13_hv_pmos 20 0.5 f2d f2d vdd vdd}
     XF2d {sg13_hv_pmos 20 0.5 s2d f2d vdd vdd}
     XAd  {sg13_hv_nmos 12 1 f2d ed vss vss}
+    XLd  {sg13_hv_nmos 1 20 f2d vbn vss vss}
     XM2d {sg13_hv_pmos 6.875 2 g2d g2d s2d s2d}
     XM3d {sg13_hv_pmos 6.875 2 d3d g1 s2d s2d}
     XM4d {sg13_hv_pmos 6.875 2 ed g2d s1 s1}
@@ -39,7 +41,7 @@ set order [rows::interleave [list \
     XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XF1 XLP XF1 XLI XLN {columns 4} \
     XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s XD3s XC3s \
     XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d XD3d XC3d {columns 4} \
-    XF2s XF2s XBs XF2s XF2s XAs XF2d XF2d XBd XF2d XF2d XAd {columns 4} \
+    XF2s XF2s XBs XF2s XF2s XAs XLs XF2d XF2d XBd XF2d XF2d XAd XLd {columns 4} \
     $ploop XM2s XM2d XM3s XM3d XM4s XM4d XM1 XM1 XM4d XM4s XM3d XM3s XM2d XM2s $ploop \
     $nsink XN2s XN2d XN1 XN1 XN2d XN2s $nsink {columns 8}]]
 
