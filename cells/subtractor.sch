@@ -38,15 +38,24 @@ C {lab_pin.sym} 290 50 0 1 {name=l7 lab=sp}
 N 290 0 350 0 {lab=vdd}
 C {lab_pin.sym} 350 0 0 1 {name=l8 lab=vdd}
 T {five fingers of XPI, I3d} 200 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=PIC l=1u w=70u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 150 0 0 {name=l9 lab=vcp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 270 150 0 0 {name=CP l=1u w=35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 250 150 0 0 {name=l109 lab=vcpi}
+N 290 120 290 100 {lab=sp}
+C {lab_pin.sym} 290 100 0 1 {name=l110 lab=sp}
+N 290 180 290 200 {lab=ncmp}
+C {lab_pin.sym} 290 200 0 1 {name=l111 lab=ncmp}
+N 290 150 350 150 {lab=vdd}
+C {lab_pin.sym} 350 150 0 1 {name=l112 lab=vdd}
+T {XPIC's density, XP1 VSD as XPI's} 200 212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=PIC l=1u w=77u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=l9 lab=vcpi}
 N 20 120 20 100 {lab=pid}
 C {lab_pin.sym} 20 100 0 1 {name=l10 lab=pid}
 N 20 180 20 200 {lab=pi}
 C {lab_pin.sym} 20 200 0 1 {name=l11 lab=pi}
 N 20 150 80 150 {lab=vdd}
 C {lab_pin.sym} 80 150 0 1 {name=l12 lab=vdd}
-T {diode cascode, VSD of XPI as XP1} -70 212 0 0 0.2 0.2 {}
+T {diode cascode, gate follows I3d} -70 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=IC l=1u w=45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l13 lab=vcn}
 N 20 270 20 250 {lab=pi}
@@ -70,20 +79,20 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=LIM l=5u w=10.33u ng=1 m=1 model=
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=vbp}
 N 620 -30 620 -50 {lab=vdd}
 C {lab_pin.sym} 620 -50 0 1 {name=l22 lab=vdd}
-N 620 30 620 50 {lab=sp}
-C {lab_pin.sym} 620 50 0 1 {name=l23 lab=sp}
+N 620 30 620 50 {lab=sl}
+C {lab_pin.sym} 620 50 0 1 {name=l23 lab=sl}
 N 620 0 680 0 {lab=vdd}
 C {lab_pin.sym} 680 0 0 1 {name=l24 lab=vdd}
 T {IB/2 plus 3.3 %, centres the trip} 530 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 150 0 0 {name=CP l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 150 0 0 {name=LC l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 0 {name=l25 lab=vcp}
-N 620 120 620 100 {lab=sp}
-C {lab_pin.sym} 620 100 0 1 {name=l26 lab=sp}
+N 620 120 620 100 {lab=sl}
+C {lab_pin.sym} 620 100 0 1 {name=l26 lab=sl}
 N 620 180 620 200 {lab=ncmp}
 C {lab_pin.sym} 620 200 0 1 {name=l27 lab=ncmp}
 N 620 150 680 150 {lab=vdd}
 C {lab_pin.sym} 680 150 0 1 {name=l28 lab=vdd}
-T {wide, XP1 VSD near XPI} 530 212 0 0 0.2 0.2 {}
+T {limit cascode, off the I3d copy} 530 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=CN l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 300 0 0 {name=l29 lab=vcn}
 N 620 270 620 250 {lab=ncmp}
@@ -116,20 +125,29 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1170 0 0 0 {name=YQP l=2u w=5u ng=1 m=1 model=sg1
 C {lab_pin.sym} 1150 0 0 0 {name=l41 lab=gpy}
 N 1190 -30 1190 -50 {lab=vdd}
 C {lab_pin.sym} 1190 -50 0 1 {name=l42 lab=vdd}
-N 1190 30 1190 50 {lab=spq}
-C {lab_pin.sym} 1190 50 0 1 {name=l43 lab=spq}
+N 1190 30 1190 50 {lab=syq}
+C {lab_pin.sym} 1190 50 0 1 {name=l43 lab=syq}
 N 1190 0 1250 0 {lab=vdd}
 C {lab_pin.sym} 1250 0 0 1 {name=l44 lab=vdd}
 T {half unit, 2k x / 5 into pmon} 1100 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=CPq l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 150 0 0 {name=l45 lab=vcp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=CPq l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l45 lab=vcpi}
 N 920 120 920 100 {lab=spq}
 C {lab_pin.sym} 920 100 0 1 {name=l46 lab=spq}
 N 920 180 920 200 {lab=pmon}
 C {lab_pin.sym} 920 200 0 1 {name=l47 lab=pmon}
 N 920 150 980 150 {lab=vdd}
 C {lab_pin.sym} 980 150 0 1 {name=l48 lab=vdd}
-T {XCP current density} 830 212 0 0 0.2 0.2 {}
+T {XPIC's density, XP2 VSD as XPI's} 830 212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1170 150 0 0 {name=YQC l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1150 150 0 0 {name=l113 lab=vcp}
+N 1190 120 1190 100 {lab=syq}
+C {lab_pin.sym} 1190 100 0 1 {name=l114 lab=syq}
+N 1190 180 1190 200 {lab=pmon}
+C {lab_pin.sym} 1190 200 0 1 {name=l115 lab=pmon}
+N 1190 150 1250 150 {lab=vdd}
+C {lab_pin.sym} 1250 150 0 1 {name=l116 lab=vdd}
+T {y cascode on the fixed gate} 1100 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=CNq l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 300 0 0 {name=l49 lab=vcn}
 N 920 270 920 250 {lab=pmon}
@@ -213,7 +231,7 @@ C {lab_pin.sym} 2390 50 0 1 {name=l83 lab=ypoc}
 N 2390 0 2450 0 {lab=vdd}
 C {lab_pin.sym} 2450 0 0 1 {name=l84 lab=vdd}
 T {1:1 mirror, -2k x y into ed} 2300 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2350 150 0 0 {name=l85 lab=vcp}
 N 2390 120 2390 100 {lab=ypoc}
 C {lab_pin.sym} 2390 100 0 1 {name=l86 lab=ypoc}
@@ -221,7 +239,7 @@ N 2390 180 2390 200 {lab=ed}
 C {lab_pin.sym} 2390 200 0 1 {name=l87 lab=ed}
 N 2390 150 2450 150 {lab=vdd}
 C {lab_pin.sym} 2450 150 0 1 {name=l88 lab=vdd}
-T {cascode, VSD near XYPD} 2300 212 0 0 0.2 0.2 {}
+T {wide, XYPO margin at code 0} 2300 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 300 0 0 {name=l89 lab=vcn}
 N 2120 270 2120 250 {lab=yp1}
@@ -240,3 +258,32 @@ C {lab_pin.sym} 2120 500 0 1 {name=l95 lab=vss}
 N 2120 450 2180 450 {lab=vss}
 C {lab_pin.sym} 2180 450 0 1 {name=l96 lab=vss}
 T {2k x y copy, five buffer NMOS fingers} 2030 512 0 0 0.2 0.2 {}
+T {I3d cascode gate} 2620 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=PRC l=1u w=77u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 0 0 0 {name=l97 lab=pr}
+N 2720 -30 2720 -50 {lab=vdd}
+C {lab_pin.sym} 2720 -50 0 1 {name=l98 lab=vdd}
+N 2720 30 2720 50 {lab=pr}
+C {lab_pin.sym} 2720 50 0 1 {name=l99 lab=pr}
+N 2720 0 2780 0 {lab=vdd}
+C {lab_pin.sym} 2780 0 0 1 {name=l100 lab=vdd}
+T {XPIC's size at I3d / 5} 2630 62 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 150 0 0 {name=PR l=6u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 150 0 0 {name=l101 lab=vcpi}
+N 2720 120 2720 100 {lab=pr}
+C {lab_pin.sym} 2720 100 0 1 {name=l102 lab=pr}
+N 2720 180 2720 200 {lab=vcpi}
+C {lab_pin.sym} 2720 200 0 1 {name=l103 lab=vcpi}
+N 2720 150 2780 150 {lab=pr}
+C {lab_pin.sym} 2780 150 0 1 {name=l104 lab=pr}
+T {two XPI fingers, half its density, own well} 2630 212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 300 0 0 {name=IR l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 300 0 0 {name=l105 lab=d3d}
+N 2720 270 2720 250 {lab=vcpi}
+C {lab_pin.sym} 2720 250 0 1 {name=l106 lab=vcpi}
+N 2720 330 2720 350 {lab=vss}
+C {lab_pin.sym} 2720 350 0 1 {name=l107 lab=vss}
+N 2720 300 2780 300 {lab=vss}
+C {lab_pin.sym} 2780 300 0 1 {name=l108 lab=vss}
+T {one finger of D3d, I3d / 5} 2630 362 0 0 0.2 0.2 {}
+T {XPI, XP1 and XP2 keep one VSD at every corner} 2630 420 0 0 0.2 0.2 {}

@@ -5,16 +5,18 @@ set devices {
     XPI   {sg13_hv_pmos 7 6 pid pi vdd vdd}
     XP1   {sg13_hv_pmos 7 6 sp pi vdd vdd}
     XP2   {sg13_hv_pmos 7 6 spq pi vdd vdd}
-    XPIC  {sg13_hv_pmos 70 1 pi vcp pid vdd}
+    XPIC  {sg13_hv_pmos 77 1 pi vcpi pid vdd}
     XIC   {sg13_hv_nmos 45 1 pi vcn pic vss}
     XI1   {sg13_hv_nmos 5 4 pic d3d vss vss}
-    XLIM  {sg13_hv_pmos 10.33 5 sp vbp vdd vdd}
-    XCP   {sg13_hv_pmos 40 1 ncmp vcp sp vdd}
+    XLIM  {sg13_hv_pmos 10.33 5 sl vbp vdd vdd}
+    XLC   {sg13_hv_pmos 10 1 ncmp vcp sl vdd}
+    XCP   {sg13_hv_pmos 35 1 ncmp vcpi sp vdd}
     XCN   {sg13_hv_nmos 40 1 ncmp vcn sn vss}
     XS1   {sg13_hv_nmos 5 4 sn d3s vss vss}
     XS2   {sg13_hv_nmos 5 4 snq d3s vss vss}
-    XYQP  {sg13_hv_pmos 5 2 spq gpy vdd vdd}
-    XCPq  {sg13_hv_pmos 8 1 pmon vcp spq vdd}
+    XYQP  {sg13_hv_pmos 5 2 syq gpy vdd vdd}
+    XYQC  {sg13_hv_pmos 8 1 pmon vcp syq vdd}
+    XCPq  {sg13_hv_pmos 7 1 pmon vcpi spq vdd}
     XCNq  {sg13_hv_nmos 8 1 pmon vcn snq vss}
     XYQN  {sg13_hv_nmos 2 8 snq gny vss vss}
     XYP1  {sg13_hv_pmos 5 2 yn1c gpy vdd vdd}
@@ -23,20 +25,24 @@ set devices {
     XYNO  {sg13_hv_nmos 2 4 ed yn1 vss vss}
     XYPD  {sg13_hv_pmos 3 6 yp1 yp1 vdd vdd}
     XYPO  {sg13_hv_pmos 3 6 ypoc yp1 vdd vdd}
-    XYPC  {sg13_hv_pmos 25 1 ed vcp ypoc vdd}
+    XYPC  {sg13_hv_pmos 50 1 ed vcp ypoc vdd}
     XYN1C {sg13_hv_nmos 25 1 yp1 vcn yp1c vss}
     XYN1  {sg13_hv_nmos 2 8 yp1c gny vss vss}
+    XPR   {sg13_hv_pmos 7 6 vcpi vcpi pr pr}
+    XPRC  {sg13_hv_pmos 77 1 pr pr vdd vdd}
+    XIR   {sg13_hv_nmos 5 4 vcpi d3d vss vss}
 }
 
-# I3d mirror fingers interleaved with their copies, I3 copies likewise, dummies at the ends
+# I3d mirror fingers interleaved with their copies, I3 copies likewise, dummies at the ends;
+# the replica's D3d finger sits at the end of its family
 set pdummy {sg13_hv_pmos 7 6 vdd}
 set ndummy {sg13_hv_nmos 5 4 vss}
 set order [rows::interleave [list \
     $pdummy XPI XP1 XPI XPI XP1 XPI XPI XP1 XPI XP2 XPI XP1 XPI XPI XP1 XPI XPI $pdummy \
-    XPIC XLIM XCP XCPq \
-    $ndummy XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS2 XI1 XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS1 $ndummy \
+    XPRC XPR XPR XPIC XCP XCPq XLIM XLC \
+    $ndummy XIR XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS2 XI1 XI1 XS1 XI1 XI1 XS1 XI1 XI1 XS1 $ndummy \
     XIC XCN XCNq \
-    XYP1 XYP1 XYQP XYP1 XYP1 XYP1 XYP1C \
+    XYP1 XYP1 XYQP XYP1 XYP1 XYP1 XYP1C XYQC \
     XYND XYNO XYND XYNO XYND XYNO XYND XYNO XYND XYNO \
     XYN1 XYN1 XYQN XYN1 XYN1 XYN1 XYN1C \
     XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPC {columns 16}]]
