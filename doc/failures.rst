@@ -185,3 +185,17 @@ The code_change bench still scaled pmon by 4, as the first circuit's quarter-siz
 F42. A cold operating point at a plane corner after the reference-good leg
 --------------------------------------------------------------------------
 With the reference-good leg in the comparator and the core extracted, ``make corners`` read one mismatched power-up case at slow_cold, code 3: at (-FS, +FS) the ramp settled with the flag low as it should, but the bench's fresh operating point failed every stepping, came back from ngspice's transient fallback with s2d 2.3 V away and the flag at 0.23 V. The bench now takes each DC state from zero input in quarter steps of one input at a time, as the margin and loop benches do, with 500 Newton iterations for a first point and 200 for the next, as the other DC benches allow. All five cases then agree within 0.03 mV at slow_cold, typ and fast_hot_low. One step at slow_cold still needed source stepping, and none the transient fallback.
+
+F48. The replica's gate on every cascode of the I3d copies
+----------------------------------------------------------
+With one fixed gate vcp, XPIC, the cascode of the I3d diode XPI, read -37.3 mV at (+FS, -FS), code 3, at slow_cold, where the branch carries only a few microamperes. Its gate vcpi now comes from a replica of the branch (XPR and XPRC, fed by one more D3d finger, XIR, as described in Headroom, section Subtractor). In the first version the cascodes of the copies, XCP and XCPq, sat on vcpi too, with XCPq widened from 8u to 32u. The margin bench then kept every subtractor device above 180 mV at slow_cold (``signoff sim signoff/vinpowertrip.toml margin --corner slow_cold --at code=3 --samples 0 -j 1``, and code=0), but the sweep at typ, code 0 read 2.17 % against 1.656 % before, worst at (+FS, -FS) (``signoff sim signoff/vinpowertrip.toml sweep --corner typ --at code=0 --samples 0 -j 1``). At that point I3d is small, while XCP still carries the limit XLIM (IB/2) and XCPq the y half unit XYQP, so their VSG stays well above the replica's and the nodes sp and spq rise towards vdd. In an operating point of our own on the schematic at typ, code 0, (+FS, -FS), XYQP kept 64 mV of VDS - Vdsat and XLIM 60 mV. The fast corners were not run on this version. XCP and XCPq went back to vcp (F49).
+
+F49. XPI in triode at the fast corners
+--------------------------------------
+With XPIC alone on vcpi and the copies' cascodes back on vcp, every subtractor device kept at least 185.8 mV at slow_cold, and code 0 at typ read 1.714 %. The sweep at the fast corners read 9.14 % to 11.2 % at fast_hot and 10.44 % to 12.24 % at fast_hot_low over codes 0 to 3 (``signoff sim signoff/vinpowertrip.toml sweep --corner fast_hot --at code=3 --samples 0 -j 1``, limit 6 %), worst at (-FS, +FS), where XPI carries about 110 uA. vcpi sits two VSGs below vdd (XPR and XPRC), and XPI's VSD is that sum less XPIC's VSG, so it keeps one threshold voltage. From slow_cold to fast_hot the threshold falls by about 0.4 V while XPI's Vdsat at 110 uA rises from 0.45 V to 0.60 V, and XPI went into triode (VSD 0.58 V against Vdsat 0.60 V in a DC sweep of our own of the branch alone at fast_hot), while XP1 and XP2 stayed at about 1 V of VSD on the fixed gate.
+
+The copies' cascodes are now on vcpi at XPIC's current density: XCP 35u for the five fingers of XP1 and XCPq 7u for the one of XP2, against XPIC at 77u for the eleven of XPI. XP1 and XP2 then keep XPI's VSD whether it is saturated or not. The limit XLIM and the y half unit XYQP moved onto cascodes of their own on vcp (XLC, XYQC), so the current they carry no longer sets the VSD of the copies. The sweep then reads 2.895 % at fast_hot, code 3, and 3.35 % at fast_hot_low, code 0, and the least subtractor margin at slow_cold is 185.5 mV (XCP, code 3).
+
+F50. A fresh operating point at (-FS, +FS) through the replica's well
+---------------------------------------------------------------------
+In the first drawing of the replica, XPR sat on top (source and bulk at vdd) and XPRC below it in a well of its own. The loop bench then stopped at slow_cold and at slow_cold_fast_cap with "|T| is not above 1 at the lowest frequency" for the sum loop at (-FS, +FS) (``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold --at code=3 --samples 0 -j 1``). The operating point before the AC analysis was right, but the AC analysis takes a fresh one, which failed gmin and source stepping there and came back from ngspice's transient fallback in a second state, with the difference loop's feed diode at 1.4 mA and ed at 2.37 V. We swapped the two diodes, XPRC on top with its bulk at vdd and XPR below in its own well. Both still run without body effect, so vcpi is unchanged and the margin bench reads the same figures, and the loop bench now runs at all five corners (43.46 degrees at slow_cold_fast_cap, where the row was already pending at 43.45), with no fallback at slow_cold and slow_cold_fast_cap and one at typ that lands in the right state (every phase margin within 0.6 degrees of the circuit before the replica). The fix is numerical and was found by trial, so the drawn order of the two diodes should be kept.
