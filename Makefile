@@ -129,6 +129,8 @@ build/thd_curve/%.txt:
 	status=0; $(SIGNOFF_SIM) thd --corner typ --at code=3 --at freq=$* --samples 0 -j 1 --out build/thd_curve/$* > $@ 2>&1 || status=$$?; \
 	  test $$status -le 1 || { cat $@; exit $$status; }
 
+DATASHEET_SUITES := read description results dynamics margin distortion budget code_change overload reference model plots layout write
+
 tcltest:
 	tclsh tests/measure.test
 	tclsh tests/budget.test
@@ -141,7 +143,7 @@ tcltest:
 	tclsh tests/model.test
 	tclsh tests/model_table.test
 	tclsh tests/curves.test
-	tclsh tests/datasheet.test
+	for suite in $(DATASHEET_SUITES); do tclsh tests/datasheet_$$suite.test || exit 1; done
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself
 budget: netlist
@@ -192,18 +194,23 @@ plotter:
 	  || { echo "could not install gnuplot-nox"; exit 1; }
 	gnuplot -e 'set terminal pngcairo' || { echo "gnuplot has no pngcairo terminal"; exit 1; }
 
-# doc/datasheet.rst and its plots from the last sign-off (make signoff first).
-# The code_change bench has no row, so the sign-off skips it and we run it
-# here on the same netlists, which the generator checks.
+# doc/datasheet.rst and its plots from the last sign-off (make signoff first),
+# with the THD curve and the trip against iref that make thd_curve and make
+# model left in doc/. The code_change bench has no row, so the sign-off skips
+# it and we run it here on the same netlists, which the generator checks.
+LOCK_CORNERS := typ slow_cold fast_hot fast_hot_low slow_cold_fast_cap
+comma := ,
+space := $(subst ,, )
+
 datasheet: plotter
 	for design in vinpowertrip vinpowertrip_core; do \
 	  test -f build/signoff/$$design/report.json || { echo "no report in build/signoff/$$design: run make signoff first"; exit 1; }; \
 	done
 	rm -rf build/datasheet && mkdir -p build/datasheet
-	$(SIGNOFF_SIM) code_change --corner typ,slow_cold,fast_hot,fast_hot_low --at code=3 --samples 0 -j 2 \
+	$(SIGNOFF_SIM) code_change --corner $(subst $(space),$(comma),$(LOCK_CORNERS)) --at code=3 --samples 0 -j 2 \
 	  --out build/datasheet/code_change > build/datasheet/code_change.txt \
 	  || { cat build/datasheet/code_change.txt; exit 1; }
-	tclsh tools/plots.tcl build/signoff/vinpowertrip/spec build/datasheet/plots doc
+	tclsh tools/plots.tcl build/signoff/vinpowertrip/spec build/datasheet/plots doc $(LOCK_CORNERS)
 	tclsh tools/datasheet.tcl build/signoff/vinpowertrip build/signoff/vinpowertrip_core \
 	  build/datasheet/code_change doc doc/datasheet.rst
 

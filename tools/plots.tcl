@@ -81,6 +81,18 @@ proc ::vptplots::response_rows {path} {
     }
 }
 
+# Responses of every corner at its own condition, then of every corner at
+# -40 C, 3.6 V, from the bandwidth runs under spec
+proc ::vptplots::response_blocks {spec corners} {
+    set blocks {}
+    foreach condition {corner cold_high} {
+        foreach corner $corners {
+            lappend blocks [response_rows [file join $spec bandwidth ${corner}_code_3 bandwidth_$condition.txt]]
+        }
+    }
+    return $blocks
+}
+
 proc ::vptplots::blocks_text {blocks} {
     set text ""
     foreach block $blocks {
@@ -128,12 +140,9 @@ plot '[file join $workdir trip.dat]' index 0 using 1:2 with lines lw 2 lc 1 titl
      '' index 1 using 1:2 with lines lw 2 dt 2 lc 2 title 'reverse (Ix falling)'
 "
 
-    # frequency response
-    set blocks {}
-    foreach corner $corners {
-        lappend blocks [response_rows [file join $spec bandwidth ${corner}_code_3 bandwidth_corner.txt]]
-    }
-    write_file [file join $workdir response.dat] [blocks_text $blocks]
+    # frequency response, each corner's own condition and then -40 C, 3.6 V
+    write_file [file join $workdir response.dat] [blocks_text [response_blocks $spec $corners]]
+    set count [llength $corners]
     append script "
 set output '[file join $docdir datasheet_bandwidth.png]'
 set logscale x
@@ -144,7 +153,9 @@ set key inside left bottom
 set autoscale x
 set yrange \[-12:2\]
 names = '[join $corners { }]'
-plot for \[k=0:[expr {[llength $corners] - 1}]\] '[file join $workdir response.dat]' index k using 1:2 with lines lw 2 lc k+1 title word(names, k+1), \\
+plot for \[k=0:[expr {$count - 1}]\] '[file join $workdir response.dat]' index k using 1:2 with lines lw 2 lc k+1 title word(names, k+1), \\
+     for \[k=0:[expr {$count - 1}]\] '' index $count+k using 1:2 with lines lw 1 dt 2 lc k+1 notitle, \\
+     NaN with lines lw 1 dt 2 lc 'black' title '-40 C, 3.6 V (dashed)', \\
      -3 with lines dt 3 lc 'black' title '-3 dB'
 "
     write_file [file join $workdir plots.gp] $script
@@ -154,11 +165,11 @@ plot for \[k=0:[expr {[llength $corners] - 1}]\] '[file join $workdir response.d
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "plots.tcl"} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: plots.tcl SIGNOFF_SPEC_DIR WORK_DIR DOC_DIR"
+    if {[llength $argv] < 4} {
+        puts stderr "usage: plots.tcl SIGNOFF_SPEC_DIR WORK_DIR DOC_DIR CORNER ..."
         exit 2
     }
-    if {[catch {::vptplots::draw {*}$argv {typ slow_cold fast_hot fast_hot_low}} message]} {
+    if {[catch {::vptplots::draw {*}[lrange $argv 0 2] [lrange $argv 3 end]} message]} {
         puts stderr "plots.tcl: $message"
         exit 1
     }

@@ -1,107 +1,6 @@
-# tcltest suite for tools/datasheet.tcl and tools/plots.tcl
-package require tcltest
-namespace import ::tcltest::*
-tcltest::configure -verbose e
-
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-set cases [file join $here cases datasheet]
-
-set argv0 tests
-source [file join $root tools datasheet.tcl]
-source [file join $root tools plots.tcl]
-
-proc write_case {name text} {
-    set path [file join $::cases $name]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc fresh {} {
-    file delete -force $::cases
-    file mkdir $::cases
-}
-
-# A small design "mini" with three rows: trip_delay (max 300 ns, two
-# corners), bandwidth (min 5 MHz, extracted) and thd (model bench, stretch,
-# not measured). The report holds what signoff writes for them.
-proc mini_config {} {
-    write_case mini.limits.toml {kind = "models"
-
-[[corner]]
-name = "typ"
-process = "tt"
-
-[[corner]]
-name = "slow_cold"
-process = "ss"
-
-[[spec]]
-name = "trip_delay"
-about = "Trip delay (extracted)"
-figure = "delay.trip_delay_ns"
-max = 300
-unit = "ns"
-at = {code = 3}
-
-[[spec]]
-name = "bandwidth"
-about = "Bandwidth"
-figure = "bandwidth.bw_mhz"
-min = 5
-at = {code = 3}
-
-[[spec]]
-name = "thd"
-about = "THD (model)"
-figure = "model.thd_pct"
-max = 1
-stretch = true
-}
-    write_case mini.toml "include = \"[file join $::cases mini.limits.toml]\"\n\n\[\[bench\]\]\nname = \"delay\"\n"
-}
-
-proc mini_report {{inputs {"benches/delay.sp": "00"}}} {
-    write_case run/report.json [string map [list @INPUTS@ $inputs] {{
-  "version": "9.9z",
-  "name": "mini",
-  "verdict": "OPEN",
-  "inputs": {@INPUTS@},
-  "checks": {"spec": {"status": "open", "items": [
-    {"name": "trip_delay", "status": "pass", "text": "152.53 ns (at most 300) at slow_cold code=3"},
-    {"name": "bandwidth", "status": "fail", "text": "4.2 MHz (at least 5) at slow_cold code=3"}],
-    "notes": ["stretch row thd, not measured: there is no [[bench]] named model yet"]}}
-}}]
-}
-
-proc mini_values {} {
-    write_case run/spec/values.csv {row,where,value,unit,netlist
-trip_delay,typ code=3,128.84,ns,schematic
-trip_delay,slow_cold code=3,152.53,ns,schematic
-bandwidth,typ code=3,13.79,MHz,layout
-bandwidth,slow_cold code=3,4.2,MHz,layout
-}
-    write_case run/spec/table.md {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Trip delay (extracted) | at most 300 | 152.53 | ns | slow_cold code=3 | 128.84 | 152.53 | met on the schematic |
-| Bandwidth | at least 5 | 4.2 | MHz | slow_cold code=3 | 4.2 | 13.79 | missed |
-| THD (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
-}
-}
-
-proc mini_run {{pending {}}} {
-    mini_config
-    mini_report
-    mini_values
-    ::vptdatasheet::load_run block [file join $::cases run] [file join $::cases mini.toml] $pending
-}
-
-proc row_of {rows name} {
-    ::vptdatasheet::row_named $rows $name
-}
+# tcltest suite for the shared readers of the datasheet (tools/datasheet/read.tcl)
+source [file join [file dirname [file normalize [info script]]] datasheet_cases.tcl]
+use_suite read
 
 # run parts
 
@@ -119,6 +18,18 @@ test where-sim {signoff sim writes the code as a real number} -body {
 
 test where-garbled {an unknown run text must fail} -body {
     ::vptdatasheet::parse_where "typ code=3 vdd=2.7"
+} -returnCodes error -match glob -result {cannot parse the run*}
+
+test where-freq {a row run at a frequency gives it beside the code} -body {
+    list [::vptdatasheet::parse_where "typ code=3.0 freq=100000.0" at] $at
+} -result {{typ 3 {}} {freq 100000.0}}
+
+test where-freq-sigma {a frequency before the statistic} -body {
+    list [::vptdatasheet::parse_where "slow_cold code=3 freq=3e5, sigma of 30 samples" at] $at
+} -result {{slow_cold 3 sigma} {freq 300000.0}}
+
+test where-freq-garbled {a frequency that is not a number must fail} -body {
+    ::vptdatasheet::parse_where "typ code=3 freq=high"
 } -returnCodes error -match glob -result {cannot parse the run*}
 
 test limit-forms {the three forms of a limit} -body {
@@ -187,6 +98,12 @@ test values-quoted {a quoted run text keeps its comma} -setup fresh -body {
     dict get [lindex [::vptdatasheet::read_values $path] 0] statistic
 } -result 3sigma
 
+test values-freq {a figure at a frequency keeps it, a figure without one has no at} -setup fresh -body {
+    set path [write_case values.csv "row,where,value,unit,netlist\nthd_transistors,typ code=3 freq=100000,0.4778,%,schematic\nthd,typ code=3,0.3435,%,schematic\n"]
+    set values [::vptdatasheet::read_values $path]
+    list [dict get [lindex $values 0] at] [dict exists [lindex $values 1] at] [dict get [lindex $values 0] value]
+} -result {{freq 100000.0} 0 0.4778}
+
 test values-unclosed {an unclosed quote must fail} -setup fresh -body {
     ::vptdatasheet::read_values [write_case values.csv "row,where,value,unit,netlist\ntrip_delay,\"typ code=3,128.84,ns,schematic\n"]
 } -returnCodes error -match glob -result {*line 2: cannot parse*}
@@ -225,10 +142,21 @@ test pending-garbled {a pending line without a reason must fail} -setup fresh -b
     ::vptdatasheet::read_pending [write_case pending "mini:spec:bandwidth\n"]
 } -returnCodes error -match glob -result {*line 1: cannot parse*}
 
-test description-reference {the missing reference-good leg is stated only while it is open} -body {
-    list [string match "*reference-good leg is not built*" [::vptdatasheet::description {{reference_good_leg {not built}}}]] \
-        [string match "*reference-good leg*" [::vptdatasheet::description {{model {not built}}}]]
-} -result {1 0}
+test pending-known {a pending row and a comment} -setup fresh -body {
+    ::vptdatasheet::read_pending [write_case pending "# open rows\nmini:spec:bandwidth  4.2 MHz at slow_cold\n\n"]
+} -result {{mini:spec:bandwidth {4.2 MHz at slow_cold}}}
+
+# configuration
+
+test config-corners {the five corners in order, with their processes} -setup fresh -body {
+    set run [lock_run {{bandwidth bandwidth.bw_mhz {at least 5} MHz 0 {}}} {}]
+    list [dict get $run config corners] [dict get $run config processes fast_hot_low] \
+        [dict get $run config processes slow_cold_fast_cap] [dict get $run config drawn]
+} -result {{typ slow_cold fast_hot fast_hot_low slow_cold_fast_cap} ff ss {squarer_pair subtractor}}
+
+test config-no-figure {a row without a figure must fail} -setup fresh -body {
+    ::vptdatasheet::read_config [write_case bad.toml "\[\[spec\]\]\nname = \"bandwidth\"\nmin = 5\n"]
+} -returnCodes error -match glob -result {*has no name or figure}
 
 # tags
 
@@ -299,6 +227,10 @@ test format-blank {a blank figure must fail} -body {
     ::vptdatasheet::fmt ""
 } -returnCodes error -match glob -result {not a number*}
 
+test words-known {one, two and three words} -body {
+    list [::vptdatasheet::join_words a] [::vptdatasheet::join_words {a b}] [::vptdatasheet::join_words {a b c}]
+} -result {a {a and b} {a, b and c}}
+
 # whole rows of a run
 
 test rows-known {a known figure is printed exactly, tagged, with its run} -setup fresh -body {
@@ -316,64 +248,41 @@ test rows-model {a model row without figures says so and is unmet} -setup fresh 
     list [dict get $row cells] [dict get $row tag] [dict get $row met] [dict get $row reason]
 } -result {{{model not in this run} {model not in this run}} model 0 {not measured: there is no [[bench]] named model yet}}
 
-test rows-model-known {a model figure is tagged model although its netlist is the schematic} -setup fresh -body {
-    set run [mini_run]
-    set extra [list [dict create row thd corner typ code 3 statistic {} value 0.42 unit % netlist schematic]]
-    set run [dict replace $run values [concat [dict get $run values] $extra]]
-    set row [row_of [::vptdatasheet::rows_of $run] thd]
-    set text [::vptdatasheet::model_section $run]
-    list [dict get $row cells] [dict get $row tag] \
-        [string match "*   * - model.thd_pct\n     - 0.42\n     - model not in this run\n*" $text] \
-        [string match "*   * - model.ilim_ua\n     - model not in this run\n     - model not in this run\n*" $text]
-} -result {{0.42 {model not in this run}} model 1 1}
-
-test model-parameters {fitted parameters come from the model run folder of each corner} -setup fresh -body {
-    set run [mini_run]
-    write_case run/spec/model/typ_code_3.0/parameters.txt "ilim_ua = 5.214\ntau_s_ns = 160.1\n"
-    set text [::vptdatasheet::model_section $run]
-    list [string match "*   * - model.ilim_ua\n     - 5.214\n     - model not in this run\n*" $text] \
-        [string match "*   * - model.tau_s_ns\n     - 160.1\n*" $text] \
-        [string match "*   * - model.ihys_ua\n     - model not in this run\n*" $text]
-} -result {1 1 1}
-
-test model-parameters-garbled {a garbled parameter file must fail} -setup fresh -body {
-    set run [mini_run]
-    write_case run/spec/model/typ_code_3.0/parameters.txt "ilim_ua = five\n"
-    ::vptdatasheet::model_section $run
-} -returnCodes error -match glob -result {unparsed line in *parameters.txt: ilim_ua = five}
-
-test model-parameters-missing {a model run without its parameter file must fail} -setup fresh -body {
-    set run [mini_run]
-    file mkdir [file join $::cases run spec model typ_code_3.0]
-    ::vptdatasheet::model_section $run
-} -returnCodes error -match glob -result {*parameters.txt*}
-
-test reference-figures {the reference bench's thresholds are read at every corner} -setup fresh -body {
-    set figures "wrong_states = 0\nthreshold_ua = 1.517\nflag_rise_ua = 2.81\nthreshold_cold_high_ua = 2.054\nflag_rise_cold_high_ua = 4.25\nthreshold_hot_low_ua = 0.8417\nflag_rise_hot_low_ua = 1.29\n"
-    write_case run/spec/reference/typ_code_3/post.log "case line, not a figure\n$figures"
-    set read [::vptdatasheet::reference_figures [file join $::cases run] typ]
-    list [dict get $read typ threshold_ua] [dict get $read typ flag_rise_hot_low_ua]
-} -result {1.517 1.29}
-
-test reference-figures-missing {a reference run without a threshold must fail} -setup fresh -body {
-    write_case run/spec/reference/typ_code_3/post.log "wrong_states = 0\nthreshold_ua = 1.517\n"
-    ::vptdatasheet::reference_figures [file join $::cases run] typ
-} -returnCodes error -match glob -result {*has no threshold_cold_high_ua}
-
-test reference-figures-no-run {a corner without a reference run must fail} -setup fresh -body {
-    ::vptdatasheet::reference_figures [file join $::cases run] typ
-} -returnCodes error -match glob -result {expected one reference run at typ*}
-
 test rows-pending {a passing row on the pending list stands as unmet with the pending reason} -setup fresh -body {
     set row [row_of [::vptdatasheet::rows_of [mini_run {{mini:spec:trip_delay {not extracted yet}}}]] trip_delay]
     list [dict get $row met] [dict get $row reason]
 } -result {0 {open in the pending list: not extracted yet. The report gives: 152.53 ns (at most 300) at slow_cold code=3}}
 
-test rows-results {the results table prints the known figure and its tag} -setup fresh -body {
-    set text [::vptdatasheet::results_section [list [mini_run]] "none"]
-    list [string match "*   * - trip_delay, code 3 (ns)\n     - at most 300\n     - 128.8\n     - 152.5\n     - schematic, block\n     - met on the schematic, extracted asked\n*" $text] \
-        [string match "*- bandwidth, code 3 (MHz)*- extracted, block\n     - unmet\n*" $text]
-} -result {1 1}
+test rows-fifth-corner {a row without a corner list has a cell at the fifth corner, one with a list reads n/a there} -setup fresh -body {
+    set run [lock_run {
+        {trip_delay delay.trip_delay_ns {at most 300} ns 0 {}}
+        {trip_sigma trip.trip_pct {at most 1.5} % 1 {typ slow_cold fast_hot fast_hot_low}}
+    } {
+        {trip_delay {typ code=3} 139.3} {trip_delay {slow_cold code=3} 108.9} {trip_delay {fast_hot code=3} 164.7}
+        {trip_delay {fast_hot_low code=3} 131.9} {trip_delay {slow_cold_fast_cap code=3} 104.3}
+        {trip_sigma {typ code=3, sigma of 30 samples} 1.466}
+    }]
+    set rows [::vptdatasheet::rows_of $run]
+    list [dict get [row_of $rows trip_delay] cells] [dict get [row_of $rows trip_sigma] cells]
+} -result {{139.3 108.9 164.7 131.9 104.3} {1.466 {not measured} {not measured} {not measured} n/a}}
+
+test rows-beside {thd_transistors sits before thd and model_trip_match_code0_iref after model_trip_match, in any order} -body {
+    set names {model_trip_match thd trip_sigma overload model_trip_match_code0_iref thd_transistors}
+    set forward [lmap name $names {dict create name $name}]
+    set backward [lreverse $forward]
+    list [lmap row [::vptdatasheet::ordered_rows $forward] {dict get $row name}] \
+        [lmap row [::vptdatasheet::ordered_rows $backward] {dict get $row name}]
+} -result {{model_trip_match model_trip_match_code0_iref thd_transistors thd trip_sigma overload} {overload trip_sigma thd_transistors thd model_trip_match model_trip_match_code0_iref}}
+
+test rows-beside-alone {a row whose partner is missing stays where it is} -body {
+    lmap row [::vptdatasheet::ordered_rows [lmap name {thd_transistors overload} {dict create name $name}]] {dict get $row name}
+} -result {thd_transistors overload}
+
+test rows-freq {a row at a frequency carries it} -setup fresh -body {
+    set run [lock_run {{thd_transistors thd.thd_pct {at most 1} % 0 {}}} {{thd_transistors {typ code=3 freq=100000} 0.4778}}]
+    set row [row_of [::vptdatasheet::rows_of $run] thd_transistors]
+    list [dict get $row freqs] [lindex [dict get $row cells] 0] [dict get $row tag]
+} -result {100000.0 0.4778 {schematic, squarer_pair and subtractor extracted}}
 
 test run-no-row {a row of the configuration missing from the report must fail} -setup fresh -body {
     set run [mini_run]
@@ -410,87 +319,67 @@ test run-netlist-changed {a netlist that changed since the sign-off must fail} -
     ::vptdatasheet::load_run block [file join $::cases run] [file join $::cases mini.toml] {}
 } -returnCodes error -match glob -result {*differs from the netlist of the sign-off*}
 
-# code change figures
+# bench folders and their figures
 
-proc code_change_run {corner post} {
-    write_case cc/spec/code_change/${corner}_code_3.0/cells.spice "* The cells of bench code_change\n.subckt x\n.ends\n"
-    write_case cc/spec/code_change/${corner}_code_3.0/post.log $post
-    write_case run/spec/delay/${corner}_code_3/cells.spice "* The cells of bench delay\n.subckt x\n.ends\n"
-}
+test bench-run-names {a run folder of signoff run and one of signoff sim, not a longer corner} -setup fresh -body {
+    file mkdir [file join $::cases a spec loop slow_cold_code_3] [file join $::cases a spec loop slow_cold_fast_cap_code_3]
+    file mkdir [file join $::cases b spec loop slow_cold_code_3.0]
+    list [file tail [::vptdatasheet::bench_run [file join $::cases a] loop slow_cold 3]] \
+        [file tail [::vptdatasheet::bench_run [file join $::cases b] loop slow_cold 3]]
+} -result {slow_cold_code_3 slow_cold_code_3.0}
 
-set code_change_post "product_before_pct = 10.37\nproduct_after_pct = 41.2\npeak_product_pct = 102.2\novershoot_pct = 61.03\nflag_pulses = 1\nflag_pulse_ns = 246\n"
+test bench-run-none {a bench without a run at the corner must fail} -setup fresh -body {
+    file mkdir [file join $::cases a spec loop typ_code_3]
+    ::vptdatasheet::bench_run [file join $::cases a] loop typ 0
+} -returnCodes error -match glob -result {expected one loop run at typ, code 0 in *, found 0}
 
-test code-change-known {the code-change figures are read per corner} -setup fresh -body {
-    code_change_run typ $code_change_post
-    dict get [::vptdatasheet::read_code_change [file join $::cases cc] [file join $::cases run] typ] typ flag_pulse_ns
-} -result 246
+test bench-run-two {two runs at one corner and code must fail} -setup fresh -body {
+    file mkdir [file join $::cases a spec loop typ_code_3] [file join $::cases a spec loop typ_code_3.0]
+    ::vptdatasheet::bench_run [file join $::cases a] loop typ 3
+} -returnCodes error -match glob -result {expected one loop run at typ, code 3 in *, found 2}
 
-test code-change-missing {a figure missing from post.log must fail} -setup fresh -body {
-    code_change_run typ [string map {"flag_pulse_ns = 246\n" ""} $code_change_post]
-    ::vptdatasheet::read_code_change [file join $::cases cc] [file join $::cases run] typ
-} -returnCodes error -match glob -result {*printed no flag_pulse_ns}
+test figures-known {figures among text lines} -setup fresh -body {
+    ::vptdatasheet::read_figures [write_case post.log "least margin at sum\nbw_mhz = 12.97\nwrong: 0\ndroop_pct = -0.5\n"] test
+} -result {bw_mhz 12.97 droop_pct -0.5}
 
-test code-change-netlists {a run on other netlists must fail} -setup fresh -body {
-    code_change_run typ $code_change_post
-    write_case run/spec/delay/typ_code_3/cells.spice "* The cells of bench delay\n.subckt y\n.ends\n"
-    ::vptdatasheet::read_code_change [file join $::cases cc] [file join $::cases run] typ
-} -returnCodes error -match glob -result {*used other netlists*}
+test figures-garbled {a figure that is not a number must fail} -setup fresh -body {
+    ::vptdatasheet::read_figures [write_case post.log "bw_mhz = nan\n"] test
+} -returnCodes error -match glob -result {unparsed figure in *: bw_mhz = nan}
 
-test code-change-no-run {a corner without a run must fail} -setup fresh -body {
-    code_change_run typ $code_change_post
-    ::vptdatasheet::read_code_change [file join $::cases cc] [file join $::cases run] {typ slow_cold}
-} -returnCodes error -match glob -result {expected one code_change run at slow_cold*}
+test figures-twice {a figure printed twice must fail} -setup fresh -body {
+    ::vptdatasheet::read_figures [write_case post.log "bw_mhz = 12.97\nbw_mhz = 6.5\n"] test
+} -returnCodes error -match glob -result {*prints bw_mhz twice}
 
-# plot data
+test figures-missing {a missing log must fail} -setup fresh -body {
+    ::vptdatasheet::read_figures [file join $::cases post.log] "bandwidth figures"
+} -returnCodes error -match glob -result {cannot read the bandwidth figures*}
 
-test plot-product {the product is pmon times five in per cent, Iy from -FS to FS} -setup fresh -body {
-    set text ""
-    for {set n 0} {$n < 81} {incr n} {
-        set ix [expr {40e-6 * (($n % 9) - 4) / 4.0}]
-        set iy [expr {40e-6 * (($n / 9) - 4) / 4.0}]
-        append text [format "%.6e %.6e\n" $ix [expr {$ix * $iy / 160e-6 / 5}]]
-    }
-    set blocks [::vptplots::product_blocks [write_case sweep.txt $text] 3]
-    list [llength $blocks] [format "%.3f %.3f %.3f" {*}[lindex $blocks 0 8]] [format "%.3f %.3f %.3f" {*}[lindex $blocks 3 0]]
-} -result {5 {40.000 -100.000 -100.000} {-40.000 -50.000 -50.000}}
+# tables that other targets write into doc/
 
-test plot-product-short {a sweep with a point missing must fail} -setup fresh -body {
-    ::vptplots::product_blocks [write_case sweep.txt "0 0\n1e-5 1e-7\n"] 3
-} -returnCodes error -match glob -result {*holds 2 points, expected 81}
+set curve_head ".. Generated by tools/curves.tcl from the thd bench's runs at typ, code 3 (make thd_curve)."
 
-test plot-trip {the trip rows skip the settling steps and scale Ix to full scale} -setup fresh -body {
-    set text ""
-    foreach step {0 4 5 6} ix {-1e-6 0 20e-6 20.02e-6} flag {0 0 0 3.3} {
-        append text "$step $ix $step $flag\n"
-    }
-    lmap row [::vptplots::trip_rows [write_case trip_forward.txt $text] 3] {format "%.3f %.1f" {*}$row}
-} -result {{50.000 0.0} {50.050 3.3}}
+test list-table-known {title, header and rows of a generated list-table} -setup fresh -body {
+    set path [write_case curve.rst "$curve_head\n\n.. list-table:: THD against frequency\n   :header-rows: 1\n\n   * - Frequency (kHz)\n     - THD (%)\n   * - 10\n     - 0.335\n   * - 100\n     - 0.478\n"]
+    ::vptdatasheet::read_list_table $path "run it" $curve_head
+} -result {{THD against frequency} {{Frequency (kHz)} {THD (%)}} {{10 0.335} {100 0.478}}}
 
-# a first-order step of pmon at 12.0005 us, pole at 10 MHz
-proc response_case {} {
-    set tau [expr {1.0 / (2.0 * acos(-1.0) * 10e6)}]
-    set text ""
-    for {set i 0} {$i <= 8000} {incr i} {
-        set t [expr {10e-6 + $i * 1e-9}]
-        set u [expr {$t - 12.0005e-6}]
-        append text [format "%.9e 3.3 %.9e\n" $t [expr {$u > 0 ? 1e-7 * (1.0 - exp(-$u / $tau)) : 0.0}]]
-    }
-    write_case bandwidth_corner.txt $text
-}
+test list-table-missing {a missing table must fail and name its target} -setup fresh -body {
+    ::vptdatasheet::read_list_table [file join $::cases curve.rst] "run make thd_curve first" $curve_head
+} -returnCodes error -match glob -result {*curve.rst is missing; run make thd_curve first}
 
-test plot-response {the response in dB against the lowest frequency, -3 dB at the pole} -setup fresh -body {
-    set rows [::vptplots::response_rows [response_case]]
-    set at [lindex $rows 120]
-    list [format %.3f [lindex $rows 0 1]] [format %.0f [lindex $at 0]] [expr {abs([lindex $at 1] + 3.01) < 0.1}]
-} -result {0.000 10000000 1}
+test list-table-head {a table without its generator's line must fail} -setup fresh -body {
+    set path [write_case curve.rst ".. list-table:: x\n   :header-rows: 1\n\n   * - a\n   * - 1\n"]
+    ::vptdatasheet::read_list_table $path "run it" $curve_head
+} -returnCodes error -match glob -result {*does not start with*}
 
-test plot-response-garbled {a garbled response file must fail} -setup fresh -body {
-    ::vptplots::response_rows [write_case bandwidth_corner.txt "1e-5 3.3 0\n1.3e-5 x 1e-7\n"]
-} -returnCodes error -match glob -result {*line 2*}
+test list-table-ragged {a row with a cell missing must fail} -setup fresh -body {
+    set path [write_case curve.rst "$curve_head\n\n.. list-table:: x\n   :header-rows: 1\n\n   * - a\n     - b\n   * - 1\n"]
+    ::vptdatasheet::read_list_table $path "run it" $curve_head
+} -returnCodes error -match glob -result {*a row of 1 cells in a table of 2 columns}
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-file delete -force $cases
-if {$failed > 0} {
-    exit 1
-}
+test list-table-garbled {a line of another kind must fail} -setup fresh -body {
+    set path [write_case curve.rst "$curve_head\n\n.. list-table:: x\n   :header-rows: 1\n\n   * - a\n   * - 1\n| 2 |\n"]
+    ::vptdatasheet::read_list_table $path "run it" $curve_head
+} -returnCodes error -match glob -result {*cannot parse "| 2 |"}
+
+finish
