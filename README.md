@@ -238,7 +238,7 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 | `make signoff` | build/signoff, the whole sign-off of both configurations | 15 min |
 | `make model` | build/model, the model fitted at the five lock corners, its parameter table, cards and compiled model, and doc/model_trip_iref.rst and .png (see Model) | 5.2 min with `JOBS=2` |
 | `make thd_curve` | build/thd_curve, the thd bench at typ from 10 kHz to 2 MHz, and doc/thd_curve.rst and .png | 1.7 min, two runs at a time |
-| `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 52 s |
+| `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 52 s at four lock corners, not yet timed at five |
 | `make pictures` | the two layout pictures in doc/ | seconds |
 | `make budget` | the error budget from the budget_op bench, on the schematic | under a minute |
 | `make attribution` | the trip at typ with mismatch on one cell at a time, on the schematic | about 18 min on 2 cores |
@@ -249,9 +249,30 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 
 ## Datasheet
 
-`make datasheet` writes doc/datasheet.rst and its plots (doc/datasheet_product.png, doc/datasheet_trip.png and doc/datasheet_bandwidth.png) from the last sign-off, so run `make signoff` first. It reads build/signoff/vinpowertrip and build/signoff/vinpowertrip_core (report.json, spec/values.csv, spec/table.md and the run folders of the plots), signoff/pending and the committed budget operating points, and it tags every figure as model, schematic or extracted with the run that made it. The code_change bench has no row, so the sign-off skips it, and the target runs it at the four lock corners on the same netlists (about 25 s). The generator stops with a message when a report, a section of it or a figure it needs is missing or cannot be parsed, and when build/netlist is no longer what the sign-off simulated. The plots need gnuplot, which the target installs from Debian's gnuplot-nox when it is missing. The datasheet and its plots are committed, and each is made again whenever the sign-off changes.
+`make datasheet` writes doc/datasheet.rst and its plots (doc/datasheet_product.png, doc/datasheet_trip.png and doc/datasheet_bandwidth.png) from the last sign-off, so run `make signoff` first. The code_change bench has no row, so the sign-off skips it, and the target runs it at the five lock corners on the same netlists, two at a time (one run at slow_cold_fast_cap took 18 s). The plots need gnuplot, which the target installs from Debian's gnuplot-nox when it is missing. The datasheet and its plots are committed, and each is made again whenever the sign-off changes.
 
-Two more tables with their plots are made by tools/curves.tcl for the datasheet to include: doc/thd_curve.rst and doc/thd_curve.png from `make thd_curve`, and doc/model_trip_iref.rst and doc/model_trip_iref.png from `make model`. They are committed as well, and each says which target wrote it.
+The generator is tools/datasheet.tcl, which loads the shared readers in tools/datasheet/read.tcl and one file a section beside it. The readers take report.json, spec/values.csv and spec/table.md of a run, the configuration and the files it includes, signoff/pending and the figures that a bench printed into its run folder, and they give every figure its tag (model, schematic or extracted) and its printed form. The sections read:
+
+| Section | File | Reads, in the block run unless stated |
+|---|---|---|
+| opening, ports and conditions | description.tcl | signoff/pending |
+| Results | results.tcl | the rows of the block and core runs, at every corner of each |
+| Bandwidth and loop stability | dynamics.tcl | bandwidth/CORNER_code_3/post.log and loop/CORNER_code_3/command.log |
+| Current-source margin | margin.tcl | margin/CORNER_code_CODE/command.log at the corners and codes of current_source_margin |
+| Distortion | distortion.tcl | the rows thd_transistors and thd, and doc/thd_curve.rst and .png |
+| Error budget | budget.tcl | the trip-point sigma row, build/netlist and the committed budget operating points |
+| Code change | code_change.tcl | the code_change runs of the target, with delay/CORNER_code_3/cells.spice for their netlists |
+| Overload | overload.tcl | the row overload |
+| Reference | reference.tcl | reference/CORNER_code_3/post.log |
+| Model parameters, Trip against the reference | model.tcl | model/CORNER_code_3/parameters.txt, the model rows, and doc/model_trip_iref.rst and .png |
+| Plots | plots.tcl | trip/typ_code_3/post.log and the plots of tools/plots.tcl |
+| Layout | layout.tcl | the DRC and LVS items of the core run and doc/layout_CELL.png |
+
+Each file has its own tcltest suite (tests/datasheet_read.test, tests/datasheet_results.test and so on, and tests/datasheet_write.test for the whole datasheet on a small project of three corners), which writes its reports into tests/cases.
+
+The generator stops with a message and writes nothing when a report, a section of it or a figure it needs is missing or cannot be parsed, and when build/netlist is no longer what the sign-off simulated. It also stops where a bench disagrees with itself or with its row. The bandwidth and the phase margin must be the least of the conditions that the bench ran (the corner, and -40 C, 3.6 V, which the loop bench runs in the fast process only), the worst droop the most, the margin VDS - Vdsat of the device that sets it, and each of them the figure of its row.
+
+Two more tables with their plots are made by tools/curves.tcl for the datasheet: doc/thd_curve.rst and doc/thd_curve.png from `make thd_curve`, and doc/model_trip_iref.rst and doc/model_trip_iref.png from `make model`. They are committed as well, and each says which target wrote it. The datasheet copies both tables and shows both plots, and it fails when either is missing, does not start with the line of its target, or gives the trip against iref at other corners than the block run. `make datasheet` does not run those targets, so run them again whenever a change moves the THD or the model.
 
 ## Layout of the repository
 
@@ -262,7 +283,7 @@ Two more tables with their plots are made by tools/curves.tcl for the datasheet 
 | layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
 | benches/ | ngspice benches and their fixtures |
 | model/ | the Verilog-A model and an example deck |
-| tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, the datasheet and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
+| tools/ | Tcl measurement code, the loop, margin and model benches, the model fit, the error budget, the datasheet (a file a section in tools/datasheet/) and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write, and tests/faults the planted faults |
 | signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
 | doc/ | the datasheet (generated), error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
