@@ -231,7 +231,7 @@ C {lab_pin.sym} 2390 50 0 1 {name=l83 lab=ypoc}
 N 2390 0 2450 0 {lab=vdd}
 C {lab_pin.sym} 2450 0 0 1 {name=l84 lab=vdd}
 T {1:1 mirror, -2k x y into ed} 2300 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2370 150 0 0 {name=YPC l=1u w=100u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2350 150 0 0 {name=l85 lab=vcp}
 N 2390 120 2390 100 {lab=ypoc}
 C {lab_pin.sym} 2390 100 0 1 {name=l86 lab=ypoc}
@@ -239,7 +239,7 @@ N 2390 180 2390 200 {lab=ed}
 C {lab_pin.sym} 2390 200 0 1 {name=l87 lab=ed}
 N 2390 150 2450 150 {lab=vdd}
 C {lab_pin.sym} 2450 150 0 1 {name=l88 lab=vdd}
-T {wide, XYPO margin at code 0} 2300 212 0 0 0.2 0.2 {}
+T {two 50u fingers, XYPO keeps 150 mV at code 0 under the buffer gate-line current} 2300 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=YN1C l=1u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 300 0 0 {name=l89 lab=vcn}
 N 2120 270 2120 250 {lab=yp1}

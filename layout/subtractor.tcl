@@ -45,7 +45,7 @@ set order [rows::interleave [list \
     XYP1 XYP1 XYQP XYP1 XYP1 XYP1 XYP1C XYQC \
     XYND XYNO XYND XYNO XYND XYNO XYND XYNO XYND XYNO \
     XYN1 XYN1 XYQN XYN1 XYN1 XYN1 XYN1C \
-    XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPC {columns 16}]]
+    XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPD XYPO XYPC XYPC {columns 16}]]
 
 # a failure must reach make, so leave Magic with a non-zero exit
 if {[catch {
