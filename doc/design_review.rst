@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan added two cases (S1, S2). The first circuit was then reviewed on its netlists and runs (C1 to C7), and the revised plan once more (V1 to V5). This table keeps each finding with the run that covers it. The second revision's figures come from the benches named in the last column at the four lock corners, in the whole sign-off with the squarer pair and subtractor extracted unless noted as schematic.
+The plan was reviewed before design work, and a second reading of the plan added two cases (S1, S2). The first circuit was then reviewed on its netlists and runs (C1 to C7), and the revised plan once more (V1 to V5). The block with its core drawn was reviewed on its netlists, layout scripts and runs at the crossings (D1 to D8), and the third revision of the plan once more (W1 to W5). This table keeps each finding with the run that covers it. The second revision's figures come from the benches named in the last column at the four lock corners, in the whole sign-off with the squarer pair and subtractor extracted unless noted as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,68 @@ The plan was reviewed before design work, and a second reading of the plan added
      - costs CI time
      - The loop bench runs the nine points of each break in one deck, and power-up has its own short bench. With the core extracted a trip run cost 34 s of CPU, so the trip sweeps now end just past their crossings (the overload bench covers the product up to twice full scale), take 0.1 % steps near the crossings and solve with KLU, which brings a run to about 15 s.
      - CI wall time in the closing note
+   * - D1
+     - Current sources in triode at 2.7 V, -40 C, ss: the I3d diode's cascode XPIC at -37.3 mV where its branch carries under 2 uA, and the class-AB followers XFP at -22.0 mV (code 0, Ix = +FS).
+     - blocked current_source_margin
+     - Fixed by two circuit changes. Each buffer's core units are low-voltage diodes, whose drain sits a resistor shift below the gate line through a follower (Design failures, F43, F44; doc/headroom.rst). XPIC's gate comes from a replica of XPI and XPIC at a fifth of the branch current (F48 to F50), and XYPC is twice as wide. The least margin is now set by the class-AB bias stack's XBB.
+     - margin bench, slow_cold, codes 0 and 3: 178.7 mV and 178.6 mV (was -36.8 mV and -37.3 mV)
+   * - D2
+     - Phase margin at the fast-capacitor corner: 43.45 degrees at ss, -40 C, 2.7 V with the MIM at bcs, and 45.83 at ff, -40 C, 3.6 V.
+     - blocked loop_stability at the fifth corner
+     - Fixed with larger error-node capacitors (1.6 times, 14,448 um2 each). Shorter s2 resistors took the feed's headroom (F57) and a new place for them did not shorten s2 (F58), so the degrees from shorter nets wait for the compact layout. The loop bench runs the fast process at -40 C, 3.6 V too.
+     - loop bench at the five lock corners and at -40 C, 3.6 V in the fast process (README, Results)
+   * - D3
+     - Bandwidth halved at ff, -40 C, 3.6 V, with a 4.6 % droop from 100 kHz to 1 MHz read as a doublet near 0.3 MHz.
+     - would cost margin
+     - Wrong as a finding of the circuit. The bench's operating point there had come from ngspice's transient fallback and was an unstable equilibrium of the sum loop, which the ac run linearised (F59). The bench now reads the response to a step of Ix after a supply ramp, at the corner and at -40 C, 3.6 V, and fails when pmon does not settle at the product. A floor current in each s2 feed removes that equilibrium (F60).
+     - bandwidth bench at the five lock corners, each also at -40 C, 3.6 V, with the droop up to 1 MHz (README, Results; doc/corners.rst)
+   * - D4
+     - The drawn cells are one row each, every finger in a ring of its own, with 2.15 pF and 1.67 pF of wiring.
+     - costs area and margin
+     - Still open. The compact drawing of all five cells, each with its own configuration, is the next piece of work. The larger error-node capacitors, the replica and the wider cascode make the two drawn cells larger for now (doc/layout.rst).
+     - area and wiring figures of the core configuration
+   * - D5
+     - The model ignores the iref pin and reuses the code-3 polynomial at code 0.
+     - a chip simulation sees the wrong trip
+     - Fixed. IB comes from the pin current through a smooth floor, the reference-good leg holds the flag, and the polynomial is fitted at codes 0 and 3 and interpolated in 1/(1 + m) for codes 1 and 2 (README, Model; F53 to F56).
+     - model bench: trip match at code 0 and at iref 3 uA and 5 uA, own row model_trip_match_code0_iref
+   * - D6
+     - Trip sigma over the stretch row at slow_cold, 1.621 %.
+     - stretch row missed
+     - Still open. No area went to the I3d family, because the larger error-node capacitors leave the bandwidth close to the 8 MHz target at the hot corners. The row prints as it falls, and the attribution was run again on the new circuit (doc/error_budget.rst).
+     - trip_sigma row; make attribution
+   * - D7
+     - The transistors' THD was not measured by any bench, and reads 0.48 % at typ and 3.2 % at 1 MHz.
+     - none by the rows
+     - Fixed. The thd bench measures it on transistors at every corner (own row thd_transistors, at most 1 %), and make thd_curve gives THD against frequency at typ (doc/thd_curve.rst).
+     - thd bench, thd_transistors row
+   * - D8
+     - One file reads every report for the datasheet, and the command benches sit in tools/.
+     - hard to change
+     - Fixed. The datasheet is written by one file a section on shared readers, each section with its own tests, and the loop, margin and model benches and the attribution runs live in benches/.
+     - the datasheet's tcltest suites
+   * - W1
+     - No bias move gives both class-AB followers 150 mV.
+     - would block current_source_margin
+     - Followed with a change of the shift. A source follower shifts by a whole VGS (0.8 V to 0.9 V cold), more than a unit at its least current can give, so the shift is a resistor drop that a follower's VGS offsets, large cold and near zero hot (doc/headroom.rst). Each low-voltage diode is a loop of the loop bench.
+     - margin bench; loop bench (buffer loops at least 50 degrees)
+   * - W2
+     - The I3d cascode has no fixed-gate window.
+     - would block current_source_margin or function_typical
+     - Followed. The replica sets XPIC's gate, and the copies' cascodes XCP and XCPq follow the same gate so that XP1 and XP2 see XPI's VSD.
+     - margin bench; sweep at every code and corner
+   * - W3
+     - Sigma area and the bandwidth target collide.
+     - costs bandwidth
+     - Followed in order. The doublet turned out to be the bench's (D3), the 50 degrees came from the capacitors while the nets stay as drawn, and no area went to sigma.
+     - bandwidth and trip_sigma rows in one run
+   * - W4
+     - The 1.2 V domain can leave the trip unsafe at power-up.
+     - a missed or false trip
+     - Not in this revision, which has no second supply. It goes with the level shifters and the logic.
+     - none yet
+   * - W5
+     - A model that divides by the iref current fails with the pin open.
+     - the model bench aborts
+     - Fixed. The floor on IB and the saturation of the inputs past 2 FS keep the model finite with the pin open.
+     - model bench: the model with the pin open at zero and at full-scale inputs, and at iref 3 uA and 5 uA

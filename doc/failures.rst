@@ -235,3 +235,9 @@ The copies' cascodes are now on vcpi at XPIC's current density: XCP 35u for the 
 F50. A fresh operating point at (-FS, +FS) through the replica's well
 ---------------------------------------------------------------------
 In the first drawing of the replica, XPR sat on top (source and bulk at vdd) and XPRC below it in a well of its own. The loop bench then stopped at slow_cold and at slow_cold_fast_cap with "|T| is not above 1 at the lowest frequency" for the sum loop at (-FS, +FS) (``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold --at code=3 --samples 0 -j 1``). The operating point before the AC analysis was right, but the AC analysis takes a fresh one, which failed gmin and source stepping there and came back from ngspice's transient fallback in a second state, with the difference loop's feed diode at 1.4 mA and ed at 2.37 V. We swapped the two diodes, XPRC on top with its bulk at vdd and XPR below in its own well. Both still run without body effect, so vcpi is unchanged and the margin bench reads the same figures, and the loop bench now runs at all five corners (43.46 degrees at slow_cold_fast_cap, where the row was already pending at 43.45), with no fallback at slow_cold and slow_cold_fast_cap and one at typ that lands in the right state (every phase margin within 0.6 degrees of the circuit before the replica). The fix is numerical and was found by trial, so the drawn order of the two diodes should be kept.
+
+F60. Unstable equilibria found by Newton at slow_cold
+-----------------------------------------------------
+With the error-node capacitors enlarged (the layout only, so no DC change), the margin bench at slow_cold, code 3 read -369.2 mV on the subtractor's y copy at (0, +FS). Its operating point there had d3s at 0.20 V, pmon at 6.28 uA and the flag high at zero Ix: the sum loop dead, as in F59, but now at slow_cold and reached by Newton directly from (0, 0.75 FS), not through the transient fallback. A 10 us supply ramp to the same inputs settles with d3s at 0.80 V and pmon at 37 nA. In the dead state the s2 feed F2s is off and s2s is held up by the current that the difference loop's s2d pushes through Rd and Rs into it. An NMOS of W/L 0.05 on vbn from each f2 node to vss now draws IB/20 through the feed's diode, so the feed always carries at least IB/5 into s2 and the state has no solution. The loops see it nowhere else, because the error amplifier A carries the feed's current less IB/20. With it the same run converged into the right state at (0, +FS) at slow_cold, and at ff, -40 C, 3.6 V every step of Iy from zero to full scale converged too, where nine of fifteen steps had fallen into the dead state.
+
+The buffer's low-voltage diodes then showed a second case at (+FS, +FS), slow_cold, code 3: Newton's solution had the x buffer's gate line at 1.85 V and XO1N sinking 65 uA (margin -517.5 mV), and a transient from that solution returned within 5 us to the state of a supply ramp (gate line at 1.31 V, pmon at 2.05 uA). Rather than chase each such solution, the margin bench now runs a 4 us transient from every point's operating point and reads the devices at its end, so an unstable equilibrium is left before it is judged. A run then takes about 3 min of CPU a code instead of 10 s.
