@@ -178,7 +178,11 @@ proc plane_deck {title cells instance gatenet points dir {top ""} {linenode ""}}
         set linenode $instance.$gatenet
     }
     set lines [deck_head $title $cells $top]
-    lappend lines ".control"
+
+    # A 10 Gohm shunt on every node, because with 1 Tohm the broken difference
+    # loop found no operating point at (-FS, -FS) at ff, -40 C, 3.6 V. It moves
+    # the margins by less than 0.01 degree.
+    lappend lines ".control" "option rshunt=1e10"
     foreach point $points {
         lassign $point name ix iy
         lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op" \

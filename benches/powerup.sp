@@ -10,7 +10,9 @@
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iix 0 ix dc {sx * fs} pwl(0 0 10u {sx * fs})
 iiy 0 iy dc {sy * fs} pwl(0 0 10u {sy * fs})
-.options method=gear reltol=1e-4 itl1=500 itl2=200
+* A 10 Gohm shunt on every node, because with 1 Tohm the ramp at (-FS, -FS)
+* stopped at 7.4 us with a timestep too small on iref at typ and slow_cold_fast_cap.
+.options method=gear reltol=1e-4 itl1=500 itl2=200 rshunt=1e10
 .save v(flag) v(xdut.xsq.s1) v(xdut.xsq.s2s) v(xdut.xsq.s2d) v(xdut.es) v(xdut.ed) v(ncode)
 
 .control

@@ -241,3 +241,9 @@ F60. Unstable equilibria found by Newton at slow_cold
 With the error-node capacitors enlarged (the layout only, so no DC change), the margin bench at slow_cold, code 3 read -369.2 mV on the subtractor's y copy at (0, +FS). Its operating point there had d3s at 0.20 V, pmon at 6.28 uA and the flag high at zero Ix: the sum loop dead, as in F59, but now at slow_cold and reached by Newton directly from (0, 0.75 FS), not through the transient fallback. A 10 us supply ramp to the same inputs settles with d3s at 0.80 V and pmon at 37 nA. In the dead state the s2 feed F2s is off and s2s is held up by the current that the difference loop's s2d pushes through Rd and Rs into it. An NMOS of W/L 0.05 on vbn from each f2 node to vss now draws IB/20 through the feed's diode, so the feed always carries at least IB/5 into s2 and the state has no solution. The loops see it nowhere else, because the error amplifier A carries the feed's current less IB/20. With it the same run converged into the right state at (0, +FS) at slow_cold, and at ff, -40 C, 3.6 V every step of Iy from zero to full scale converged too, where nine of fifteen steps had fallen into the dead state.
 
 The buffer's low-voltage diodes then showed a second case at (+FS, +FS), slow_cold, code 3: Newton's solution had the x buffer's gate line at 1.85 V and XO1N sinking 65 uA (margin -517.5 mV), and a transient from that solution returned within 5 us to the state of a supply ramp (gate line at 1.31 V, pmon at 2.05 uA). Rather than chase each such solution, the margin bench now runs a 4 us transient from every point's operating point and reads the devices at its end, so an unstable equilibrium is left before it is judged. A run then takes about 3 min of CPU a code instead of 10 s.
+
+F90. No operating point for the broken difference loop at ff, -40 C, 3.6 V
+--------------------------------------------------------------------------
+The whole sign-off after the buffer's low-voltage diodes and the s2 feed floors stopped the loop bench at fast_hot and fast_hot_low, in the run at -40 C and 3.6 V that the fast corners add: "no operating point at cold_high_difference_ix_minus_iy_minus". The deck with the difference loop broken (the s2d feed's gates on brk, a 1 GH inductor to f2d for DC) failed gmin stepping, source stepping and the transient fallback at (-FS, -FS), with every node at NaN, whichever way the inputs approached the point: in steps of Iy down to 1 % of full scale, or along Ix from (0, -FS). The same point of the closed circuit converged from the same path, so the point has a solution and the inductor's extra branch only changes Newton's path. A gmin of 1e-10 S converged into a second state with the flag low at a product of +FS squared, which we did not take. A 10 Gohm shunt on every node (``option rshunt=1e10`` in the loop deck, 1 Tohm elsewhere) converged at every point with the flag high at (-FS, -FS), and the margins of the eight points that converged before moved by less than 0.01 degree. The loop bench now sets it in every deck.
+
+The power-up bench stopped in the same run at typ and slow_cold_fast_cap, in the ramp at (-FS, -FS), with a timestep too small on iref at 7.37 us (vdd at 2.4 V). With the same 10 Gohm shunt in a copy of its deck the ramp at typ ran through and every case settled in the state of its operating point, so the power-up deck sets it too.
