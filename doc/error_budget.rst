@@ -24,7 +24,7 @@ The untrimmed trip point spreads with the mismatch of every copy on its way to t
 
 So a 1 % error in the I3d or the y term moves the trip by about 2.3 to 2.5 points, while the same error in I3s moves it by 0.3.
 
-The operating points, the sigma lines, the one-cell runs and the trip runs of this page come from the present circuit (the squarer pair of the second revision, the reference-good leg in the comparator). The sections on sizing against the poles and on the systematic lines were made before the squarer pair of the second revision was merged, on the buffer, subtractor and bias as they stand with the first squarer pair scaled to k = 1.25, and have not been rerun.
+The operating points, the sigma lines, the one-cell runs and the trip runs of this page come from the circuit of the third revision (the buffer's low-voltage diodes, the s2 feed floors and the replica gate of the I3d cascode, beside the squarer pair of the second revision and the reference-good leg). The sections on sizing against the poles and on the systematic lines were made before the squarer pair of the second revision was merged, on the buffer, subtractor and bias as they stand with the first squarer pair scaled to k = 1.25, and have not been rerun.
 
 How the budget is computed
 --------------------------
@@ -70,27 +70,27 @@ Printed by ``tclsh tools/budget.tcl build/netlist doc/budget_op_typ.txt`` and th
      - 0.38
      - 0.42
    * - buffer
-     - 0.73
-     - 0.80
+     - 0.75
+     - 0.83
    * - squarer_pair
      - 1.11
      - 1.21
    * - subtractor
-     - 1.00
-     - 1.08
+     - 1.01
+     - 1.10
    * - comparator
      - 0
      - 0
    * - total (root sum of squares)
-     - 1.71
-     - 1.86
+     - 1.72
+     - 1.87
 
-The largest device lines at typ are XI1 (0.74), the squarer's C3d (0.65), the y buffer's XO2N (0.64), D3d (0.43), the subtractor's XYN1 (0.38), M3d, M2d and M4d (0.33 to 0.35 each), the master XMN0 (0.32), XS1 (0.30) and XP1 (0.29). The I3d copies (XI1, D3d, C3d) are one mirror family across two cells and give 1.07 together. The comparator's input offset reaches the node through cascoded summing nodes and is left out.
+The largest device lines at typ are XI1 (0.74), the squarer's C3d (0.65), the y buffer's XO2N (0.65), D3d (0.43), the subtractor's XYN1 (0.39), M3d, M2d and M4d (0.33 to 0.35 each), the master XMN0 (0.32), XS1 (0.30) and XP1 (0.29). The I3d copies (XI1, D3d, C3d) are one mirror family across two cells and give 1.07 together. The comparator's input offset reaches the node through cascoded summing nodes and is left out.
 
 One cell at a time
 ------------------
 
-``make attribution`` reruns the trip bench at typ, code 3, 30 samples, once with mismatch on every cell and once for each cell alone (the kit's mm_ok instance parameter at 0 on every MOS outside that cell, in netlists and a configuration generated under ``build/attribution``), all on the schematic. It took 14.6 min on two cores and printed:
+``make attribution`` reruns the trip bench at typ, code 3, 30 samples, once with mismatch on every cell and once for each cell alone (the kit's mm_ok instance parameter at 0 on every MOS outside that cell, in netlists and a configuration generated under ``build/attribution``), all on the schematic. On the circuit of the third revision (low-voltage diodes in the buffer, the s2 feed floors, the replica gate of the I3d cascode) it took 19.0 min of wall time with ``ATTRIBUTION_JOBS=3`` on this 8-core machine, beside other runs, and printed the middle columns. The run of the second revision is beside it:
 
 .. list-table::
    :header-rows: 1
@@ -99,32 +99,39 @@ One cell at a time
      - Measured sigma (%)
      - Budget line (%)
      - Ratio
+     - Second revision, measured / line (%)
    * - bias
-     - 0.332
-     - 0.377
-     - 0.88
+     - 0.318
+     - 0.378
+     - 0.84
+     - 0.332 / 0.377
    * - buffer
-     - 0.731
-     - 0.725
-     - 1.01
+     - 0.899
+     - 0.746
+     - 1.21
+     - 0.731 / 0.725
    * - squarer_pair
-     - 1.105
+     - 1.319
      - 1.111
-     - 0.99
+     - 1.19
+     - 1.105 / 1.111
    * - subtractor
-     - 1.013
-     - 1.002
-     - 1.01
+     - 0.756
+     - 1.012
+     - 0.75
+     - 1.013 / 1.002
    * - comparator
-     - 0
+     - 0.018
      - 0
      - below 0.3 %, not judged
+     - 0 / 0
    * - all cells
-     - 1.451
-     - 1.705
+     - 1.674
+     - 1.720
      -
+     - 1.451 / 1.705
 
-Every cell above 0.3 % lies within 12 % of its line, and the target fails the make if one is more than 25 % off. With mismatch on the comparator alone every sample tripped at the same 0.1 % step of the bench, so signoff gives no sigma for that run and the report reads the samples' own trip points, which are all equal. The whole reads 15 % below the root sum of the lines. Note that a 30-sample sigma has a scatter of about 13 %, and that the one-cell runs draw other samples than the whole, since a device with mm_ok at 0 draws no random number.
+The target fails the make when a cell above 0.3 % lies more than 25 % from its line, and this run failed it on the subtractor (0.75). The buffer and the squarer pair read about 20 % above their lines. The lines do not carry the devices that this revision added: the buffer's resistor chains RN and RP, the s2 feed floors XLs and XLd, and the replica XPR, XPRC and XIR. We have not run the cells with those devices held at mm_ok = 0, so which of them moved the measured sigma is not known. The subtractor's drop is twice the 13 % scatter of a 30-sample sigma and is not explained either. The whole rose from 1.451 % to 1.674 % at typ on the schematic, which is why the stretch row trip_sigma is now missed at every corner (Trip runs, below). With mismatch on the comparator alone the samples tripped within one 0.1 % step of the bench. Note that the one-cell runs draw other samples than the whole, since a device with mm_ok at 0 draws no random number.
 
 Trip runs
 ---------
