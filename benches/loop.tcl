@@ -170,23 +170,25 @@ proc run_ngspice {path log} {
 }
 
 # Deck text for one loop break: an op (flag level echoed) and an ac at each
-# point {name ix iy}, inputs in amperes. Each ac result is written to
-# dir/loop_NAME.txt, and the plots are destroyed after each point, so that a
-# point whose ac fails writes nothing rather than the last one's data.
-proc plane_deck {title cells instance gatenet points dir {top ""} {linenode ""}} {
+# point {name ix iy}, inputs in amperes, with every node shunted by shunt
+# ohms. Each ac result is written to dir/loop_NAME.txt, and the plots are
+# destroyed after each point, so that a point whose ac fails writes nothing
+# rather than the last one's data. Points not in wanted only take their op,
+# as steps of the path to the next one.
+proc plane_deck {title cells instance gatenet points dir top linenode shunt wanted} {
     if {$linenode eq ""} {
         set linenode $instance.$gatenet
     }
     set lines [deck_head $title $cells $top]
-
-    # A 10 Gohm shunt on every node, because with 1 Tohm the broken difference
-    # loop found no operating point at (-FS, -FS) at ff, -40 C, 3.6 V. It moves
-    # the margins by less than 0.01 degree.
-    lappend lines ".control" "option rshunt=1e10"
+    lappend lines ".control" "option rshunt=$shunt"
     foreach point $points {
         lassign $point name ix iy
-        lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op" \
-            "let flag_level = v(flag)" "echo \"flag_$name = \$&flag_level\"" "destroy all" \
+        lappend lines "alter iix dc = $ix" "alter iiy dc = $iy" "op"
+        if {$name ni $wanted} {
+            lappend lines "destroy all"
+            continue
+        }
+        lappend lines "let flag_level = v(flag)" "echo \"flag_$name = \$&flag_level\"" "destroy all" \
             "ac dec 40 1k 1g" \
             "let loopgain = -v($linenode) / v($instance.brk)" \
             "wrdata [file join $dir loop_$name.txt] real(loopgain) imag(loopgain)" \
@@ -205,35 +207,86 @@ proc gain_table {dir name} {
     return $table
 }
 
-# Flag level at each point from the deck's log.
-proc flag_levels {log names} {
+# Flag level at each point from the deck's log; a point without one is left out.
+proc flag_levels {log} {
     set levels [dict create]
     foreach line [split [slurp $log] "\n"] {
         if {[regexp {^flag_(\w+) = (\S+)$} [string trim $line] -> name value]} {
             dict set levels $name $value
         }
     }
-    foreach name $names {
-        if {![dict exists $levels $name]} {
-            error "no operating point at $name in [file tail $log]"
-        }
-    }
     return $levels
 }
 
-proc run_plane {loop cells instance gatenet points {top ""} {linenode ""}} {
+# A point is whole when its op echoed a flag level, on the side that its
+# product asks for where it asks for one (want 0 or 1, or - for either), and
+# its ac wrote every frequency.
+proc point_whole {levels name want vdd} {
     global rundir
+    if {![dict exists $levels $name] || ![string is double -strict [dict get $levels $name]]} {
+        return 0
+    }
+    if {$want ne "-" && ([dict get $levels $name] > $vdd / 2) != $want} {
+        return 0
+    }
+    set path [file join $rundir loop_$name.txt]
+    if {![file exists $path] || [catch {gain_table $rundir $name}]} {
+        return 0
+    }
+    return 1
+}
+
+# Newton finds no operating point, or one of the block's unstable equilibria
+# (Design failures, F59, F60 and F90), at a few points of a few decks at ff,
+# -40 C, 3.6 V, and which points it misses moves with the shunt on every node.
+# So the points still missing are run again on the same path with the next
+# shunt, and a point missing after the last one fails the bench.
+set shunts {1e10 1e12 1e11}
+
+proc run_plane {loop cells instance gatenet points {top ""} {linenode ""} {wants {}}} {
+    global rundir header shunts
+    set vdd [vdd_of $header]
     set names {}
     foreach point $points {
         set name [lindex $point 0]
         lappend names $name
         file delete [file join $rundir loop_$name.txt]
     }
-    set path [file join $rundir loop_$loop.sp]
-    spit $path [plane_deck "loop gain, $loop" $cells $instance $gatenet $points $rundir $top $linenode]
-    set log [file join $rundir loop_$loop.log]
-    run_ngspice $path $log
-    flag_levels $log $names
+    if {$wants eq ""} {
+        set wants [lrepeat [llength $names] -]
+    }
+    set missing $names
+    set levels [dict create]
+    set attempt 0
+    foreach shunt $shunts {
+        incr attempt
+        set suffix [expr {$attempt == 1 ? "" : "_$attempt"}]
+        set path [file join $rundir loop_$loop$suffix.sp]
+        set last [lsearch -exact $names [lindex $missing end]]
+        spit $path [plane_deck "loop gain, $loop" $cells $instance $gatenet [lrange $points 0 $last] \
+            $rundir $top $linenode $shunt $missing]
+        set log [file join $rundir loop_$loop$suffix.log]
+        run_ngspice $path $log
+        set found [flag_levels $log]
+        set still {}
+        foreach name $missing {
+            if {[point_whole $found $name [lindex $wants [lsearch -exact $names $name]] $vdd]} {
+                dict set levels $name [dict get $found $name]
+            } else {
+                file delete [file join $rundir loop_$name.txt]
+                lappend still $name
+            }
+        }
+        set missing $still
+        if {[llength $missing] == 0} {
+            break
+        }
+        puts "loop_$loop: [llength $missing] points again with the next shunt: $missing"
+    }
+    if {[llength $missing] > 0} {
+        error "no operating point at [join $missing {, }] in loop_$loop after [llength $shunts] shunts"
+    }
+    return $levels
 }
 
 proc margin_of {table} {
@@ -260,6 +313,19 @@ proc plane_points {loop fs} {
         lappend points [list ${loop}_ix_${xtag}_iy_$ytag [expr {$x * $fs}] [expr {$y * $fs}]]
     }
     return $points
+}
+
+# Plane points with tag in front of their names, and the flag each asks
+# for: high where the product is +FS squared, low elsewhere.
+proc tagged_points {loop fs tag} {
+    set points {}
+    set wants {}
+    foreach point [plane_points $loop $fs] {
+        lassign $point name ix iy
+        lappend points [list $tag$name $ix $iy]
+        lappend wants [expr {$ix * $iy > 0 ? 1 : 0}]
+    }
+    list $points $wants
 }
 
 # Least margin over the figures {name margin}, with its point.
@@ -310,11 +376,8 @@ proc loop_figures {source fs tag} {
     foreach {loop s2 f2} {sum s2s f2s difference s2d f2d} {
         set cells [file join $rundir cells_$loop.spice]
         spit $cells [break_gate $source squarer_pair $s2 $f2 vdd]
-        set points {}
-        foreach point [plane_points $loop $fs] {
-            lappend points [lreplace $point 0 0 $tag[lindex $point 0]]
-        }
-        run_plane $tag$loop $cells xdut.xsq $f2 $points
+        lassign [tagged_points $loop $fs $tag] points wants
+        run_plane $tag$loop $cells xdut.xsq $f2 $points "" "" $wants
         foreach point $points {
             set name [lindex $point 0]
             set pm [margin_of [gain_table $rundir $name]]
@@ -334,11 +397,8 @@ proc loop_figures {source fs tag} {
             set top [file join $rundir top_$loop.spice]
             spit $cells [break_units $source $side $code_int]
             spit $top [retarget_top [slurp [file join $root cells vinpowertrip.spice]] $inst]
-            set points {}
-            foreach point [plane_points $loop $fs] {
-                lappend points [lreplace $point 0 0 $tag[lindex $point 0]]
-            }
-            run_plane $tag$loop $cells xdut.$inst g$side $points $top xdut.g$side$side_tag
+            lassign [tagged_points $loop $fs $tag] points wants
+            run_plane $tag$loop $cells xdut.$inst g$side $points $top xdut.g$side$side_tag $wants
             foreach point $points {
                 set name [lindex $point 0]
                 set pm [margin_of [gain_table $rundir $name]]

@@ -8,9 +8,9 @@
 vdd vdd 0 {vdd}
 iix 0 ix sin(0 {fs} {freq})
 iiy 0 iy {fs}
-* A 10 Gohm shunt on every node, because with 1 Tohm the run at 10 kHz stopped
-* with a timestep too small on iref where the flag switched (8.96 us, typ).
-.options method=gear reltol=1e-4 klu rshunt=1e10
+* No KLU: with it the runs at 10 kHz and 30 kHz stopped with a timestep too
+* small on iref where the flag switched.
+.options method=gear reltol=1e-4
 .save i(vpmon)
 
 * Four periods at 2000 steps a period (5 ns at 100 kHz). ngspice's fourier

@@ -246,4 +246,4 @@ F90. No operating point for the broken difference loop at ff, -40 C, 3.6 V
 --------------------------------------------------------------------------
 The whole sign-off after the buffer's low-voltage diodes and the s2 feed floors stopped the loop bench at fast_hot and fast_hot_low, in the run at -40 C and 3.6 V that the fast corners add: "no operating point at cold_high_difference_ix_minus_iy_minus". The deck with the difference loop broken (the s2d feed's gates on brk, a 1 GH inductor to f2d for DC) failed gmin stepping, source stepping and the transient fallback at (-FS, -FS), with every node at NaN, whichever way the inputs approached the point: in steps of Iy down to 1 % of full scale, or along Ix from (0, -FS). The same point of the closed circuit converged from the same path, so the point has a solution and the inductor's extra branch only changes Newton's path. A gmin of 1e-10 S converged into a second state with the flag low at a product of +FS squared, which we did not take. A 10 Gohm shunt on every node (``option rshunt=1e10`` in the loop deck, 1 Tohm elsewhere) converged at every point with the flag high at (-FS, -FS), and the margins of the eight points that converged before moved by less than 0.01 degree. The loop bench now sets it in every deck.
 
-The power-up bench stopped in the same run at typ and slow_cold_fast_cap, in the ramp at (-FS, -FS), with a timestep too small on iref at 7.37 us (vdd at 2.4 V). With the same 10 Gohm shunt in a copy of its deck the ramp at typ ran through and every case settled in the state of its operating point, so the power-up deck sets it too. The thd bench at 10 kHz (``make thd_curve``) stopped the same way at typ, at 8.96 us, where the flag switched as Ix passed half of full scale, and its deck sets the shunt as well. The three benches read the same trouble node where the comparator switches, so a whole sign-off with the shunt in the block's spice options would be the cleaner fix, and it has not been run.
+The power-up bench stopped in the same run at typ and slow_cold_fast_cap, in the ramp at (-FS, -FS), with a timestep too small on iref at 7.37 us (vdd at 2.4 V). With the same 10 Gohm shunt in a copy of its deck the ramp at typ ran through and every case settled in the state of its operating point, so the power-up deck sets it too. The thd bench at 10 kHz and 30 kHz (``make thd_curve``) stopped the same way at typ, where the flag switched as Ix passed half of full scale (8.96 us and 36.5 us). There the shunt did not help at 30 kHz, but the deck's KLU solver was the cause: without it both runs passed, with or without the shunt, and so did a run with trapezoidal integration and KLU. The thd deck now uses ngspice's default solver and no shunt.

@@ -577,14 +577,31 @@ test plane-points {nine distinct points, each input at -FS, 0 and +FS, from zero
 test plane-deck {one op and one ac per point, plots cleared after each} -body {
     set header /h.spice
     set root /r
-    set deck [plane_deck title /c.spice xdut.xsq f2s [plane_points sum 40e-6] /d]
+    set points [plane_points sum 40e-6]
+    set wanted {}
+    foreach point $points {
+        lappend wanted [lindex $point 0]
+    }
+    set deck [plane_deck title /c.spice xdut.xsq f2s $points /d "" "" 1e10 $wanted]
     list [llength [regexp -all -inline {\nac dec 40 1k 1g\n} $deck]] \
         [llength [regexp -all -inline {\nop\n} $deck]] \
         [llength [regexp -all -inline {destroy all} $deck]] \
         [regexp {alter iix dc = 4e-5\nalter iiy dc = -4e-5\n} $deck] \
         [regexp {wrdata /d/loop_sum_ix_plus_iy_minus.txt real\(loopgain\) imag\(loopgain\)\ndestroy all\n\.endc} $deck] \
-        [regexp {let loopgain = -v\(xdut.xsq.f2s\) / v\(xdut.xsq.brk\)} $deck]
-} -result {9 9 18 1 1 1}
+        [regexp {let loopgain = -v\(xdut.xsq.f2s\) / v\(xdut.xsq.brk\)} $deck] \
+        [regexp {\.control\noption rshunt=1e10\n} $deck]
+} -result {9 9 18 1 1 1 1}
+
+test plane-deck-path {points not wanted take only their op, as steps of the path} -body {
+    set header /h.spice
+    set root /r
+    set points [plane_points sum 40e-6]
+    set deck [plane_deck title /c.spice xdut.xsq f2s [lrange $points 0 6] /d "" "" 1e12 {sum_ix_minus_iy_minus}]
+    list [llength [regexp -all -inline {\nac dec 40 1k 1g\n} $deck]] \
+        [llength [regexp -all -inline {\nop\n} $deck]] \
+        [regexp -all {echo "flag_(\w+)} $deck] [regexp {echo "flag_sum_ix_minus_iy_minus} $deck] \
+        [regexp {option rshunt=1e12} $deck]
+} -result {1 7 1 1 1}
 
 # return ratio of a known loop, written as ngspice wrdata does (f re f im),
 # 1 kHz to 1 GHz at 40 points a decade
@@ -677,13 +694,39 @@ test comparator-closed {a loop above unit gain gives its margin} -body {
 
 test flag-levels {flag levels by point from the deck log} -body {
     write_case flags.log "flag_comparator_low = 1.2E-09\nDoing analysis\nflag_comparator_high = 3.3\n"
-    flag_levels [file join $cases flags.log] {comparator_low comparator_high}
+    flag_levels [file join $cases flags.log]
 } -result {comparator_low 1.2E-09 comparator_high 3.3}
 
-test flag-levels-garbled {a level split by another message is missing and must fail} -body {
+test flag-levels-garbled {a level split by another message is left out} -body {
     write_case flags.log "flag_comparator_low = 1.2E-09\nflag_comparator_high = 3.3Note: vc0\n"
-    flag_levels [file join $cases flags.log] {comparator_low comparator_high}
-} -returnCodes error -match glob -result {no operating point at comparator_high*}
+    dict keys [flag_levels [file join $cases flags.log]]
+} -result {comparator_low}
+
+# a point is whole with its flag on the side asked and a whole ac table
+proc whole_case {name level want {count 241}} {
+    global rundir cases
+    set rundir $cases
+    loop_case $name 100 {1e6} $count
+    point_whole [dict create $name $level] $name $want 3.3
+}
+
+test point-whole {flag on either side where none is asked, on its side where one is} -body {
+    list [whole_case pw_any 3.3 -] [whole_case pw_high 3.3 1] [whole_case pw_low 2e-9 0]
+} -result {1 1 1}
+
+test point-whole-wrong-state {a flag on the wrong side, in either order, is no whole point} -body {
+    list [whole_case pw_wrong_high 3.3 0] [whole_case pw_wrong_low 2e-9 1]
+} -result {0 0}
+
+test point-whole-missing {no flag, a garbled flag or a short ac table is no whole point} -body {
+    global rundir cases
+    set rundir $cases
+    loop_case pw_nolevel 100 {1e6}
+    list [point_whole [dict create] pw_nolevel - 3.3] \
+        [point_whole [dict create pw_nolevel 3.3Note] pw_nolevel - 3.3] \
+        [whole_case pw_short 3.3 1 100] \
+        [point_whole [dict create pw_nofile 3.3] pw_nofile - 3.3]
+} -result {0 0 0 0}
 
 test vdd-of {the supply comes from the corner header} -body {
     write_case header.spice "* slow_cold\n.temp -40\n.param vdd=2.7\n.param code=3.0\n"
