@@ -31,11 +31,12 @@ build/netlist/%.spice: cells/%.sch
 layout: $(LAYOUTS)
 
 # each run starts in an empty folder, because Magic loads a cell left there before
-build/layout/%.gds: layout/rows.tcl tools/extblock.py
+build/layout/%.gds: layout/rows.tcl tools/extblock.py tools/lef.py
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $(basename $@)).tcl > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
 	$(PYTHON_EXE) tools/extblock.py $@
+	$(PYTHON_EXE) tools/lef.py $@ $(basename $@).lef
 
 build/layout/squarer_pair/squarer_pair.gds: layout/squarer_pair.tcl
 build/layout/subtractor/subtractor.gds: layout/subtractor.tcl
@@ -140,6 +141,7 @@ tcltest:
 	tclsh tests/margin.test
 	tclsh tests/corners.test
 	tclsh tests/kit_rules.test
+	tclsh tests/lef.test
 	tclsh tests/model.test
 	tclsh tests/model_table.test
 	tclsh tests/curves.test
