@@ -1,8 +1,10 @@
-# Unit devices in one row, each in its own guard ring, wired to metal3 tracks by metal4 drops
+# Unit devices in rows, tracks in the channels between the rows
 
 namespace eval rows {
     variable pos
-    variable track
+    variable count [dict create]
+    variable pitch 200
+    variable margin 300
 }
 
 # internal units (5 nm) per file unit: "magscale 1 2" files are in internal units, others in lambda
@@ -31,121 +33,61 @@ proc rows::rect {x0 y0 x1 y1 args} {
     }
 }
 
-# Places units {name model w l} left to right from x, gap um apart; returns the next free x.
-proc rows::place {units x gap} {
-    foreach unit $units {
-        lassign $unit name model w l
-        box $x 0 $x 0
-        magic::gencell sg13g2::$model $name w $w l $l nf 1 m 1 guard 1 viagr 100
+proc rows::extent {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
 
-        # the generator leaves other units behind
-        units internal
-        select cell $name
-        set x [expr {[lindex [box values] 2] + [um $gap]}]
+# Starts an empty cell.
+proc rows::begin {cell} {
+    variable cellname $cell
+    variable units {}
+    variable nets {}
+    variable rings {}
+    variable caps {}
+    variable resistors {}
+    variable members
+    array unset members
+    load $cell -force
+    units internal
+}
+
+# One instance from the kit's generator with its lower left corner at x, 0,
+# recorded in row. Returns the next free x.
+proc rows::generate {row name device x args} {
+    variable units
+    variable members
+    box $x 0 $x 0
+    magic::gencell sg13g2::$device $name {*}$args
+    units internal
+    lassign [extent $name] x0 y0 x1
+    move_cell $name [expr {$x - $x0}] [expr {-$y0}]
+    lappend units [list $name $row]
+    lappend members($row) $name
+    return [expr {$x1 + $x - $x0}]
+}
+
+proc rows::move_cell {name dx dy} {
+    select cell $name
+    if {$dx != 0} {
+        move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]
+    }
+    if {$dy != 0} {
+        move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]
     }
     select clear
-    return $x
-}
-
-# Terminal positions of every instance, read back from the saved cells.
-proc rows::read_terminals {cell} {
-    variable pos
-    set top [slurp $cell.mag]
-    set ts [scale_of $top]
-    set pattern {use (\S+)\s+(\S+)\s+timestamp \d+\s+transform 1 0 (-?\d+) 0 1 (-?\d+)}
-    foreach {all child name tx ty} [regexp -all -inline $pattern $top] {
-        set text [slurp $child.mag]
-        set cs [scale_of $text]
-        foreach {all2 lx ly term} [regexp -all -inline {rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)} $text] {
-            set pos($name,$term) [list [expr {$ts * $tx + $cs * $lx}] [expr {$ts * $ty + $cs * $ly}]]
-        }
-    }
-}
-
-# Horizontal metal3 track for net at height y from x0 to x1.
-proc rows::track {side net y x0 x1} {
-    variable track
-    set track($side,$net) $y
-    rect [expr {$x0 - 60}] [expr {$y - 40}] [expr {$x1 + 60}] [expr {$y + 40}] metal3
-}
-
-# metal2 pad with a via2 and via3 stack, then a metal4 wire to height yt, landing on via3
-proc rows::drop {x y padw padh yt} {
-    rect [expr {$x - $padw / 2}] [expr {$y - $padh / 2}] [expr {$x + $padw / 2}] [expr {$y + $padh / 2}] metal2 via2 via3
-    rect [expr {$x - 20}] $y [expr {$x + 20}] $yt metal4
-    rect [expr {$x - 40}] [expr {$yt - 40}] [expr {$x + 40}] [expr {$yt + 40}] via3
-}
-
-# Guard ring tap at x, y on the ring's metal2 side, down to the bottom track of net
-proc rows::ring_tap {x y net} {
-    variable track
-    set yt $track(bottom,$net)
-    rect [expr {$x - 29}] [expr {$y - 60}] [expr {$x + 40}] [expr {$y + 60}] metal2 via2 via3
-    rect [expr {$x - 20}] $y [expr {$x + 20}] $yt metal4
-    rect [expr {$x - 40}] [expr {$yt - 40}] [expr {$x + 40}] [expr {$yt + 40}] via3
-}
-
-# Wires one unit's drain, source and gate to their tracks, and its guard ring to
-# its source, or to a track of its own where the bulk is another net.
-proc rows::hookup {name d g s b} {
-    variable pos
-    variable track
-    lassign $pos($name,D) x y
-    drop $x $y 48 140 $track(bottom,$d)
-    lassign $pos($name,S) x y
-    drop $x $y 48 140 $track(bottom,$s)
-    # The via stack sits 0.4 um above the gate contact, clear of the drain and
-    # source columns on short devices, and the bottom gate contact's metal2 is
-    # lengthened to the minimum area.
-    lassign $pos($name,G) x y
-    lassign $pos($name,S) sx sy
-    rect [expr {$x - 40}] $y [expr {$x + 40}] [expr {$y + 80}] metal2
-    drop $x [expr {$y + 80}] 80 80 $track(top,$g)
-    set yb [expr {2 * $sy - $y}]
-    rect [expr {$x - 25}] [expr {$yb - 110}] [expr {$x + 25}] [expr {$yb + 25}] metal2
-
-    # the ring's right side carries via1 and metal2 (viagr)
-    lassign $pos($name,S) sx sy
-    set bx [expr {$sx + 102}]
-    set by [expr {$sy + 200}]
-    if {$b eq $s} {
-        rect [expr {$sx + 20}] [expr {$by - 50}] $bx [expr {$by + 50}] metal2
-    } else {
-        ring_tap $bx $by $b
-    }
-}
-
-# metal4 strap joining a net's top and bottom tracks at x
-proc rows::strap {net x} {
-    variable track
-    set y0 $track(bottom,$net)
-    set y1 $track(top,$net)
-    rect [expr {$x - 20}] $y0 [expr {$x + 20}] $y1 metal4
-    foreach y [list $y0 $y1] {
-        rect [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}] via3
-    }
-}
-
-# port label on a net's track at x
-proc rows::pin {net side x number} {
-    variable track
-    set y $track($side,$net)
-    box [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    label $net c metal3
-
-    # port only works from the global level
-    uplevel #0 [list port make $number]
 }
 
 # Unit instances of a placement pattern: a device name gives its next finger
-# (NAME_1, NAME_2, ...), a dummy {model w l rail} gives dummyN.
+# (NAME_1, NAME_2, ...), a dummy {model w l rail} gives dummyN. The count
+# runs on over every pattern of the cell, so names never repeat.
 proc rows::interleave {pattern} {
+    variable count
     set order {}
-    set count [dict create]
     foreach device $pattern {
-        if {[lindex $device 0] eq "columns"} {
-            lappend order $device
-        } elseif {[llength $device] > 1} {
+        if {[llength $device] > 1} {
             dict incr count dummy
             lappend order [list dummy[dict get $count dummy] $device]
         } else {
@@ -156,225 +98,460 @@ proc rows::interleave {pattern} {
     return $order
 }
 
-# Starts an empty cell.
-proc rows::begin {cell} {
-    variable columns {}
-    variable nets {}
-    variable caps {}
-    variable resistors {}
-    variable cellname $cell
-    load $cell -force
-    units internal
-}
-
-# Places units from x: order is a list of {instance device}, where device is a
-# name in devices (name -> {model w l d g s b}) or a dummy {model w l rail}, or
-# {columns N}, which leaves room for N straps. Returns the next free x.
-proc rows::row {devices order gap x} {
+# Places units in row from x: order is a list of {instance device}, where
+# device is a name in devices (name -> {model w l d g s b}) or a dummy
+# {model w l rail}. With ring empty every unit gets a guard ring of its own,
+# tied to its bulk. Otherwise the units share one ring tied to the net ring:
+# a substrate ring round NMOS units, an n-well with its tie ring round PMOS.
+# Returns the next free x.
+proc rows::row {devices order gap x row {ring ""}} {
     variable nets
-    variable columns
-    set units {}
-    foreach item [concat $order [list {columns 0}]] {
+    variable rings
+    set guard [expr {$ring eq "" ? 1 : 0}]
+    set x0 $x
+    if {!$guard} {
+        set x [expr {$x + 300}]
+    }
+    foreach item $order {
         lassign $item name device
-        if {$name eq "columns"} {
-            set x [place $units $x $gap]
-            set units {}
-            for {set i 0} {$i < $device} {incr i} {
-                lappend columns [expr {$x + 400 + 200 * $i}]
-            }
-            set x [expr {$x + 200 * $device + 600}]
-            continue
-        }
         if {[dict exists $devices $device]} {
             lassign [dict get $devices $device] model w l d g s b
         } else {
             lassign $device model w l rail
             lassign [list $rail $rail $rail $rail] d g s b
         }
-        lappend units [list $name $model $w $l]
-        lappend nets [list $name $d $g $s $b]
+        set next [generate $row $name $model $x w $w l $l nf 1 m 1 guard $guard viagr 100]
+        lappend nets [list $name $d $g $s $b $guard]
+        set x [expr {$next + [um $gap]}]
     }
-    return $x
+    set x [expr {$x - [um $gap]}]
+    if {!$guard} {
+        set kind [expr {[string match *pmos $model] ? "pmos" : "nmos"}]
+        set bottom 1e9
+        set top -1e9
+        foreach item $order {
+            lassign [extent [lindex $item 0]] ux0 uy0 ux1 uy1
+            set bottom [expr {min($bottom, $uy0)}]
+            set top [expr {max($top, $uy1)}]
+        }
+        set x [expr {$x + 300}]
+        lappend rings [list $row $ring $kind $x0 [expr {$bottom - 300}] $x [expr {$top + 300}]]
+    }
+    return [expr {$x + 200}]
 }
 
-# MIM capacitor w x l um with its lower left corner at x, y = 0: the top plate (first
-# terminal) leaves upwards on TopMetal1, the bottom plate to the right on Metal5.
-proc rows::cap {name w l top bottom x} {
+# Ring through contact centres x0, y0, x1, y1 with via1 on its left side. Its
+# diffusion is drawn 0.36 um wide, because the minimum one gives a thick-oxide
+# strip of 0.84 um where the ring runs clear of the units (TGO.f asks 0.86 um).
+proc rows::draw_ring {kind x0 y0 x1 y1} {
+    if {$kind eq "pmos"} {
+        set types {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62}
+    } else {
+        set types {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
+    }
+    set parameters [dict merge $sg13g2::ruleset $types {viagl 100 full_metal 1 diff_width 0.36}]
+    tech unlock *
+    set cx [expr {($x0 + $x1) / 2}]
+    set cy [expr {($y0 + $y1) / 2}]
+    box $cx $cy $cx $cy
+    sg13g2::guard_ring [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}] $parameters
+    if {$kind eq "pmos"} {
+        rect $x0 $y0 $x1 $y1 nwell
+    }
+    units internal
+}
+
+# MIM capacitor array of nx by ny w x l um units in row from x: the top plate
+# (first terminal) leaves upwards, the bottom plate downwards. Returns the next free x.
+proc rows::cap {name w l top bottom x row {nx 1} {ny 1}} {
     variable caps
-    box $x 0 $x 0
-    magic::gencell sg13g2::cap_cmim $name w $w l $l
-    units internal
     lappend caps [list $name $top $bottom]
-    select cell $name
-    set x [lindex [box values] 2]
-    select clear
-    return $x
+    return [generate $row $name cap_cmim $x w $w l $l nx $nx ny $ny]
 }
 
-# p+ poly resistor w x l um at x, its body (guard ring) on a net of its own
-proc rows::res {name w l top bottom body x} {
+# p+ poly resistor w x l um in row from x, its body (guard ring) on a net of its own
+proc rows::res {name w l top bottom body x row} {
     variable resistors
-    box $x 0 $x 0
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0 viagr 100
-    units internal
     lappend resistors [list $name $top $bottom $body]
-    select cell $name
-    set x [lindex [box values] 2]
-    select clear
-    return $x
+    return [generate $row $name rppd $x w $w l $l bar 0 viagr 100]
 }
 
-# A resistor's top contact leaves upwards like a gate, its bottom contact and ring downwards.
-proc rows::hookup_res {name top bottom body} {
+# Terminal positions of every instance, read back from the saved cells.
+proc rows::read_terminals {cell} {
     variable pos
-    variable track
-    lassign $pos($name,R1) x y
-    drop $x $y 80 80 $track(top,$top)
-    lassign $pos($name,R2) x y
-    drop $x $y 80 80 $track(bottom,$bottom)
-    ring_tap [expr {$x + 162}] $y $body
+    array unset pos
+    set top [slurp $cell.mag]
+    set ts [scale_of $top]
+    set pattern {use (\S+)\s+(\S+)\s+timestamp \d+\s+transform 1 0 (-?\d+) 0 1 (-?\d+)}
+    foreach {all child name tx ty} [regexp -all -inline $pattern $top] {
+        set text [slurp $child.mag]
+        set cs [scale_of $text]
+        foreach {all2 lx ly term} [regexp -all -inline {rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)} $text] {
+            lappend pos($name,$term) [list [expr {$ts * $tx + $cs * $lx}] [expr {$ts * $ty + $cs * $ly}]]
+        }
+    }
 }
 
-# Wires the caps' plates: TopMetal1 up to a Metal5 landing above the cap, Metal5 out to the
-# right; both continue on metal4 from a via4 stack.
-proc rows::hookup_cap {name top bottom} {
+proc rows::at {name term} {
     variable pos
-    variable track
-    lassign $pos($name,C1) cx cy
-    lassign $pos($name,C2) bx by
-    set ylanding [expr {$cy + 2 * ($bx - $cx) + 800}]
-    rect [expr {$cx - 400}] $cy [expr {$cx + 400}] [expr {$ylanding + 400}] metal6
-    rect [expr {$cx - 300}] [expr {$ylanding - 300}] [expr {$cx + 300}] [expr {$ylanding + 300}] via5
-    rect [expr {$cx - 300}] [expr {$ylanding - 300}] [expr {$cx + 300}] [expr {$ylanding + 300}] via4
-    rect [expr {$cx - 20}] $ylanding [expr {$cx + 20}] $track(top,$top) metal4
-    rect [expr {$cx - 40}] [expr {$track(top,$top) - 40}] [expr {$cx + 40}] [expr {$track(top,$top) + 40}] via3
+    return [lindex $pos($name,$term) 0]
+}
 
+# Records a metal4 wire of net from a pin at x, y to its track in slot (2c + 1
+# from the row above channel c, 2c from the row below). The pin end carries a
+# pad given as {width height layers}.
+proc rows::tap {net x y slot pad} {
+    variable taps
+    lappend taps [list $net $x $y $slot $pad]
+}
+
+# Wiring of one unit: drain, source and ring tap to the channel below the
+# row, gate to the channel above.
+proc rows::unit_taps {name row d g s b guard} {
+    lassign [at $name D] x y
+    tap $d $x $y [expr {2 * $row + 1}] {48 140 {metal2 via2 via3}}
+    lassign [at $name S] sx sy
+    tap $s $sx $sy [expr {2 * $row + 1}] {48 140 {metal2 via2 via3}}
+
+    # The via stack sits 0.4 um above the gate contact, clear of the drain and
+    # source columns on short devices, and the bottom gate contact's metal2 is
+    # lengthened to the minimum area.
+    lassign [at $name G] x y
+    rect [expr {$x - 40}] $y [expr {$x + 40}] [expr {$y + 80}] metal2
+    tap $g $x [expr {$y + 80}] [expr {2 * $row + 2}] {80 80 {metal2 via2 via3}}
+    set yb [expr {2 * $sy - $y}]
+    rect [expr {$x - 25}] [expr {$yb - 110}] [expr {$x + 25}] [expr {$yb + 25}] metal2
+
+    # an own ring's right side carries via1 and metal2 (viagr)
+    if {$guard} {
+        set bx [expr {$sx + 102}]
+        set by [expr {$sy + 200}]
+        if {$b eq $s} {
+            rect [expr {$sx + 20}] [expr {$by - 50}] $bx [expr {$by + 50}] metal2
+        } else {
+            rect [expr {$bx - 29}] [expr {$by - 60}] [expr {$bx + 40}] [expr {$by + 60}] metal2
+            tap $b $bx $by [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
+        }
+    }
+}
+
+# A capacitor's top plate rises on TopMetal1 from its highest unit to a
+# landing clear of the array, its bottom plate leaves its lowest right unit
+# on Metal5; both go on as metal4.
+proc rows::cap_taps {name top bottom row} {
+    variable pos
+    set plates {}
+    set bottoms {}
+    foreach key [array names pos $name,C*] {
+        foreach point $pos($key) {
+            lappend [expr {[string match $name,C1* $key] ? "plates" : "bottoms"}] $point
+        }
+    }
+    join_plates $plates metal6 400 0
+    join_plates $bottoms metal5 200 1
+    lassign [lindex [lsort -integer -decreasing -index 1 [lsort -integer -index 0 $plates]] 0] cx cy
+    set landing [expr {[lindex [extent $name] 3] + 800}]
+    rect [expr {$cx - 400}] $cy [expr {$cx + 400}] [expr {$landing + 400}] metal6
+    rect [expr {$cx - 300}] [expr {$landing - 300}] [expr {$cx + 300}] [expr {$landing + 300}] via5
+    tap $top $cx $landing [expr {2 * $row + 2}] {600 600 via4}
+
+    lassign [lindex [lsort -integer -index 1 [lsort -integer -decreasing -index 0 $bottoms]] 0] bx by
     set xout [expr {$bx + 600}]
     rect $bx [expr {$by - 200}] [expr {$xout + 200}] [expr {$by + 200}] metal5
-    rect [expr {$xout - 100}] [expr {$by - 100}] [expr {$xout + 100}] [expr {$by + 100}] via4
-    rect [expr {$xout - 20}] $by [expr {$xout + 20}] $track(bottom,$bottom) metal4
-    rect [expr {$xout - 40}] [expr {$track(bottom,$bottom) - 40}] [expr {$xout + 40}] [expr {$track(bottom,$bottom) + 40}] via3
+    tap $bottom $xout $by [expr {2 * $row + 1}] {200 200 via4}
 }
 
-# Tracks, wiring, straps and ports; then saves the cell and writes its GDS.
+# Joins the units of an array along each row of points, and the rows along
+# the first (or with last 1 the last) column.
+proc rows::join_plates {points layer half last} {
+    if {[llength $points] < 2} {
+        return
+    }
+    set xs [lmap point $points {lindex $point 0}]
+    set ys [lmap point $points {lindex $point 1}]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    foreach y [lsort -unique -integer $ys] {
+        rect $x0 [expr {$y - $half}] $x1 [expr {$y + $half}] $layer
+    }
+    set x [expr {$last ? $x1 : $x0}]
+    rect [expr {$x - $half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $half}] [tcl::mathfunc::max {*}$ys] $layer
+}
+
+# Moves every instance of row by dy.
+proc rows::shift {row dy} {
+    variable members
+    foreach name $members($row) {
+        move_cell $name 0 $dy
+    }
+}
+
+# Rows stacked from the bottom with room for their channels; then rings,
+# tracks, wiring, straps and ports, and the cell is saved and written as GDS.
 proc rows::finish {ports} {
-    variable columns
-    variable pos
-    variable track
+    variable cellname
+    variable units
     variable nets
+    variable rings
     variable caps
     variable resistors
-    variable cellname
+    variable members
+    variable pitch
+    variable margin
+    variable taps {}
+
+    # nets leaving each row downwards and upwards
+    set count 0
+    foreach item $units {
+        set count [expr {max($count, [lindex $item 1] + 1)}]
+    }
+    for {set row 0} {$row <= $count} {incr row} {
+        set down($row) {}
+        set up($row) {}
+    }
+    foreach item $nets {
+        lassign $item name d g s b guard
+        set row [row_of $name]
+        lappend down($row) $d $s
+        if {$guard && $b ne $s} {
+            lappend down($row) $b
+        }
+        lappend up($row) $g
+    }
+    foreach item $rings {
+        lassign $item row net
+        lappend down($row) $net
+    }
+    foreach item $resistors {
+        lassign $item name top bottom body
+        set row [row_of $name]
+        lappend up($row) $top
+        lappend down($row) $bottom $body
+    }
+    foreach item $caps {
+        lassign $item name top bottom
+        set row [row_of $name]
+        lappend up($row) $top
+        lappend down($row) $bottom
+    }
+
+    # Channel c lies under row c. The nets rising from the row below take its
+    # lower tracks (slot 2c) and the nets falling from the row above its upper
+    # ones (slot 2c + 1), so that no two wires overlap. A net that does both
+    # gets a track in each slot, joined by a strap.
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set lower [expr {$channel > 0 ? [lsort -unique $up([expr {$channel - 1}])] : {}}]
+        set upper [lsort -unique $down($channel)]
+        set tracks($channel) [concat [lmap net $lower {list [expr {2 * $channel}] $net}] \
+            [lmap net $upper {list [expr {2 * $channel + 1}] $net}]]
+    }
+
+    # stack the rows
+    set y 0
+    for {set row 0} {$row <= $count} {incr row} {
+        set base($row) [expr {$y + $margin}]
+        set y [expr {$base($row) + $pitch * max(0, [llength $tracks($row)] - 1) + $margin}]
+        if {$row == $count} {
+            break
+        }
+        set bottom 1e9
+        set top -1e9
+        foreach name $members($row) {
+            lassign [extent $name] x0 y0 x1 y1
+            if {[lsearch -index 0 $caps $name] >= 0} {
+                set y1 [expr {$y1 + 1200}]
+            }
+            set bottom [expr {min($bottom, $y0)}]
+            set top [expr {max($top, $y1)}]
+        }
+        foreach item $rings {
+            lassign $item ringrow net kind x0 y0 x1 y1
+            if {$ringrow == $row} {
+                set bottom [expr {min($bottom, $y0 - 200)}]
+                set top [expr {max($top, $y1 + 200)}]
+            }
+        }
+        set dy($row) [expr {$y - $bottom}]
+        shift $row $dy($row)
+        set y [expr {$top + $dy($row)}]
+    }
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set index 0
+        foreach item $tracks($channel) {
+            lassign $item slot net
+            set track($slot,$net) [expr {$base($channel) + $pitch * $index}]
+            incr index
+        }
+    }
+
+    # shared rings
+    foreach item $rings {
+        lassign $item row net kind x0 y0 x1 y1
+        draw_ring $kind $x0 [expr {$y0 + $dy($row)}] $x1 [expr {$y1 + $dy($row)}]
+    }
     save $cellname
     writeall force
     read_terminals $cellname
 
-    # extent of every net on each side
-    set ytop 0
+    # pins
     foreach item $nets {
-        lassign $item name d g s b
-        set sx [lindex $pos($name,S) 0]
-        set taps [list bottom $d [lindex $pos($name,D) 0] bottom $s $sx top $g [lindex $pos($name,G) 0]]
-        if {$b ne $s} {
-            lappend taps bottom $b [expr {$sx + 102}]
-        }
-        foreach {side net x} $taps {
-            dict lappend span $side,$net $x
-        }
-        set ytop [expr {max($ytop, [lindex $pos($name,G) 1])}]
+        lassign $item name d g s b guard
+        unit_taps $name [row_of $name] $d $g $s $b $guard
+    }
+    foreach item $rings {
+        lassign $item row net kind x0 y0 x1 y1
+        set y [expr {$y0 + $dy($row) + 200}]
+        rect [expr {$x0 - 29}] [expr {$y - 60}] [expr {$x0 + 40}] [expr {$y + 60}] metal2
+        tap $net $x0 $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
     }
     foreach item $resistors {
         lassign $item name top bottom body
-        lassign $pos($name,R1) x1 y1
-        lassign $pos($name,R2) x2 y2
-        dict lappend span top,$top $x1
-        dict lappend span bottom,$bottom $x2
-        dict lappend span bottom,$body [expr {$x2 + 162}]
-        set ytop [expr {max($ytop, $y1)}]
+        set row [row_of $name]
+        lassign [at $name R1] x y
+        tap $top $x $y [expr {2 * $row + 2}] {80 80 {metal2 via2 via3}}
+        lassign [at $name R2] x y
+        tap $bottom $x $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
+        rect [expr {$x + 133}] [expr {$y - 60}] [expr {$x + 202}] [expr {$y + 60}] metal2
+        tap $body [expr {$x + 162}] $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
     }
     foreach item $caps {
-        lassign $item name top bottom
-        lassign $pos($name,C1) cx cy
-        lassign $pos($name,C2) bx by
-        dict lappend span top,$top $cx
-        dict lappend span bottom,$bottom [expr {$bx + 600}]
-        set ytop [expr {max($ytop, $cy + 2 * ($bx - $cx) + 1200)}]
+        cap_taps {*}$item [row_of [lindex $item 0]]
     }
 
-    # Each track runs only over its own pins, because a track along the whole
-    # cell put 0.7 pF on every net and cost the s2 loops 50 degrees. A net with
-    # both a top and a bottom track is strapped in the free column that adds
-    # the least track, or else in a column left of the cell.
-    set keys [lsort [dict keys $span]]
-    set left 0
-    set straps [dict create]
-    foreach key $keys {
-        lassign [split $key ,] side net
-        if {$side ne "top" || ![dict exists $span bottom,$net]} {
-            continue
-        }
-        set xs [concat [dict get $span top,$net] [dict get $span bottom,$net]]
-        set x0 [tcl::mathfunc::min {*}$xs]
-        set x1 [tcl::mathfunc::max {*}$xs]
-        set best -1
-        set cost [expr {$x1 + 400 + 200 * ($left + 1)}]
-        foreach column $columns {
-            set extra [expr {max($x1, $column) - min($x0, $column) - ($x1 - $x0)}]
-            if {$extra < $cost} {
-                set best $column
-                set cost $extra
+    # metal4 wires, and the extent of every track
+    set wires {}
+    foreach item $taps {
+        lassign $item net x y slot pad
+        set yt $track($slot,$net)
+        set half [expr {max(40, [lindex $pad 0] / 2)}]
+        lappend wires [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $half]
+        dict lappend span $slot,$net $x
+    }
+
+    # A net on several tracks is joined by a metal4 strap at the free x
+    # nearest the middle of its pins.
+    set straps {}
+    foreach net [lsort -unique [lmap item $taps {lindex $item 0}]] {
+        set slots {}
+        set xs {}
+        dict for {key value} $span {
+            lassign [split $key ,] slot name
+            if {$name eq $net} {
+                lappend slots $slot
+                lappend xs {*}$value
             }
         }
-        if {$best < 0} {
-            incr left
-            dict set straps $net [expr {-400 - 200 * $left}]
-        } else {
-            dict set straps $net $best
-            set columns [lsearch -all -inline -not -exact $columns $best]
+        if {[llength $slots] < 2} {
+            continue
+        }
+        set ys [lmap slot $slots {set track($slot,$net)}]
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+        for {set step 0} {$step < 100000} {incr step 20} {
+            set x [expr {$middle + ($step % 40 ? $step : -$step)}]
+            if {[clear $wires $x $y0 $y1]} {
+                break
+            }
+        }
+        lappend wires [list $net $x $y0 $y1 40]
+        lappend straps [list $net $x $slots]
+        foreach slot $slots {
+            dict lappend span $slot,$net $x
         }
     }
-    set bottom 0
-    set top 0
-    foreach key $keys {
-        lassign [split $key ,] side net
-        set xs [dict get $span $key]
-        if {[dict exists $straps $net]} {
-            lappend xs [dict get $straps $net]
-        }
+    set bridges [conflicts $wires]
+
+    # draw
+    dict for {key xs} $span {
+        lassign [split $key ,] slot net
+        set y $track($slot,$net)
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
-        if {$side eq "bottom"} {
-            set y [expr {-600 - 320 * $bottom}]
-            incr bottom
-        } else {
-            set y [expr {$ytop + 600 + 320 * $top}]
-            incr top
+        rect [expr {$x0 - 60}] [expr {$y - 40}] [expr {$x1 + 60}] [expr {$y + 40}] metal3
+        set start($net) [list $x0 $y]
+    }
+    foreach item $taps {
+        lassign $item net x y slot pad
+        lassign $pad width height layers
+        rect [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}] {*}$layers
+        set yt $track($slot,$net)
+        rect [expr {$x - 20}] $y [expr {$x + 20}] $yt metal4
+        rect [expr {$x - 40}] [expr {$yt - 40}] [expr {$x + 40}] [expr {$yt + 40}] via3
+    }
+    foreach item $bridges {
+        rect {*}$item metal4
+    }
+    foreach item $straps {
+        lassign $item net x slots
+        set ys [lmap slot $slots {set track($slot,$net)}]
+        rect [expr {$x - 20}] [tcl::mathfunc::min {*}$ys] [expr {$x + 20}] [tcl::mathfunc::max {*}$ys] metal4
+        foreach y $ys {
+            rect [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}] via3
         }
-        track $side $net $y $x0 $x1
-        set start($side,$net) $x0
     }
 
-    # wire
-    foreach item $nets {
-        hookup {*}$item
-    }
-    foreach item $caps {
-        hookup_cap {*}$item
-    }
-    foreach item $resistors {
-        hookup_res {*}$item
-    }
-    dict for {net x} $straps {
-        strap $net $x
-    }
-
-    # ports at the left end of their tracks
+    # ports at the left end of a track
     set number 1
     foreach net $ports {
-        set side [expr {[info exists track(bottom,$net)] ? "bottom" : "top"}]
-        pin $net $side $start($side,$net) $number
+        lassign $start($net) x y
+        box [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+        label $net c metal3
+
+        # port only works from the global level
+        uplevel #0 [list port make $number]
         incr number
     }
     save $cellname
     gds write $cellname.gds
+}
+
+proc rows::row_of {name} {
+    variable units
+    foreach item $units {
+        if {[lindex $item 0] eq $name} {
+            return [lindex $item 1]
+        }
+    }
+    error "no unit $name"
+}
+
+# True when a metal4 strap at x from y0 to y1 keeps its spacing to every wire.
+proc rows::clear {wires x y0 y1} {
+    foreach wire $wires {
+        lassign $wire other wx wy0 wy1 half
+        if {abs($wx - $x) < $half + 90 && $wy0 < $y1 + 90 && $wy1 > $y0 - 90} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Fails on two metal4 wires of different nets that come too close. Two of
+# one net that close get a bridge, returned as a rectangle, to fill the notch.
+proc rows::conflicts {wires} {
+    set bridges {}
+    set sorted [lsort -integer -index 1 $wires]
+    set length [llength $sorted]
+    for {set i 0} {$i < $length} {incr i} {
+        lassign [lindex $sorted $i] net x y0 y1 half
+        for {set j [expr {$i + 1}]} {$j < $length} {incr j} {
+            lassign [lindex $sorted $j] other wx wy0 wy1 otherhalf
+            if {$wx - $x >= 800} {
+                break
+            }
+            if {$wx - $x >= $half + $otherhalf + 50 || $wy0 >= $y1 + 90 || $wy1 <= $y0 - 90} {
+                continue
+            }
+            if {$net ne $other} {
+                error "metal4 of $net and $other too close: [lindex $sorted $i] [lindex $sorted $j]"
+            }
+            set bottom [expr {max($y0, $wy0) - 40}]
+            set top [expr {min($y1, $wy1) + 40}]
+            if {$top > $bottom} {
+                lappend bridges [list [expr {$x - 20}] $bottom [expr {$wx + 20}] $top]
+            }
+        }
+    }
+    return $bridges
 }
