@@ -121,7 +121,7 @@ proc rows::row {devices order gap x row {ring ""}} {
             lassign [list $rail $rail $rail $rail] d g s b
         }
         set next [generate $row $name $model $x w $w l $l nf 1 m 1 guard $guard viagr 100]
-        lappend nets [list $name $d $g $s $b $guard]
+        lappend nets [list $name $d $g $s $b $guard $w]
         set x [expr {$next + [um $gap]}]
     }
     set x [expr {$x - [um $gap]}]
@@ -207,11 +207,14 @@ proc rows::tap {net x y slot pad} {
 
 # Wiring of one unit: drain, source and ring tap to the channel below the
 # row, gate to the channel above.
-proc rows::unit_taps {name row d g s b guard} {
+proc rows::unit_taps {name row d g s b guard w} {
+    # On a unit narrower than 1 um the gate contacts' metal2 comes within
+    # 0.3 um of the drain and source pads, so those move 30 nm outwards.
+    set shift [expr {$w < 1 ? 6 : 0}]
     lassign [at $name D] x y
-    tap $d $x $y [expr {2 * $row + 1}] {48 140 {metal2 via2 via3}}
+    tap $d [expr {$x - $shift}] $y [expr {2 * $row + 1}] {48 140 {metal2 via2 via3}}
     lassign [at $name S] sx sy
-    tap $s $sx $sy [expr {2 * $row + 1}] {48 140 {metal2 via2 via3}}
+    tap $s [expr {$sx + $shift}] $sy [expr {2 * $row + 1}] {48 140 {metal2 via2 via3}}
 
     # The via stack sits 0.4 um above the gate contact, clear of the drain and
     # source columns on short devices, and the bottom gate contact's metal2 is
@@ -222,13 +225,15 @@ proc rows::unit_taps {name row d g s b guard} {
     set yb [expr {2 * $sy - $y}]
     rect [expr {$x - 25}] [expr {$yb - 110}] [expr {$x + 25}] [expr {$yb + 25}] metal2
 
-    # an own ring's right side carries via1 and metal2 (viagr)
+    # An own ring's right side carries via1 and metal2 (viagr). The link to
+    # the source stays within a narrow unit's source column.
     if {$guard} {
         set bx [expr {$sx + 102}]
-        set by [expr {$sy + 200}]
         if {$b eq $s} {
+            set by [expr {$sy + min(200, round(100 * $w) - 50)}]
             rect [expr {$sx + 20}] [expr {$by - 50}] $bx [expr {$by + 50}] metal2
         } else {
+            set by [expr {$sy + 200}]
             rect [expr {$bx - 29}] [expr {$by - 60}] [expr {$bx + 40}] [expr {$by + 60}] metal2
             tap $b $bx $by [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
         }
@@ -310,7 +315,7 @@ proc rows::finish {ports} {
         set up($row) {}
     }
     foreach item $nets {
-        lassign $item name d g s b guard
+        lassign $item name d g s b guard w
         set row [row_of $name]
         lappend down($row) $d $s
         if {$guard && $b ne $s} {
@@ -395,8 +400,8 @@ proc rows::finish {ports} {
 
     # pins
     foreach item $nets {
-        lassign $item name d g s b guard
-        unit_taps $name [row_of $name] $d $g $s $b $guard
+        lassign $item name d g s b guard w
+        unit_taps $name [row_of $name] $d $g $s $b $guard $w
     }
     foreach item $rings {
         lassign $item row net kind x0 y0 x1 y1
