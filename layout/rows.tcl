@@ -3,7 +3,8 @@
 namespace eval rows {
     variable pos
     variable count [dict create]
-    variable pitch 200
+    variable dry 0
+    variable pitch 140
     variable margin 300
 }
 
@@ -27,6 +28,10 @@ proc rows::um {value} {
 }
 
 proc rows::rect {x0 y0 x1 y1 args} {
+    variable dry
+    if {$dry} {
+        return
+    }
     box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
     foreach layer $args {
         paint $layer
@@ -241,8 +246,9 @@ proc rows::unit_taps {name row d g s b guard w} {
 }
 
 # A capacitor's top plate rises on TopMetal1 from its highest unit to a
-# landing clear of the array, its bottom plate leaves its lowest right unit
-# on Metal5; both go on as metal4.
+# landing clear of the array, and goes on as metal4. Its bottom plate drops
+# on metal4 from a via4 in the Metal5 border of its lowest right unit, so no
+# Metal5 leaves the array.
 proc rows::cap_taps {name top bottom row} {
     variable pos
     set plates {}
@@ -253,17 +259,16 @@ proc rows::cap_taps {name top bottom row} {
         }
     }
     join_plates $plates metal6 400 0
-    join_plates $bottoms metal5 200 1
+    join_plates $bottoms metal5 100 1
     lassign [lindex [lsort -integer -decreasing -index 1 [lsort -integer -index 0 $plates]] 0] cx cy
     set landing [expr {[lindex [extent $name] 3] + 800}]
     rect [expr {$cx - 400}] $cy [expr {$cx + 400}] [expr {$landing + 400}] metal6
     rect [expr {$cx - 300}] [expr {$landing - 300}] [expr {$cx + 300}] [expr {$landing + 300}] via5
     tap $top $cx $landing [expr {2 * $row + 2}] {600 600 via4}
 
+    # the C2 label sits 0.1 um inside the plate's right edge
     lassign [lindex [lsort -integer -index 1 [lsort -integer -decreasing -index 0 $bottoms]] 0] bx by
-    set xout [expr {$bx + 600}]
-    rect $bx [expr {$by - 200}] [expr {$xout + 200}] [expr {$by + 200}] metal5
-    tap $bottom $xout $by [expr {2 * $row + 1}] {200 200 via4}
+    tap $bottom [expr {$bx + 40}] $by [expr {2 * $row + 1}] {70 70 via4}
 }
 
 # Joins the units of an array along each row of points, and the rows along
@@ -305,57 +310,64 @@ proc rows::finish {ports} {
     variable margin
     variable taps {}
 
-    # nets leaving each row downwards and upwards
     set count 0
     foreach item $units {
         set count [expr {max($count, [lindex $item 1] + 1)}]
     }
-    for {set row 0} {$row <= $count} {incr row} {
-        set down($row) {}
-        set up($row) {}
+    for {set row 0} {$row < $count} {incr row} {
+        set dy($row) 0
     }
-    foreach item $nets {
-        lassign $item name d g s b guard w
-        set row [row_of $name]
-        lappend down($row) $d $s
-        if {$guard && $b ne $s} {
-            lappend down($row) $b
-        }
-        lappend up($row) $g
+
+    # Pins are found once before the rows are stacked, for the x reach of
+    # every net, from which the tracks are packed into lanes.
+    save $cellname
+    writeall force
+    read_terminals $cellname
+    variable dry 1
+    all_taps [array get dy]
+    set dry 0
+    foreach item $taps {
+        lassign $item net x y slot
+        dict lappend reach $net $x
+        dict lappend slotnets $slot $net
     }
-    foreach item $rings {
-        lassign $item row net
-        lappend down($row) $net
-    }
-    foreach item $resistors {
-        lassign $item name top bottom body
-        set row [row_of $name]
-        lappend up($row) $top
-        lappend down($row) $bottom $body
-    }
-    foreach item $caps {
-        lassign $item name top bottom
-        set row [row_of $name]
-        lappend up($row) $top
-        lappend down($row) $bottom
+    dict for {net xs} $reach {
+        set range($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
 
     # Channel c lies under row c. The nets rising from the row below take its
-    # lower tracks (slot 2c) and the nets falling from the row above its upper
+    # lower lanes (slot 2c) and the nets falling from the row above its upper
     # ones (slot 2c + 1), so that no two wires overlap. A net that does both
-    # gets a track in each slot, joined by a strap.
+    # gets a track in each slot, joined by a strap. Nets whose reaches do not
+    # overlap share a lane.
     for {set channel 0} {$channel <= $count} {incr channel} {
-        set lower [expr {$channel > 0 ? [lsort -unique $up([expr {$channel - 1}])] : {}}]
-        set upper [lsort -unique $down($channel)]
-        set tracks($channel) [concat [lmap net $lower {list [expr {2 * $channel}] $net}] \
-            [lmap net $upper {list [expr {2 * $channel + 1}] $net}]]
+        set used 0
+        foreach slot [list [expr {2 * $channel}] [expr {2 * $channel + 1}]] {
+            set names [expr {[dict exists $slotnets $slot] ? [lsort -unique [dict get $slotnets $slot]] : {}}]
+            set ends {}
+            foreach net [lsort -command [list rows::by_start [array get range]] $names] {
+                lassign $range($net) x0 x1
+                set lane 0
+                while {$lane < [llength $ends] && [lindex $ends $lane] > $x0 - 250} {
+                    incr lane
+                }
+                if {$lane == [llength $ends]} {
+                    lappend ends $x1
+                } else {
+                    lset ends $lane $x1
+                }
+                set lanes($slot,$net) [expr {$used + $lane}]
+            }
+            incr used [llength $ends]
+        }
+        set size($channel) $used
     }
 
     # stack the rows
     set y 0
     for {set row 0} {$row <= $count} {incr row} {
         set base($row) [expr {$y + $margin}]
-        set y [expr {$base($row) + $pitch * max(0, [llength $tracks($row)] - 1) + $margin}]
+        set y [expr {$base($row) + $pitch * max(0, $size($row) - 1) + $margin}]
         if {$row == $count} {
             break
         }
@@ -380,13 +392,9 @@ proc rows::finish {ports} {
         shift $row $dy($row)
         set y [expr {$top + $dy($row)}]
     }
-    for {set channel 0} {$channel <= $count} {incr channel} {
-        set index 0
-        foreach item $tracks($channel) {
-            lassign $item slot net
-            set track($slot,$net) [expr {$base($channel) + $pitch * $index}]
-            incr index
-        }
+    foreach key [array names lanes] {
+        lassign [split $key ,] slot net
+        set track($key) [expr {$base([expr {$slot / 2}]) + $pitch * $lanes($key)}]
     }
 
     # shared rings
@@ -397,31 +405,8 @@ proc rows::finish {ports} {
     save $cellname
     writeall force
     read_terminals $cellname
-
-    # pins
-    foreach item $nets {
-        lassign $item name d g s b guard w
-        unit_taps $name [row_of $name] $d $g $s $b $guard $w
-    }
-    foreach item $rings {
-        lassign $item row net kind x0 y0 x1 y1
-        set y [expr {$y0 + $dy($row) + 200}]
-        rect [expr {$x0 - 29}] [expr {$y - 60}] [expr {$x0 + 40}] [expr {$y + 60}] metal2
-        tap $net $x0 $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
-    }
-    foreach item $resistors {
-        lassign $item name top bottom body
-        set row [row_of $name]
-        lassign [at $name R1] x y
-        tap $top $x $y [expr {2 * $row + 2}] {80 80 {metal2 via2 via3}}
-        lassign [at $name R2] x y
-        tap $bottom $x $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
-        rect [expr {$x + 133}] [expr {$y - 60}] [expr {$x + 202}] [expr {$y + 60}] metal2
-        tap $body [expr {$x + 162}] $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
-    }
-    foreach item $caps {
-        cap_taps {*}$item [row_of [lindex $item 0]]
-    }
+    set taps {}
+    all_taps [array get dy]
 
     # metal4 wires, and the extent of every track
     set wires {}
@@ -452,12 +437,21 @@ proc rows::finish {ports} {
         set ys [lmap slot $slots {set track($slot,$net)}]
         set y0 [tcl::mathfunc::min {*}$ys]
         set y1 [tcl::mathfunc::max {*}$ys]
-        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-        for {set step 0} {$step < 100000} {incr step 20} {
-            set x [expr {$middle + ($step % 40 ? $step : -$step)}]
-            if {[clear $wires $x $y0 $y1]} {
+        lassign $range($net) left right
+        set middle [expr {($left + $right) / 2}]
+        set x ""
+        for {set step 0} {$step <= $right - $left} {incr step 20} {
+            foreach candidate [list [expr {$middle + $step}] [expr {$middle - $step}]] {
+                if {$x eq "" && $candidate >= $left && $candidate <= $right && [clear $wires $candidate $y0 $y1]} {
+                    set x $candidate
+                }
+            }
+            if {$x ne ""} {
                 break
             }
+        }
+        if {$x eq ""} {
+            error "no free column for the strap of $net"
         }
         lappend wires [list $net $x $y0 $y1 40]
         lappend straps [list $net $x $slots]
@@ -509,6 +503,42 @@ proc rows::finish {ports} {
     }
     save $cellname
     gds write $cellname.gds
+}
+
+# Every pin's tap, with each row's shift dy.
+proc rows::all_taps {shifts} {
+    variable nets
+    variable rings
+    variable resistors
+    variable caps
+    foreach item $nets {
+        lassign $item name d g s b guard w
+        unit_taps $name [row_of $name] $d $g $s $b $guard $w
+    }
+    foreach item $rings {
+        lassign $item row net kind x0 y0 x1 y1
+        set y [expr {$y0 + [dict get $shifts $row] + 200}]
+        rect [expr {$x0 - 29}] [expr {$y - 60}] [expr {$x0 + 40}] [expr {$y + 60}] metal2
+        tap $net $x0 $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
+    }
+    foreach item $resistors {
+        lassign $item name top bottom body
+        set row [row_of $name]
+        lassign [at $name R1] x y
+        tap $top $x $y [expr {2 * $row + 2}] {80 80 {metal2 via2 via3}}
+        lassign [at $name R2] x y
+        tap $bottom $x $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
+        rect [expr {$x + 133}] [expr {$y - 60}] [expr {$x + 202}] [expr {$y + 60}] metal2
+        tap $body [expr {$x + 162}] $y [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
+    }
+    foreach item $caps {
+        cap_taps {*}$item [row_of [lindex $item 0]]
+    }
+}
+
+# lsort order of nets by the left end of their reach
+proc rows::by_start {ranges first second} {
+    expr {[lindex [dict get $ranges $first] 0] - [lindex [dict get $ranges $second] 0]}
 }
 
 proc rows::row_of {name} {
