@@ -53,6 +53,7 @@ proc rows::begin {cell} {
     variable rings {}
     variable caps {}
     variable resistors {}
+    variable chains {}
     variable members
     array unset members
     load $cell -force
@@ -149,10 +150,16 @@ proc rows::row {devices order gap x row {ring ""}} {
 # diffusion is drawn 0.36 um wide, because the minimum one gives a thick-oxide
 # strip of 0.84 um where the ring runs clear of the units (TGO.f asks 0.86 um).
 proc rows::draw_ring {kind x0 y0 x1 y1} {
-    if {$kind eq "pmos"} {
-        set types {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62}
-    } else {
-        set types {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
+    switch $kind {
+        pmos {
+            set types {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62}
+        }
+        nmos {
+            set types {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
+        }
+        default {
+            set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+        }
     }
     set parameters [dict merge $sg13g2::ruleset $types {viagl 100 full_metal 1 diff_width 0.36}]
     tech unlock *
@@ -179,6 +186,25 @@ proc rows::res {name w l top bottom body x row} {
     variable resistors
     lappend resistors [list $name $top $bottom $body]
     return [generate $row $name rppd $x w $w l $l bar 0 viagr 100]
+}
+
+# Series chain of count p+ poly pieces w x l um in row from x, joined end to
+# end on metal2 inside one substrate ring tied to body, so only its two ends
+# reach tracks: top at the first piece's upper end, bottom at the last
+# piece's free end (upper for an even count). Returns the next free x.
+proc rows::chain {name count w l top bottom body x row} {
+    variable chains
+    variable rings
+    set x0 $x
+    set x [expr {$x + 300}]
+    for {set piece 1} {$piece <= $count} {incr piece} {
+        set x [expr {[generate $row ${name}_$piece rppd $x w $w l $l guard 0 bar 0] + 120}]
+    }
+    set x [expr {$x - 120 + 300}]
+    lassign [extent ${name}_1] px0 y0 px1 y1
+    lappend rings [list $row $body res $x0 [expr {$y0 - 300}] $x [expr {$y1 + 300}]]
+    lappend chains [list $name $count $top $bottom $row]
+    return [expr {$x + 200}]
 }
 
 # Terminal positions of every instance, read back from the saved cells.
@@ -238,9 +264,10 @@ proc rows::unit_taps {name row d g s b guard w} {
             set by [expr {$sy + min(200, round(100 * $w) - 50)}]
             rect [expr {$sx + 20}] [expr {$by - 50}] $bx [expr {$by + 50}] metal2
         } else {
+            # the via stack stands 0.3 um outside the ring, clear of the source's drop
             set by [expr {$sy + 200}]
-            rect [expr {$bx - 29}] [expr {$by - 60}] [expr {$bx + 40}] [expr {$by + 60}] metal2
-            tap $b $bx $by [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
+            rect [expr {$bx - 29}] [expr {$by - 60}] [expr {$bx + 100}] [expr {$by + 60}] metal2
+            tap $b [expr {$bx + 60}] $by [expr {2 * $row + 1}] {80 80 {metal2 via2 via3}}
         }
     }
 }
@@ -511,6 +538,7 @@ proc rows::all_taps {shifts} {
     variable rings
     variable resistors
     variable caps
+    variable chains
     foreach item $nets {
         lassign $item name d g s b guard w
         unit_taps $name [row_of $name] $d $g $s $b $guard $w
@@ -534,6 +562,24 @@ proc rows::all_taps {shifts} {
     foreach item $caps {
         cap_taps {*}$item [row_of [lindex $item 0]]
     }
+    foreach item $chains {
+        chain_taps {*}$item
+    }
+}
+
+# Piece k joins piece k + 1 at its lower end for odd k, at its upper end for even k.
+proc rows::chain_taps {name count top bottom row} {
+    for {set piece 1} {$piece < $count} {incr piece} {
+        set end [expr {$piece % 2 ? "R2" : "R1"}]
+        lassign [at ${name}_$piece $end] xa ya
+        lassign [at ${name}_[expr {$piece + 1}] $end] xb yb
+        rect [expr {$xa - 36}] [expr {$ya - 36}] [expr {$xb + 36}] [expr {$ya + 36}] metal2
+    }
+    lassign [at ${name}_1 R1] x y
+    tap $top $x $y [expr {2 * $row + 2}] {80 80 {metal2 via2 via3}}
+    set end [expr {$count % 2 ? "R2" : "R1"}]
+    lassign [at ${name}_$count $end] x y
+    tap $bottom $x $y [expr {$end eq "R1" ? 2 * $row + 2 : 2 * $row + 1}] {80 80 {metal2 via2 via3}}
 }
 
 # lsort order of nets by the left end of their reach
