@@ -241,3 +241,27 @@ F60. Unstable equilibria found by Newton at slow_cold
 With the error-node capacitors enlarged (the layout only, so no DC change), the margin bench at slow_cold, code 3 read -369.2 mV on the subtractor's y copy at (0, +FS). Its operating point there had d3s at 0.20 V, pmon at 6.28 uA and the flag high at zero Ix: the sum loop dead, as in F59, but now at slow_cold and reached by Newton directly from (0, 0.75 FS), not through the transient fallback. A 10 us supply ramp to the same inputs settles with d3s at 0.80 V and pmon at 37 nA. In the dead state the s2 feed F2s is off and s2s is held up by the current that the difference loop's s2d pushes through Rd and Rs into it. An NMOS of W/L 0.05 on vbn from each f2 node to vss now draws IB/20 through the feed's diode, so the feed always carries at least IB/5 into s2 and the state has no solution. The loops see it nowhere else, because the error amplifier A carries the feed's current less IB/20. With it the same run converged into the right state at (0, +FS) at slow_cold, and at ff, -40 C, 3.6 V every step of Iy from zero to full scale converged too, where nine of fifteen steps had fallen into the dead state.
 
 The buffer's low-voltage diodes then showed a second case at (+FS, +FS), slow_cold, code 3: Newton's solution had the x buffer's gate line at 1.85 V and XO1N sinking 65 uA (margin -517.5 mV), and a transient from that solution returned within 5 us to the state of a supply ramp (gate line at 1.31 V, pmon at 2.05 uA). Rather than chase each such solution, the margin bench now runs a 4 us transient from every point's operating point and reads the devices at its end, so an unstable equilibrium is left before it is judged. A run then takes about 3 min of CPU a code instead of 10 s.
+
+F61. Thick-oxide strips along a shared guard ring
+-------------------------------------------------
+The first shared guard rings used the kit's narrowest tie diffusion (0.30 um). Where a ring runs clear of its units, the thick-oxide layer that Magic draws round the ring's diffusion is only 0.84 um wide, and the kit's deck flagged TGO.f (0.86 um) on eight ring sides of the subtractor. The ring's diffusion is now drawn 0.36 um wide, which gives 0.90 um.
+
+F62. An NMOS in the n-well ring of a PMOS group
+-----------------------------------------------
+In the first three-row squarer pair the bias sink XLN sat with the LP replica's units, whose shared ring is an n-well on s1. Magic extracted the NMOS in that well as a varicap and LVS failed. A shared ring takes its kind from its units, so the units of one ring must all be NMOS or all PMOS. XLN now ends the I3 diode group in the substrate ring.
+
+F63. Two drops of one net 0.54 um apart
+---------------------------------------
+The first three-row squarer pair failed M4.b (0.21 um) at (24.83, 33.74): two metal4 drops of one net, one rising from the row below and one falling from the row above, met at the same track 0.54 um apart and left a 0.14 um notch between their via pads. Wires of one net that close now get a metal4 bridge across the gap.
+
+F64. One track for a net that rises and falls
+---------------------------------------------
+A net that leaves the row below a channel upwards and the row above it downwards first had one track in the middle of the channel. With two such nets (es and vss between the squarer pair's loop row and I3 row) one of them always lies above the other, and a vss gate drop rising past the es track came within 0.47 um of an es drop falling onto it. Such a net now has one track among the rising nets and one among the falling nets, joined by a strap.
+
+F65. The well tap of XM3d beside its source's drop
+--------------------------------------------------
+In the compact squarer pair, the tap of a ring whose bulk is not the unit's source stood on the ring's right side, 0.51 um from the source's metal4 drop. The correct layout has no such unit, so DRC and LVS passed, but the planted fault loop_well_net (XM3d's well on s2s) could not be drawn: the script stopped on the two metal4 wires, and the fault check counted the failed build as no catch. The tap now stands 0.3 um outside the ring, and the fault is caught by LVS of the squarer pair (``signoff run signoff/vinpowertrip_core.toml -j 2``).
+
+F66. The loop bench's cold, high-supply pass at (-FS, -FS) on the compact core
+------------------------------------------------------------------------------
+With the compact squarer pair and subtractor, ``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold_fast_cap --at code=3 --samples 0 -j 1`` reads 52.06 degrees (51.49 with the one-row core), worst in the sum loop at (+FS, +FS). At fast_hot the same command prints 54.18 degrees for the corner itself (54.05 before), but then stops in its pass at ff, -40 C, 3.6 V: the sum loop at (-FS, -FS) has |T| of 7.1e-5 at 1 kHz, so "|T| is not above 1 at the lowest frequency". A deck of our own with the same netlists showed that the operating point there fails Newton, gmin and source stepping and comes back from ngspice's transient fallback, as in F50 and F59, here with the sum loop dead. The one-row core converged at the same point. The loop bench still takes its operating points by Newton, and we have not yet moved it to a settling transient as the margin and bandwidth benches do, so the fast_hot row has no value with this core.

@@ -5,6 +5,7 @@ namespace eval rows {
     variable count [dict create]
     variable dry 0
     variable pitch 140
+    variable isolation 480
     variable margin 300
 }
 
@@ -54,6 +55,7 @@ proc rows::begin {cell} {
     variable caps {}
     variable resistors {}
     variable chains {}
+    variable flat {}
     variable members
     array unset members
     load $cell -force
@@ -109,15 +111,18 @@ proc rows::interleave {pattern} {
 # {model w l rail}. With ring empty every unit gets a guard ring of its own,
 # tied to its bulk. Otherwise the units share one ring tied to the net ring:
 # a substrate ring round NMOS units, an n-well with its tie ring round PMOS.
-# Returns the next free x.
+# A ring {net well} puts NMOS units in a p-well of their own, tied to net,
+# over nBuLay inside an n-well ring tied to well. Returns the next free x.
 proc rows::row {devices order gap x row {ring ""}} {
     variable nets
     variable rings
+    variable isolation
+    variable flat
     set guard [expr {$ring eq "" ? 1 : 0}]
-    set x0 $x
-    if {!$guard} {
-        set x [expr {$x + 300}]
-    }
+    lassign $ring net well
+    set moat [expr {$well eq "" ? 0 : $isolation}]
+    set x0 [expr {$x + $moat}]
+    set x [expr {$x0 + ($guard ? 0 : 300)}]
     foreach item $order {
         lassign $item name device
         if {[dict exists $devices $device]} {
@@ -126,7 +131,12 @@ proc rows::row {devices order gap x row {ring ""}} {
             lassign $device model w l rail
             lassign [list $rail $rail $rail $rail] d g s b
         }
-        set next [generate $row $name $model $x w $w l $l nf 1 m 1 guard $guard viagr 100]
+        set options [list w $w l $l nf 1 m 1 guard $guard viagr 100]
+        if {$moat} {
+            lappend options dev_sub_type pwell
+            lappend flat $name
+        }
+        set next [generate $row $name $model $x {*}$options]
         lappend nets [list $name $d $g $s $b $guard $w]
         set x [expr {$next + [um $gap]}]
     }
@@ -141,7 +151,14 @@ proc rows::row {devices order gap x row {ring ""}} {
             set top [expr {max($top, $uy1)}]
         }
         set x [expr {$x + 300}]
-        lappend rings [list $row $ring $kind $x0 [expr {$bottom - 300}] $x [expr {$top + 300}]]
+        set y0 [expr {$bottom - 300}]
+        set y1 [expr {$top + 300}]
+        if {$moat} {
+            lappend rings [list $row $well well [expr {$x0 - $moat}] [expr {$y0 - $moat}] [expr {$x + $moat}] [expr {$y1 + $moat}]]
+            set kind isolated
+        }
+        lappend rings [list $row $net $kind $x0 $y0 $x $y1]
+        set x [expr {$x + $moat}]
     }
     return [expr {$x + 200}]
 }
@@ -157,6 +174,12 @@ proc rows::draw_ring {kind x0 y0 x1 y1} {
         nmos {
             set types {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
         }
+        isolated {
+            set types {plus_diff_type hvpsd plus_contact_type hvpsc sub_type pwell}
+        }
+        well {
+            set types {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62}
+        }
         default {
             set types {plus_diff_type psd plus_contact_type psc sub_type psub}
         }
@@ -167,8 +190,18 @@ proc rows::draw_ring {kind x0 y0 x1 y1} {
     set cy [expr {($y0 + $y1) / 2}]
     box $cx $cy $cx $cy
     sg13g2::guard_ring [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}] $parameters
-    if {$kind eq "pmos"} {
-        rect $x0 $y0 $x1 $y1 nwell
+    switch $kind {
+        pmos {
+            rect $x0 $y0 $x1 $y1 nwell
+        }
+        isolated {
+            # The kit writes n-well wherever nBuLay has no p-well, so the
+            # p-well reaches 1 um past the tie ring (NW.f1 asks 0.62 um).
+            rect [expr {$x0 - 200}] [expr {$y0 - 200}] [expr {$x1 + 200}] [expr {$y1 + 200}] pwell
+        }
+        well {
+            rect $x0 $y0 $x1 $y1 dnwell
+        }
     }
     units internal
 }
@@ -516,6 +549,16 @@ proc rows::finish {ports} {
             rect [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}] via3
         }
     }
+
+    # Units in an isolated well are flattened into the cell, because Magic
+    # extracts a subcell's p-well as the global substrate, not as the well
+    # that the cell's nBuLay isolates.
+    variable flat
+    foreach name $flat {
+        select cell $name
+        flatten -doinplace -nolabels
+    }
+    select clear
 
     # ports at the left end of a track
     set number 1
