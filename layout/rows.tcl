@@ -221,8 +221,9 @@ proc rows::res {name w l top bottom body x row} {
     return [generate $row $name rppd $x w $w l $l bar 0 viagr 100]
 }
 
-# Series chain of count p+ poly pieces w x l um in row from x, joined end to
-# end on metal2 inside one substrate ring tied to body, so only its two ends
+# Series chain of count p+ poly pieces w x l um in row from x, 0.9 um apart
+# (tools/extblock.py grows each body's EXTBlock by 0.2 um and EXTB.b asks
+# 0.31 um), joined end to end on metal2 inside one substrate ring tied to body, so only its two ends
 # reach tracks: top at the first piece's upper end, bottom at the last
 # piece's free end (upper for an even count). Returns the next free x.
 proc rows::chain {name count w l top bottom body x row} {
@@ -231,9 +232,9 @@ proc rows::chain {name count w l top bottom body x row} {
     set x0 $x
     set x [expr {$x + 300}]
     for {set piece 1} {$piece <= $count} {incr piece} {
-        set x [expr {[generate $row ${name}_$piece rppd $x w $w l $l guard 0 bar 0] + 120}]
+        set x [expr {[generate $row ${name}_$piece rppd $x w $w l $l guard 0 bar 0] + 180}]
     }
-    set x [expr {$x - 120 + 300}]
+    set x [expr {$x - 180 + 300}]
     lassign [extent ${name}_1] px0 y0 px1 y1
     lappend rings [list $row $body res $x0 [expr {$y0 - 300}] $x [expr {$y1 + 300}]]
     lappend chains [list $name $count $top $bottom $row]
