@@ -179,49 +179,3 @@ C {lab_pin.sym} 1820 350 0 1 {name=l85 lab=vss}
 N 1820 300 1880 300 {lab=vss}
 C {lab_pin.sym} 1880 300 0 1 {name=l86 lab=vss}
 T {pulls b low and flag high while iref is low} 1730 362 0 0 0.2 0.2 {}
-T {wire load estimates} -80 630 0 0 0.3 0.3 {}
-C {capa.sym} 0 750 0 0 {name=CW1 value=2f}
-N 0 720 0 700 {lab=gt}
-C {lab_pin.sym} 0 700 0 1 {name=l57 lab=gt}
-N 0 780 0 800 {lab=vss}
-C {lab_pin.sym} 0 800 0 1 {name=l58 lab=vss}
-C {capa.sym} 140 750 0 0 {name=CW2 value=2f}
-N 140 720 140 700 {lab=a}
-C {lab_pin.sym} 140 700 0 1 {name=l59 lab=a}
-N 140 780 140 800 {lab=vss}
-C {lab_pin.sym} 140 800 0 1 {name=l60 lab=vss}
-C {capa.sym} 280 750 0 0 {name=CW3 value=2f}
-N 280 720 280 700 {lab=gb}
-C {lab_pin.sym} 280 700 0 1 {name=l61 lab=gb}
-N 280 780 280 800 {lab=vss}
-C {lab_pin.sym} 280 800 0 1 {name=l62 lab=vss}
-C {capa.sym} 420 750 0 0 {name=CW4 value=2f}
-N 420 720 420 700 {lab=qt}
-C {lab_pin.sym} 420 700 0 1 {name=l63 lab=qt}
-N 420 780 420 800 {lab=vss}
-C {lab_pin.sym} 420 800 0 1 {name=l64 lab=vss}
-C {capa.sym} 560 750 0 0 {name=CW5 value=2f}
-N 560 720 560 700 {lab=b}
-C {lab_pin.sym} 560 700 0 1 {name=l65 lab=b}
-N 560 780 560 800 {lab=vss}
-C {lab_pin.sym} 560 800 0 1 {name=l66 lab=vss}
-C {capa.sym} 700 750 0 0 {name=CW6 value=2f}
-N 700 720 700 700 {lab=qb}
-C {lab_pin.sym} 700 700 0 1 {name=l67 lab=qb}
-N 700 780 700 800 {lab=vss}
-C {lab_pin.sym} 700 800 0 1 {name=l68 lab=vss}
-C {capa.sym} 840 750 0 0 {name=CW7 value=2f}
-N 840 720 840 700 {lab=hd}
-C {lab_pin.sym} 840 700 0 1 {name=l69 lab=hd}
-N 840 780 840 800 {lab=vss}
-C {lab_pin.sym} 840 800 0 1 {name=l70 lab=vss}
-C {capa.sym} 980 750 0 0 {name=CW8 value=2f}
-N 980 720 980 700 {lab=lowref}
-C {lab_pin.sym} 980 700 0 1 {name=l87 lab=lowref}
-N 980 780 980 800 {lab=vss}
-C {lab_pin.sym} 980 800 0 1 {name=l88 lab=vss}
-C {capa.sym} 1120 750 0 0 {name=CW9 value=2f}
-N 1120 720 1120 700 {lab=copy}
-C {lab_pin.sym} 1120 700 0 1 {name=l89 lab=copy}
-N 1120 780 1120 800 {lab=vss}
-C {lab_pin.sym} 1120 800 0 1 {name=l90 lab=vss}

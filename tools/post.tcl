@@ -601,6 +601,43 @@ proc do_thd {} {
     figure fundamental_ua [expr {$fundamental * 1e6}]
 }
 
+# comparator_forward.txt, comparator_reverse.txt: step isink step flag, the
+# comparator alone with its input sinking current from ncmp
+proc do_comparator {} {
+    set level [expr {[vdd_of] / 2.0}]
+    set forward [swept comparator_forward.txt]
+    set reverse [swept comparator_reverse.txt]
+    set fx [column $forward 1]
+    set fy [column $forward 3]
+    set rx [column $reverse 1]
+    set ry [column $reverse 3]
+    set rise [trip_pct $fx $fy $level $::ib]
+    set hysteresis [hysteresis_pct $fx $fy $rx $ry $level $::ib]
+    figure rise_pct $rise
+    figure fall_pct [expr {$rise - $hysteresis}]
+    figure hysteresis_pct $hysteresis
+}
+
+# bias_copies.txt: iref in in ip, the currents of the NMOS and PMOS unit
+# copies at 10 uA into iref
+proc do_bias {} {
+    set rows [data bias_copies.txt 4]
+    if {[llength $rows] != 1} {
+        error "bias_copies.txt holds [llength $rows] rows, expected one"
+    }
+    lassign [lindex $rows 0] iref ncopy - pcopy
+    if {abs($iref / $::ib - 1) > 1e-6} {
+        error "bias_copies.txt is at iref = $iref, not $::ib"
+    }
+    set worst 0.0
+    foreach {name current} [list ncopy $ncopy pcopy $pcopy] {
+        set error [expr {100.0 * abs($current / $::ib - 1)}]
+        figure ${name}_error_pct [expr {100.0 * ($current / $::ib - 1)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    figure copy_error_pct $worst
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"
