@@ -605,14 +605,13 @@ proc do_thd {} {
 # comparator alone with its input sinking current from ncmp
 proc do_comparator {} {
     set level [expr {[vdd_of] / 2.0}]
-    set forward [swept comparator_forward.txt]
-    set reverse [swept comparator_reverse.txt]
-    set fx [column $forward 1]
-    set fy [column $forward 3]
-    set rx [column $reverse 1]
-    set ry [column $reverse 3]
-    set rise [trip_pct $fx $fy $level $::ib]
-    set hysteresis [hysteresis_pct $fx $fy $rx $ry $level $::ib]
+    set sweeps {}
+    foreach direction {forward reverse} {
+        set rows [swept comparator_$direction.txt]
+        lappend sweeps [column $rows 1] [column $rows 3]
+    }
+    set rise [trip_pct {*}[lrange $sweeps 0 1] $level $::ib]
+    set hysteresis [hysteresis_pct {*}$sweeps $level $::ib]
     figure rise_pct $rise
     figure fall_pct [expr {$rise - $hysteresis}]
     figure hysteresis_pct $hysteresis
