@@ -25,9 +25,10 @@ set devices {
 # vbn sinks and vbp sources interleaved, dummies at the ends
 set ndummy {sg13_hv_nmos 5 10 vss}
 set pdummy {sg13_hv_pmos 10 5 vdd}
-set sinks [rows::interleave [list $ndummy XQB XGB XQB $ndummy XHS XRC]]
-set stages [rows::interleave {XRF XRN XHW XGN XFN XQN XON}]
-set sources [rows::interleave [list $pdummy XGT XQT $pdummy XGP XFP XQP XOP XRP]]
+set sinks [rows::interleave [list $ndummy XQB XGB XQB $ndummy]]
+set stages [rows::interleave {XRF XRN XHW XGN XFN XQN XON XHS XRC}]
+set sources [rows::interleave [list $pdummy XGT XQT $pdummy XGP XFP XQP XOP]]
+set reference [rows::interleave {XRP}]
 
 # a failure must reach make, so leave Magic with a non-zero exit
 if {[catch {
@@ -35,6 +36,7 @@ if {[catch {
     rows::row $devices $sinks 0.5 0 0 vss
     rows::row $devices $stages 0.5 0 1 vss
     rows::row $devices $sources 0.2 0 2 vdd
+    rows::row $devices $reference 0.2 0 3 vdd
     rows::finish {vdd vss in vbn vbp flag}
 }]} {
     puts stderr $::errorInfo
