@@ -82,6 +82,16 @@ proc move_gates {lines stop hits line} {
     join [linsert $lines $stop {*}$extra] "\n"
 }
 
+# Moves the gates of the comparator's two followers (FN from vdd, FP to vss,
+# both on a with their source on in) onto brk together. Each is found by its
+# pair of nets, because the extracted cell names drain and source in either
+# order.
+proc break_followers {text} {
+    lassign [find_devices $text comparator vdd a in] lines stop pull_up
+    lassign [find_devices $text comparator vss a in] - - pull_down
+    move_gates $lines $stop [concat $pull_up $pull_down] a
+}
+
 # Gate nets of the core units of one side (n or p) of a buffer that the code
 # switches in: the unit on g<side> always, the x1 leg on code0 and the two x2
 # legs on code1. Their gates reach g<side> through the code switches.
@@ -347,7 +357,7 @@ proc loop_figures {source fs tag} {
     # comparator input loop, Iy at FS and the product 15 % of FS either side
     # of the trip point, so the flag is low in one and high in the other
     set cells [file join $rundir cells_comparator.spice]
-    spit $cells [break_gate $source comparator * a in]
+    spit $cells [break_followers $source]
     set points [list [list ${tag}comparator_low [expr {0.35 * $fs}] $fs] \
         [list ${tag}comparator_high [expr {0.65 * $fs}] $fs]]
     set levels [run_plane ${tag}comparator $cells xdut.xcmp a $points]

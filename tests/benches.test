@@ -522,6 +522,21 @@ test break-gate-wildcard-order {with a wildcard the named source must stay the s
     break_gate $cell comparator * a in
 } -returnCodes error -match glob -result {no device in comparator*}
 
+# an extracted comparator: the followers named drain-first and source-first,
+# the gain stage's GN on in and the second stage's QN on a beside them
+set comparator_text ".subckt comparator vdd vss in vbn vbp flag\nX3 in a vss vdd sg13_hv_pmos w=8u l=0.5u\nX7 vdd a in vss sg13_hv_nmos w=4u l=0.5u\nX9 gb in a vss sg13_hv_nmos w=1u l=1u\nX2 qb a b vss sg13_hv_nmos w=1u l=8u\n.ends\n"
+
+test break-followers {both followers move onto brk in either order, the other devices on a and in stay} -body {
+    set out [break_followers $comparator_text]
+    list [regexp {X3 in brk vss vdd} $out] [regexp {X7 vdd brk in vss} $out] \
+        [regexp {X9 gb in a vss} $out] [regexp {X2 qb a b vss} $out] \
+        [llength [regexp -all -inline {lbrk a brk} $out]] [llength [regexp -all -inline {_shadow } $out]]
+} -result {1 1 1 1 1 2}
+
+test break-followers-missing {a comparator without its pull-down follower must fail} -body {
+    break_followers [string map {"X3 in a vss" "X3 in b vss"} $comparator_text]
+} -returnCodes error -match glob -result {no device in comparator with drain vss, gate a, source in}
+
 set buffer_text ".subckt buffer vdd vss in gp gn\nXD11 dn gn vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXL0N dn lg0n vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXL1Na dn lg1n vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXL1Nb dn lg1n vss vss sg13_hv_nmos w=4u l=8u ng=2 m=1\nXO1N o1 gn vss vss sg13_hv_nmos w=10u l=8u ng=5 m=1\nXNC gn nv dn vss sg13_hv_nmos w=10u l=1u ng=1 m=1\nXD10 dp gp vdd vdd sg13_hv_pmos w=10u l=2u ng=2 m=1\n.ends\n"
 
 test unit-gates {the units that each code switches in} -body {
