@@ -241,3 +241,7 @@ F60. Unstable equilibria found by Newton at slow_cold
 With the error-node capacitors enlarged (the layout only, so no DC change), the margin bench at slow_cold, code 3 read -369.2 mV on the subtractor's y copy at (0, +FS). Its operating point there had d3s at 0.20 V, pmon at 6.28 uA and the flag high at zero Ix: the sum loop dead, as in F59, but now at slow_cold and reached by Newton directly from (0, 0.75 FS), not through the transient fallback. A 10 us supply ramp to the same inputs settles with d3s at 0.80 V and pmon at 37 nA. In the dead state the s2 feed F2s is off and s2s is held up by the current that the difference loop's s2d pushes through Rd and Rs into it. An NMOS of W/L 0.05 on vbn from each f2 node to vss now draws IB/20 through the feed's diode, so the feed always carries at least IB/5 into s2 and the state has no solution. The loops see it nowhere else, because the error amplifier A carries the feed's current less IB/20. With it the same run converged into the right state at (0, +FS) at slow_cold, and at ff, -40 C, 3.6 V every step of Iy from zero to full scale converged too, where nine of fifteen steps had fallen into the dead state.
 
 The buffer's low-voltage diodes then showed a second case at (+FS, +FS), slow_cold, code 3: Newton's solution had the x buffer's gate line at 1.85 V and XO1N sinking 65 uA (margin -517.5 mV), and a transient from that solution returned within 5 us to the state of a supply ramp (gate line at 1.31 V, pmon at 2.05 uA). Rather than chase each such solution, the margin bench now runs a 4 us transient from every point's operating point and reads the devices at its end, so an unstable equilibrium is left before it is judged. A run then takes about 3 min of CPU a code instead of 10 s.
+
+F80. The loop bench lost the comparator's followers in the extracted cell
+--------------------------------------------------------------------------
+The loop bench opens the comparator's input loop at the gates of its two followers, which it found as every device on gate a with its source on in and any drain. In the extracted comparator Magic lists XFN as ``in a vdd`` and XFP as ``in a vss``, drain and source the other way round, so the search found neither and the bench stopped with "no device in comparator with drain \*, gate a, source in" (its own search run on ``signoff extract signoff/vinpowertrip_comparator.toml comparator``). Allowing the swapped order with a wildcard drain would also catch a device whose drain is in, which the bench's tests refuse on purpose. The bench now looks for the two followers by their full pairs of nets (vdd and in, vss and in), which match in either order, and moves both gates onto the break together.
