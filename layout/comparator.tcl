@@ -26,7 +26,7 @@ set devices {
 set ndummy {sg13_hv_nmos 5 10 vss}
 set pdummy {sg13_hv_pmos 10 5 vdd}
 set sinks [rows::interleave [list $ndummy XQB XGB XQB $ndummy]]
-set stages [rows::interleave {XRF XRN XHW XGN XFN XQN XON XHS XRC}]
+set stages [rows::interleave {XHW XGN XFN XQN XON XHS XRF XRN XRC}]
 set sources [rows::interleave [list $pdummy XGT XQT $pdummy XGP XFP XQP XOP]]
 set reference [rows::interleave {XRP}]
 
