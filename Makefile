@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vinpowertrip.toml
 CORE_CONFIG := signoff/vinpowertrip_core.toml
-DRAWN := squarer_pair subtractor
+DRAWN := squarer_pair subtractor comparator bias
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -40,6 +40,8 @@ build/layout/%.gds: layout/rows.tcl tools/extblock.py tools/lef.py
 
 build/layout/squarer_pair/squarer_pair.gds: layout/squarer_pair.tcl
 build/layout/subtractor/subtractor.gds: layout/subtractor.tcl
+build/layout/comparator/comparator.gds: layout/comparator.tcl
+build/layout/bias/bias.gds: layout/bias.tcl
 
 # the core alone: our own kit-rule check, then DRC, LVS, extraction and the core bench
 core: netlist layout
@@ -145,6 +147,7 @@ tcltest:
 	tclsh tests/model.test
 	tclsh tests/model_table.test
 	tclsh tests/curves.test
+	tclsh tests/cell_benches.test
 	for suite in $(DATASHEET_SUITES); do tclsh tests/datasheet_$$suite.test || exit 1; done
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself

@@ -266,6 +266,10 @@ F66. The loop bench's cold, high-supply pass at (-FS, -FS) on the compact core
 ------------------------------------------------------------------------------
 With the compact squarer pair and subtractor, ``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold_fast_cap --at code=3 --samples 0 -j 1`` reads 52.06 degrees (51.49 with the one-row core), worst in the sum loop at (+FS, +FS). At fast_hot the same command prints 54.18 degrees for the corner itself (54.05 before), but then stops in its pass at ff, -40 C, 3.6 V: the sum loop at (-FS, -FS) has |T| of 7.1e-5 at 1 kHz, so "|T| is not above 1 at the lowest frequency". A deck of our own with the same netlists showed that the operating point there fails Newton, gmin and source stepping and comes back from ngspice's transient fallback, as in F50 and F59, here with the sum loop dead. The one-row core converged at the same point. The loop bench still takes its operating points by Newton, and we have not yet moved it to a settling transient as the margin and bandwidth benches do, so the fast_hot row has no value with this core.
 
+F80. The loop bench lost the comparator's followers in the extracted cell
+--------------------------------------------------------------------------
+The loop bench opens the comparator's input loop at the gates of its two followers, which it found as every device on gate a with its source on in and any drain. In the extracted comparator Magic lists XFN as ``in a vdd`` and XFP as ``in a vss``, drain and source the other way round, so the search found neither and the bench stopped with "no device in comparator with drain \*, gate a, source in" (its own search run on ``signoff extract signoff/vinpowertrip_comparator.toml comparator``). Allowing the swapped order with a wildcard drain would also catch a device whose drain is in, which the bench's tests refuse on purpose. The bench now looks for the two followers by their full pairs of nets (vdd and in, vss and in), which match in either order, and moves both gates onto the break together.
+
 F90. No operating point for the broken difference loop at ff, -40 C, 3.6 V
 --------------------------------------------------------------------------
 The whole sign-off after the buffer's low-voltage diodes and the s2 feed floors stopped the loop bench at fast_hot and fast_hot_low, in the run at -40 C and 3.6 V that the fast corners add: "no operating point at cold_high_difference_ix_minus_iy_minus". The deck with the difference loop broken (the s2d feed's gates on brk, a 1 GH inductor to f2d for DC) failed gmin stepping, source stepping and the transient fallback at (-FS, -FS), with every node at NaN, whichever way the inputs approached the point: in steps of Iy down to 1 % of full scale, or along Ix from (0, -FS). The same point of the closed circuit converged from the same path, so the point has a solution and the inductor's extra branch only changes Newton's path. A gmin of 1e-10 S converged into a second state with the flag low at a product of +FS squared, which we did not take. A 10 Gohm shunt on every node (``option rshunt=1e10`` in the loop deck, 1 Tohm elsewhere) converged at every point with the flag high at (-FS, -FS), and the margins of the eight points that converged before moved by less than 0.01 degree. The loop bench now sets it in every deck.
