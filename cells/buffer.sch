@@ -387,67 +387,6 @@ C {lab_pin.sym} 1190 1300 0 1 {name=l159 lab=vss}
 N 1190 1250 1250 1250 {lab=vss}
 C {lab_pin.sym} 1250 1250 0 1 {name=l160 lab=vss}
 T {second stage, c1 follows code1} 1100 1312 0 0 0.2 0.2 {}
-T {wire load estimates} -80 1430 0 0 0.3 0.3 {}
-C {capa.sym} 0 1550 0 0 {name=CW1 value=2f}
-N 0 1520 0 1500 {lab=bn}
-C {lab_pin.sym} 0 1500 0 1 {name=l161 lab=bn}
-N 0 1580 0 1600 {lab=vss}
-C {lab_pin.sym} 0 1600 0 1 {name=l162 lab=vss}
-C {capa.sym} 140 1550 0 0 {name=CW2 value=2f}
-N 140 1520 140 1500 {lab=bp}
-C {lab_pin.sym} 140 1500 0 1 {name=l163 lab=bp}
-N 140 1580 140 1600 {lab=vss}
-C {lab_pin.sym} 140 1600 0 1 {name=l164 lab=vss}
-C {capa.sym} 280 1550 0 0 {name=CW3 value=2f}
-N 280 1520 280 1500 {lab=lg0p}
-C {lab_pin.sym} 280 1500 0 1 {name=l165 lab=lg0p}
-N 280 1580 280 1600 {lab=vss}
-C {lab_pin.sym} 280 1600 0 1 {name=l166 lab=vss}
-C {capa.sym} 420 1550 0 0 {name=CW4 value=2f}
-N 420 1520 420 1500 {lab=lg1p}
-C {lab_pin.sym} 420 1500 0 1 {name=l167 lab=lg1p}
-N 420 1580 420 1600 {lab=vss}
-C {lab_pin.sym} 420 1600 0 1 {name=l168 lab=vss}
-C {capa.sym} 560 1550 0 0 {name=CW5 value=2f}
-N 560 1520 560 1500 {lab=lg0n}
-C {lab_pin.sym} 560 1500 0 1 {name=l169 lab=lg0n}
-N 560 1580 560 1600 {lab=vss}
-C {lab_pin.sym} 560 1600 0 1 {name=l170 lab=vss}
-C {capa.sym} 700 1550 0 0 {name=CW6 value=2f}
-N 700 1520 700 1500 {lab=lg1n}
-C {lab_pin.sym} 700 1500 0 1 {name=l171 lab=lg1n}
-N 700 1580 700 1600 {lab=vss}
-C {lab_pin.sym} 700 1600 0 1 {name=l172 lab=vss}
-C {capa.sym} 840 1550 0 0 {name=CW7 value=2f}
-N 840 1520 840 1500 {lab=c0}
-C {lab_pin.sym} 840 1500 0 1 {name=l173 lab=c0}
-N 840 1580 840 1600 {lab=vss}
-C {lab_pin.sym} 840 1600 0 1 {name=l174 lab=vss}
-C {capa.sym} 980 1550 0 0 {name=CW8 value=2f}
-N 980 1520 980 1500 {lab=c0b}
-C {lab_pin.sym} 980 1500 0 1 {name=l175 lab=c0b}
-N 980 1580 980 1600 {lab=vss}
-C {lab_pin.sym} 980 1600 0 1 {name=l176 lab=vss}
-C {capa.sym} 0 1700 0 0 {name=CW9 value=2f}
-N 0 1670 0 1650 {lab=c1}
-C {lab_pin.sym} 0 1650 0 1 {name=l177 lab=c1}
-N 0 1730 0 1750 {lab=vss}
-C {lab_pin.sym} 0 1750 0 1 {name=l178 lab=vss}
-C {capa.sym} 140 1700 0 0 {name=CW10 value=2f}
-N 140 1670 140 1650 {lab=c1b}
-C {lab_pin.sym} 140 1650 0 1 {name=l179 lab=c1b}
-N 140 1730 140 1750 {lab=vss}
-C {lab_pin.sym} 140 1750 0 1 {name=l180 lab=vss}
-C {capa.sym} 280 1700 0 0 {name=CW11 value=2f}
-N 280 1670 280 1650 {lab=o1p}
-C {lab_pin.sym} 280 1650 0 1 {name=l181 lab=o1p}
-N 280 1730 280 1750 {lab=vss}
-C {lab_pin.sym} 280 1750 0 1 {name=l182 lab=vss}
-C {capa.sym} 420 1700 0 0 {name=CW12 value=2f}
-N 420 1670 420 1650 {lab=o2q}
-C {lab_pin.sym} 420 1650 0 1 {name=l183 lab=o2q}
-N 420 1730 420 1750 {lab=vss}
-C {lab_pin.sym} 420 1750 0 1 {name=l184 lab=vss}
 T {low-voltage diode of the NMOS units: dn = gn - (VGS of XNC - Ib RN), Ib = IB/10} 2900 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=NB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 0 0 0 {name=l301 lab=vbp}
@@ -678,23 +617,3 @@ C {lab_pin.sym} 5500 450 0 1 {name=l379 lab=rp15}
 N 5500 530 5500 550 {lab=pv}
 C {lab_pin.sym} 5500 550 0 1 {name=l380 lab=pv}
 T {shift Ib RP, one part of RP} 5430 562 0 0 0.2 0.2 {}
-C {capa.sym} 1120 1700 0 0 {name=CW13 value=2f}
-N 1120 1670 1120 1650 {lab=dn}
-C {lab_pin.sym} 1120 1650 0 1 {name=l381 lab=dn}
-N 1120 1730 1120 1750 {lab=vss}
-C {lab_pin.sym} 1120 1750 0 1 {name=l382 lab=vss}
-C {capa.sym} 1260 1700 0 0 {name=CW14 value=2f}
-N 1260 1670 1260 1650 {lab=dp}
-C {lab_pin.sym} 1260 1650 0 1 {name=l383 lab=dp}
-N 1260 1730 1260 1750 {lab=vss}
-C {lab_pin.sym} 1260 1750 0 1 {name=l384 lab=vss}
-C {capa.sym} 1400 1700 0 0 {name=CW15 value=2f}
-N 1400 1670 1400 1650 {lab=nv}
-C {lab_pin.sym} 1400 1650 0 1 {name=l385 lab=nv}
-N 1400 1730 1400 1750 {lab=vss}
-C {lab_pin.sym} 1400 1750 0 1 {name=l386 lab=vss}
-C {capa.sym} 1540 1700 0 0 {name=CW16 value=2f}
-N 1540 1670 1540 1650 {lab=pv}
-C {lab_pin.sym} 1540 1650 0 1 {name=l387 lab=pv}
-N 1540 1730 1540 1750 {lab=vss}
-C {lab_pin.sym} 1540 1750 0 1 {name=l388 lab=vss}
