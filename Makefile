@@ -143,6 +143,7 @@ tcltest:
 	tclsh tests/model.test
 	tclsh tests/model_table.test
 	tclsh tests/curves.test
+	tclsh tests/buffer.test
 	for suite in $(DATASHEET_SUITES); do tclsh tests/datasheet_$$suite.test || exit 1; done
 
 # operating points of the budget at typ and slow_cold, kept in doc/, then the budget itself

@@ -601,6 +601,45 @@ proc do_thd {} {
     figure fundamental_ua [expr {$fundamental * 1e6}]
 }
 
+# buffer_legs.txt: unit i(ves) unit i(ved), the Norton input swept from
+# -FS to +FS in steps of FS/20 (unit = Iin / FS), each leg's current sunk
+# from its held error node. Each leg should sink 2k Iin / (1 + m) =
+# 2k unit IB at every code, with k = 1.25.
+set buffer_points 41
+set buffer_gain 2.5
+
+proc leg_errors_pct {rows} {
+    if {[llength $rows] != $::buffer_points} {
+        error "expected $::buffer_points points, read [llength $rows]"
+    }
+    set half [expr {($::buffer_points - 1) / 2}]
+    set scale [expr {$::buffer_gain * $::ib}]
+    set worst {0 0}
+    set n 0
+    foreach row $rows {
+        lassign $row unit es unit_again ed
+        set want [expr {double($n - $half) / $half}]
+        if {abs($unit - $want) > 1e-6 || abs($unit_again - $want) > 1e-6} {
+            error "point $n is at [format %.4g $unit] of full scale, expected [format %.4g $want]"
+        }
+        set expected [expr {$scale * $unit}]
+        set index 0
+        foreach leg [list $es $ed] {
+            lset worst $index [expr {max([lindex $worst $index], abs($leg - $expected) / $scale * 100)}]
+            incr index
+        }
+        incr n
+    }
+    return $worst
+}
+
+proc do_buffer {} {
+    lassign [leg_errors_pct [data buffer_legs.txt 4]] es ed
+    figure es_error_pct $es
+    figure ed_error_pct $ed
+    figure leg_error_pct [expr {max($es, $ed)}]
+}
+
 set command [lindex $argv 0]
 if {[info commands do_$command] eq ""} {
     puts stderr "post.tcl: unknown bench '$command'"
