@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vinpowertrip.toml
 CORE_CONFIG := signoff/vinpowertrip_core.toml
-DRAWN := squarer_pair subtractor
+DRAWN := squarer_pair subtractor buffer
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -39,6 +39,7 @@ build/layout/%.gds: layout/rows.tcl tools/extblock.py
 
 build/layout/squarer_pair/squarer_pair.gds: layout/squarer_pair.tcl
 build/layout/subtractor/subtractor.gds: layout/subtractor.tcl
+build/layout/buffer/buffer.gds: layout/buffer.tcl
 
 # the core alone: our own kit-rule check, then DRC, LVS, extraction and the core bench
 core: netlist layout
