@@ -3,8 +3,10 @@ source [file join [file dirname [info script]] rows.tcl]
 
 set devices {
     XBT   {sg13_hv_pmos 10 5 bn vbp vdd vdd}
+    XBN   {sg13_hv_nmos 10 1 bn bn vmid vmid}
     XBP   {sg13_hv_pmos 20 1 bp bp vmid vmid}
     XBB   {sg13_hv_nmos 5 10 bp vbn vss vss}
+    XFN   {sg13_hv_nmos 10 1 dp bn in in}
     XFP   {sg13_hv_pmos 20 1 dn bp in in}
     XD10  {sg13_hv_pmos 5 2 dp gp vdd vdd}
     XL0P  {sg13_hv_pmos 5 2 dp lg0p vdd vdd}
@@ -46,137 +48,107 @@ set devices {
     XI1BN {sg13_hv_nmos 1 0.45 c1 c1b vss vss}
 }
 
-# NMOS followers whose bulk is their source, each in a p-well of its own
-set isolated {
-    XBN {sg13_hv_nmos 10 1 bn bn vmid vmid}
-    XFN {sg13_hv_nmos 10 1 dp bn in in}
+# The NMOS followers' bulk is their source, so each sits in a p-well of its
+# own: nBuLay under the unit and an n-well ring round it. The ring starts on
+# the tie ring of the PMOS group to its left, whose n-well on vdd then ties
+# the ring and the nBuLay. The wells are painted once the rows are stacked.
+set ring_width 2.6
+set isolated {}
+
+proc isolated_unit {name x row} {
+    global devices isolated ring_width
+    set x [expr {$x - 200 + [rows::um $ring_width]}]
+    set x [rows::row $devices [rows::interleave [list $name]] 3 $x $row]
+    lappend isolated ${name}_1
+    return [expr {$x - 200 + [rows::um [expr {$ring_width + 3}]]}]
 }
 
-# Places an NMOS unit in an isolated p-well: nBuLay under it, and an n-well
-# ring that overlaps the unit on its left by half a micron. That unit must be
-# a PMOS whose well is on vdd, which then ties the ring and the nBuLay.
-proc isolated_unit {name x} {
-    global isolated
-    lassign [dict get $isolated $name] model w l d g s b
-    set ring [rows::um 3.0]
-    set x [expr {$x + $ring - [rows::um 0.5]}]
-    box $x 0 $x 0
-    magic::gencell sg13g2::$model $name w $w l $l nf 1 m 1 guard 1 viagr 100
-    units internal
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    set inner [rows::um 0.45]
-    set deep [rows::um 1.3]
-    rows::rect [expr {$x0 - $ring}] [expr {$y0 - $ring}] [expr {$x1 + $ring}] [expr {$y1 + $ring}] nwell
-    rows::rect [expr {$x0 - $inner}] [expr {$y0 - $inner}] [expr {$x1 + $inner}] [expr {$y1 + $inner}] pwell
-    rows::rect [expr {$x0 - $deep}] [expr {$y0 - $deep}] [expr {$x1 + $deep}] [expr {$y1 + $deep}] dnwell
-    lappend rows::nets [list $name $d $g $s $b]
-    return [expr {$x1 + $ring + [rows::um 3]}]
+proc isolated_wells {} {
+    global isolated ring_width
+    foreach name $isolated {
+        lassign [rows::extent $name] x0 y0 x1 y1
+        foreach {layer grow} [list nwell $ring_width pwell 0.45 dnwell 1.3] {
+            set grow [rows::um $grow]
+            rows::rect [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}] $layer
+        }
+
+        # The kit's deck grows nBuLay under the PMOS group's wide n-well, and
+        # that grown layer ends 0.15 um short of ours, so ours runs on under
+        # the whole left side of the ring to join it.
+        rows::rect [expr {$x0 - [rows::um $ring_width]}] [expr {$y0 - [rows::um 1.3]}] $x0 [expr {$y1 + [rows::um 1.3]}] dnwell
+    }
 }
 
-# Sixteen 0.5 x 50 um p+ poly pieces side by side at a 1.4 um pitch, joined
-# in series on metal2 at alternate ends, so both ends of the chain are at the
-# bottom. No ring, because LVS does not compare resistor bodies.
+# Sixteen 0.5 x 50 um p+ poly pieces at a 1.4 um pitch, joined in series on
+# metal2 at alternate ends, so both ends of the chain leave at the top. The
+# end pieces are the rows' resistors; the first's other end and its ring
+# take a short track of the inner net, and so do the last's.
 set chains {}
-proc chain {name first last x} {
+proc chain {name first last inner0 inner1 x row} {
     global chains
     for {set i 1} {$i <= 16} {incr i} {
-        box $x 0 $x 0
-        magic::gencell sg13g2::rppd $name$i w 0.5 l 50 guard 0 bar 0
-        units internal
+        if {$i == 1 || $i == 16} {
+            set inner [expr {$i == 1 ? $inner0 : $inner1}]
+            set end [expr {$i == 1 ? $first : $last}]
+            lappend rows::resistors [list $name$i $end $inner $inner]
+        }
+        rows::generate $row $name$i rppd $x w 0.5 l 50 guard 0 bar 0
         set x [expr {$x + [rows::um 1.4]}]
     }
-    lappend chains [list $name $first $last]
+    lappend chains $name
     return [expr {$x + [rows::um 3]}]
 }
 
-# Joins a terminal at x, y to the track of net on side, lengthening the
-# track along its own height to the nearest pin of that net where needed.
-proc reach {net side x y} {
-    set yt $rows::track($side,$net)
-    set nearest ""
-    foreach item $rows::nets {
-        lassign $item name d g s b
-        if {$side eq "top"} {
-            set pins [list $g G]
-        } else {
-            set pins [list $d D $s S]
-        }
-        foreach {pinnet terminal} $pins {
-            if {$pinnet ne $net} {
-                continue
-            }
-            set px [lindex $rows::pos($name,$terminal) 0]
-            if {$nearest eq "" || abs($px - $x) < abs($nearest - $x)} {
-                set nearest $px
-            }
-        }
-    }
-    rows::rect [expr {min($x, $nearest) - 60}] [expr {$yt - 40}] [expr {max($x, $nearest) + 60}] [expr {$yt + 40}] metal3
-    rows::drop $x $y 80 80 $yt
-}
-
-# series joints and chain ends
-proc wire_chains {} {
+proc chain_joints {} {
     global chains
-    foreach item $chains {
-        lassign $item name first last
+    foreach name $chains {
         for {set i 1} {$i < 16} {incr i} {
-            set end [expr {$i % 2 ? "R1" : "R2"}]
-            lassign $rows::pos($name$i,$end) xa ya
-            lassign $rows::pos($name[expr {$i + 1}],$end) xb yb
+            set end [expr {$i % 2 ? "R2" : "R1"}]
+            lassign [rows::at $name$i $end] xa ya
+            lassign [rows::at $name[expr {$i + 1}] $end] xb yb
             rows::rect [expr {$xa - 36}] [expr {$ya - 37}] [expr {$xb + 36}] [expr {$ya + 37}] metal2
         }
-        lassign $rows::pos(${name}1,R2) x y
-        reach $first bottom $x $y
-        lassign $rows::pos(${name}16,R2) x y
-        reach $last bottom $x $y
     }
 }
 
-# On a 1 um wide PMOS the rows' bar from source to ring passes above the
-# source, so a bar at the source's own height ties the ring.
-proc tie_ring {name} {
-    lassign $rows::pos($name,S) x y
-    rows::rect [expr {$x - 20}] [expr {$y - 40}] [expr {$x + 130}] [expr {$y + 40}] metal2
-}
-
-# Output legs interdigitated with the core units and code legs of their side,
-# dummies at the ends
+# Output legs interdigitated with the core units and code legs of their
+# side, dummies at the ends; the NMOS side over two rows, mirrored
 set pdummy {sg13_hv_pmos 5 2 vdd}
 set ndummy {sg13_hv_nmos 2 8 vss}
-set pside [rows::interleave [list $pdummy \
+set pside [list $pdummy \
     XO1P XO2P XD10 XL1Pa XO1P XL0P XO2P XL1Pb XO1P \
-    XO2P XL1Pb XO1P XL0P XO2P XL1Pa XD10 XO2P XO1P $pdummy]]
-set nside [rows::interleave [list $ndummy \
-    XO1N XO2N XD11 XL1Na XO1N XL0N XO2N XL1Nb XO1N \
-    XO2N XL1Nb XO1N XL0N XO2N XL1Na XD11 XO2N XO1N $ndummy]]
-
-# instance names must be unique in the cell, and each list numbers its dummies from one
-set nside [lmap item $nside {lreplace $item 0 0 [string map {dummy ndummy} [lindex $item 0]]}]
-set logic [rows::interleave {
-    XI0AP XI0BP XI1AP XI1BP XS0PP XS1PP XS0NP XS1NP XS0PO XS1PO
-    XI0AN XI0BN XI1AN XI1BN XS0PN XS1PN XS0NN XS1NN XS0NO XS1NO {columns 6}}]
+    XO2P XL1Pb XO1P XL0P XO2P XL1Pa XD10 XO2P XO1P $pdummy]
+set nlower [list $ndummy XO1N XO2N XD11 XL1Na XO1N XL0N XO2N XL1Nb XO1N $ndummy]
+set nupper [list $ndummy XO2N XL1Nb XO1N XL0N XO2N XL1Na XD11 XO2N XO1N $ndummy]
 
 # a failure must reach make, so leave Magic with a non-zero exit
 if {[catch {
     rows::begin buffer
-    set x [rows::row $devices $logic 3 0]
-    set x [rows::row $devices [concat $pside [rows::interleave {XO1CP XO2CP {columns 4}}]] 3 $x]
-    set x [rows::row $devices [rows::interleave {XBT}] 3 $x]
-    set x [isolated_unit XBN [expr {$x - [rows::um 3]}]]
-    set x [rows::row $devices [rows::interleave {XBP XBB XFP XPC}] 3 $x]
-    set x [isolated_unit XFN [expr {$x - [rows::um 3]}]]
-    set x [rows::row $devices [rows::interleave {XPB}] 3 $x]
-    set x [chain XRP gp pv $x]
-    set x [rows::row $devices [rows::interleave {XNB}] 3 $x]
-    set x [chain XRN nv gn $x]
-    set x [rows::row $devices [concat [rows::interleave {XNC {columns 4}}] $nside [list {columns 4}]] 3 $x]
+
+    # row 0: PMOS singles on vdd, each followed by an isolated follower
+    set x [rows::row $devices [rows::interleave {XBT XNB XI0AP XI0BP XI1AP XI1BP XS0PO XS1PO}] 0.2 0 0 vdd]
+    set x [isolated_unit XBN $x 0]
+    set x [rows::row $devices [rows::interleave {XBP XFP}] 3 $x 0]
+    set x [rows::row $devices [rows::interleave {XPC XO1CP XO2CP XS0PP XS1PP XS0NP XS1NP}] 0.2 [expr {$x + 400}] 0 vdd]
+    set x [isolated_unit XFN $x 0]
+
+    # row 1: PMOS units and legs, then the two gate-shift chains
+    set x [rows::row $devices [rows::interleave $pside] 0.2 0 1 vdd]
+    set x [chain XRP gp pv rp1 rp15 [expr {$x + 400}] 1]
+    set x [chain XRN nv gn rn1 rn15 $x 1]
+
+    # rows 2 and 3: NMOS units and legs, sinks, level shift and code logic
+    set x [rows::row $devices [rows::interleave $nlower] 0.5 0 2 vss]
+    set x [rows::row $devices [rows::interleave {XPB}] 0.5 [expr {$x + 400}] 2 vss]
+    # Magic drops a unit placed exactly on an equal one, and the rows are
+    # stacked only at the end, so this row starts 1 um further right.
+    set x [rows::row $devices [rows::interleave $nupper] 0.5 200 3 vss]
+    set x [rows::row $devices [rows::interleave {
+        XBB XNC XI0AN XI0BN XI1AN XI1BN XS0PN XS1PN XS0NN XS1NN XS0NO XS1NO}] 0.5 [expr {$x + 400}] 3 vss]
+
     rows::finish {vdd vss in code0 code1 vmid vbn vbp vcp o1 o2p o2n gp gn}
-    wire_chains
-    tie_ring XS0PO_1
-    tie_ring XS1PO_1
+    isolated_wells
+    chain_joints
     save buffer
 
     # A second GDS write in one session loses the resistors' pSD, so a fresh
