@@ -101,7 +101,9 @@ proc unit_gates {side code} {
 # g<side>. The loop runs from the units' gate through their drain and the
 # level-shift follower back to the gate line; the output legs and every
 # copy stay on the line as its load. The broken cell is a copy named
-# buffer_lb, so that only the instance under test is opened.
+# buffer_lb, so that only the instance under test is opened. An extracted
+# buffer has a device a finger, in either order of drain and source, so
+# the units are counted by width, in widths of the core unit on g<side>.
 proc break_units {text side code} {
     set rail [dict get {n vss p vdd} $side]
     set lines [split [string map [list "\n+" " "] $text] "\n"]
@@ -110,6 +112,8 @@ proc break_units {text side code} {
     lset copy 0 [regsub -nocase {^(\s*\.subckt\s+)buffer\M} [lindex $copy 0] {\1buffer_lb}]
     set gates [unit_gates $side $code]
     set hits {}
+    set width 0.0
+    set core 0.0
     for {set i 1} {$i < [llength $copy] - 1} {incr i} {
         set words [regexp -all -inline {\S+} [lindex $copy $i]]
         if {[llength $words] < 6 || ![string match -nocase x* [lindex $words 0]]
@@ -117,15 +121,31 @@ proc break_units {text side code} {
             continue
         }
         lassign $words name d g s
-        if {$d eq "d$side" && $s eq $rail && $g in $gates} {
+        if {$g in $gates && [lsort [list $d $s]] eq [lsort [list d$side $rail]]} {
             lappend hits $i
+            set w [device_width $words]
+            set width [expr {$width + $w}]
+            if {$g eq "g$side"} {
+                set core [expr {$core + $w}]
+            }
         }
     }
     set want [expr {1 + ($code & 1) + ($code & 2 ? 2 : 0)}]
-    if {[llength $hits] != $want} {
-        error "buffer: [llength $hits] core units on d$side for gates $gates"
+    set units [expr {$core > 0 ? $width / $core : 0}]
+    if {abs($units - $want) > 1e-6} {
+        error "buffer: [format %.3g $units] core units on d$side for gates $gates"
     }
     return "$text\n[move_gates $copy [expr {[llength $copy] - 1}] $hits g$side]\n"
+}
+
+# Width of a MOS instance line in metres, from its w= parameter.
+proc device_width {words} {
+    foreach word $words {
+        if {[regexp -nocase {^w=([0-9.eE+-]+)(u|n|p|m)?$} $word -> value unit]} {
+            return [expr {$value * [dict get {"" 1 u 1e-6 n 1e-9 p 1e-12 m 1e-3} [string tolower $unit]]}]
+        }
+    }
+    error "no width in: [join $words]"
 }
 
 # Top level with one buffer instance moved onto the broken copy.

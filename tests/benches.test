@@ -545,6 +545,17 @@ test break-units-short {a buffer without its units must fail} -body {
     break_units [string map {"XL1Nb dn" "XL1Nb dx"} $buffer_text] n 2
 } -returnCodes error -match glob -result {buffer: 2 core units on dn*}
 
+test break-units-extracted {extracted fingers, source first, count by width and all move} -body {
+    set extracted ".subckt buffer vdd vss in gp gn\nX0 vss gn dn vss sg13_hv_nmos w=2u l=8u\nX1 dn gn vss vss sg13_hv_nmos w=2u l=8u\nX2 vss lg0n dn vss sg13_hv_nmos w=2u l=8u\nX3 dn lg0n vss vss sg13_hv_nmos w=2u l=8u\nX4 o1 gn vss vss sg13_hv_nmos w=2u l=8u\nX5 vss vss vss vss sg13_hv_nmos w=2u l=8u\n.ends\n"
+    set out [string range [break_units $extracted n 1] [string first buffer_lb [break_units $extracted n 1]] end]
+    list [llength [regexp -all -inline {\nX\d+ \S+ brk } $out]] [regexp {\nX4 o1 gn vss} $out] [regexp {\nX0 vss brk dn vss} $out]
+} -result {4 1 1}
+
+test break-units-extracted-short {an extracted buffer short of one finger must fail} -body {
+    set extracted ".subckt buffer vdd vss in gp gn\nX0 vss gn dn vss sg13_hv_nmos w=2u l=8u\nX1 dn gn vss vss sg13_hv_nmos w=2u l=8u\nX2 vss lg0n dn vss sg13_hv_nmos w=2u l=8u\n.ends\n"
+    break_units $extracted n 1
+} -returnCodes error -match glob -result {buffer: 1.5 core units on dn*}
+
 test retarget-top {only the instance under test moves onto the broken copy} -body {
     retarget_top "xbx vdd vss ix gpx gnx buffer\nxby vdd vss iy gpy gny buffer" xby
 } -result "xbx vdd vss ix gpx gnx buffer\nxby vdd vss iy gpy gny buffer_lb"
