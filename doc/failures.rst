@@ -241,3 +241,19 @@ F60. Unstable equilibria found by Newton at slow_cold
 With the error-node capacitors enlarged (the layout only, so no DC change), the margin bench at slow_cold, code 3 read -369.2 mV on the subtractor's y copy at (0, +FS). Its operating point there had d3s at 0.20 V, pmon at 6.28 uA and the flag high at zero Ix: the sum loop dead, as in F59, but now at slow_cold and reached by Newton directly from (0, 0.75 FS), not through the transient fallback. A 10 us supply ramp to the same inputs settles with d3s at 0.80 V and pmon at 37 nA. In the dead state the s2 feed F2s is off and s2s is held up by the current that the difference loop's s2d pushes through Rd and Rs into it. An NMOS of W/L 0.05 on vbn from each f2 node to vss now draws IB/20 through the feed's diode, so the feed always carries at least IB/5 into s2 and the state has no solution. The loops see it nowhere else, because the error amplifier A carries the feed's current less IB/20. With it the same run converged into the right state at (0, +FS) at slow_cold, and at ff, -40 C, 3.6 V every step of Iy from zero to full scale converged too, where nine of fifteen steps had fallen into the dead state.
 
 The buffer's low-voltage diodes then showed a second case at (+FS, +FS), slow_cold, code 3: Newton's solution had the x buffer's gate line at 1.85 V and XO1N sinking 65 uA (margin -517.5 mV), and a transient from that solution returned within 5 us to the state of a supply ramp (gate line at 1.31 V, pmon at 2.05 uA). Rather than chase each such solution, the margin bench now runs a 4 us transient from every point's operating point and reads the devices at its end, so an unstable equilibrium is left before it is judged. A run then takes about 3 min of CPU a code instead of 10 s.
+
+F70. The gate-shift resistors as one array of the kit's generator
+-----------------------------------------------------------------
+We first drew each chain of sixteen 0.5 x 50 um pieces as one rppd of the kit's generator with nx 16, which puts the pieces 0.98 um apart in one ring. KLayout then reported EXTB.b (30 places, EXTBlock space 0.31 um) and EXTB.c (68 places, EXTBlock space to pSD 0.31 um), because tools/extblock.py grows the marker 0.2 um round each body and the ring's pSD runs 0.8 um past the pieces' ends (``signoff run signoff/vinpowertrip_buffer.toml --only drc,lvs -j 2``). Every piece is now a generator cell of its own without a ring, at a 1.4 um pitch, and the chain is joined on metal2 at alternate ends. LVS does not compare resistor bodies, so no ring is needed.
+
+F71. A second GDS write drops the resistors' pSD
+------------------------------------------------
+The buffer's script wires the chains after rows::finish, which has already written the GDS once, and then wrote it again. LVS found no rppd at all (0 in the layout, 2 merged chains in the schematic). The GDS of that second write had no pSD over the resistor bodies, and Magic's extraction needs pSD to see an rppd, while the first write in the same session and a write from a fresh session of the saved cell both carried it. The script now saves the cell and has a second Magic process write the GDS.
+
+F72. Magic drops a unit placed on an equal one
+----------------------------------------------
+The rows are stacked only in rows::finish, so every row is placed at y = 0 first. The NMOS rows 2 and 3 both began with an equal dummy at x = 0, and Magic placed the second on top of the first and then discarded it, so rows::finish stopped on a unit without terminals (dummy5). Row 3 now starts 1 um to the right.
+
+F73. nBuLay notch beside the PMOS group's n-well
+------------------------------------------------
+Each NMOS follower (XBN, XFN) sits in a p-well of its own over nBuLay, inside an n-well ring that overlaps the tie ring of the PMOS group to its left and so is tied to vdd. The kit's deck grows nBuLay under every n-well wider than 3 um, and under the merged n-well of the group and the ring that grown layer ended 0.15 um short of the drawn nBuLay (NBL.b, space or notch of 1.5 um, at both followers). The drawn nBuLay now runs on under the whole left side of the ring, so the two join. The deck's NBL.e only counts N+ diffusion of another net, so the group's vdd tie ring inside that nBuLay is allowed.
