@@ -81,8 +81,9 @@ proc isolated_wells {} {
 
 # Sixteen 0.5 x 50 um p+ poly pieces at a 1.4 um pitch, joined in series on
 # metal2 at alternate ends, so both ends of the chain leave at the top. The
-# end pieces are the rows' resistors; the first's other end and its ring
-# take a short track of the inner net, and so do the last's.
+# end pieces go on the rows' resistor list for their top ends; their lower
+# ends, joined inside the chain, and the body pads beside them then take a
+# short track of the inner net (rp1, rp15, rn1, rn15).
 set chains {}
 proc chain {name first last inner0 inner1 x row} {
     global chains
