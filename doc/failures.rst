@@ -266,6 +266,22 @@ F66. The loop bench's cold, high-supply pass at (-FS, -FS) on the compact core
 ------------------------------------------------------------------------------
 With the compact squarer pair and subtractor, ``signoff sim signoff/vinpowertrip.toml loop --corner slow_cold_fast_cap --at code=3 --samples 0 -j 1`` reads 52.06 degrees (51.49 with the one-row core), worst in the sum loop at (+FS, +FS). At fast_hot the same command prints 54.18 degrees for the corner itself (54.05 before), but then stops in its pass at ff, -40 C, 3.6 V: the sum loop at (-FS, -FS) has |T| of 7.1e-5 at 1 kHz, so "|T| is not above 1 at the lowest frequency". A deck of our own with the same netlists showed that the operating point there fails Newton, gmin and source stepping and comes back from ngspice's transient fallback, as in F50 and F59, here with the sum loop dead. The one-row core converged at the same point. The loop bench still takes its operating points by Newton, and we have not yet moved it to a settling transient as the margin and bandwidth benches do, so the fast_hot row has no value with this core.
 
+F70. The gate-shift resistors as one array of the kit's generator
+-----------------------------------------------------------------
+We first drew each chain of sixteen 0.5 x 50 um pieces as one rppd of the kit's generator with nx 16, which puts the pieces 0.98 um apart in one ring. KLayout then reported EXTB.b (30 places, EXTBlock space 0.31 um) and EXTB.c (68 places, EXTBlock space to pSD 0.31 um), because tools/extblock.py grows the marker 0.2 um round each body and the ring's pSD runs 0.8 um past the pieces' ends (``signoff run signoff/vinpowertrip_buffer.toml --only drc,lvs -j 2``). Every piece is now a generator cell of its own without a ring, at a 1.4 um pitch, and the chain is joined on metal2 at alternate ends. LVS does not compare resistor bodies, so no ring is needed.
+
+F71. A second GDS write drops the resistors' pSD
+------------------------------------------------
+The buffer's script wires the chains after rows::finish, which has already written the GDS once, and then wrote it again. LVS found no rppd at all (0 in the layout, 2 merged chains in the schematic). The GDS of that second write had no pSD over the resistor bodies, and Magic's extraction needs pSD to see an rppd, while the first write in the same session and a write from a fresh session of the saved cell both carried it. The script now saves the cell and has a second Magic process write the GDS.
+
+F72. Magic drops a unit placed on an equal one
+----------------------------------------------
+The rows are stacked only in rows::finish, so every row is placed at y = 0 first. The NMOS rows 2 and 3 both began with an equal dummy at x = 0, and Magic placed the second on top of the first and then discarded it, so rows::finish stopped on a unit without terminals (dummy5). Row 3 now starts 1 um to the right.
+
+F73. nBuLay notch beside the PMOS group's n-well
+------------------------------------------------
+Each NMOS follower (XBN, XFN) sits in a p-well of its own over nBuLay, inside an n-well ring that overlaps the tie ring of the PMOS group to its left and so is tied to vdd. The kit's deck grows nBuLay under every n-well wider than 3 um, and under the merged n-well of the group and the ring that grown layer ended 0.15 um short of the drawn nBuLay (NBL.b, space or notch of 1.5 um, at both followers). The drawn nBuLay now runs on under the whole left side of the ring, so the two join. The deck's NBL.e only counts N+ diffusion of another net, so the group's vdd tie ring inside that nBuLay is allowed.
+
 F80. The loop bench lost the comparator's followers in the extracted cell
 --------------------------------------------------------------------------
 The loop bench opens the comparator's input loop at the gates of its two followers, which it found as every device on gate a with its source on in and any drain. In the extracted comparator Magic lists XFN as ``in a vdd`` and XFP as ``in a vss``, drain and source the other way round, so the search found neither and the bench stopped with "no device in comparator with drain \*, gate a, source in" (its own search run on ``signoff extract signoff/vinpowertrip_comparator.toml comparator``). Allowing the swapped order with a wildcard drain would also catch a device whose drain is in, which the bench's tests refuse on purpose. The bench now looks for the two followers by their full pairs of nets (vdd and in, vss and in), which match in either order, and moves both gates onto the break together.
