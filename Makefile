@@ -5,6 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vinpowertrip.toml
 CORE_CONFIG := signoff/vinpowertrip_core.toml
+CELL_CONFIGS := $(CORE_CONFIG) signoff/vinpowertrip_bias.toml signoff/vinpowertrip_buffer.toml signoff/vinpowertrip_comparator.toml
 DRAWN := squarer_pair subtractor bias buffer comparator
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -47,11 +48,12 @@ build/layout/buffer/buffer.gds: layout/buffer.tcl
 # the core alone: our own kit-rule check, then DRC, LVS, extraction and the core bench
 core: netlist layout
 	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
-	signoff run $(CORE_CONFIG)
+	status=0; for config in $(CELL_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# committed pictures of the drawn cells, made by tools/layout_png.py
+# committed pictures of the drawn cells and of all five at one scale
 pictures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png; done
+	$(PYTHON_EXE) tools/floorplan_png.py doc/layout_floorplan.png $(LAYOUTS)
 
 # whole block at typical: the sweep at every code, then the trip
 typ: netlist layout
@@ -188,14 +190,14 @@ test: netlist layout tcltest
 	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG) | tee build/signoff.txt
-	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
-	signoff run $(CORE_CONFIG) | tee build/signoff_core.txt
-	@tail -n 1 build/signoff_core.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
+	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/$$name.txt; \
+	  tail -n 1 build/$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$name is not signed off"; status=1; }; \
+	done; exit $$status
 
 signoff: netlist layout
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # gnuplot from Debian's packages, for the datasheet's plots
 plotter:

@@ -250,7 +250,8 @@ proc flag_levels {log} {
 
 # A point is whole when its op echoed a flag level, on the side that its
 # product asks for where it asks for one (want 0 or 1, or - for either), and
-# its ac wrote every frequency.
+# its ac wrote every frequency with a loop gain above 1 at the lowest (a dead
+# loop has none).
 proc point_whole {levels name want vdd} {
     global rundir
     if {![dict exists $levels $name] || ![string is double -strict [dict get $levels $name]]} {
@@ -260,7 +261,7 @@ proc point_whole {levels name want vdd} {
         return 0
     }
     set path [file join $rundir loop_$name.txt]
-    if {![file exists $path] || [catch {gain_table $rundir $name}]} {
+    if {![file exists $path] || [catch {margin_of [gain_table $rundir $name]}]} {
         return 0
     }
     return 1

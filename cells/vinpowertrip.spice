@@ -1,5 +1,5 @@
 * vinpowertrip top level, hand-written: wires the five leaf cells
-* Each net between cells carries an estimated 20 fF of wiring; nets inside the drawn core (d3s, d3d, ysp) take theirs from extraction.
+* Every leaf cell is drawn and extracted; each net between cells carries an estimated 20 fF of wiring.
 
 .subckt vinpowertrip vdd vss iref ix iy code1 code0 flag pmon
 xbias vdd vss iref vbp vcn vcp vmid bias
@@ -20,6 +20,8 @@ cw_ed ed vss 20f
 cw_gpy gpy vss 20f
 cw_gny gny vss 20f
 cw_ysn ysn vss 20f
+cw_d3s d3s vss 20f
+cw_d3d d3d vss 20f
 cw_ncmp ncmp vss 20f
 cw_ix ix vss 20f
 cw_iy iy vss 20f

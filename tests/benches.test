@@ -729,10 +729,10 @@ test flag-levels-garbled {a level split by another message is left out} -body {
 } -result {comparator_low}
 
 # a point is whole with its flag on the side asked and a whole ac table
-proc whole_case {name level want {count 241}} {
+proc whole_case {name level want {count 241} {gain 100}} {
     global rundir cases
     set rundir $cases
-    loop_case $name 100 {1e6} $count
+    loop_case $name $gain {1e6} $count
     point_whole [dict create $name $level] $name $want 3.3
 }
 
@@ -753,6 +753,10 @@ test point-whole-missing {no flag, a garbled flag or a short ac table is no whol
         [whole_case pw_short 3.3 1 100] \
         [point_whole [dict create pw_nofile 3.3] pw_nofile - 3.3]
 } -result {0 0 0 0}
+
+test point-whole-dead-loop {a loop gain below 1 at the lowest frequency is no whole point} -body {
+    list [whole_case pw_dead 3.3 - 241 0.5] [whole_case pw_live 3.3 - 241 100]
+} -result {0 1}
 
 test vdd-of {the supply comes from the corner header} -body {
     write_case header.spice "* slow_cold\n.temp -40\n.param vdd=2.7\n.param code=3.0\n"
