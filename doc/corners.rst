@@ -1,102 +1,150 @@
 Corners and crossings
 =====================
 
-The lock corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), fast_hot (ff, 3.6 V, 125 C) and fast_hot_low (ff, 2.7 V, 125 C), and ``signoff run signoff/vinpowertrip.toml`` runs every row there (README, Results). ``make corners`` runs the same benches at those corners outside the sign-off, one run folder per bench, corner and code under build/corners, and writes build/corners/table.md.
+The lock corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), fast_hot (ff, 3.6 V, 125 C), fast_hot_low (ff, 2.7 V, 125 C) and slow_cold_fast_cap (ss transistors, 2.7 V, -40 C, with the MIM capacitors at their bcs corner). ``signoff run signoff/vinpowertrip.toml`` runs every row there, except the mismatch rows, which run at the first four, and the rows that name their own corner (README, Results). ``make corners`` runs the same benches outside the sign-off, one run folder per bench, corner and code under build/corners, and writes build/corners/table.md.
 
-Whole run at the lock corners
+Whole run with the core drawn
 -----------------------------
 
-``make corners JOBS=4`` was run once with the drawn core extracted and the reference-good leg in, on the circuit of this revision. It took 43.5 min of wall time and 167 min of CPU on this 8-core machine, beside other work. The trip sweeps of that run still went on to twice full scale. The power-up bench read one mismatched case at slow_cold (Design failures, F42), and its four runs were made again after the fix (``make build/corners/powerup-CORNER-3.txt``). The table, as ``tools/corners_table.tcl`` wrote it, gives each figure at the corner and code of its run, so the margin row also shows the corners where the specification does not judge it:
+The last whole sign-off with only the squarer pair and the subtractor drawn (``make signoff`` on the circuit of the third revision, with the loop and power-up decks' node shunt of Design failures, F90) took 44.5 min of wall time and 247 min of CPU on this 8-core machine, beside three layout jobs. The bias, buffer and comparator were simulated from their schematics there. Its figures, at code 3 unless the row says otherwise:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Code
      - typ
      - slow_cold
      - fast_hot
      - fast_hot_low
+     - slow_cold_fast_cap
    * - trip_point, mean ± 3 sigma of 30 samples (%)
-     - 3
-     - 45.82 to 54.61
-     - 44.71 to 54.44
-     - 45.48 to 52.83
-     - 45.09 to 52.35
-   * - trip_point_code0, mean ± 3 sigma of 30 samples (%)
-     - 0
-     - 45.15 to 56.97
-     - 43.92 to 56.58
-     - 44.16 to 54.34
-     - 43.79 to 53.65
-   * - trip_sigma (%)
-     - 3
-     - 1.466
-     - 1.621
-     - 1.225
-     - 1.208
+     - 44.59 to 55.48
+     - 43.33 to 55.30
+     - 44.09 to 53.38
+     - 43.69 to 52.96
+     - not run
+   * - trip_point_code0 (%)
+     - 44.65 to 57.57
+     - 43.11 to 57.18
+     - 42.46 to 54.01
+     - 42.09 to 53.42
+     - not run
+   * - trip_sigma, code 3 / code 0 (%)
+     - 1.815 / 2.154
+     - 1.995 / 2.346
+     - 1.549 / 1.926
+     - 1.544 / 1.887
+     - not run
    * - trip_delay (ns)
-     - 3
-     - 139.3
-     - 108.9
-     - 164.7
-     - 131.9
+     - 196.6
+     - 158.7
+     - 234.1
+     - 195.7
+     - 154.2
    * - hysteresis (%)
-     - 3
      - 4.9
      - 4.8
-     - 5.1
-     - 4.9
+     - 5.0
+     - 5.0
+     - 4.8
    * - supply_shift (%)
-     - 3
-     - 0.65
+     - 0.6
      - 0.7
-     - 0.45
-     - 0.45
-   * - bandwidth (MHz)
-     - 3
-     - 12.97
-     - 13.84
-     - 10.95
-     - 10.78
-   * - product error, worst code (%)
-     - 0 to 3
-     - 1.656
-     - 2.656
-     - 3.44
-     - 3.537
+     - 0.4
+     - 0.4
+     - 0.7
+   * - bandwidth, least of the corner and -40 C, 3.6 V (MHz)
+     - 11.07
+     - 12.24
+     - 9.068
+     - 9.068
+     - 13.56
+   * - function_corners, worst code (%)
+     - 2.172
+     - 2.578
+     - 3.907
+     - 4.151
+     - 2.578
    * - loop_stability (deg)
-     - 3
-     - 48.93
-     - 47.94
-     - 51.91
-     - 51.66
-   * - current_source_margin (mV)
-     - 0 / 3
-     - -198.4 / -199.1
-     - -36.8 / -37.3
-     - -450.6 / -455.9
-     - -454 / -458.6
-   * - overload (points)
-     - 0 and 3
-     - 0
-     - 0
-     - 0
-     - 0
-   * - powerup (cases)
-     - 3
-     - 0
-     - 0
-     - 0
-     - 0
-   * - reference (cases)
-     - 3
-     - 0
-     - 0
-     - 0
+     - 52.66
+     - 52.25
+     - 54.27 at the corner, none at -40 C, 3.6 V
+     - 54.68 at the corner, none at -40 C, 3.6 V
+     - 52.13
+   * - current_source_margin, code 0 / 3 (mV)
+     -
+     - 178.7 / 178.7
+     -
+     -
+     -
+   * - thd_transistors (%)
+     - 0.373
+     - 0.267
+     - 0.797
+     - 0.759
+     - 0.267
+   * - overload, powerup, reference (wrong points or cases)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+
+The quiescent current at typ is 267.6 uA, and function_typical reads 2.172 % (code 3). Every row keeps its limit except loop_stability at the two fast corners, where the bench found no operating point for the buffer's broken loops at (+FS, +FS) and (-FS, -FS) at -40 C, 3.6 V, and trip_sigma, a stretch row, which is missed at every corner. The loop bench now runs such points again with other node shunts and rejects a point whose flag is on the wrong side or whose loop is dead (Design failures, F90). The figures at every corner with every cell drawn are in README, Results.
+
+Against the whole run of the second revision (core extracted, four corners), the trip delay rose by 40 % to 60 %, because the error-node capacitors grew to 120.2 um square to damp the s2 loops, and the trip sigma rose by about a quarter at every corner (Error budget, One cell at a time).
+
+Schematic and extracted, loop and bandwidth
+-------------------------------------------
+
+The loop bench reads the least phase margin over the two s2 loops and the four buffer loops at the nine plane points, and the bandwidth bench the least bandwidth of a step response, each at the corner and at -40 C, 3.6 V in the corner's process. On the schematic (``signoff sim signoff/vinpowertrip.toml loop --corner CORNER --at code=3 --samples 0 --schematic -j 1``, and ``bandwidth`` the same way), beside the whole run above with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop margin, schematic (deg)
+     - loop margin, core extracted (deg)
+     - bandwidth, schematic, corner / -40 C, 3.6 V (MHz)
+     - bandwidth, core extracted, corner / -40 C, 3.6 V (MHz)
+     - worst droop below 1 MHz, core extracted (%)
+   * - typ
+     - 52.57 (x buffer, PMOS side, (-FS, 0))
+     - 52.66 (the same loop)
+     - 12.1 / 14.35
+     - 11.07 / 12.94
+     - 0.13
+   * - slow_cold
+     - 52.18 (the same loop)
+     - 52.25 (the same loop)
+     - 13.46 / 13.59
+     - 12.24 / 12.25
+     - 0.31
+   * - fast_hot
+     - 54.17 / 51.21 at -40 C, 3.6 V (the same loop)
+     - 54.27 / none
+     - 9.81 / 15.07
+     - 9.07 / 13.62
+     - 0.02
+   * - fast_hot_low
+     - 54.84 / 51.21 at -40 C, 3.6 V
+     - 54.68 / none
+     - 9.78 / 15.07
+     - 9.07 / 13.62
+     - 0.02
+   * - slow_cold_fast_cap
+     - 52.18
+     - 52.13 (sum loop, (+FS, +FS))
+     - 15.0 / 15.1
+     - 13.56 / 13.59
      - 0
 
-Every row meets its limit except current_source_margin, which the specification sets at slow_cold only and which is open (signoff/pending), and trip_sigma, a stretch row missed at slow_cold. The margin figures at the other corners are larger misses, because the same cascodes run out of room at higher supply or temperature there, but no row judges them.
+With the error-node capacitors at 120.2 um square the s2 loops no longer set the least margin on the schematic or with the core extracted, except at slow_cold_fast_cap, and the x buffer's PMOS-side loop at (-FS, 0) sets it at about 52 degrees. Drawing the core now moves the least margin by less than a degree, where it cost the s2 loops 6 to 11 degrees before (Design failures, F57).
+
+The low-frequency doublet
+-------------------------
+
+The second revision's bandwidth bench read a 4.6 % droop from 100 kHz to 1 MHz at ff, -40 C, 3.6 V, which looked like a pole-zero doublet near 0.3 MHz. It was no doublet of the circuit. The ac analysis had linearised an unstable equilibrium of the sum loop, in which M3 is nearly off and pmon carries 2.6 times the full-scale product, and the droop was that state's right-half-plane pole and zero (Design failures, F59). Newton reaches such states at a few points of the plane (F60). The bandwidth bench now takes the response from a transient step after a supply ramp, which leaves any such state before the step, and the droop below 1 MHz is at most 0.31 % at every corner and at -40 C, 3.6 V in the table above, against the 1 % target.
 
 Crossings
 ---------
@@ -170,7 +218,7 @@ The crossings that the specification's ranges allow are corners of ``signoff/cro
      - 13.9
      - 0
 
-Every figure keeps its limit. Most of these runs were made before the bench fixes of Design failures, F27 and F28. The trip at fast_cold first failed to find its operating point and the loop bench at slow_cold_high found the comparator in the wrong state at its test point; both were rerun after those fixes and are given above.
+Every figure keeps its limit. slow_cold_fast_cap has since become a lock corner and left signoff/crossings.toml. Most of these runs were made before the bench fixes of Design failures, F27 and F28. The trip at fast_cold first failed to find its operating point and the loop bench at slow_cold_high found the comparator in the wrong state at its test point; both were rerun after those fixes and are given above.
 
 On the schematic, the loop bench at fast_cold read a return ratio of 7e-5 at 1 kHz for the sum loop at (-FS, -FS), so no margin could be read there, while the sweep, overload and power-up benches passed at that point. With the core extracted the same bench reads every point at fast_cold, so we did not find the cause on the schematic.
 
