@@ -250,8 +250,9 @@ proc flag_levels {log} {
 
 # A point is whole when its op echoed a flag level, on the side that its
 # product asks for where it asks for one (want 0 or 1, or - for either), and
-# its ac wrote every frequency with a loop gain above 1 at the lowest (a dead
-# loop has none).
+# its ac wrote every frequency. Where a side is asked, the loop must also
+# have a gain above 1 at the lowest frequency (a dead loop has none); the
+# comparator's loop is open by design in its high state.
 proc point_whole {levels name want vdd} {
     global rundir
     if {![dict exists $levels $name] || ![string is double -strict [dict get $levels $name]]} {
@@ -261,7 +262,10 @@ proc point_whole {levels name want vdd} {
         return 0
     }
     set path [file join $rundir loop_$name.txt]
-    if {![file exists $path] || [catch {margin_of [gain_table $rundir $name]}]} {
+    if {![file exists $path] || [catch {gain_table $rundir $name} table]} {
+        return 0
+    }
+    if {$want ne "-" && [catch {margin_of $table}]} {
         return 0
     }
     return 1

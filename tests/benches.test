@@ -754,9 +754,9 @@ test point-whole-missing {no flag, a garbled flag or a short ac table is no whol
         [point_whole [dict create pw_nofile 3.3] pw_nofile - 3.3]
 } -result {0 0 0 0}
 
-test point-whole-dead-loop {a loop gain below 1 at the lowest frequency is no whole point} -body {
-    list [whole_case pw_dead 3.3 - 241 0.5] [whole_case pw_live 3.3 - 241 100]
-} -result {0 1}
+test point-whole-dead-loop {a plane point with a loop gain below 1 at the lowest frequency is no whole point, the comparator's open loop is} -body {
+    list [whole_case pw_dead 3.3 1 241 0.5] [whole_case pw_live 3.3 1 241 100] [whole_case pw_open 3.3 - 241 0.5]
+} -result {0 1 1}
 
 test vdd-of {the supply comes from the corner header} -body {
     write_case header.spice "* slow_cold\n.temp -40\n.param vdd=2.7\n.param code=3.0\n"

@@ -67,13 +67,19 @@ The reference bench also gives figures for the datasheet, which are not rows. Th
 
 With zero inputs the comparator raises the flag by itself before the leg takes over. At fast_hot its gain stage output (a) rises from 1.13 V to 1.43 V as iref falls from 10 uA to 6 uA, and the second stage's QN then sinks more than QT supplies. That errs on the safe side, but there a reference 40 % low raises the flag at zero input.
 
-Everything not met is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the drawn core, the corners and crossings, the review table and the notes on design failures are in `doc/`.
+Everything not met is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the layout, the corners and crossings, the review table and the notes on design failures are in `doc/`.
 
 ## Benches of our own
 
 | Bench | Row | What it shows |
 |---|---|---|
-| margin | current_source_margin | least VDS - Vdsat of every current source, at the nine plane points (each input at -FS, 0 and +FS) and the trip point (FS/2, FS) |
+| loop | loop_stability | least phase margin of the two s2 servos and the four buffer loops (each side's low-voltage diode) at the nine plane points, at the corner and, in the fast process, at -40 C and 3.6 V too; a point without an operating point, with the flag on the side its product does not ask for, or with a dead loop is run again on the same path with another node shunt (1e10, 1e12, 1e11 ohm) and fails the bench after the last |
+| bandwidth | bandwidth | -3 dB bandwidth from a 5 % step of Ix after a supply ramp, at the corner and at -40 C, 3.6 V, and the worst droop below 1 MHz |
+| margin | current_source_margin | least VDS - Vdsat of every current source, at the nine plane points (each input at -FS, 0 and +FS) and the trip point (FS/2, FS), read at the end of a 4 us transient from each point's operating point, with the current, VDS and Vdsat of the device that sets it |
+| core | core_function (core configuration) | the squarer pair and the subtractor through Norton sources and bench mirrors, worst product error over the 9 x 9 grid |
+| bias | bias_copy_error (bias configuration) | a unit NMOS copy on iref and a unit PMOS copy on vbp, cascoded by vcn or vcp into vdd/2, against the 10 uA pin current |
+| buffer | buffer_function (buffer configuration) | one buffer on the bias cell, each leg into a bench diode at the error nodes' level, leg current against 2k Iin / (1 + m) over +-FS in FS/20 steps at codes 0 and 3, in % of 2k IB |
+| comparator | comparator_hysteresis (comparator configuration) | the comparator on the bias cell fed by a Norton current at ncmp, rising and falling thresholds of DC sweeps in 0.05 % steps, their difference in % of IB |
 | overload | overload | flag high from 60 % of full scale (the top of the trip window) out to 2 FS on either input, with both inputs positive and both negative, and low over both quadrants of negative product within full scale |
 | powerup | powerup | state after a 10 us supply ramp against a fresh DC operating point, inputs at zero and at the four plane corners, with the flag at the level the product asks for |
 | reference | reference | flag after a supply ramp with a good iref (10 uA) and zero inputs (low), and with the pin open at zero and at full-scale inputs (high), at the corner and at -40 C, 3.6 V and 125 C, 2.7 V in the corner's process; the leg's threshold and the iref at which the flag rises, from a DC sweep of the pin down to zero |
@@ -198,15 +204,16 @@ The project needs `signoff`, the group's sign-off tool, which must be on the PAT
 
 ### Planted faults
 
-The faults check of each configuration plants a deliberate bug in a copy of the project, rebuilds what the bug touches and reruns one row or check at every corner, and the bug must turn an item that passes into one that fails. Each bug is a patch under tests/faults/ that changes one line. The circuit faults go in cells that have no layout (bias, buffer and comparator), because a drawn cell is simulated from its extraction once its layout is listed in the block's configuration, and a patch on its schematic would then never reach a bench.
+The faults check of each configuration plants a deliberate bug in a copy of the project, rebuilds what the bug touches and reruns one row or check at every corner, and the bug must turn an item that passes into one that fails. Each bug is a patch under tests/faults/. Every cell is simulated from its extraction, so a circuit fault makes the same slip in the cell's schematic and in its Magic script, LVS still matches, and the row has to catch it.
 
 | Fault | Slip | Caught by | With the fault | Without |
 |---|---|---|---|---|
-| hysteresis_sink_width | the comparator's hysteresis sink XHS drawn 2 um wide, the width of its switch XHW, in place of 1 um | hysteresis, trip bench at the four lock corners | 10.35 % to 10.55 % | 4.80 % to 5.05 % (3 % to 8 %) |
-| iref_master_finger | the bias cell's iref master diode XMN0 drawn as one 5 um finger in place of two, so every copy of iref doubles | quiescent_current, typ | 501.8 uA | 253.7 uA (at most 280 uA) |
+| hysteresis_sink_width | the comparator's hysteresis sink XHS 2 um wide, the width of its switch XHW, in place of 1 um, in the schematic and the drawing | hysteresis, trip bench at the five lock corners | 10.4 % at typ (checked by hand with the trip bench; the faults check reruns it) | 4.8 % to 5.0 % (3 % to 8 %) |
+| iref_master_finger | the bias cell's iref master diode XMN0 as one 5 um finger in place of two, in the schematic and the drawing, so every copy of iref doubles | quiescent_current, typ | 526.8 uA (checked by hand) | 267.6 uA (at most 280 uA) |
 | loop_well_net | the well of the difference loop's M3 (XM3d) tapped to s2s in layout/squarer_pair.tcl in place of its own source s2d | LVS of the core configuration | s2s and s2d unmatched | clean |
+| hysteresis_switch_gate | the gate of the comparator's hysteresis switch XHW drawn on the second stage's node b in place of flag, in layout/comparator.tcl | LVS of the comparator configuration | unmatched | clean |
 
-The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml and the third of signoff/vinpowertrip_core.toml. They run with the rest of the sign-off, which is how CI runs them. In the whole run of this revision the block's faults check took 30 s and the core's 9 s of wall time.
+The hysteresis fault moves a figure that the Verilog-A model carries (Ihys), and the trip point stays at 50.2 % at typ. The first two faults are entries of signoff/vinpowertrip.toml, the third of signoff/vinpowertrip_core.toml and the fourth of signoff/vinpowertrip_comparator.toml. They run with the rest of the sign-off, which is how CI runs them.
 
 In a whole sign-off the faults check takes the items without a fault from the spec check's own results. Run with `--only faults`, the block's configuration must first run its whole specification without a fault on its share of the cores, and on 2 cores (`-j 2`, schematic cells, before the trip sweeps were shortened) that stopped at the tool's 60 min time-out. So the block's faults are run together with the spec check when they are run alone:
 
@@ -226,24 +233,24 @@ make typ          # the whole block at typical: sweep at every code, then the tr
 bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl tests and the whole sign-off
 ```
 
-`make test` is the test command that CI calls: it builds the netlists and the layout, runs the Tcl tests and our own kit-rule check, prints signoff/pending and runs the whole sign-off of both configurations. The other targets, with what they write and their wall time on this 8-core machine:
+`make test` is the test command that CI calls: it builds the netlists and the layout, runs the Tcl tests and our own kit-rule check, prints signoff/pending and runs the whole sign-off of all five configurations (the block, the core, the bias, the buffer and the comparator). The other targets, with what they write and their wall time on this 8-core machine:
 
 | Target | Writes | Time |
 |---|---|---|
 | `make netlist` | build/netlist, the leaf netlists from the xschem schematics | seconds |
-| `make layout` | build/layout, the drawn core (squarer pair and subtractor) from the Magic scripts | 6 s |
+| `make layout` | build/layout, the five drawn cells from their Magic scripts, each with its LEF abstract (tools/lef.py) | 14 s |
 | `make typ` | build/typ, the sweep at every code and the trip with 30 mismatch samples, at typ | 4.6 min |
-| `make corners` | build/corners/table.md, every bench of the block at the four lock corners, one run folder each | 43.5 min with `JOBS=4` |
-| `make core` | our own LU.b and wide-metal spacing check, then the core configuration's DRC, LVS, extraction, core bench and faults | 31 s |
+| `make corners` | build/corners/table.md, every bench of the block at the five lock corners, one run folder each | 43.5 min with `JOBS=4` at four corners, on the second revision |
+| `make core` | our own LU.b and wide-metal spacing check on every drawn cell, then the four cell configurations (core, bias, buffer, comparator): DRC, LVS, LEF, extraction, each one's bench and faults | about 2 min |
 | `make signoff` | build/signoff, the whole sign-off of both configurations | 15 min |
 | `make model` | build/model, the model fitted at the five lock corners, its parameter table, cards and compiled model, and doc/model_trip_iref.rst and .png (see Model) | 5.2 min with `JOBS=2` |
 | `make thd_curve` | build/thd_curve, the thd bench at typ from 10 kHz to 2 MHz, and doc/thd_curve.rst and .png | 1.7 min, two runs at a time |
 | `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 52 s at four lock corners, not yet timed at five |
-| `make pictures` | the two layout pictures in doc/ | seconds |
+| `make pictures` | a picture of each drawn cell and one of all five at one scale, in doc/ | seconds |
 | `make budget` | the error budget from the budget_op bench, on the schematic | under a minute |
-| `make attribution` | the trip at typ with mismatch on one cell at a time, on the schematic | about 18 min on 2 cores |
+| `make attribution` | the trip at typ with mismatch on one cell at a time, on the schematic | 19.0 min with `ATTRIBUTION_JOBS=3` |
 
-`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload, powerup and reference benches at the four lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`). Its last whole run is in doc/corners.rst.
+`make corners` runs the sweep at every code, the trip at codes 3 and 0 with 30 mismatch samples, and the delay, supply, bandwidth, loop, margin, overload, powerup and reference benches at the five lock corners (margin and overload at codes 0 and 3, the others at code 3), each run in its own folder under build/corners with one thread. `CORNERS=slow_cold` narrows it to one corner, and `JOBS=2` limits the runs at once (the default is `nproc`). Its last whole run, on the second revision, and the last whole sign-off with only the core drawn are in doc/corners.rst.
 
 The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss cold at 3.6 V, the MIM capacitors at the opposite corner to the transistors, sf and fs) are in signoff/crossings.toml, which CI never reads. They are run by hand, for example `signoff sim signoff/crossings.toml overload --corner slow_hot --at code=3 --samples 0`.
 
@@ -280,10 +287,10 @@ Two more tables with their plots are made by tools/curves.tcl for the datasheet:
 |---|---|
 | cells/*.sch | the five leaf cells (xschem), each device with the reason for its size beside it |
 | cells/vinpowertrip.spice | hand-written top level with the wiring estimates |
-| layout/ | Magic Tcl scripts of the drawn core, one a cell, and their shared row procedures |
+| layout/ | Magic Tcl scripts of the five leaf cells, one a cell, and their shared row procedures |
 | benches/ | ngspice benches and their fixtures, and the command benches (loop, margin, model) and the attribution runs in Tcl |
 | model/ | the Verilog-A model and an example deck |
-| tools/ | Tcl measurement code, the model fit, the error budget, the datasheet (a file a section in tools/datasheet/) and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, kit rules, layout pictures) |
+| tools/ | Tcl measurement code, the model fit, the error budget, the datasheet (a file a section in tools/datasheet/) and its plots, the THD and trip-against-iref curves, and the KLayout scripts (EXTBlock, LEF abstracts, kit rules, layout pictures and the floorplan) |
 | tests/ | tcltest suites; tests/cases holds the inputs they write, and tests/faults the planted faults |
-| signoff/ | the locked limits, the block's configuration (kind models), the core's (kind analog), the crossings' and the pending list |
-| doc/ | the datasheet (generated), error budget, quiescent current, drawn core, corners and crossings, design review, review runs and failure notes |
+| signoff/ | the locked limits, the block's configuration (kind models), one of kind analog for the core (squarer pair and subtractor), the bias, the buffer and the comparator, the crossings' and the pending list |
+| doc/ | the datasheet (generated), error budget, quiescent current, layout, corners and crossings, design review, review runs and failure notes |
