@@ -241,7 +241,7 @@ proc classify {devices bias} {
     # of a device that is no current source
     set result {}
     foreach device $devices {
-        lassign $device name model type drain
+        lassign $device name model type drain gate source
         lassign [dict get $roles $name] role reason
         set fed {}
         if {$role eq "source" && $drain ni {0 vdd}} {
@@ -249,6 +249,11 @@ proc classify {devices bias} {
             foreach other $devices {
                 lassign $other oname omodel otype od og os
                 if {$oname eq $name || $drain ni [list $od $og $os]} {
+                    continue
+                }
+
+                # an extracted cell lists each finger of a source as a device
+                if {$otype eq $type && $od eq $drain && $og eq $gate && $os eq $source} {
                     continue
                 }
                 if {$od eq $drain || $og eq $drain || [lindex [dict get $roles $oname] 0] eq "source"} {

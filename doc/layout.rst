@@ -1,113 +1,128 @@
-Drawn core
-==========
+Layout
+======
 
-The squarer pair and the subtractor are drawn by one Magic script each (``layout/squarer_pair.tcl`` and ``layout/subtractor.tcl``), which share the placement and wiring procedures of ``layout/rows.tcl``. ``make layout`` writes ``build/layout/CELL/CELL.gds``, and ``make core`` checks it with our own kit-rule script and then runs ``signoff run signoff/vinpowertrip_core.toml`` (DRC in KLayout, LVS in Magic and netgen, capacitance extraction, and the core bench on the extracted netlists). Nothing under ``build/`` is committed. The two pictures in this folder are drawn from those files by ``make pictures`` (``tools/layout_png.py``).
+Every leaf cell is drawn by one short Magic script (``layout/CELL.tcl``) on the placement and wiring procedures of ``layout/rows.tcl``. ``make layout`` writes ``build/layout/CELL/CELL.gds`` and, from it, the LEF abstract ``CELL.lef`` (``tools/lef.py``). ``make core`` runs our own kit-rule check on every cell and then the four cell configurations: ``signoff/vinpowertrip_core.toml`` (squarer pair and subtractor), ``signoff/vinpowertrip_bias.toml``, ``signoff/vinpowertrip_buffer.toml`` and ``signoff/vinpowertrip_comparator.toml``. Each runs DRC in KLayout, LVS in Magic and netgen, the LEF check, capacitance extraction, the bench of its own row at the four corners of its lock file, and its planted faults. The block's configuration lists all five cells with their layouts, so every bench of the block runs on extracted cells. The top level stays hand-written SPICE, with an estimated 20 fF on each net between cells. Nothing under ``build/`` is committed. The pictures in this folder are drawn from those files by ``make pictures``.
+
+.. image:: layout_floorplan.png
 
 How the cells are drawn
 -----------------------
 
-Every device is placed as single-finger units from the kit's generator, one unit per finger of the schematic device, each in a guard ring of its own. A PMOS unit therefore sits in its own n-well, which the loop devices need because their bulk is tied to their source. All units stand on one row. Drains, sources and ring taps drop on metal4 to metal3 tracks below the row, one track per net, and gates rise the same way to tracks above it. Each track runs only over its own pins, at a 1.6 um pitch. A net that has both a lower and an upper track is joined by a metal4 strap in a free column, either one of the columns left between groups of the row or one left of the cell, whichever adds the least track. Ports are labelled at the left end of their tracks.
+A cell is two to four rows of single-finger units from the kit's generators, one unit per finger of the schematic device. Units that share a bulk share one guard ring: a substrate ring around an NMOS group, and an n-well with its tie ring around a PMOS group whose bulk is vdd. A unit whose bulk is tied to a moving source keeps a ring and a well of its own (the loop devices M1 to M4 and the s1 feed's replica LP in the squarer pair, the replica XPR in the subtractor, MM2 of the bias cell). The buffer's NMOS followers XBN and XFN, whose bulk is their own source, sit in isolated p-wells on nBuLay inside an n-well ring tied to vdd.
 
-We first ran every track from the left end of the cell and strapped every two-sided net beyond the last capacitor. Each net then carried 0.7 pF to 1 pF, and the extracted s2 loops kept 4 degrees of phase margin (Design failures, F38). The groups are now ordered so that the s2 loops' nets stay short: the s1 feed's resistor chain and capacitor sit beside F1 at the left end, then F1, the I3 diodes and copies, the two s2 feeds, the loop devices and their sinks, each group followed by its strap columns.
+Drains, sources and ring taps drop on metal4 to metal3 tracks in the channel below their row, and gates rise the same way to the channel above. Each track runs only over its own pins, and tracks whose spans do not overlap share a lane. A net with tracks in more than one channel is joined by a metal4 strap in a free column. Ports are labelled at the left end of one of each net's tracks, and the LEF takes the metal under each label as its pin and puts the rest of the metal under OBS.
 
-Matching comes from the order of the units along the row:
+Matched groups keep the orders of the first drawing, now folded into rows:
 
-- the two loops' M2, M3 and M4 and the shared M1 are common-centroid about M1, two units each, with a dummy at each end, and so are the loop bias sinks N2s, N2d and N1;
-- each I3 diode D3 is interleaved finger by finger with its copy C3, the I3d copy XI1 with the I3s copies XS1 and XS2, and the inverting mirror XPI with XP1 and XP2, with dummies at the ends;
-- the feed F1 is interleaved with its replica LP, each feed F2 has its diode B in the middle, and the y copies of the subtractor alternate with their diodes.
+- the two loops' M2, M3 and M4 and the shared M1 common-centroid about M1 with dummies at the ends, and the loop sinks N2s, N2d and N1 likewise;
+- each I3 diode D3 interleaved finger by finger with its copy C3, the I3d copy XI1 with the I3s copies XS1 and XS2 and the replica's XIR, and the inverting mirror XPI with XP1, XP2 and XPR, with dummies at the ends;
+- the bias cell's master XMN0 and its copy XMN1 common-centroid (dummy, MN0, MN1, MN1, MN0, dummy), and the PMOS master XMP0 between dummies;
+- the buffer's core units and output legs interdigitated in one PMOS row and two mirrored NMOS rows, with dummies;
+- the comparator's vbn sinks and vbp sources each between dummies.
 
-Capacitors larger than the generator's 30 um limit are drawn as units of the same total area in parallel (ten 30 x 30.085 um units for each 95 um error-node capacitor, four 25 um units for the 50 um c2 capacitor). Resistors are straight. The gate-shift resistor RL is nine 48 um pieces in series in both the schematic and the layout (Design failures, F25). Magic leaves the EXTBlock layer out of the GDS it writes, so ``tools/extblock.py`` adds it over every p+ poly resistor before the checks.
+The F1 feed of the squarer pair now sits between the two halves of its replica LP instead of interleaved with it, because LP needs its own well on s1. The capacitors are arrays of 30 um units under one plate connection: sixteen units for each error-node capacitor (120.2 um square in all), four for the c2 capacitor. They lie in the squarer pair's bottom row, below the loops they load, so the s2-loop nets stay short. The p+ poly resistors are straight pieces in series chains inside one substrate ring, the squarer pair's gate-shift resistor RL in nine 48 um pieces and the buffer's two 16-piece chains (RN, RP). Magic leaves the EXTBlock layer out of the GDS it writes, so ``tools/extblock.py`` adds it over every p+ poly resistor before the checks.
 
-The row is long (about 1.55 mm for the squarer pair, half of it capacitors, and 0.77 mm for the subtractor), because the scripts use no router and every net gets a track of its own.
+The design failures of this drawing are F61 to F66, F70 to F73 and F80 in doc/failures.rst.
 
-Results
--------
+Cells
+-----
 
-``signoff run signoff/vinpowertrip_core.toml``, on the layouts of this commit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - squarer_pair
-     - subtractor
-   * - DRC (kit deck, KLayout)
-     - no error
-     - no error
-   * - LVS (Magic, netgen)
-     - match
-     - match
-   * - area
-     - 236,620 um2
-     - 93,026 um2
-   * - LU.b and wide-metal spacing (``tools/kit_rules.py``)
-     - no violation
-     - no violation
-
-The core bench feeds the two extracted cells through Norton sources and bench mirrors that stand in for the buffers, with their bias from the bias cell, and reads the product at pmon over the nine-by-nine grid at full scale. Its worst product error (row core_function, at most 6 %) is 2.71 % at typ, 3.22 % at slow_cold, 4.32 % at fast_hot and 4.70 % at fast_hot_low, extracted.
-
-Extracted against schematic
----------------------------
-
-The block's configuration lists the two drawn cells with their layouts, so ``signoff run signoff/vinpowertrip.toml`` simulates them extracted and the bias, buffer and comparator cells on the schematic. The loop and margin benches read the extracted cells by gate and pair of nets, because Magic names every finger as a device of its own and lists drain and source in either order (README, Benches of our own). The table sets the last whole run on the schematic alone (commit f8ab79d, before the reference-good leg) beside the run with the core extracted (``make signoff`` on this revision), at code 3:
+The size, area and wiring capacitance come from signoff's report of each cell configuration (``CELL.area_um2``, ``CELL.wiring_fF``) and from the GDS bounding box. The squarer pair and the subtractor are set beside their one-row drawing of the second revision, which ``signoff run signoff/vinpowertrip_core.toml --only drc,lvs,pex`` measured on the scripts before the redraw. The bias, buffer and comparator were not drawn before.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Cell
+     - Rows
+     - Size (um)
+     - Aspect ratio
+     - Area (um2)
+     - Wiring (fF)
+     - One-row drawing: size, area, wiring
+   * - squarer_pair
+     - 3
+     - 325.0 x 230.0
+     - 1.41
+     - 74,761
+     - 1669
+     - 2032 x 153 um (13.3 : 1), 310,627 um2, 2405 fF
+   * - subtractor
+     - 4
+     - 206.1 x 100.1
+     - 2.06
+     - 20,625
+     - 1121
+     - 832 x 137 um (6.07 : 1), 113,991 um2, 2022 fF
+   * - bias
+     - 3
+     - 103.2 x 56.2
+     - 1.84
+     - 5,804
+     - 239
+     - not drawn
+   * - buffer
+     - 4
+     - 151.4 x 174.3
+     - 1.15
+     - 26,388
+     - 1300
+     - not drawn
+   * - comparator
+     - 4
+     - 59.7 x 79.0
+     - 1.32
+     - 4,710
+     - 210
+     - not drawn
+   * - all five
+     -
+     -
+     -
+     - 132,288
+     - 4539
+     - 424,618 um2 for the two drawn cells
+
+The five cells take 0.132 mm2 against the plan's 0.15 mm2, and the squarer pair 0.075 mm2 against 0.08 mm2. The bias cell is 16 % over its working share of 0.005 mm2, because its long units (XMNC 1 x 48 um, XMPC 1.4 x 24 um, XMM1 and XMM2 1 x 20 um) set its width, and a fourth row would have needed XMM1 in a well of its own. The buffer is drawn once and placed twice by the top level.
+
+Every cell has zero errors in the kit's KLayout deck, matches its schematic in LVS, passes the LEF check (size, each pin on its own net's metal, all metal under a PIN or OBS) and has no violation of our own LU.b and wide-metal spacing check (``tools/kit_rules.py``). The rows of the cell configurations, from ``make core`` on this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (configuration)
+     - Limit
      - typ
      - slow_cold
      - fast_hot
      - fast_hot_low
-   * - trip point, mean ± 3 sigma, schematic (%)
-     - 46.0 to 54.6
-     - 44.9 to 54.4
-     - 45.5 to 53.0
-     - 45.0 to 52.5
-   * - trip point, mean ± 3 sigma, core extracted (%)
-     - 45.82 to 54.61
-     - 44.71 to 54.44
-     - 45.48 to 52.83
-     - 45.09 to 52.35
-   * - trip sigma, schematic (%)
-     - 1.44
-     - 1.59
-     - 1.26
-     - 1.25
-   * - trip sigma, core extracted (%)
-     - 1.466
-     - 1.621
-     - 1.225
-     - 1.208
-   * - trip delay, schematic (ns)
-     - 128.8
-     - 101.9
-     - 152.5
-     - 124.6
-   * - trip delay, core extracted (ns)
-     - 139.3
-     - 108.9
-     - 164.7
-     - 131.9
-   * - bandwidth, schematic (MHz)
-     - 13.8
-     - 14.6
-     - 11.6
-     - 11.4
-   * - bandwidth, core extracted (MHz)
-     - 12.97
-     - 13.84
-     - 10.95
-     - 10.78
-   * - loop margin, schematic (deg)
-     - 58.4
-     - 58.6
-     - 58.3
-     - 58.1
-   * - loop margin, core extracted (deg)
-     - 48.93
-     - 47.94
-     - 51.91
-     - 51.66
+   * - core_function (core) (%)
+     - at most 6
+     - 2.366
+     - 2.715
+     - 4.193
+     - 4.567
+   * - bias_copy_error (bias) (%)
+     - at most 5
+     - 0.308
+     - 0.447
+     - 0.547
+     - 0.229
+   * - buffer_function, code 0 / 3 (buffer) (%)
+     - at most 6
+     - 1.421 / 0.536
+     - 0.845 / 0.269
+     - 5.882 / 2.806
+     - 5.591 / 2.758
+   * - comparator_hysteresis (comparator) (%)
+     - 3 to 8
+     - 4.9
+     - 4.75
+     - 5.1
+     - 5.1
 
-The first drawing, with every track along the whole cell, cost a quarter of the bandwidth and 20 ns to 30 ns of delay, and left the s2 loops 4 degrees of margin (Design failures, F38). With the tracks over their own pins the wiring moves the trip point and its sigma by less than the sampling spread of 30 samples, and the loop margin is what the core costs most, about 10 degrees at the cold corners. Every row keeps its limit.
+The buffer's row is close to its limit at fast_hot, code 0, where the NMOS legs fall 1.47 uA short at +FS. The schematic gives the same figure, so it is a DC error of the circuit and not of the drawing. The buffer and comparator configurations take their bias from the drawn bias cell, extracted as well.
+
+Block rows with every cell drawn
+--------------------------------
+
+RESULTS_PENDING

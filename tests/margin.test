@@ -182,6 +182,32 @@ test least-empty {no margin at all must fail} -body {
     least {}
 } -returnCodes error -result {no margin to judge}
 
+test stage-fingers {a starving sink extracted as two fingers is still a stage source, either finger first} -body {
+    set fingered [string map {"XT1 t vbn vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1" "XT1 t vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1\nXT2 t vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1"} $::cell_text]
+    set cells [read_netlist "$fingered\n$::top_text"]
+    set devices [flatten $cells vinpowertrip xdut {vdd 0 iref out en}]
+    set out {}
+    foreach order [list $devices [lreverse $devices]] {
+        foreach role [classify $order {iref xdut.iref vbn xdut.vbn}] {
+            if {[lindex $role 0] in {xdut.xa.xt1 xdut.xa.xt2}} {
+                lappend out [lindex $role 0] [lindex $role 1] [lindex $role 3]
+            }
+        }
+    }
+    set out
+} -result {xdut.xa.xt1 stage xdut.xa.xw1 xdut.xa.xt2 stage xdut.xa.xw1 xdut.xa.xt2 stage xdut.xa.xw1 xdut.xa.xt1 stage xdut.xa.xw1}
+
+test stage-fingers-other {a second device on the drain that is no finger (another gate) still ends the stage} -body {
+    set other [string map {"XW1 out en t vss" "XW1 out en t vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1\nXX1 t m vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1\nXW9 out en t vss"} $::cell_text]
+    set cells [read_netlist "$other\n$::top_text"]
+    set devices [flatten $cells vinpowertrip xdut {vdd 0 iref out en}]
+    foreach role [classify $devices {iref xdut.iref vbn xdut.vbn}] {
+        if {[lindex $role 0] eq "xdut.xa.xt1"} {
+            return [lindex $role 1]
+        }
+    }
+} -result source
+
 test stage-rail {a stage source is not judged while its stage sits at a rail} -body {
     lassign [read_results [fake_log $clean {} {0.4 3.25}] [case_roles] 3.3] rows skips
     list [llength $rows] [llength $skips] [lindex $skips 0 2]
