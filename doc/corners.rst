@@ -77,12 +77,12 @@ The last whole sign-off with only the squarer pair and the subtractor drawn (``m
      -
      -
      -
-   * - thd_transistors (%)
-     - 0.373
-     - 0.267
-     - 0.797
-     - 0.759
-     - 0.267
+   * - thd_transistors / thd of the model (%)
+     - 0.477 / 0.373
+     - 0.407 / 0.267
+     - 0.799 / 0.797
+     - 0.780 / 0.759
+     - 0.386 / 0.267
    * - overload, powerup, reference (wrong points or cases)
      - 0, 0, 0
      - 0, 0, 0

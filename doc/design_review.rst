@@ -140,8 +140,8 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - D4
      - The drawn cells are one row each, every finger in a ring of its own, with 2.15 pF and 1.67 pF of wiring.
      - costs area and margin
-     - Still open. The compact drawing of all five cells, each with its own configuration, is the next piece of work. The larger error-node capacitors, the replica and the wider cascode make the two drawn cells larger for now (doc/layout.rst).
-     - area and wiring figures of the core configuration
+     - Fixed. All five cells are drawn in two to four rows on shared guard rings, each with its own configuration, LEF and row. The squarer pair went from 310,627 um2 and 2405 fF to 74,761 um2 and 1669 fF, the subtractor from 113,991 um2 and 2022 fF to 20,625 um2 and 1121 fF, and the five cells take 0.132 mm2 (doc/layout.rst).
+     - area and wiring figures of the four cell configurations; the block's rows with every cell extracted (README, Results)
    * - D5
      - The model ignores the iref pin and reuses the code-3 polynomial at code 0.
      - a chip simulation sees the wrong trip
@@ -150,7 +150,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - D6
      - Trip sigma over the stretch row at slow_cold, 1.621 %.
      - stretch row missed
-     - Still open. No area went to the I3d family, because the larger error-node capacitors leave the bandwidth close to the 8 MHz target at the hot corners. The row prints as it falls, and the attribution was run again on the new circuit (doc/error_budget.rst).
+     - Still open, and worse. No area went to the I3d family, because the larger error-node capacitors leave the bandwidth close to the 8 MHz target at the hot corners. The third revision raised the sigma by about a quarter at every corner (1.815 % at typ and 1.995 % at slow_cold in the last whole run with the core drawn), and the one-cell runs put the rise in the buffer and the squarer pair, whose measured sigma now lies about 20 % above lines that do not carry the new devices (doc/error_budget.rst, One cell at a time). The row prints as it falls.
      - trip_sigma row; make attribution
    * - D7
      - The transistors' THD was not measured by any bench, and reads 0.48 % at typ and 3.2 % at 1 MHz.
