@@ -291,3 +291,7 @@ F90. No operating point for the broken difference loop at ff, -40 C, 3.6 V
 The whole sign-off after the buffer's low-voltage diodes and the s2 feed floors stopped the loop bench at fast_hot and fast_hot_low, in the run at -40 C and 3.6 V that the fast corners add: "no operating point at cold_high_difference_ix_minus_iy_minus". The deck with the difference loop broken (the s2d feed's gates on brk, a 1 GH inductor to f2d for DC) failed gmin stepping, source stepping and the transient fallback at (-FS, -FS), with every node at NaN, whichever way the inputs approached the point: in steps of Iy down to 1 % of full scale, or along Ix from (0, -FS). The same point of the closed circuit converged from the same path, so the point has a solution and the inductor's extra branch only changes Newton's path. A gmin of 1e-10 S converged into a second state with the flag low at a product of +FS squared, which we did not take. A 10 Gohm shunt on every node (``option rshunt=1e10`` in the loop deck, 1 Tohm elsewhere) converged at every point with the flag high at (-FS, -FS), and the margins of the eight points that converged before moved by less than 0.01 degree. The loop bench now sets it in every deck.
 
 The power-up bench stopped in the same run at typ and slow_cold_fast_cap, in the ramp at (-FS, -FS), with a timestep too small on iref at 7.37 us (vdd at 2.4 V). With the same 10 Gohm shunt in a copy of its deck the ramp at typ ran through and every case settled in the state of its operating point, so the power-up deck sets it too. The thd bench at 10 kHz and 30 kHz (``make thd_curve``) stopped the same way at typ, where the flag switched as Ix passed half of full scale (8.96 us and 36.5 us). There the shunt did not help at 30 kHz, but the deck's KLU solver was the cause: without it both runs passed, with or without the shunt, and so did a run with trapezoidal integration and KLU. The thd deck now uses ngspice's default solver and no shunt.
+
+F91. The fundamental collapses under a full-scale sine at 1 MHz
+---------------------------------------------------------------
+``make thd_curve`` on the block with every cell drawn read 0.36 % at 10 kHz, 0.62 % at 100 kHz and 1.87 % at 300 kHz, but at 1 MHz and 2 MHz the fundamental at pmon fell to 0.158 uA and 0.655 uA against the product's 2 uA, so the thd bench gives no THD there. The second revision's curve read 3.2 % at 1 MHz with the fundamental in place. The same collapse at 1 MHz appears with the buffer on its schematic (0.116 uA) and on the third revision with only the core drawn (0.120 uA, ``signoff sim signoff/vinpowertrip.toml thd --corner typ --at code=3 --at freq=1e6 --samples 0`` at that commit), and with or without KLU, so it came with the third revision's circuit and not with the drawing or the solver. The error-node capacitors that grew to 120.2 um square are the first suspect, because a full-scale swing at 1 MHz asks the error nodes for more slew than at 300 kHz, but we have not run the sine with the smaller capacitors, and the waveforms have not been read. No row judges THD above 100 kHz. The curve now lists such a point with its fundamental and no THD.

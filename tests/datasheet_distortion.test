@@ -65,6 +65,20 @@ test distortion-garbled {a THD that is not a number must fail} -setup fresh -bod
     lassign [thd_run] run rows
     thd_curve {{10 0.335 2.011} {100 n/a 2.011}}
     ::vptdatasheet::distortion_section $run $rows [file join $::cases doc]
-} -returnCodes error -match glob -result {*has a row that is not three numbers: 100 n/a 2.011}
+} -returnCodes error -match glob -result {*has a row that is not a frequency, a THD or none, and a fundamental: 100 n/a 2.011}
+
+test distortion-collapsed {a point without THD is listed with its fundamental} -setup fresh -body {
+    lassign [thd_run] run rows
+    thd_curve {{10 0.335 2.011} {100 0.452 2.011} {1000 none 0.158}}
+    set text [::vptdatasheet::distortion_section $run $rows [file join $::cases doc]]
+    list [contains $text "   * - 1000\n     - none\n     - 0.158\n"] \
+        [contains $text "At 1000 kHz (0.158 uA) the fundamental at pmon fell more than 20 % below"]
+} -result {1 1}
+
+test distortion-none-fundamental {a point without a fundamental must fail} -setup fresh -body {
+    lassign [thd_run] run rows
+    thd_curve {{10 0.335 2.011} {1000 none none}}
+    ::vptdatasheet::distortion_section $run $rows [file join $::cases doc]
+} -returnCodes error -match glob -result {*has a row that is not a frequency*: 1000 none none}
 
 finish

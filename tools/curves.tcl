@@ -55,7 +55,17 @@ proc ::vptcurves::thd_rows {folder frequencies} {
             error "not a frequency: $frequency"
         }
         set path [file join [run_folder [file join $folder $frequency] thd] post.log]
-        set values [figures $path]
+
+        # The post refuses a fundamental more than 20 % from the product's,
+        # and then there is no THD to read, but the fundamental is a result.
+        if {[catch {figures $path} values]} {
+            if {![regexp {^post\.tcl thd: the fundamental at pmon is (\S+) A, more than 20 % from \S+ A\s*$} [slurp $path] -> amps]
+                    || ![string is double -strict $amps]} {
+                error $values
+            }
+            lappend rows [list [expr {double($frequency)}] none [expr {$amps * 1e6}]]
+            continue
+        }
         lappend rows [list [expr {double($frequency)}] [need $values thd_pct $path] [need $values fundamental_ua $path]]
     }
     lsort -real -index 0 $rows
@@ -67,7 +77,10 @@ proc ::vptcurves::thd_table {rows} {
         "   :header-rows: 1" "" "   * - Frequency (kHz)" "     - THD (%)" "     - Fundamental at pmon (uA)"]
     foreach row $rows {
         lassign $row hz thd fundamental
-        lappend lines [format "   * - %g" [expr {$hz / 1e3}]] [format "     - %.3f" $thd] [format "     - %.3f" $fundamental]
+        if {$thd ne "none"} {
+            set thd [format %.3f $thd]
+        }
+        lappend lines [format "   * - %g" [expr {$hz / 1e3}]] "     - $thd" [format "     - %.3f" $fundamental]
     }
     return [join $lines "\n"]\n
 }
@@ -132,7 +145,11 @@ proc ::vptcurves::plot {script} {
 proc ::vptcurves::draw_thd {rows workdir png} {
     variable terminal
     set data [file join $workdir thd_curve.dat]
-    spit $data [join [lmap row $rows {join $row " "}] "\n"]\n
+    set points [lmap row $rows {expr {[lindex $row 1] eq "none" ? [continue] : [join $row " "]}}]
+    if {[llength $points] == 0} {
+        error "no frequency has a THD to plot"
+    }
+    spit $data [join $points "\n"]\n
     plot "$terminal
 set output '$png'
 set logscale x

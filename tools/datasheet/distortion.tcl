@@ -15,10 +15,9 @@ proc ::vptdatasheet::thd_curve {docdir} {
         error "$path has the columns $header"
     }
     foreach row $rows {
-        foreach cell $row {
-            if {![is_number $cell]} {
-                error "$path has a row that is not three numbers: $row"
-            }
+        lassign $row khz thd fundamental
+        if {[llength $row] != 3 || ![is_number $khz] || ![is_number $fundamental] || !([is_number $thd] || $thd eq "none")} {
+            error "$path has a row that is not a frequency, a THD or none, and a fundamental: $row"
         }
     }
     if {![file isfile [file join $docdir thd_curve.png]]} {
@@ -51,6 +50,11 @@ The THD of pmon is taken with a full-scale 100 kHz sine on Ix and Iy at full sca
 "
     append text [list_table $thd_curve_header $curve]
     append text "\n.. image:: thd_curve.png\n\nTHD of pmon on transistors against the frequency of Ix at typ, code 3 ([block_tag $block], ``make thd_curve``). The dashed line is the limit of thd_transistors, which holds at 100 kHz only.\n"
+    set collapsed [lsearch -all -inline -exact -index 1 $curve none]
+    if {[llength $collapsed] > 0} {
+        set where [join [lmap row $collapsed {format "%s kHz (%s uA)" [lindex $row 0] [lindex $row 2]}] ", "]
+        append text "\nAt $where the fundamental at pmon fell more than 20 % below the product's 2 uA, so the bench gives no THD there.\n"
+    }
     if {$at100 ne ""} {
         append text "\nAt 100 kHz the curve reads [fmt [lindex $at100 1]] % and the block run [lindex [dict get [row_named $rows thd_transistors] cells] [lsearch -exact $corners typ]] % at typ.\n"
     }
