@@ -214,7 +214,7 @@ comma := ,
 space := $(subst ,, )
 
 datasheet: plotter
-	for design in vinpowertrip vinpowertrip_core; do \
+	for design in vinpowertrip $(notdir $(basename $(CELL_CONFIGS))); do \
 	  test -f build/signoff/$$design/report.json || { echo "no report in build/signoff/$$design: run make signoff first"; exit 1; }; \
 	done
 	rm -rf build/datasheet && mkdir -p build/datasheet
@@ -222,8 +222,8 @@ datasheet: plotter
 	  --out build/datasheet/code_change > build/datasheet/code_change.txt \
 	  || { cat build/datasheet/code_change.txt; exit 1; }
 	tclsh tools/plots.tcl build/signoff/vinpowertrip/spec build/datasheet/plots doc $(LOCK_CORNERS)
-	tclsh tools/datasheet.tcl build/signoff/vinpowertrip build/signoff/vinpowertrip_core \
-	  build/datasheet/code_change doc doc/datasheet.rst
+	tclsh tools/datasheet.tcl build/signoff/vinpowertrip build/datasheet/code_change doc doc/datasheet.rst \
+	  $(addprefix build/signoff/,$(notdir $(basename $(CELL_CONFIGS))))
 
 clean:
 	rm -rf build

@@ -159,7 +159,7 @@ proc ::vptdatasheet::parse_limit {text} {
 # Only the keys the datasheet needs are read; a [[spec]] without a name or
 # figure fails.
 proc ::vptdatasheet::read_config {path} {
-    set config [dict create rows {} benches {} corners {} drawn {} processes {}]
+    set config [dict create rows {} benches {} corners {} drawn {} processes {} cells {}]
     read_config_into config $path
     return $config
 }
@@ -190,6 +190,8 @@ proc ::vptdatasheet::read_config_into {configvar path} {
             dict set entry layout 1
         } elseif {$key eq "stretch"} {
             dict set entry stretch [expr {$value eq "true"}]
+        } elseif {$key eq "cells" && $section eq "library"} {
+            dict set config cells [regexp -all -inline {[A-Za-z0-9_]+} $value]
         } elseif {$key eq "corners"} {
             dict set entry corners [regexp -all -inline {[A-Za-z0-9_]+} $value]
         }
@@ -270,7 +272,12 @@ proc ::vptdatasheet::tag {bench netlist {drawn {}}} {
 
 # tag of the block run's transistor figures
 proc ::vptdatasheet::block_tag {block} {
-    tag trip schematic [dict get $block config drawn]
+    set drawn [dict get $block config drawn]
+    set cells [dict get $block config cells]
+    if {[llength $cells] > 0 && [llength [lmap cell $cells {expr {$cell in $drawn ? [continue] : $cell}}]] == 0} {
+        return extracted
+    }
+    tag trip schematic $drawn
 }
 
 proc ::vptdatasheet::fmt {value} {

@@ -1,4 +1,4 @@
-# Results: every row of the block and core runs at every lock corner
+# Results: every row of the block and cell runs at every lock corner
 
 proc ::vptdatasheet::results_section {runs code_change_line} {
     set block [lindex $runs 0]
@@ -7,9 +7,19 @@ proc ::vptdatasheet::results_section {runs code_change_line} {
 Results
 -------
 
-Every figure below names its run and says whether it comes from the model, from the schematic (with estimated wire loads) or from an extracted layout. Mismatch rows give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed samples. Where a row is judged at several codes, a corner's cell gives the worst code, and n/a marks a corner at which the configuration does not judge the row. A row that the specification asks for extracted but that was run on the schematic is marked as met on the schematic only. Only the squarer pair and the subtractor are drawn, so the block run simulates those two extracted and the bias, buffer and comparator cells as schematics with wire estimates, which signoff itself calls a schematic run.
+Every figure below names its run and says whether it comes from the model, from the schematic (with estimated wire loads) or from an extracted layout. Mismatch rows give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed samples. Where a row is judged at several codes, a corner's cell gives the worst code, and n/a marks a corner at which the configuration does not judge the row. A row that the specification asks for extracted but that was run on the schematic is marked as met on the schematic only. DRAWN_SENTENCE
 
 }
+    set drawn [dict get $block config drawn]
+    set cells [dict get $block config cells]
+    if {[llength $drawn] == [llength $cells]} {
+        set sentence "Every leaf cell is drawn, and the block run simulates all of them extracted, with an estimated 20 fF on each net between cells."
+    } else {
+        set rest [lmap cell $cells {expr {$cell in $drawn ? [continue] : $cell}}]
+        set sentence "The block run simulates [join_words $drawn] extracted and [join_words $rest] as schematics with wire estimates, which signoff itself calls a schematic run."
+    }
+    set text [string map [list DRAWN_SENTENCE $sentence] $text]
+
     set table {}
     foreach run $runs {
         lassign [inputs_digest [dict get $run report]] count digest
@@ -41,7 +51,7 @@ Every figure below names its run and says whether it comes from the model, from 
                 append label ", stretch"
             }
             set cells [dict get $row cells]
-            if {[dict get $run key] eq "core"} {
+            if {[dict get $run key] ne "block"} {
                 set cells {}
                 foreach corner $corners {
                     set index [lsearch -exact [dict get $run config corners] $corner]
