@@ -110,7 +110,7 @@ proc ::vptdatasheet::dynamics_section {block} {
 Bandwidth and loop stability
 ----------------------------
 
-The bandwidth bench steps Ix from zero to 5 % of full scale after a supply ramp, with Iy at full scale and code 3, and takes the frequency response of pmon from the step. It runs at the corner's own supply and temperature and again at -40 C, 3.6 V in the corner's process, and the bandwidth row judges the lower of the two. The droop is how far the response falls below its low-frequency value up to 1 MHz. The loop bench breaks the s2 servo of each squarer over the input plane and the comparator's input loop, and its row judges the least phase margin. In the fast process it runs again at -40 C, 3.6 V, where the drawn core kept the least margin of the fast crossings. Figures from the bandwidth and loop runs of the block run ([block_tag $block]):
+The bandwidth bench steps Ix from zero to 5 % of full scale after a supply ramp, with Iy at full scale and code 3, and takes the frequency response of pmon from the step. It runs at the corner's own supply and temperature and again at -40 C, 3.6 V in the corner's process, and the bandwidth row judges the lower of the two. The droop is how far the response falls below its low-frequency value up to 1 MHz. The loop bench breaks the s2 servo of each squarer and the low-voltage diode loop of each side of each buffer over the input plane, and the comparator's input loop, and its row judges the least phase margin. In the fast process it runs again at -40 C, 3.6 V. Figures from the bandwidth and loop runs of the block run ([block_tag $block]):
 
 "
     append text [list_table [list Figure {*}$corners] $rows]
