@@ -157,42 +157,42 @@ The trips at other references are checks at the reference's own full scale, beca
 
 The bench writes every figure and the fitted parameters to parameters.txt in its run folder. One run took 78 s to 95 s of CPU at the lock corners with the core extracted (up to 125 s while the machine was shared), nearly all of it on transistors: the grids and trip sweeps at codes 3 and 0, the bandwidth, the two trips at other references, the three pin sweeps and the delay.
 
-`make model` runs the bench at the five lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice), the compiled model (build/model/vinpowertrip.osdi) and the table and plot of the trip against iref. Its run on this revision, with the core extracted, gave the figures below. The transistors' THD comes from the thd bench of the same revision, one run a corner (`signoff sim signoff/vinpowertrip.toml thd --corner CORNER --samples 0 -j 1`).
+`make model` runs the bench at the five lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice), the compiled model (build/model/vinpowertrip.osdi) and the table and plot of the trip against iref. Its last run was made on the third revision with only the core drawn (18.5 min of wall time with `JOBS=2`, beside a whole sign-off) and gave the figures below. The transistors' THD comes from the thd bench in the whole sign-off of the same circuit (doc/corners.rst). The model rows of the block run on every cell drawn are in Results.
 
 | Figure | typ | slow_cold | fast_hot | fast_hot_low | slow_cold_fast_cap |
 |---|---|---|---|---|---|
-| trip, block and model (%) | 50.17 | 49.52 | 49.12 | 48.67 | 49.52 |
+| trip, block and model (%) | 49.92 | 49.23 | 48.62 | 48.23 | 49.23 |
 | trip_match (%) | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| trip at code 0, block / model (%) | 51.02 / 50.97 | 50.17 / 50.17 | 49.17 / 49.12 | 48.67 / 48.62 | 50.17 / 50.17 |
-| trip at 5 uA, block / model (%), high: flag high from zero input | 48.10 / 48.10 | 47.30 / 47.30 | high / high | 47.70 / 47.50 | 47.30 / 47.30 |
-| trip at 3 uA, block / model (%) | 26.09 / 26.10 | 45.50 / 45.70 | high / high | 46.30 / 46.50 | 45.50 / 45.70 |
-| trip_match at code 0 (%) | 0.05 | 0.0002 | 0.05 | 0.05 | 0.0002 |
-| trip_match at 5 uA (%) | 0.0004 | 0.0003 | 0.0000 | 0.20 | 0.0003 |
-| trip_match at 3 uA (%) | 0.006 | 0.20 | 0.0000 | 0.20 | 0.20 |
+| trip at code 0, block / model (%) | 50.92 / 50.92 | 49.98 / 49.97 | 48.08 / 48.02 | 47.58 / 47.57 | 49.98 / 49.97 |
+| trip at 5 uA, block / model (%), high: flag high from zero input | 47.50 / 47.50 | 46.50 / 46.50 | high / high | 47.10 / 46.90 | 46.50 / 46.50 |
+| trip at 3 uA, block / model (%) | 25.50 / 25.90 | 44.50 / 44.70 | high / high | 45.70 / 46.10 | 44.50 / 44.70 |
+| trip_match at code 0 (%) | 0.0001 | 0.0001 | 0.0501 | 0.0001 | 0.0001 |
+| trip_match at 5 uA (%) | 0.0006 | 0.0001 | 0.0000 | 0.2001 | 0.0001 |
+| trip_match at 3 uA (%) | 0.4045 | 0.2000 | 0.0000 | 0.3995 | 0.2000 |
 | flag rise at zero input, block / model (uA) | 2.78 / 2.78 | 1.10 / 1.05 | 5.98 / 5.98 | 1.86 / 1.86 | 1.10 / 1.05 |
-| hysteresis, block and model (%) | 4.90 | 4.80 | 5.05 | 4.95 | 4.80 |
-| bandwidth, block and model (MHz) | 12.97 | 13.84 | 10.95 | 10.78 | 15.03 |
-| trip delay, block and model (ns) | 139.3 | 108.9 | 164.7 | 131.9 | 104.3 |
-| pmon, model against block, worst grid point, code 3 / code 0 (% of IB) | 0.07 / 0.06 | 0.07 / 0.05 | 0.25 / 0.22 | 0.24 / 0.20 | 0.07 / 0.05 |
-| THD at 100 kHz, model (%) | 0.34 | 0.23 | 0.74 | 0.71 | 0.23 |
-| THD at 100 kHz, transistors (%) | 0.48 | 0.37 | 0.76 | 0.79 | 0.39 |
-| Ilim (uA) | 5.213 | 5.194 | 5.222 | 5.206 | 5.194 |
-| Ihys (uA) | 0.569 | 0.555 | 0.587 | 0.580 | 0.555 |
-| k (1/uA) | 70.3 | 72.1 | 68.1 | 69.0 | 72.1 |
-| tau_p (ns) | 9.44 | 8.95 | 11.23 | 11.40 | 7.86 |
-| tau_s (ns) | 173.4 | 131.2 | 208.2 | 160.7 | 127.1 |
-| rin (kohm) | 6.20 | 5.70 | 7.30 | 7.42 | 5.70 |
-| vin (V) | 1.686 | 1.388 | 1.843 | 1.391 | 1.388 |
+| hysteresis, block and model (%) | 4.85 | 4.75 | 5.00 | 4.95 | 4.75 |
+| bandwidth, block and model (MHz) | 11.04 | 12.16 | 9.08 | 9.08 | 13.52 |
+| trip delay, block and model (ns) | 196.6 | 158.7 | 234.1 | 195.7 | 154.2 |
+| pmon, model against block, worst grid point, code 3 / code 0 (% of IB) | 0.05 / 0.04 | 0.05 / 0.03 | 0.27 / 0.20 | 0.26 / 0.21 | 0.05 / 0.03 |
+| THD at 100 kHz, model (%) | 0.37 | 0.27 | 0.80 | 0.76 | 0.27 |
+| THD at 100 kHz, transistors (%) | 0.48 | 0.41 | 0.80 | 0.78 | 0.39 |
+| Ilim (uA) | 5.216 | 5.198 | 5.221 | 5.208 | 5.198 |
+| Ihys (uA) | 0.567 | 0.553 | 0.584 | 0.583 | 0.553 |
+| k (1/uA) | 70.6 | 72.3 | 68.5 | 68.7 | 72.3 |
+| tau_p (ns) | 12.01 | 10.91 | 14.75 | 14.68 | 9.38 |
+| tau_s (ns) | 254.1 | 202.0 | 305.9 | 250.9 | 198.2 |
+| rin (kohm) | 6.11 | 5.55 | 7.24 | 7.33 | 5.55 |
+| vin (V) | 1.688 | 1.390 | 1.844 | 1.392 | 1.390 |
 | rin_ref (kohm) | 30.5 | 27.9 | 35.9 | 35.9 | 27.9 |
 | vin_ref (V) | 0.755 | 0.848 | 0.631 | 0.631 | 0.848 |
-| alpha | 0.068 | 0.070 | 0.037 | 0.042 | 0.070 |
-| Irise / wrise (uA) | 2.779 / 0.256 | 0 | 5.976 / 0.425 | 1.857 / 0.187 | 0 |
+| alpha | 0.080 | 0.084 | 0.039 | 0.044 | 0.084 |
+| Irise / wrise (uA) | 2.779 / 0.250 | 0 | 5.977 / 0.447 | 1.858 / 0.182 | 0 |
 | Igood / wgood (uA) | 1.509 / 0.477 | 1.049 / 0.269 | 1.556 / 0.541 | 0.903 / 0.272 | 1.049 / 0.269 |
-| idd (uA) | 254.9 | 250.1 | 258.2 | 253.1 | 250.1 |
+| idd (uA) | 267.6 | 263.1 | 270.4 | 265.3 | 263.1 |
 
-The trip match at 10 uA is close to zero by construction, because Ilim is placed on the block's crossing. That row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above. The matches at code 0 and at other references are set by the step of their sweeps (0.05 % and 0.2 %), so alpha, the code-0 fit and the limit's exponential hold there. slow_cold and slow_cold_fast_cap differ only in their capacitors, so every DC figure is the same at both. At slow_cold the model's flag rises with zero input at the leg's own threshold (1.05 uA), 0.05 uA before the block's, which the leg pulls before its output reaches half the supply.
+The trip match at 10 uA is close to zero by construction, because Ilim is placed on the block's crossing. That row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above. The matches at code 0 and at other references lie within two steps of their sweeps (0.05 % and 0.2 %), so alpha, the code-0 fit and the limit's exponential hold there. slow_cold and slow_cold_fast_cap differ only in their capacitors, so every DC figure is the same at both. At slow_cold the model's flag rises with zero input at the leg's own threshold (1.05 uA), 0.05 uA before the block's, which the leg pulls before its output reaches half the supply.
 
-The model reads 0.34 % THD at typ where the transistors read 0.48 %, because the polynomial carries only the block's DC curve. At fast_hot both read about 0.75 %. The thd_transistors row judges the transistors at 1 % at every corner. `make thd_curve` runs the thd bench at typ from 10 kHz to 2 MHz (doc/thd_curve.rst and doc/thd_curve.png): 0.34 % at 10 kHz, 0.48 % at 100 kHz, 0.95 % at 300 kHz, 3.2 % at 1 MHz and 5.1 % at 2 MHz, while the fundamental at pmon rises by 3 % at 2 MHz.
+The model reads 0.37 % THD at typ where the transistors read 0.48 %, because the polynomial carries only the block's DC curve. At fast_hot both read about 0.80 %. The thd_transistors row judges the transistors at 1 % at every corner. `make thd_curve` runs the thd bench at typ from 10 kHz to 2 MHz (doc/thd_curve.rst and doc/thd_curve.png). With every cell drawn it reads 0.36 % at 10 kHz, 0.62 % at 100 kHz and 1.87 % at 300 kHz, while at 1 MHz and 2 MHz the fundamental at pmon collapses to 0.16 uA and 0.66 uA of the product's 2 uA and no THD is read (Design failures, F91). The second revision read 3.2 % at 1 MHz with the fundamental in place. No row judges THD above 100 kHz, but a full-scale input faster than about 300 kHz is not multiplied by this revision.
 
 ### In a chip simulation
 
