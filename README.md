@@ -196,7 +196,7 @@ The model reads 0.37 % THD at typ where the transistors read 0.48 %, because the
 
 ### In a chip simulation
 
-Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix, iy and iref from Norton sources (the benches use 20 Mohm and 1 pF on the inputs, 100 Mohm and 1 pF on iref), never from ideal voltage sources, because the pins are resistances (about 6 kohm to about 1.7 V on the inputs, about 30 kohm to about 0.75 V on iref) and the model reads the current that flows in. A reference that falls or ramps moves the trip and, below the corner's flag rise, holds the flag high, as on transistors. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and prints `trip_pct = 50.71` at typ with the card of this revision, where the DC trip is 50.17 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
+Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix, iy and iref from Norton sources (the benches use 20 Mohm and 1 pF on the inputs, 100 Mohm and 1 pF on iref), never from ideal voltage sources, because the pins are resistances (about 6 kohm to about 1.7 V on the inputs, about 30 kohm to about 0.75 V on iref) and the model reads the current that flows in. A reference that falls or ramps moves the trip and, below the corner's flag rise, holds the flag high, as on transistors. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and printed `trip_pct = 50.71` at typ with the card of the second revision, where the DC trip was 50.17 %, and has not been run with this revision's card. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
 
 ## Sign-off
 
