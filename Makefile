@@ -185,14 +185,16 @@ attribution: netlist
 	tclsh benches/attribution.tcl report build/attribution build/netlist build/attribution/op_typ.txt \
 	  | tee build/attribution/report.txt
 
-# the open items first, then the whole sign-off; only SIGNOFF PASS is signed off
+# the open items first, then the whole sign-off; only SIGNOFF PASS is signed off.
+# Every configuration runs even when an earlier one fails; the last line of each
+# report decides, so a crash or a missing verdict fails as well
 test: netlist layout tcltest
 	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/$$name.txt; \
+	  { signoff run $$config || true; } | tee build/$$name.txt; \
 	  tail -n 1 build/$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$name is not signed off"; status=1; }; \
 	done; exit $$status
 

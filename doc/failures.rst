@@ -295,3 +295,17 @@ The power-up bench stopped in the same run at typ and slow_cold_fast_cap, in the
 F91. The fundamental collapses under a full-scale sine at 1 MHz
 ---------------------------------------------------------------
 ``make thd_curve`` on the block with every cell drawn read 0.36 % at 10 kHz, 0.62 % at 100 kHz and 1.87 % at 300 kHz, but at 1 MHz and 2 MHz the fundamental at pmon fell to 0.158 uA and 0.655 uA against the product's 2 uA, so the thd bench gives no THD there. The second revision's curve read 3.2 % at 1 MHz with the fundamental in place. The same collapse at 1 MHz appears with the buffer on its schematic (0.116 uA) and on the third revision with only the core drawn (0.120 uA, ``signoff sim signoff/vinpowertrip.toml thd --corner typ --at code=3 --at freq=1e6 --samples 0`` at that commit), and with or without KLU, so it came with the third revision's circuit and not with the drawing or the solver. The error-node capacitors that grew to 120.2 um square are the first suspect, because a full-scale swing at 1 MHz asks the error nodes for more slew than at 300 kHz, but we have not run the sine with the smaller capacitors, and the waveforms have not been read. No row judges THD above 100 kHz. The curve now lists such a point with its fundamental and no THD.
+
+F92. Every cell drawn: trip delay and THD over their limits at fast_hot
+-----------------------------------------------------------------------
+The first whole sign-off with every cell drawn and extracted (clean clone of the commit before this note, 49 min 24 s on 8 cores) read a trip delay of 321.57 ns at fast_hot against the limit of 300 ns, and a THD of the transistors of 1.009 % at fast_hot, 100 kHz, against 1 %; the core-only run had read 234.1 ns and 0.799 %. The bandwidth fell from 9.07 to 6.66 MHz at the same corner, still above the limit of 5 MHz. With the buffer on its schematic and the rest drawn, ``signoff sim signoff/vinpowertrip.toml delay --corner fast_hot --at code=3 --samples 0`` read 276.24 ns; with the comparator on its schematic instead, 279.05 ns: each cell's wiring added about 43 ns. At typ the buffer on its schematic gave 10.82 MHz and 229.08 ns against 7.465 MHz and 270.34 ns drawn. In copies of the extracted buffer the wiring (about 1.86 pF in all, mostly to the substrate) is spread over many nodes: removing only the gate lines' capacitance (gn, gp and the gate-shift taps) gave 7.73 MHz, keeping only theirs 9.44 MHz, and removing that of the input, follower and output nodes 9.31 MHz, so no single net carries the loss.
+
+Attempts, in order:
+
+1. Comparator rows reordered so that the units on in, a and b sit under the PMOS gain stage (in 32 to 17 fF, a 31 to 21 fF, b 24 to 16.5 fF): 301.48 ns at fast_hot, still over.
+2. Comparator rows with the long units (XHS, XQN) and the reference-good leg at the left and the followers and second stage at the right end of the PMOS row (in 15 fF, a 17 fF, b 11 fF): 290.92 ns at fast_hot with the buffer as before. Kept.
+3. Buffer: the two followers side by side, after the PMOS crossover group (in 28 to 21 fF, bp 61 to 39 fF): THD at fast_hot 0.9478 %, delay 272.98 ns and bandwidth 7.189 MHz at fast_hot (``signoff sim signoff/vinpowertrip.toml delay bandwidth --corner fast_hot --at code=3 --samples 0 -j 2``). Kept. Two further floorplans of the buffer did not lower its wiring and were not kept: the gate-shift chains in a row of their own on top (THD 0.9458 %), and the PMOS units split over two rows.
+
+The comparator is now 59.65 x 74.06 um (4,417.7 um2, was 4,710) and the buffer 151.41 x 172.18 um (26,070 um2, was 26,388). Layout's strap search needed one change for the new comparator: a net whose pins lie close together may find every column of its reach taken, and its strap then stands just outside the reach. Both cells pass DRC, LVS and their LEF check (``signoff run signoff/vinpowertrip_comparator.toml --only drc,lvs,lef -j 1`` and the same for the buffer).
+
+The same sign-off also showed two faults of our own. The test target piped each configuration's run into tee under pipefail, so the first configuration's SIGNOFF FAIL stopped the loop and the four cell configurations never ran; every configuration now runs, and the last line of each report decides. The corners table refused the THD rows, whose place names the frequency after the code; such a parameter now goes into the row's note.

@@ -129,9 +129,12 @@ if {[catch {
     # row 0: PMOS singles on vdd, each followed by an isolated follower
     set x [rows::row $devices [rows::interleave {XBT XNB XI0AP XI0BP XI1AP XI1BP XS0PO XS1PO}] 0.2 0 0 vdd]
     set x [isolated_unit XBN $x 0]
-    set x [rows::row $devices [rows::interleave {XBP XFP}] 3 $x 0]
     set x [rows::row $devices [rows::interleave {XPC XO1CP XO2CP XS0PP XS1PP XS0NP XS1NP}] 0.2 [expr {$x + 400}] 0 vdd]
+    # The two followers side by side: the input node in and the follower
+    # gate bp got shorter (28 fF to 21 fF, 61 fF to 39 fF of wiring), and
+    # with them the crossover of the class-AB stage (Design failures, F92)
     set x [isolated_unit XFN $x 0]
+    set x [rows::row $devices [rows::interleave {XFP XBP}] 3 $x 0]
 
     # row 1: PMOS units and legs, then the two gate-shift chains
     set x [rows::row $devices [rows::interleave $pside] 0.2 0 1 vdd]

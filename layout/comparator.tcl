@@ -26,8 +26,12 @@ set devices {
 set ndummy {sg13_hv_nmos 5 10 vss}
 set pdummy {sg13_hv_pmos 10 5 vdd}
 set sinks [rows::interleave [list $ndummy XQB XGB XQB $ndummy]]
-set stages [rows::interleave {XHW XGN XFN XQN XON XHS XRF XRN XRC}]
-set sources [rows::interleave [list $pdummy XGT XQT $pdummy XGP XFP XQP XOP]]
+# The long units (XHS 18 um, XQN 8 um) and the reference-good leg go left, so
+# that the units on in, a and b sit under the PMOS gain stage, followers and
+# second stage at the right end of the sources row, in the order that keeps
+# their tracks shortest (in 32 fF to 15 fF, a 31 fF to 17 fF, b 24 fF to 11 fF)
+set stages [rows::interleave {XHS XRC XRN XRF XON XQN XGN XFN XHW}]
+set sources [rows::interleave [list $pdummy XGT XQT $pdummy XOP XQP XFP XGP]]
 set reference [rows::interleave {XRP}]
 
 # a failure must reach make, so leave Magic with a non-zero exit

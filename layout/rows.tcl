@@ -511,6 +511,16 @@ proc rows::finish {ports} {
                 break
             }
         }
+        # A net whose pins lie close together may find every column of its
+        # reach taken; its strap then stands just outside the reach, on the
+        # nearer side first, and its tracks run on to it.
+        for {set step 20} {$x eq "" && $step <= 2000} {incr step 20} {
+            foreach candidate [list [expr {$right + $step}] [expr {$left - $step}]] {
+                if {$x eq "" && [clear $wires $candidate $y0 $y1]} {
+                    set x $candidate
+                }
+            }
+        }
         if {$x eq ""} {
             error "no free column for the strap of $net"
         }

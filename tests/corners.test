@@ -48,6 +48,17 @@ test read-values {corner, code and note from the where column} -body {
     read_values [file join $cases trip-slow_cold-3 spec values.csv]
 } -result {{trip_point slow_cold 3 {3sigma of 30 samples} 41.014 %} {trip_point slow_cold 3 {3sigma of 30 samples} 57.307 %} {hysteresis slow_cold 3 {} 4.85 %}}
 
+test read-values-swept {a parameter after the code goes into the note, and a garbled one fails} -body {
+    fresh
+    write_run thd-fast_hot-3 "$header[join {
+        {thd_transistors,fast_hot code=3 freq=100000.0,1.009,%,configured}
+        {thd_transistors,typ code=3 freq=2000000.0,0.62,%,configured}
+    } \n]\n"
+    set found [read_values [file join $cases thd-fast_hot-3 spec values.csv]]
+    write_run thd-typ-3 "${header}thd_transistors,typ code=3 freq 1e5,0.62,%,configured\n"
+    list $found [catch {read_values [file join $cases thd-typ-3 spec values.csv]}]
+} -result {{{thd_transistors fast_hot 3 freq=100000.0 1.009 %} {thd_transistors typ 3 freq=2000000.0 0.62 %}} 1}
+
 test table-known {corners in lock order, codes apart, a 3sigma pair as a range} -body {
     fresh
     write_run margin-slow_cold-3 "${header}current_source_margin,slow_cold code=3.0,-264.2,mV,schematic\n"

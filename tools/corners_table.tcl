@@ -56,8 +56,14 @@ proc read_values {path} {
             error "$path: [llength $fields] fields in \"$line\""
         }
         lassign $fields row where value unit
-        if {![regexp {^(\S+) code=([0-9.]+)(?:, (.*))?$} $where -> corner code note]} {
+        # a bench swept over another parameter names it after the code
+        # ("typ code=3 freq=100000.0"); it goes into the note
+        if {![regexp {^(\S+) code=([0-9.]+)((?: [a-z_]+=[^ ,]+)*)(?:, (.*))?$} $where -> corner code extra note]} {
             error "$path: no corner and code in \"$where\""
+        }
+        set extra [string trim $extra]
+        if {$extra ne ""} {
+            set note [expr {$note eq "" ? $extra : "$extra, $note"}]
         }
         if {![string is double -strict $value]} {
             error "$path: value \"$value\" of $row is not a number"
