@@ -298,7 +298,7 @@ F91. The fundamental collapses under a full-scale sine at 1 MHz
 
 F92. Every cell drawn: trip delay and THD over their limits at fast_hot
 -----------------------------------------------------------------------
-The first whole sign-off with every cell drawn and extracted (clean clone of the commit before this note, 49 min 24 s on 8 cores) read a trip delay of 321.57 ns at fast_hot against the limit of 300 ns, and a THD of the transistors of 1.009 % at fast_hot, 100 kHz, against 1 %; the core-only run had read 234.1 ns and 0.799 %. The bandwidth fell from 9.07 to 6.66 MHz at the same corner, still above the limit of 5 MHz. With the buffer on its schematic and the rest drawn, ``signoff sim signoff/vinpowertrip.toml delay --corner fast_hot --at code=3 --samples 0`` read 276.24 ns; with the comparator on its schematic instead, 279.05 ns: each cell's wiring added about 43 ns. At typ the buffer on its schematic gave 10.82 MHz and 229.08 ns against 7.465 MHz and 270.34 ns drawn. In copies of the extracted buffer the wiring (about 1.86 pF in all, mostly to the substrate) is spread over many nodes: removing only the gate lines' capacitance (gn, gp and the gate-shift taps) gave 7.73 MHz, keeping only theirs 9.44 MHz, and removing that of the input, follower and output nodes 9.31 MHz, so no single net carries the loss.
+The first whole sign-off with every cell drawn and extracted (clean clone of the commit before this note, 49 min 24 s on 8 cores) read a trip delay of 321.57 ns at fast_hot against the limit of 300 ns, and a THD of the transistors of 1.009 % at fast_hot, 100 kHz, against 1 %; the core-only run had read 234.1 ns and 0.799 %. The bandwidth fell from 9.07 to 6.66 MHz at the same corner, still above the limit of 5 MHz. With the buffer on its schematic and the rest drawn, ``signoff sim signoff/vinpowertrip.toml delay --corner fast_hot --at code=3 --samples 0`` read 276.24 ns; with the comparator on its schematic instead, 279.05 ns: each cell's wiring added about 43 ns. At typ the buffer on its schematic gave 10.82 MHz and 229.08 ns against 7.465 MHz and 270.34 ns drawn. In copies of the extracted buffer the wiring (1300 fF by the buffer configuration's wiring figure) is spread over many nodes: removing only the gate lines' capacitance (gn, gp and the gate-shift taps) gave 7.73 MHz, keeping only theirs 9.44 MHz, and removing that of the input, follower and output nodes 9.31 MHz, so no single net carries the loss.
 
 Attempts, in order:
 

@@ -27,7 +27,7 @@ The design failures of this drawing are F61 to F66, F70 to F73 and F80 in doc/fa
 Cells
 -----
 
-The size, area and wiring capacitance come from signoff's report of each cell configuration (``CELL.area_um2``, ``CELL.wiring_fF``) and from the GDS bounding box. The squarer pair and the subtractor are set beside their one-row drawing of the second revision, which ``signoff run signoff/vinpowertrip_core.toml --only drc,lvs,pex`` measured on the scripts before the redraw. The bias, buffer and comparator were not drawn before.
+The size, area and wiring capacitance come from signoff's report of each cell configuration (``CELL.area_um2``, ``CELL.wiring_fF``) in the CI run of commit 28d3d46 (``bash .ci/run`` on a clean clone) and from the GDS bounding box. The squarer pair and the subtractor are set beside their one-row drawing of the second revision, which ``signoff run signoff/vinpowertrip_core.toml --only drc,lvs,pex`` measured on the scripts before the redraw. The bias, buffer and comparator were not drawn before.
 
 .. list-table::
    :header-rows: 1
@@ -62,29 +62,29 @@ The size, area and wiring capacitance come from signoff's report of each cell co
      - not drawn
    * - buffer
      - 4
-     - 151.4 x 174.3
-     - 1.15
-     - 26,388
-     - 1300
+     - 151.4 x 172.2
+     - 1.14
+     - 26,070
+     - 1288
      - not drawn
    * - comparator
      - 4
-     - 59.7 x 79.0
-     - 1.32
-     - 4,710
-     - 210
+     - 59.7 x 74.1
+     - 1.24
+     - 4,418
+     - 188
      - not drawn
    * - all five
      -
      -
      -
-     - 132,288
-     - 4539
+     - 131,678
+     - 4505
      - 424,618 um2 for the two drawn cells
 
 The five cells take 0.132 mm2 against the plan's 0.15 mm2, and the squarer pair 0.075 mm2 against 0.08 mm2. The bias cell is 16 % over its working share of 0.005 mm2, because its long units (XMNC 1 x 48 um, XMPC 1.4 x 24 um, XMM1 and XMM2 1 x 20 um) set its width, and a fourth row would have needed XMM1 in a well of its own. The buffer is drawn once and placed twice by the top level.
 
-Every cell has zero errors in the kit's KLayout deck, matches its schematic in LVS, passes the LEF check (size, each pin on its own net's metal, all metal under a PIN or OBS) and has no violation of our own LU.b and wide-metal spacing check (``tools/kit_rules.py``). The rows of the cell configurations, from ``make core`` on this revision:
+Every cell has zero errors in the kit's KLayout deck, matches its schematic in LVS, passes the LEF check (size, each pin on its own net's metal, all metal under a PIN or OBS) and has no violation of our own LU.b and wide-metal spacing check (``tools/kit_rules.py``). The rows of the cell configurations, from the same CI run (the four cell configurations that ``make core`` runs, each SIGNOFF PASS):
 
 .. list-table::
    :header-rows: 1
@@ -125,4 +125,90 @@ The buffer's row is close to its limit at fast_hot, code 0, where the NMOS legs 
 Block rows with every cell drawn
 --------------------------------
 
-RESULTS_PENDING
+The block's run with every cell extracted is the CI run of commit 28d3d46 (``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/vinpowertrip.toml`` and the four cell configurations; 51 min 51 s of wall time and 393 min of CPU on this 8-core machine, SIGNOFF PASS for all five configurations). Beside it is the last whole sign-off with only the squarer pair and the subtractor drawn and the bias, buffer and comparator on their schematics with estimated wire loads (``make signoff`` on the third revision's circuit, Corners and crossings, Whole run with the core drawn). Code 3 unless the row says otherwise; each cell gives the core-only figure, then the figure with every cell drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+     - slow_cold_fast_cap
+   * - trip_point, mean ± 3 sigma of 30 samples (%)
+     - 44.59 to 55.48; 44.82 to 55.48
+     - 43.33 to 55.30; 43.63 to 55.33
+     - 44.09 to 53.38; 44.22 to 53.36
+     - 43.69 to 52.96; 43.84 to 52.88
+     - not run
+   * - trip_point_code0 (%)
+     - 44.65 to 57.57; 45.33 to 56.82
+     - 43.11 to 57.18; 43.86 to 56.43
+     - 42.46 to 54.01; 43.04 to 53.16
+     - 42.09 to 53.42; 42.65 to 52.58
+     - not run
+   * - trip_sigma, code 3 / code 0 (%)
+     - 1.815 / 2.154; 1.777 / 1.915
+     - 1.995 / 2.346; 1.951 / 2.095
+     - 1.549 / 1.926; 1.522 / 1.686
+     - 1.544 / 1.887; 1.507 / 1.656
+     - not run
+   * - trip_delay (ns)
+     - 196.6; 233.3
+     - 158.7; 188.8
+     - 234.1; 273.0
+     - 195.7; 229.3
+     - 154.2; 183.6
+   * - hysteresis (%)
+     - 4.9; 4.8
+     - 4.8; 4.7
+     - 5.0; 5.0
+     - 5.0; 5.0
+     - 4.8; 4.7
+   * - supply_shift (%)
+     - 0.6; 0.65
+     - 0.7; 0.7
+     - 0.4; 0.4
+     - 0.4; 0.4
+     - 0.7; 0.7
+   * - bandwidth, least of the corner and -40 C, 3.6 V (MHz)
+     - 11.07; 8.327
+     - 12.24; 8.608
+     - 9.068; 7.189
+     - 9.068; 7.135
+     - 13.56; 10.43
+   * - function_corners, worst code (%)
+     - 2.172; 2.168
+     - 2.578; 2.573
+     - 3.907; 3.923
+     - 4.151; 4.157
+     - 2.578; 2.573
+   * - loop_stability (deg)
+     - 52.66; 53.00
+     - 52.25; 53.55
+     - 54.27 at the corner, none at -40 C, 3.6 V; 51.80
+     - 54.68 at the corner, none at -40 C, 3.6 V; 51.80
+     - 52.13; 52.13
+   * - current_source_margin, code 0 / 3 (mV)
+     -
+     - 178.7 / 178.7; 178.7 / 178.7
+     -
+     -
+     -
+   * - thd_transistors / thd of the model (%)
+     - 0.477 / 0.373; 0.558 / 0.373
+     - 0.407 / 0.267; 0.572 / 0.267
+     - 0.799 / 0.797; 0.948 / 0.796
+     - 0.780 / 0.759; 0.806 / 0.758
+     - 0.386 / 0.267; 0.436 / 0.267
+   * - overload, powerup, reference (wrong points or cases)
+     - 0, 0, 0; 0, 0, 0
+     - 0, 0, 0; 0, 0, 0
+     - 0, 0, 0; 0, 0, 0
+     - 0, 0, 0; 0, 0, 0
+     - 0, 0, 0; 0, 0, 0
+
+The quiescent current at typ is 267.6 uA in both runs, and function_typical reads 2.172 % and 2.168 % (code 3). Drawing the bias, buffer and comparator cost the multiplier 1.9 to 3.6 MHz of bandwidth (8 MHz, the plan's target, is now missed at fast_hot and fast_hot_low, while the row's limit of 5 MHz keeps 2.1 MHz in hand) and added 29 ns to 39 ns of trip delay, which leaves 27 ns to the limit at fast_hot. The THD of the transistors rose most at slow_cold and fast_hot, and at fast_hot it keeps 0.05 % to its limit. The buffer's 1.3 pF of wiring, spread over its gate lines, gate-shift taps and follower nodes, costs most of this: with the buffer on its schematic and the rest drawn, the first drawing read 10.82 MHz and 229.1 ns at typ against 7.47 MHz and 270.3 ns with it drawn (Design failures, F92, which gives the order of the rows that brought the trip delay at fast_hot from 321.6 ns to 273.0 ns). The loop margins stay above 50 degrees at every corner, within 1.3 degrees of the core-only run at typ, slow_cold and slow_cold_fast_cap. At the fast corners the two runs are not alike: the core-only run found no operating point at -40 C, 3.6 V and gave the corner alone, while this run also reads that condition (Design failures, F90) and gives the least of both.
+
+The DC rows (trip point, sigma, hysteresis, supply shift, function, margin) do not see capacitance. Their small moves come from the extracted devices, which carry the drain and source areas and perimeters of the drawing and ``pre_layout=0`` where the schematics leave both to the model, and, in the mismatch rows, from the draws: the extracted cells list their devices in another order than their schematics, so the fixed seeds fall on other devices. We have not run the two causes apart. With 30 samples a sigma is known to about 13 % (one standard error), and the code-3 sigma fell by 1.7 % to 2.4 %, the code-0 sigma by 11 % to 12.5 %. trip_sigma, a stretch row at 1.5 %, is missed at every corner in both runs.
