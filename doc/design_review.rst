@@ -115,7 +115,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - V4
      - The range margin costs current: about 288 uA at k = 1.25 with the bleeds.
      - would block quiescent_current
-     - Followed. k = 1.25 with the bleeds removed: 254.9 uA at typ, the reference-good leg included.
+     - Followed. k = 1.25 with the bleeds removed: 267.6 uA at typ in the CI run of commit 28d3d46, the reference-good leg and the low-voltage diodes of the third revision included.
      - quiescent bench
    * - V5
      - The new benches and the drawn core add CPU time.
@@ -130,7 +130,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - D2
      - Phase margin at the fast-capacitor corner: 43.45 degrees at ss, -40 C, 2.7 V with the MIM at bcs, and 45.83 at ff, -40 C, 3.6 V.
      - blocked loop_stability at the fifth corner
-     - Fixed with larger error-node capacitors (1.6 times, 14,448 um2 each). Shorter s2 resistors took the feed's headroom (F57) and a new place for them did not shorten s2 (F58), so the degrees from shorter nets wait for the compact layout. The loop bench runs the fast process at -40 C, 3.6 V too.
+     - Fixed with larger error-node capacitors (1.6 times, 14,448 um2 each). Shorter s2 resistors took the feed's headroom (F57) and a new place for them did not shorten s2 (F58), so the degrees from shorter nets waited for the compact layout. With every cell drawn and extracted (CI run of commit 28d3d46) the least margin is 51.80 degrees, at fast_hot and fast_hot_low, and 52.13 to 53.55 degrees at the other three corners. The loop bench runs the fast process at -40 C, 3.6 V too, and gives the least of both.
      - loop bench at the five lock corners and at -40 C, 3.6 V in the fast process (README, Results)
    * - D3
      - Bandwidth halved at ff, -40 C, 3.6 V, with a 4.6 % droop from 100 kHz to 1 MHz read as a doublet near 0.3 MHz.
@@ -140,7 +140,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - D4
      - The drawn cells are one row each, every finger in a ring of its own, with 2.15 pF and 1.67 pF of wiring.
      - costs area and margin
-     - Fixed. All five cells are drawn in two to four rows on shared guard rings, each with its own configuration, LEF and row. The squarer pair went from 310,627 um2 and 2405 fF to 74,761 um2 and 1669 fF, the subtractor from 113,991 um2 and 2022 fF to 20,625 um2 and 1121 fF, and the five cells take 0.132 mm2 (doc/layout.rst).
+     - Fixed. All five cells are drawn in two to four rows on shared guard rings, each with its own configuration, LEF and row. The squarer pair went from 310,627 um2 and 2405 fF to 74,761 um2 and 1669 fF, the subtractor from 113,991 um2 and 2022 fF to 20,625 um2 and 1121 fF; the bias takes 5,804 um2 and 239 fF, the buffer 26,070 um2 and 1288 fF and the comparator 4,418 um2 and 188 fF, and the five cells 0.132 mm2 (doc/layout.rst, from the CI run of commit 28d3d46).
      - area and wiring figures of the four cell configurations; the block's rows with every cell extracted (README, Results)
    * - D5
      - The model ignores the iref pin and reuses the code-3 polynomial at code 0.
@@ -150,7 +150,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - D6
      - Trip sigma over the stretch row at slow_cold, 1.621 %.
      - stretch row missed
-     - Still open, and worse. No area went to the I3d family, because the larger error-node capacitors leave the bandwidth close to the 8 MHz target at the hot corners. The third revision raised the sigma by about a quarter at every corner (1.815 % at typ and 1.995 % at slow_cold in the last whole run with the core drawn), and the one-cell runs put the rise in the buffer and the squarer pair, whose measured sigma now lies about 20 % above lines that do not carry the new devices (doc/error_budget.rst, One cell at a time). The row prints as it falls.
+     - Still open, and worse. No area went to the I3d family, because the larger error-node capacitors leave the bandwidth close to the 8 MHz target at the hot corners. The third revision raised the sigma by about a quarter at every corner (1.815 % at typ and 1.995 % at slow_cold in the last whole run with the core drawn). With every cell drawn and extracted (CI run of commit 28d3d46) it reads 1.777 %, 1.951 %, 1.522 % and 1.507 % at typ, slow_cold, fast_hot and fast_hot_low, and the code-0 sigma 1.915 %, 2.095 %, 1.686 % and 1.656 %. The one-cell runs on the schematic put the rise in the buffer and the squarer pair, whose measured sigma now lies about 20 % above lines that do not carry the new devices (doc/error_budget.rst, One cell at a time). The row prints as it falls.
      - trip_sigma row; make attribution
    * - D7
      - The transistors' THD was not measured by any bench, and reads 0.48 % at typ and 3.2 % at 1 MHz.

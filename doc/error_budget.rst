@@ -136,29 +136,49 @@ The target fails the make when a cell above 0.3 % lies more than 25 % from its l
 Trip runs
 ---------
 
-The whole sign-off with the core extracted (``make signoff``, README, Results), 30 samples:
+The whole sign-off with every cell extracted (the CI run of commit 28d3d46, README, Results), 30 samples, beside the whole sign-off of the second revision with the core extracted:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, code
-     - Sigma (%)
+     - Sigma, every cell extracted (%)
      - Mean +- 3 sigma (%)
+     - Sigma, second revision, core extracted (%)
    * - typ, 3
+     - 1.777
+     - 44.82 to 55.48
      - 1.466
-     - 45.82 to 54.61
    * - slow_cold, 3
+     - 1.951
+     - 43.63 to 55.33
      - 1.621
-     - 44.71 to 54.44
    * - fast_hot, 3
+     - 1.522
+     - 44.22 to 53.36
      - 1.225
-     - 45.48 to 52.83
    * - fast_hot_low, 3
+     - 1.507
+     - 43.84 to 52.88
      - 1.208
-     - 45.09 to 52.35
    * - typ, 0
+     - 1.915
+     - 45.33 to 56.82
      - 1.97
-     - 45.15 to 56.97
+   * - slow_cold, 0
+     - 2.095
+     - 43.86 to 56.43
+     -
+   * - fast_hot, 0
+     - 1.686
+     - 43.04 to 53.16
+     -
+   * - fast_hot_low, 0
+     - 1.656
+     - 42.65 to 52.58
+     -
+
+The code-0 sigma is the width of the trip_point_code0 row divided by six. The mismatch rows do not run at slow_cold_fast_cap, whose transistors are those of slow_cold.
 
 Sizing against the poles
 ------------------------

@@ -294,7 +294,7 @@ The power-up bench stopped in the same run at typ and slow_cold_fast_cap, in the
 
 F91. The fundamental collapses under a full-scale sine at 1 MHz
 ---------------------------------------------------------------
-``make thd_curve`` on the block with every cell drawn read 0.36 % at 10 kHz, 0.62 % at 100 kHz and 1.87 % at 300 kHz, but at 1 MHz and 2 MHz the fundamental at pmon fell to 0.158 uA and 0.655 uA against the product's 2 uA, so the thd bench gives no THD there. The second revision's curve read 3.2 % at 1 MHz with the fundamental in place. The same collapse at 1 MHz appears with the buffer on its schematic (0.116 uA) and on the third revision with only the core drawn (0.120 uA, ``signoff sim signoff/vinpowertrip.toml thd --corner typ --at code=3 --at freq=1e6 --samples 0`` at that commit), and with or without KLU, so it came with the third revision's circuit and not with the drawing or the solver. The error-node capacitors that grew to 120.2 um square are the first suspect, because a full-scale swing at 1 MHz asks the error nodes for more slew than at 300 kHz, but we have not run the sine with the smaller capacitors, and the waveforms have not been read. No row judges THD above 100 kHz. The curve now lists such a point with its fundamental and no THD.
+``make thd_curve`` on the block with every cell drawn read 0.36 % at 10 kHz, 0.62 % at 100 kHz and 1.87 % at 300 kHz, but at 1 MHz and 2 MHz the fundamental at pmon fell to 0.158 uA and 0.655 uA against the product's 2 uA, so the thd bench gives no THD there. After the row orders of F92, the same target (in the clean clone of the CI run of commit e35cf12) read 0.40 % at 10 kHz, 0.56 % at 100 kHz and 1.45 % at 300 kHz, and the fundamental fell to 0.154 uA and 0.643 uA at 1 MHz and 2 MHz, so the collapse stays. The second revision's curve read 3.2 % at 1 MHz with the fundamental in place. The same collapse at 1 MHz appears with the buffer on its schematic (0.116 uA) and on the third revision with only the core drawn (0.120 uA, ``signoff sim signoff/vinpowertrip.toml thd --corner typ --at code=3 --at freq=1e6 --samples 0`` at that commit), and with or without KLU, so it came with the third revision's circuit and not with the drawing or the solver. The error-node capacitors that grew to 120.2 um square are the first suspect, because a full-scale swing at 1 MHz asks the error nodes for more slew than at 300 kHz, but we have not run the sine with the smaller capacitors, and the waveforms have not been read. No row judges THD above 100 kHz. The curve now lists such a point with its fundamental and no THD.
 
 F92. Every cell drawn: trip delay and THD over their limits at fast_hot
 -----------------------------------------------------------------------

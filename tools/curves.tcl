@@ -150,10 +150,14 @@ proc ::vptcurves::draw_thd {rows workdir png} {
         error "no frequency has a THD to plot"
     }
     spit $data [join $points "\n"]\n
+    # one tic at each frequency that has a THD, so the labels name the runs
+    set tics [join [lmap point $points {lindex $point 0}] ", "]
     plot "$terminal
 set output '$png'
 set logscale x
 set autoscale xfix
+set offsets graph 0.03, graph 0.03, 0, 0
+set xtics ($tics)
 set format x '%.0s%c'
 set xlabel 'frequency of Ix (Hz)'
 set ylabel 'THD of pmon (%)'

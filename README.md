@@ -25,49 +25,55 @@ Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well
 
 ## Results
 
-The figures come from `signoff run signoff/vinpowertrip.toml` on the circuit of this commit (`make signoff`, 15 min of wall time and 106 min of CPU for both configurations on this 8-core machine). The squarer pair and the subtractor are simulated from their extracted layouts (capacitance only), and the bias, buffer and comparator cells, which are not drawn, from their schematics with estimated wire loads (2 fF per local net, 20 fF per net between cells). signoff calls such a run schematic, because three of its cells are. The model rows come from the model bench of the same run. Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma. The [datasheet](doc/datasheet.rst) prints every figure of the same run with its tag, and the drawn core's DRC, LVS and its own row are in doc/layout.rst.
+The figures come from the CI run of commit 28d3d46 (`bash .ci/run` on a clean clone, which runs `signoff run` on all five configurations: 51 min 51 s of wall time and 393 min of CPU on this 8-core machine). Every cell is simulated from its extracted layout (capacitance only), so signoff calls the run extracted, and each of the five configurations reads SIGNOFF PASS. The model rows come from the model bench of the same run. The CI run of commit e35cf12, which changed only the docs, gave every row the same figure on a clean clone (47 min 33 s of wall time, 359 min of CPU), and the datasheet and the reference figures below are read from that run; `make model` and `make thd_curve` were run in its clone (Model). Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma; they run at the first four lock corners. The [datasheet](doc/datasheet.rst) prints every figure of the same run with its tag, and the cells' DRC, LVS, LEF and own rows are in doc/layout.rst.
 
-| Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | From | Status |
-|---|---|---|---|---|---|---|---|
-| trip_point, code 3 (%) | 40 to 60 | 45.82 to 54.61 | 44.71 to 54.44 | 45.48 to 52.83 | 45.09 to 52.35 | core extracted | met |
-| trip_point_code0 (%) | 40 to 60 | 45.15 to 56.97 | 43.92 to 56.58 | 44.16 to 54.34 | 43.79 to 53.65 | core extracted | met |
-| trip_delay (ns) | at most 300 | 139.3 | 108.9 | 164.7 | 131.9 | core extracted | met |
-| hysteresis (%) | 3 to 8 | 4.9 | 4.8 | 5.1 | 4.9 | core extracted | met |
-| supply_shift (%) | at most 2 | 0.65 | 0.70 | 0.45 | 0.45 | core extracted | met |
-| bandwidth (MHz) | at least 5 | 12.97 | 13.84 | 10.95 | 10.78 | core extracted | met |
-| quiescent_current (uA) | at most 280 | 254.9 | | | | core extracted | met |
-| function_typical, worst code (%) | at most 4 | 1.656 (code 0) | | | | core extracted | met |
-| function_corners, worst code (%) | at most 6 | 1.656 | 2.656 | 3.44 | 3.537 | core extracted | met |
-| loop_stability (deg) | at least 45 | 48.93 | 47.94 | 51.91 | 51.66 | core extracted | met |
-| current_source_margin (mV), codes 0 and 3 | at least 150 | | -36.8 / -37.3 | | | core extracted | open, three attempts |
-| model_trip_match (%) | at most 2 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model | met |
-| trip_sigma, code 3 (stretch, %) | at most 1.5 | 1.466 | 1.621 | 1.225 | 1.208 | core extracted | missed at slow_cold |
-| thd (stretch, %) | at most 1 | 0.345 | 0.229 | 0.740 | 0.713 | model | met |
-| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | core extracted | met |
-| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | core extracted | met |
-| reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | core extracted | met |
-| thd_transistors (own row, %) | at most 1 | 0.478 | 0.368 | 0.756 | 0.789 | core extracted, thd bench | met |
-| model_trip_match_code0_iref (own row, %) | at most 2 | 0.050 | 0.200 | 0.050 | 0.200 | model | met |
-| core_function, core configuration (%) | at most 6 | 2.712 | 3.222 | 4.317 | 4.700 | extracted | met |
+| Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | slow_cold_fast_cap | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| trip_point, code 3 (%) | 40 to 60 | 44.82 to 55.48 | 43.63 to 55.33 | 44.22 to 53.36 | 43.84 to 52.88 | not run | extracted | met |
+| trip_point_code0 (%) | 40 to 60 | 45.33 to 56.82 | 43.86 to 56.43 | 43.04 to 53.16 | 42.65 to 52.58 | not run | extracted | met |
+| trip_delay (ns) | at most 300 | 233.3 | 188.8 | 273.0 | 229.3 | 183.6 | extracted | met |
+| hysteresis (%) | 3 to 8 | 4.8 | 4.7 | 5.0 | 5.0 | 4.7 | extracted | met |
+| supply_shift (%) | at most 2 | 0.65 | 0.7 | 0.4 | 0.4 | 0.7 | extracted | met |
+| bandwidth, least of the corner and -40 C, 3.6 V (MHz) | at least 5 | 8.327 | 8.608 | 7.189 | 7.135 | 10.43 | extracted | met |
+| quiescent_current (uA) | at most 280 | 267.6 | | | | | extracted | met |
+| function_typical, worst code (%) | at most 4 | 2.168 (code 3) | | | | | extracted | met |
+| function_corners, worst code (%) | at most 6 | 2.168 | 2.573 | 3.923 | 4.157 | 2.573 | extracted | met |
+| loop_stability, least of the corner and, in the fast process, -40 C, 3.6 V (deg) | at least 45 | 53.00 | 53.55 | 51.80 | 51.80 | 52.13 | extracted | met |
+| current_source_margin, codes 0 and 3 (mV) | at least 150 | | 178.7 / 178.7 | | | | extracted | met |
+| model_trip_match (%) | at most 2 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model | met |
+| trip_sigma, code 3 (stretch, %) | at most 1.5 | 1.777 | 1.951 | 1.522 | 1.507 | not run | extracted | missed at every corner |
+| trip sigma, code 0 (no row, %) | | 1.915 | 2.095 | 1.686 | 1.656 | not run | extracted, trip_point_code0 / 6 | |
+| thd (stretch, %) | at most 1 | 0.373 | 0.267 | 0.796 | 0.758 | 0.267 | model | met |
+| overload (own row), codes 0 and 3 | 0 wrong points | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| powerup (own row) | 0 mismatched cases | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| reference (own row) | 0 wrong states | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| thd_transistors (own row, %) | at most 1 | 0.558 | 0.572 | 0.948 | 0.806 | 0.436 | extracted, thd bench | met |
+| model_trip_match_code0_iref (own row, %) | at most 2 | 0.403 | 0.400 | 0.00016 | 0.400 | 0.400 | model | met |
+| core_function, core configuration (%) | at most 6 | 2.366 | 2.715 | 4.193 | 4.567 | | extracted | met |
+| bias_copy_error, bias configuration (%) | at most 5 | 0.308 | 0.447 | 0.547 | 0.229 | | extracted | met |
+| buffer_function, buffer configuration, codes 0 / 3 (%) | at most 6 | 1.421 / 0.536 | 0.845 / 0.269 | 5.882 / 2.806 | 5.591 / 2.758 | | extracted | met |
+| comparator_hysteresis, comparator configuration (%) | 3 to 8 | 4.9 | 4.75 | 5.1 | 5.1 | | extracted | met |
 
-The rows thd_transistors and model_trip_match_code0_iref are newer than that run. Their figures come from single-bench runs on this revision (the thd bench at each corner, and `make model`), which also meet at the fifth lock corner slow_cold_fast_cap (0.394 % and 0.200 %). The whole sign-off has not been run again since.
+The cell configurations run at the four corners of their lock files. The code-0 sigma has no row; it is the width of the trip_point_code0 row divided by six.
 
-The block's verdict is SIGNOFF OPEN, with current_source_margin the one row that fails, and the core's is SIGNOFF PASS. The faults check of each configuration catches its planted faults (Planted faults, below).
+Four figures keep little in hand. The bandwidth falls under the plan's target of 8 MHz at fast_hot and fast_hot_low (7.19 and 7.14 MHz, the least of the corner and -40 C, 3.6 V), while the row's limit of 5 MHz is met. At fast_hot the trip delay keeps 27 ns to its limit, the THD of the transistors 0.05 % and the buffer's row at code 0 0.12 % (doc/layout.rst gives its cause). trip_sigma, a stretch row, is missed at every corner, by 0.5 % of its limit at fast_hot_low and by 30 % at slow_cold (doc/error_budget.rst gives the error budget by cell).
 
-Against the last whole run on the schematic alone (commit f8ab79d, before the reference-good leg), drawing the core cost the s2 loops 6 to 11 degrees of phase margin and the multiplier 0.6 MHz to 0.8 MHz of bandwidth, and it added 7 ns to 12 ns of trip delay. doc/layout.rst gives both side by side.
+Against the last whole run with only the squarer pair and the subtractor drawn, drawing the bias, buffer and comparator cost the multiplier 1.9 to 3.6 MHz of bandwidth and added 29 ns to 39 ns of trip delay; the loop margins stayed above 50 degrees at every corner. doc/layout.rst sets both runs side by side, row by row at all five corners, with each cell's area and wiring capacitance, and Design failures, F92, gives the row orders of the buffer and comparator that brought the trip delay at fast_hot from 321.6 ns back under its limit.
 
-The reference bench also gives figures for the datasheet, which are not rows. The leg's threshold is the pin current at which its output (lowref) crosses vdd/2, and the flag rise is the pin current at which the flag rises with zero inputs. Both come from a DC sweep of the pin from 10 uA down to zero, in the same run:
+The reference bench also gives figures for the datasheet, which are not rows. The leg's threshold is the pin current at which its output (lowref) crosses vdd/2, and the flag rise is the pin current at which the flag rises with zero inputs. Both come from a DC sweep of the pin from 10 uA down to zero, in the CI run of commit e35cf12:
 
-| Figure (uA) | typ | slow_cold | fast_hot | fast_hot_low |
-|---|---|---|---|---|
-| leg threshold at the corner | 1.52 | 1.06 | 1.56 | 0.91 |
-| leg threshold at -40 C, 3.6 V | 2.05 | 1.91 | 2.19 | 2.19 |
-| leg threshold at 125 C, 2.7 V | 0.84 | 0.77 | 0.91 | 0.91 |
-| flag rise at the corner, zero inputs | 2.81 | 1.11 | 5.99 | 1.87 |
+| Figure (uA) | typ | slow_cold | fast_hot | fast_hot_low | slow_cold_fast_cap |
+|---|---|---|---|---|---|
+| leg threshold at the corner | 1.52 | 1.06 | 1.56 | 0.91 | 1.06 |
+| leg threshold at -40 C, 3.6 V | 2.05 | 1.91 | 2.19 | 2.19 | 1.91 |
+| leg threshold at 125 C, 2.7 V | 0.84 | 0.77 | 0.91 | 0.91 | 0.77 |
+| flag rise at the corner, zero inputs | 2.81 | 1.11 | 5.99 | 1.87 | 1.11 |
+| flag rise at -40 C, 3.6 V, zero inputs | 4.25 | 2.97 | 5.91 | 5.91 | 2.97 |
+| flag rise at 125 C, 2.7 V, zero inputs | 1.29 | 0.87 | 1.87 | 1.87 | 0.87 |
 
-With zero inputs the comparator raises the flag by itself before the leg takes over. At fast_hot its gain stage output (a) rises from 1.13 V to 1.43 V as iref falls from 10 uA to 6 uA, and the second stage's QN then sinks more than QT supplies. That errs on the safe side, but there a reference 40 % low raises the flag at zero input.
+With zero inputs the comparator raises the flag by itself before the leg takes over. On the second revision at fast_hot, its gain stage output (a) rose from 1.13 V to 1.43 V as iref fell from 10 uA to 6 uA, and the second stage's QN then sank more than QT supplied; we have not read those nodes again on this circuit, whose flag rise at fast_hot is the same 5.99 uA. That errs on the safe side, but there a reference 40 % low raises the flag at zero input.
 
-Everything not met is listed with its reason in `signoff/pending`, which CI prints. The error budget, the quiescent current by branch, the layout, the corners and crossings, the review table and the notes on design failures are in `doc/`.
+Everything not met is listed with its reason in `signoff/pending`, which CI prints; it is empty now, and a stretch row such as trip_sigma is printed and gates nothing. The error budget, the quiescent current by branch, the layout, the corners and crossings, the review table and the notes on design failures are in `doc/`.
 
 ## Benches of our own
 
@@ -108,7 +114,7 @@ flag   = vdd (1 - good (1 - s)/2)
 
 Here ib is the pin current at which the model was fitted (9.99 uA from the fixture's 10 uA source), and sat(x) = x / (1 + (x/2)^8)^(1/8) is the identity within 0.05 % up to full scale and tends to 2 beyond twice full scale, because the polynomial is fitted only out to full scale. The floor keeps an open pin from dividing by zero. The limit and the hysteresis scale with IB, as every bias of the block does.
 
-The product's gain rises slowly as IB falls (alpha is 0.04 to 0.07), so the trip falls by 1 % to 2.2 % of full scale from 10 uA to 5 uA. Below that the comparator raises the flag by itself, which the limit's exponential carries. At typ, with zero inputs, the flag rises at 2.78 uA, and at 3 uA the trip has fallen to 26 %. At fast_hot the flag rises at 5.98 uA, so a reference 40 % low already raises it. At slow_cold the comparator keeps its limit until the reference-good leg takes over at 1.05 uA, and Irise is then zero. The reference-good term acts on the flag alone, so below Igood the flag is high whatever the product.
+The product's gain rises slowly as IB falls (alpha is 0.04 to 0.08), so the trip falls by 1.4 % to 2.8 % of full scale from 10 uA to 5 uA (the model's own trips in the table below; at fast_hot the flag is high at 5 uA). Below that the comparator raises the flag by itself, which the limit's exponential carries. At typ, with zero inputs, the flag rises at 2.78 uA, and at 3 uA the trip has fallen to 26 %. At fast_hot the flag rises at 5.98 uA, so a reference 40 % low already raises it. At slow_cold the comparator keeps its limit until the reference-good leg takes over at 1.05 uA, and Irise is then zero. The reference-good term acts on the flag alone, so below Igood the flag is high whatever the product.
 
 The hysteresis term only acts in the high state, as the comparator's switched leg does, so the rising crossing stays at the limit. Written as Ihys s it would centre the window on the limit, and at typ the model's rising crossing then moves from 50.2 % to 55.8 %. The model uses no cross, timer, transition, idtmod or absdelay, because OpenVAF compiles them and gets them wrong.
 
@@ -157,46 +163,46 @@ The trips at other references are checks at the reference's own full scale, beca
 
 The bench writes every figure and the fitted parameters to parameters.txt in its run folder. One run took 78 s to 95 s of CPU at the lock corners with the core extracted (up to 125 s while the machine was shared), nearly all of it on transistors: the grids and trip sweeps at codes 3 and 0, the bandwidth, the two trips at other references, the three pin sweeps and the delay.
 
-`make model` runs the bench at the five lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice), the compiled model (build/model/vinpowertrip.osdi) and the table and plot of the trip against iref. Its last run was made on the third revision with only the core drawn (18.5 min of wall time with `JOBS=2`, beside a whole sign-off) and gave the figures below. The transistors' THD comes from the thd bench in the whole sign-off of the same circuit (doc/corners.rst). The model rows of the block run on every cell drawn are in Results.
+`make model` runs the bench at the five lock corners and writes build/model/parameters.md, a model card for each corner (build/model/vinpowertrip_CORNER.spice), the compiled model (build/model/vinpowertrip.osdi) and the table and plot of the trip against iref. Its last run was made on the circuit of commit 28d3d46 with every cell drawn, in the clean clone of the CI run of commit e35cf12, which changed only the docs (14.7 min of wall time with `JOBS=2`, beside `make thd_curve` for its first 4 min), and gave the figures below. The transistors' THD comes from the thd bench in that CI run, whose model rows (Results) are the same figures as this run's.
 
 | Figure | typ | slow_cold | fast_hot | fast_hot_low | slow_cold_fast_cap |
 |---|---|---|---|---|---|
-| trip, block and model (%) | 49.92 | 49.23 | 48.62 | 48.23 | 49.23 |
+| trip, block / model (%) | 49.98 / 49.97 | 49.27 / 49.27 | 48.62 / 48.62 | 48.23 / 48.22 | 49.27 / 49.27 |
 | trip_match (%) | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| trip at code 0, block / model (%) | 50.92 / 50.92 | 49.98 / 49.97 | 48.08 / 48.02 | 47.58 / 47.57 | 49.98 / 49.97 |
+| trip at code 0, block / model (%) | 50.98 / 50.97 | 50.02 / 50.02 | 48.02 / 48.02 | 47.58 / 47.57 | 50.02 / 50.02 |
 | trip at 5 uA, block / model (%), high: flag high from zero input | 47.50 / 47.50 | 46.50 / 46.50 | high / high | 47.10 / 46.90 | 46.50 / 46.50 |
-| trip at 3 uA, block / model (%) | 25.50 / 25.90 | 44.50 / 44.70 | high / high | 45.70 / 46.10 | 44.50 / 44.70 |
-| trip_match at code 0 (%) | 0.0001 | 0.0001 | 0.0501 | 0.0001 | 0.0001 |
-| trip_match at 5 uA (%) | 0.0006 | 0.0001 | 0.0000 | 0.2001 | 0.0001 |
-| trip_match at 3 uA (%) | 0.4045 | 0.2000 | 0.0000 | 0.3995 | 0.2000 |
+| trip at 3 uA, block / model (%) | 25.50 / 25.90 | 44.50 / 44.90 | high / high | 45.70 / 46.10 | 44.50 / 44.90 |
+| trip_match at code 0 (%) | 0.0001 | 0.0001 | 0.0002 | 0.0002 | 0.0001 |
+| trip_match at 5 uA (%) | 0.0002 | 0.0000 | 0.0000 | 0.2001 | 0.0000 |
+| trip_match at 3 uA (%) | 0.4034 | 0.3996 | 0.0000 | 0.3998 | 0.3996 |
 | flag rise at zero input, block / model (uA) | 2.78 / 2.78 | 1.10 / 1.05 | 5.98 / 5.98 | 1.86 / 1.86 | 1.10 / 1.05 |
 | hysteresis, block and model (%) | 4.85 | 4.75 | 5.00 | 4.95 | 4.75 |
-| bandwidth, block and model (MHz) | 11.04 | 12.16 | 9.08 | 9.08 | 13.52 |
-| trip delay, block and model (ns) | 196.6 | 158.7 | 234.1 | 195.7 | 154.2 |
-| pmon, model against block, worst grid point, code 3 / code 0 (% of IB) | 0.05 / 0.04 | 0.05 / 0.03 | 0.27 / 0.20 | 0.26 / 0.21 | 0.05 / 0.03 |
+| bandwidth at the corner, block and model (MHz) | 8.38 | 8.59 | 7.26 | 7.20 | 10.55 |
+| trip delay, block and model (ns) | 233.3 | 188.8 | 273.0 | 229.2 | 183.6 |
+| pmon, model against block, worst grid point, code 3 / code 0 (% of IB) | 0.05 / 0.04 | 0.05 / 0.03 | 0.28 / 0.20 | 0.26 / 0.21 | 0.05 / 0.03 |
 | THD at 100 kHz, model (%) | 0.37 | 0.27 | 0.80 | 0.76 | 0.27 |
-| THD at 100 kHz, transistors (%) | 0.48 | 0.41 | 0.80 | 0.78 | 0.39 |
-| Ilim (uA) | 5.216 | 5.198 | 5.221 | 5.208 | 5.198 |
-| Ihys (uA) | 0.567 | 0.553 | 0.584 | 0.583 | 0.553 |
-| k (1/uA) | 70.6 | 72.3 | 68.5 | 68.7 | 72.3 |
-| tau_p (ns) | 12.01 | 10.91 | 14.75 | 14.68 | 9.38 |
-| tau_s (ns) | 254.1 | 202.0 | 305.9 | 250.9 | 198.2 |
+| THD at 100 kHz, transistors (%) | 0.56 | 0.57 | 0.95 | 0.81 | 0.44 |
+| Ilim (uA) | 5.215 | 5.196 | 5.221 | 5.208 | 5.196 |
+| Ihys (uA) | 0.567 | 0.554 | 0.584 | 0.582 | 0.554 |
+| k (1/uA) | 70.55 | 72.24 | 68.51 | 68.69 | 72.24 |
+| tau_p (ns) | 17.11 | 16.92 | 19.64 | 19.77 | 13.17 |
+| tau_s (ns) | 302.4 | 238.4 | 358.0 | 294.9 | 235.1 |
 | rin (kohm) | 6.11 | 5.55 | 7.24 | 7.33 | 5.55 |
 | vin (V) | 1.688 | 1.390 | 1.844 | 1.392 | 1.390 |
 | rin_ref (kohm) | 30.5 | 27.9 | 35.9 | 35.9 | 27.9 |
 | vin_ref (V) | 0.755 | 0.848 | 0.631 | 0.631 | 0.848 |
-| alpha | 0.080 | 0.084 | 0.039 | 0.044 | 0.084 |
-| Irise / wrise (uA) | 2.779 / 0.250 | 0 | 5.977 / 0.447 | 1.858 / 0.182 | 0 |
+| alpha | 0.079 | 0.083 | 0.038 | 0.043 | 0.083 |
+| Irise / wrise (uA) | 2.779 / 0.251 | 0 | 5.977 / 0.447 | 1.858 / 0.182 | 0 |
 | Igood / wgood (uA) | 1.509 / 0.477 | 1.049 / 0.269 | 1.556 / 0.541 | 0.903 / 0.272 | 1.049 / 0.269 |
-| idd (uA) | 267.6 | 263.1 | 270.4 | 265.3 | 263.1 |
+| idd (uA) | 267.6 | 263.2 | 270.4 | 265.3 | 263.2 |
 
 The trip match at 10 uA is close to zero by construction, because Ilim is placed on the block's crossing. That row catches a model whose equations, pins or fixture differ from the block's, such as the symmetric hysteresis above. The matches at code 0 and at other references lie within two steps of their sweeps (0.05 % and 0.2 %), so alpha, the code-0 fit and the limit's exponential hold there. slow_cold and slow_cold_fast_cap differ only in their capacitors, so every DC figure is the same at both. At slow_cold the model's flag rises with zero input at the leg's own threshold (1.05 uA), 0.05 uA before the block's, which the leg pulls before its output reaches half the supply.
 
-The model reads 0.37 % THD at typ where the transistors read 0.48 %, because the polynomial carries only the block's DC curve. At fast_hot both read about 0.80 %. The thd_transistors row judges the transistors at 1 % at every corner. `make thd_curve` runs the thd bench at typ from 10 kHz to 2 MHz (doc/thd_curve.rst and doc/thd_curve.png). With every cell drawn it reads 0.36 % at 10 kHz, 0.62 % at 100 kHz and 1.87 % at 300 kHz, while at 1 MHz and 2 MHz the fundamental at pmon collapses to 0.16 uA and 0.66 uA of the product's 2 uA and no THD is read (Design failures, F91). The second revision read 3.2 % at 1 MHz with the fundamental in place. No row judges THD above 100 kHz, but a full-scale input faster than about 300 kHz is not multiplied by this revision.
+In the CI run of commit 28d3d46 the model reads 0.37 % THD at typ where the transistors read 0.56 %, because the polynomial carries only the block's DC curve, and at fast_hot the model reads 0.80 % and the transistors 0.95 %. The thd_transistors row judges the transistors at 1 % at every corner. `make thd_curve` runs the thd bench at typ from 10 kHz to 2 MHz (doc/thd_curve.rst and doc/thd_curve.png). On the circuit of commit 28d3d46, with every cell drawn (`make thd_curve` in the clean clone of the CI run of commit e35cf12, which changed only the docs), it reads 0.40 % at 10 kHz, 0.56 % at 100 kHz and 1.45 % at 300 kHz, while at 1 MHz and 2 MHz the fundamental at pmon collapses to 0.15 uA and 0.64 uA of the product's 2 uA and no THD is read (Design failures, F91). The second revision read 3.2 % at 1 MHz with the fundamental in place. No row judges THD above 100 kHz, but a full-scale input faster than about 300 kHz is not multiplied by this revision.
 
 ### In a chip simulation
 
-Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix, iy and iref from Norton sources (the benches use 20 Mohm and 1 pF on the inputs, 100 Mohm and 1 pF on iref), never from ideal voltage sources, because the pins are resistances (about 6 kohm to about 1.7 V on the inputs, about 30 kohm to about 0.75 V on iref) and the model reads the current that flows in. A reference that falls or ramps moves the trip and, below the corner's flag rise, holds the flag high, as on transistors. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and printed `trip_pct = 50.71` at typ with the card of the second revision, where the DC trip was 50.17 %, and has not been run with this revision's card. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
+Run `make model` once. Include the card of the corner you want, which defines a subcircuit `vinpowertrip` with the block's pins, so it takes the place of the transistor netlist unchanged. Load the compiled model before the circuit is read, with `pre_osdi build/model/vinpowertrip.osdi` in a `.control` block or `osdi` in `.spiceinit`. Feed ix, iy and iref from Norton sources (the benches use 20 Mohm and 1 pF on the inputs, 100 Mohm and 1 pF on iref), never from ideal voltage sources, because the pins are resistances (about 6 kohm to about 1.7 V on the inputs, about 30 kohm to about 0.75 V on iref) and the model reads the current that flows in. A reference that falls or ramps moves the trip and, below the corner's flag rise, holds the flag high, as on transistors. model/example.sp is a whole deck that can be copied. It ramps Ix to full scale in 40 us with Iy at full scale and printed `trip_pct = 50.79` at typ with the card of the circuit of commit 28d3d46 (every cell drawn), where the block's DC trip is 49.98 %; the card of the second revision gave 50.71 % against a DC trip of 50.17 %. Near the crossing the state moves slowly, so a ramp runs on by about 0.2 uA before the flag switches, which is why the trip benches use DC sweeps.
 
 ## Sign-off
 
@@ -242,10 +248,10 @@ bash .ci/run      # installs what it needs, builds the netlists, runs the Tcl te
 | `make typ` | build/typ, the sweep at every code and the trip with 30 mismatch samples, at typ | 4.6 min |
 | `make corners` | build/corners/table.md, every bench of the block at the five lock corners, one run folder each | 43.5 min with `JOBS=4` at four corners, on the second revision |
 | `make core` | our own LU.b and wide-metal spacing check on every drawn cell, then the four cell configurations (core, bias, buffer, comparator): DRC, LVS, LEF, extraction, each one's bench and faults | about 2 min |
-| `make signoff` | build/signoff, the whole sign-off of both configurations | 15 min |
-| `make model` | build/model, the model fitted at the five lock corners, its parameter table, cards and compiled model, and doc/model_trip_iref.rst and .png (see Model) | 5.2 min with `JOBS=2` |
-| `make thd_curve` | build/thd_curve, the thd bench at typ from 10 kHz to 2 MHz, and doc/thd_curve.rst and .png | 1.7 min, two runs at a time |
-| `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 52 s at four lock corners, not yet timed at five |
+| `make signoff` | build/signoff, the whole sign-off of all five configurations (the block, the core, the bias, the buffer and the comparator) | about 52 min (51 min 51 s for the whole CI run of commit 28d3d46) |
+| `make model` | build/model, the model fitted at the five lock corners, its parameter table, cards and compiled model, and doc/model_trip_iref.rst and .png (see Model) | 14.7 min with `JOBS=2` and every cell drawn, beside `make thd_curve` |
+| `make thd_curve` | build/thd_curve, the thd bench at typ from 10 kHz to 2 MHz, and doc/thd_curve.rst and .png | 4.0 min with every cell drawn, two runs at a time |
+| `make datasheet` | doc/datasheet.rst and its plots, from the last `make signoff` (see Datasheet) | 2.1 min at the five lock corners |
 | `make pictures` | a picture of each drawn cell and one of all five at one scale, in doc/ | seconds |
 | `make budget` | the error budget from the budget_op bench, on the schematic | under a minute |
 | `make attribution` | the trip at typ with mismatch on one cell at a time, on the schematic | 19.0 min with `ATTRIBUTION_JOBS=3` |
@@ -256,7 +262,7 @@ The crossings outside the lock corners (ss hot at 2.7 V, ff cold at 3.6 V, ss co
 
 ## Datasheet
 
-`make datasheet` writes doc/datasheet.rst and its plots (doc/datasheet_product.png, doc/datasheet_trip.png and doc/datasheet_bandwidth.png) from the last sign-off, so run `make signoff` first. The code_change bench has no row, so the sign-off skips it, and the target runs it at the five lock corners on the same netlists, two at a time (one run at slow_cold_fast_cap took 18 s). The plots need gnuplot, which the target installs from Debian's gnuplot-nox when it is missing. The datasheet and its plots are committed, and each is made again whenever the sign-off changes.
+`make datasheet` writes doc/datasheet.rst and its plots (doc/datasheet_product.png, doc/datasheet_trip.png and doc/datasheet_bandwidth.png) from the last sign-off, so run `make signoff` first. The code_change bench has no row, so the sign-off skips it, and the target runs it at the five lock corners on the same netlists, two at a time (the whole target took 2.1 min with every cell drawn). The plots need gnuplot, which the target installs from Debian's gnuplot-nox when it is missing. The datasheet and its plots are committed, and each is made again whenever the sign-off changes.
 
 The generator is tools/datasheet.tcl, which loads the shared readers in tools/datasheet/read.tcl and one file a section beside it. The readers take report.json, spec/values.csv and spec/table.md of a run, the configuration and the files it includes, signoff/pending and the figures that a bench printed into its run folder, and they give every figure its tag (model, schematic or extracted) and its printed form. The sections read:
 
