@@ -144,7 +144,7 @@ With the error-node capacitors at 120.2 um square the s2 loops no longer set the
 The low-frequency doublet
 -------------------------
 
-The second revision's bandwidth bench read a 4.6 % droop from 100 kHz to 1 MHz at ff, -40 C, 3.6 V, which looked like a pole-zero doublet near 0.3 MHz. It was no doublet of the circuit. The ac analysis had linearised an unstable equilibrium of the sum loop, in which M3 is nearly off and pmon carries 2.6 times the full-scale product, and the droop was that state's right-half-plane pole and zero (Design failures, F59). Newton reaches such states at a few points of the plane (F60). The bandwidth bench now takes the response from a transient step after a supply ramp, which leaves any such state before the step, and the droop below 1 MHz is at most 0.31 % at every corner and at -40 C, 3.6 V in the table above, against the 1 % target.
+The second revision's bandwidth bench read a 4.6 % droop from 100 kHz to 1 MHz at ff, -40 C, 3.6 V, which looked like a pole-zero doublet near 0.3 MHz. It was no doublet of the circuit. The ac analysis had linearised an unstable equilibrium of the sum loop, in which M3 is nearly off and pmon carries 2.6 times the full-scale product, and the droop was that state's right-half-plane pole and zero (Design failures, F59). Newton reaches such states at a few points of the plane (F60). The bandwidth bench now takes the response from a transient step after a supply ramp, which leaves any such state before the step, and the droop below 1 MHz is at most 0.31 % at every corner and at -40 C, 3.6 V in the table above, against the 1 % target. With every cell drawn and extracted (the CI run of commit e35cf12, on the circuit of commit 28d3d46; the datasheet, Bandwidth and loop stability) the droop is at most 0.70 %, at slow_cold's process at -40 C, 3.6 V, and 0.52 % at typ.
 
 Crossings
 ---------

@@ -66,3 +66,5 @@ At zero input every supply current of the block is a copy of IB (10 uA) or of th
 F1 carries 7 % more than its estimate, because the gate-shift replica LP draws a quarter of IB from s1 as well, and the s2 feeds carry the current of the s2 resistors at the small offset of s2 from c2.
 
 The reference-good leg came after this table. Its own current through RP is its only draw with a good iref, and the quiescent bench reads 255.1 uA with it at typ, 1.4 uA above the 253.7 uA of the same bench without it.
+
+The table is of the second revision and has not been built again. The third revision added the buffers' low-voltage diodes with their resistor shifts, the floor currents of the s2 feeds and the replica of the I3d cascode (which alone raised the quiescent current at typ from 254.9 uA to 258.2 uA, doc/headroom.rst), and the quiescent bench reads 267.6 uA at typ with every cell drawn and extracted (CI run of commit 28d3d46), against the limit of 280 uA. Those branches are not broken out here.
