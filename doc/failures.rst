@@ -192,7 +192,7 @@ The first low-voltage diode connection of the buffer's core units (D1, attempt 1
 
 F44. Low-voltage diodes: the follower current still costs accuracy and headroom in the copies
 ------------------------------------------------------------------------------------------
-With the follower currents equal (attempt 2), the buffer keeps its headroom at slow_cold, but three figures still moved the wrong way against the circuit before D1, so this attempt misses its brief in part. The sweep bench reads 2.126 % at typ, code 0 (1.656 % before) and 4.391 % at fast_hot_low, code 0 (3.537 %). Both rows still pass, but the corner margin shrank. The buffer line of the error budget (``make budget``) rose from 0.725 % to 0.746 % at typ and from 0.803 % to 0.828 % at slow_cold, about 0.02 % of it from the followers' own currents (XNB and XPB, new terms), the rest from the copies' changed gm/I. The subtractor's XYPO, which copies the y buffer's NMOS units into ed, reads 90.3 mV at code 0 and 149.9 mV at code 3 at slow_cold, against 129.1 mV and 159.2 mV before, because its branch carries 2.5 Ib more at full scale. The trip delay grew from 139.3 ns to 186.9 ns at typ and from 164.7 ns to 224.5 ns at fast_hot: the units' gate line now charges through the follower, whose current stops at Ib when the unit current rises. The rest of the product error at code 0 is not yet traced. Candidates are the units' VDS, now 0.4 V to 0.9 V against the legs' 0.72 V to 0.82 V, and the units' share of Ib at low current.
+With the follower currents equal (attempt 2), the buffer keeps its headroom at slow_cold, but three figures still moved the wrong way against the circuit before D1, so this attempt misses part of its aim, which was to close the headroom without moving any other figure the wrong way. The sweep bench reads 2.126 % at typ, code 0 (1.656 % before) and 4.391 % at fast_hot_low, code 0 (3.537 %). Both rows still pass, but the corner margin shrank. The buffer line of the error budget (``make budget``) rose from 0.725 % to 0.746 % at typ and from 0.803 % to 0.828 % at slow_cold, about 0.02 % of it from the followers' own currents (XNB and XPB, new terms), the rest from the copies' changed gm/I. The subtractor's XYPO, which copies the y buffer's NMOS units into ed, reads 90.3 mV at code 0 and 149.9 mV at code 3 at slow_cold, against 129.1 mV and 159.2 mV before, because its branch carries 2.5 Ib more at full scale. The trip delay grew from 139.3 ns to 186.9 ns at typ and from 164.7 ns to 224.5 ns at fast_hot: the units' gate line now charges through the follower, whose current stops at Ib when the unit current rises. The rest of the product error at code 0 is not yet traced. Candidates are the units' VDS, now 0.4 V to 0.9 V against the legs' 0.72 V to 0.82 V, and the units' share of Ib at low current.
 
 F53. The product's gain against IB read at a quarter of full scale
 ------------------------------------------------------------------
