@@ -7,7 +7,7 @@ proc ::vptdatasheet::results_section {runs code_change_line} {
 Results
 -------
 
-Every figure below names its run and says whether it comes from the model, from the schematic (with estimated wire loads) or from an extracted layout. Mismatch rows give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed samples. Where a row is judged at several codes, a corner's cell gives the worst code, and n/a marks a corner at which the configuration does not judge the row. A row that the specification asks for extracted but that was run on the schematic is marked as met on the schematic only. DRAWN_SENTENCE
+Every figure below names its run and says whether it comes from the model, from the schematic (with estimated wire loads) or from an extracted layout. Mismatch rows give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed samples. Inputs are fed from 20 Mohm, 1 pF Norton sources, and product errors and trip points are referred to the source currents, so the current that a source's own resistance takes at the pin counts as input; with a stiffer source the product error is larger, most at code 0. Where a row is judged at several codes, a corner's cell gives the worst code, and n/a marks a corner at which the configuration does not judge the row. A row that the specification asks for extracted but that was run on the schematic is marked as met on the schematic only. DRAWN_SENTENCE
 
 }
     set drawn [dict get $block config drawn]

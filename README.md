@@ -25,7 +25,7 @@ Each squarer is an up-down PMOS translinear loop (M1 to M4, each in its own well
 
 ## Results
 
-The figures come from the CI run of commit 28d3d46 (`bash .ci/run` on a clean clone, which runs `signoff run` on all five configurations: 51 min 51 s of wall time and 393 min of CPU on this 8-core machine). Every cell is simulated from its extracted layout (capacitance only), so signoff calls the run extracted, and each of the five configurations reads SIGNOFF PASS. The model rows come from the model bench of the same run. The CI run of commit e35cf12, which changed only the docs, gave every row the same figure on a clean clone (47 min 33 s of wall time, 359 min of CPU), and the datasheet and the reference figures below are read from that run; `make model` and `make thd_curve` were run in its clone (Model). Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma; they run at the first four lock corners. The [datasheet](doc/datasheet.rst) prints every figure of the same run with its tag, and the cells' DRC, LVS, LEF and own rows are in doc/layout.rst.
+The figures come from the CI run of commit 28d3d46 (`bash .ci/run` on a clean clone, which runs `signoff run` on all five configurations: 51 min 51 s of wall time and 393 min of CPU on this 8-core machine). Every cell is simulated from its extracted layout (capacitance only), so signoff calls the run extracted, and each of the five configurations reads SIGNOFF PASS. The model rows come from the model bench of the same run. The CI run of commit e35cf12, which changed only the docs, gave every row the same figure on a clean clone (47 min 33 s of wall time, 359 min of CPU), and the datasheet and the reference figures below are read from that run; `make model` and `make thd_curve` were run in its clone (Model). Inputs are fed from 20 Mohm, 1 pF Norton sources, and product errors and trip points are referred to the source currents, so the current that a source's own resistance takes at the pin counts as input; with a stiffer source the product error is larger, most at code 0. Mismatch rows use 30 fixed-seed samples and give mean - 3 sigma to mean + 3 sigma; they run at the first four lock corners. The [datasheet](doc/datasheet.rst) prints every figure of the same run with its tag, and the cells' DRC, LVS, LEF and own rows are in doc/layout.rst.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | slow_cold_fast_cap | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures come from the CI run of commit 28d3d46 (`bash .ci/run` on a clean cl
 | trip_delay (ns) | at most 300 | 233.3 | 188.8 | 273.0 | 229.3 | 183.6 | extracted | met |
 | hysteresis (%) | 3 to 8 | 4.8 | 4.7 | 5.0 | 5.0 | 4.7 | extracted | met |
 | supply_shift (%) | at most 2 | 0.65 | 0.7 | 0.4 | 0.4 | 0.7 | extracted | met |
-| bandwidth, least of the corner and -40 C, 3.6 V (MHz) | at least 5 | 8.327 | 8.608 | 7.189 | 7.135 | 10.43 | extracted | met |
+| bandwidth, Ix at zero, Iy at full scale, least of the corner and -40 C, 3.6 V (MHz) | at least 5 | 8.327 | 8.608 | 7.189 | 7.135 | 10.43 | extracted | met |
 | quiescent_current (uA) | at most 280 | 267.6 | | | | | extracted | met |
 | function_typical, worst code (%) | at most 4 | 2.168 (code 3) | | | | | extracted | met |
 | function_corners, worst code (%) | at most 6 | 2.168 | 2.573 | 3.923 | 4.157 | 2.573 | extracted | met |
